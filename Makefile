@@ -1,0 +1,43 @@
+KIT ?= sky130
+PYTHON ?= python3
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BUILD = build/$(KIT)
+
+.PHONY: all build sizes schematic layout signoff test views clean
+
+all: signoff
+
+sizes: $(BUILD)/sizes.json
+
+schematic: $(BUILD)/correlator.spice
+
+layout: $(BUILD)/correlator.gds $(BUILD)/correlator.lef
+
+build: sizes schematic layout
+
+$(BUILD)/sizes.json $(BUILD)/bias.spice &: design/$(KIT)/correlator.toml $(wildcard goorc/*.py)
+	$(PYTHON) -m goorc size $(KIT)
+
+$(BUILD)/correlator.spice $(BUILD)/correlator.sch $(BUILD)/correlator.sym &: $(BUILD)/sizes.json $(wildcard templates/*.j2)
+	$(PYTHON) -m goorc schematic $(KIT)
+
+$(BUILD)/correlator.gds: $(BUILD)/sizes.json design/$(KIT)/layout.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) design/$(KIT)/layout.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
+	test -s $@
+
+$(BUILD)/correlator.lef: $(BUILD)/correlator.gds design/$(KIT)/lef.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) design/$(KIT)/lef.tcl < /dev/null > $(BUILD)/lef.log 2>&1 || (tail -20 $(BUILD)/lef.log; exit 1)
+	test -s $@
+
+signoff: build
+	signoff run signoff/$(KIT).toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# copies the built LEF over the committed one after a layout change
+views: $(BUILD)/correlator.lef
+	cp $(BUILD)/correlator.lef design/$(KIT)/correlator.lef
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+correlator reset
+
+.include stimulus.spice
+
+.param step = 5p
+.param push_target = 0.45
+.param push_gain = 10m
+.csparam step = {step}
+
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+iref vdd ibias {ibias}
+vrst rst 0 pwl(0 {vdd} {reset_release} {vdd} {reset_release + edge} 0
++ {reset_again} 0 {reset_again + edge} {vdd})
+xlo lo_p lo_n pulse_source vcm={vcm_lo} vpp={template_vpp} center={template_center}
+xrf rf_p rf_n pulse_source vcm={vcm_rf} vpp={input_strong_vpp} center={template_center}
+
+xdut vdd vss rf_p rf_n lo_p lo_n rst ibias out_p out_n correlator
+
+cp out_p 0 {cload}
+cn out_n 0 {cload}
+
+* the bench pushes the output to a full detection before the reset edge, because the block
+* alone may have leaked its charge by then and a dead switch would pass
+bpush out_n out_p i = {push_gain}*({push_target} - v(out_p, out_n))
++ * min(1, max(0, (time - {t_sample})/{edge})) * min(1, max(0, ({reset_again} - time)/{edge}))
+
+.control
+tran $&step $&t_reset_check 0 $&step
+let vdiff = v(out_p) - v(out_n)
+meas tran edge_v find vdiff at=$&reset_again
+meas tran after_v find vdiff at=$&t_reset_check
+let edge_mv = 1000*edge_v
+print edge_mv
+if edge_mv ge 400
+  let after_mv = 1000*abs(after_v)
+  print after_mv
+else
+  echo "no reset figure: the output was under 400 mV at the reset edge"
+end
+.endc
+
+.end

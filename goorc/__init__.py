@@ -1,0 +1,2 @@
+class DesignError(Exception):
+    """A design input that the tool refuses, with the reason."""

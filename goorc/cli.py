@@ -1,0 +1,53 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import DesignError, intent, operating, schematic, sizes
+
+
+def size(kit_name, root="."):
+    root = Path(root)
+    design = intent.read(root / "design" / kit_name / "correlator.toml", kit_name)
+    written = sizes.write(design, root / "build" / kit_name)
+    print(f"wrote {written} and {written.with_name('bias.spice')}")
+
+
+def draw_schematic(kit_name, root="."):
+    folder = Path(root) / "build" / kit_name
+    table = sizes.load(folder / "sizes.json")
+    if table["kit"] != kit_name:
+        raise DesignError(f"{folder / 'sizes.json'} is of kit {table['kit']}, not {kit_name}")
+    target = schematic.netlist(table, folder)
+    print(f"wrote {folder / 'correlator.sch'}, {folder / 'correlator.sym'} and {target}, {len(table['devices'])} devices")
+
+
+def operating_point(kit_name, root="."):
+    folder = Path(root) / "build" / kit_name
+    devices, nodes = operating.run(folder, kit_name)
+    lines = [f"Balanced operating point at tt, 27 C, written by goorc op {kit_name}.", "",
+             "| Device | ID (uA) | gm (uS) | gds (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VTH (V) |", "|---" * 8 + "|"]
+    for name, values in devices.items():
+        ratio = values["gm"] / values["id"] if abs(values["id"]) > 1e-9 else 0.0
+        lines.append(f"| {name} | {values['id'] * 1e6:.4g} | {values['gm'] * 1e6:.4g} | {values['gds'] * 1e6:.4g} | {ratio:.3g} | "
+                     f"{values['vgs']:.3f} | {values['vds']:.3f} | {values['vth']:.3f} |")
+    lines += ["", "| Node | Value |", "|---|---|"]
+    lines += [f"| {name} | {value * 1e6:.4g} uA |" if name == "idd" else f"| {name} | {value:.4f} V |" for name, value in nodes.items()]
+    (folder / "op.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="goorc", description="Sizes, draws and signs off the pulse correlator.")
+    steps = parser.add_subparsers(dest="step", required=True)
+    for name, text in (("size", "design intent to sizes.json and bias.spice"),
+                       ("schematic", "sizes.json to the xschem schematic, symbol and LVS netlist"),
+                       ("op", "the balanced operating point of the schematic at the typical corner")):
+        step = steps.add_parser(name, help=text)
+        step.add_argument("kit")
+    args = parser.parse_args(argv)
+    try:
+        {"size": size, "schematic": draw_schematic, "op": operating_point}[args.step](args.kit)
+    except DesignError as error:
+        print(f"goorc {args.step}: {error}", file=sys.stderr)
+        return 1
+    return 0

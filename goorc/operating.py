@@ -1,0 +1,86 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import DesignError, kits
+from . import sizes as sizes_module
+
+QUANTITIES = ("id", "gm", "gds", "vgs", "vds", "vth")
+NODES = {"out_p": "out_p", "out_n": "out_n", "xdut.tail": "tail", "xdut.xp": "xp", "xdut.xn": "xn"}
+
+
+def deck(sizes, netlist, bias, kit):
+    """The balanced DC point at the typical corner: inputs at their common modes, reset low."""
+    library = kit.path("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice")
+    lines = [f"* balanced operating point of the {kit.name} correlator",
+             f".lib {library} tt",
+             f".include {netlist}",
+             f".include {bias}",
+             ".temp 27",
+             f"vvdd vdd 0 {kit.vdd}",
+             "vvss vss 0 0",
+             "vrfp rf_p 0 {vcm_rf}", "vrfn rf_n 0 {vcm_rf}",
+             "vlop lo_p 0 {vcm_lo}", "vlon lo_n 0 {vcm_lo}",
+             "vrst rst 0 0",
+             "iref vdd ibias {ibias}",
+             f"xdut {' '.join(sizes['ports'])} {sizes['cell']}",
+             ".control", "op"]
+    for device in sizes["devices"]:
+        model = sizes["groups"][device["group"]]["model"]
+        for quantity in QUANTITIES:
+            lines.append(f"print @m.xdut.x{device['name'].lower()}.m{model}[{quantity}]")
+    lines += [f"print v({node})" for node in NODES] + ["print i(vvdd)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse(text, sizes):
+    """{device name: {quantity: value}} and {node: volts} from ngspice's printout."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\S+)\s+=\s+([-+0-9.eE]+)\s*$", text):
+        found[name.lower()] = float(value)
+    devices = {}
+    for device in sizes["devices"]:
+        model = sizes["groups"][device["group"]]["model"]
+        key = f"@m.xdut.x{device['name'].lower()}.m{model}"
+        devices[device["name"]] = {}
+        for quantity in QUANTITIES:
+            if f"{key}[{quantity}]" not in found:
+                raise DesignError(f"ngspice printed no {quantity} of {device['name']}")
+            devices[device["name"]][quantity] = found[f"{key}[{quantity}]"]
+    nodes = {}
+    for node, name in NODES.items():
+        if f"v({node})" not in found:
+            raise DesignError(f"ngspice printed no voltage of {name}")
+        nodes[name] = found[f"v({node})"]
+    if "i(vvdd)" not in found:
+        raise DesignError("ngspice printed no supply current")
+    nodes["idd"] = -found["i(vvdd)"]
+    return devices, nodes
+
+
+def run(folder, kit_name):
+    """Run the balanced operating point of the built schematic in folder/op."""
+    kit = kits.kit(kit_name)
+    folder = Path(folder).resolve()
+    sizes_path, netlist, bias = folder / "sizes.json", folder / "correlator.spice", folder / "bias.spice"
+    for path in (netlist, bias):
+        if not path.is_file():
+            raise DesignError(f"{path} is missing; run goorc size and goorc schematic first")
+    sizes = sizes_module.load(sizes_path)
+    if not shutil.which("ngspice"):
+        raise DesignError("ngspice is not on PATH")
+    place = folder / "op"
+    place.mkdir(exist_ok=True)
+    kits.spiceinit(place, kit_name)
+    (place / "op.spice").write_text(deck(sizes, netlist, bias, kit))
+    try:
+        done = subprocess.run(["ngspice", "-b", "op.spice"], cwd=place, capture_output=True, text=True, timeout=300,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(place), "HOME": str(place)})
+    except subprocess.TimeoutExpired:
+        raise DesignError("ngspice did not finish the operating point within 300 s") from None
+    (place / "op.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
+        raise DesignError(f"ngspice failed on the operating point; see {place / 'op.log'}")
+    return parse(done.stdout, sizes)

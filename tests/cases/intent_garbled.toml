@@ -1,0 +1,3 @@
+kit = "sky130"
+[bias
+tail_current_ua = 400

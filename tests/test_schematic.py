@@ -1,0 +1,69 @@
+import dataclasses
+import json
+import re
+
+import pytest
+
+from goorc import DesignError, cli, kits, schematic
+
+
+@pytest.fixture
+def netlisted(project):
+    cli.size("sky130", project)
+    cli.draw_schematic("sky130", project)
+    folder = project / "build" / "sky130"
+    return json.loads((folder / "sizes.json").read_text()), (folder / "correlator.spice").read_text()
+
+
+def test_netlist_holds_every_device_with_its_size(netlisted):
+    table, text = netlisted
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+    assert len(lines) == len(table["devices"]) == 13
+    for device in table["devices"]:
+        group = table["groups"][device["group"]]
+        words = lines["X" + device["name"]]
+        assert words[1:6] == [device["d"], device["g"], device["s"], device["b"], group["model"]]
+        values = dict(word.split("=") for word in words[6:])
+        assert float(values["W"]) == pytest.approx(group["w"] * group["nf"])
+        assert float(values["L"]) == pytest.approx(group["l"])
+        assert int(values["nf"]) == group["nf"]
+
+
+def test_netlist_ports_are_in_the_block_order(netlisted):
+    table, text = netlisted
+    assert re.search(r"(?m)^\.subckt correlator (.*)$", text)[1].split() == table["ports"]
+
+
+def test_missing_symbol_is_refused(project, monkeypatch):
+    cli.size("sky130", project)
+    sky130 = kits.KITS["sky130"]
+    wrong = dataclasses.replace(sky130, symbols=sky130.symbols | {"pmos": ("sky130_fd_pr/pfet_01v9.sym", "pfet_01v9")})
+    monkeypatch.setitem(kits.KITS, "sky130", wrong)
+    with pytest.raises(DesignError, match="IS MISSING"):
+        cli.draw_schematic("sky130", project)
+
+
+def test_other_device_count_is_refused(netlisted):
+    table, text = netlisted
+    extra = text.replace(".ends", "XMEXTRA out_p rst out_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 m=1\n.ends")
+    with pytest.raises(DesignError, match="holds 14 devices and the sizes file 13"):
+        schematic.check(extra, table)
+    short = "\n".join(line for line in text.splitlines() if not line.startswith("XMR "))
+    with pytest.raises(DesignError, match="holds 12 devices and the sizes file 13"):
+        schematic.check(short, table)
+
+
+def test_other_size_is_refused(netlisted):
+    table, text = netlisted
+    wider = text.replace("XMLXP out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=10 nf=5",
+                         "XMLXP out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=12 nf=5")
+    assert wider != text
+    with pytest.raises(DesignError, match="XMLXP has w = 12, not 10"):
+        schematic.check(wider, table)
+
+
+def test_swapped_outputs_are_refused(netlisted):
+    table, text = netlisted
+    swapped = text.replace("XMLDP out_p out_p", "XMLDP out_n out_n")
+    with pytest.raises(DesignError, match="XMLDP is .* on out_n out_n vdd vdd"):
+        schematic.check(swapped, table)

@@ -1,0 +1,36 @@
+# Goorc
+
+Goorc sizes, draws and signs off the coherent pulse correlator of an impulse radar receiver. The correlator is a double-balanced Gilbert-cell multiplier whose PMOS load, a diode-connected pair beside a cross-connected pair, adds positive feedback, and whose own output capacitance integrates the product. The block is carried on SKY130 at 1.8 V. SG13G2 at 1.2 V follows.
+
+The tool is a Python package, `goorc`. It reads the design intent of a kit, writes the sizes, the bench parameters and an xschem schematic and symbol, and has xschem netlist the schematic for LVS. Magic draws the layout with the kit's device generators and writes the LEF.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make` | builds the SKY130 correlator from source and signs it off |
+| `make test` | runs the tests |
+
+`make KIT=sky130 build` stops before the sign-off. `make views` copies a rebuilt LEF over the committed one after a layout change.
+
+## Required tools
+
+Python 3.11 with the packages of `pyproject.toml` (numpy, scipy, jinja2 and pytest, installed by `pip install -e ".[test]"`), GNU make, ngspice, xschem, Magic, netgen, KLayout, the kits under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff run signoff/sky130.toml` runs DRC, LVS, extraction, the LEF check and every specification row on the extracted block. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `goorc/` | the package: kits, design intent, sizes, schematic writer, command line |
+| `templates/` | jinja2 templates of the xschem schematic and symbol |
+| `design/sky130/` | design intent, Magic layout generator, committed LEF |
+| `benches/` | the locked stimulus and the detect, reject and reset benches |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, their cases and the planted faults |
+| `docs/` | the block's report and the review table |
+
+## Open items
+
+`signoff/pending` lists every specification row that is not met after extraction, every planted fault that is not caught, every part that is not built yet, and every failing case of the project's own tests. A test listed there as `goorc:test:ID` still runs, and its failure is reported without failing CI. No release is cut while the list holds a row.
