@@ -24,16 +24,32 @@ def draw_schematic(kit_name, root="."):
 def operating_point(kit_name, root="."):
     folder = Path(root) / "build" / kit_name
     devices, nodes = operating.run(folder, kit_name)
-    lines = [f"Balanced operating point at tt, 27 C, written by goorc op {kit_name}.", "",
-             "| Device | ID (uA) | gm (uS) | gds (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VTH (V) |", "|---" * 8 + "|"]
+    lines = [f"Balanced operating point at tt, 27 C, written by goorc op {kit_name} from the schematic.", "",
+             "| Device | ID (uA) | gm (uS) | gds (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VTH (V) | Cgg (fF) |", "|---" * 9 + "|"]
     for name, values in devices.items():
         ratio = values["gm"] / values["id"] if abs(values["id"]) > 1e-9 else 0.0
         lines.append(f"| {name} | {values['id'] * 1e6:.4g} | {values['gm'] * 1e6:.4g} | {values['gds'] * 1e6:.4g} | {ratio:.3g} | "
-                     f"{values['vgs']:.3f} | {values['vds']:.3f} | {values['vth']:.3f} |")
-    lines += ["", "| Node | Value |", "|---|---|"]
-    lines += [f"| {name} | {value * 1e6:.4g} uA |" if name == "idd" else f"| {name} | {value:.4f} V |" for name, value in nodes.items()]
+                     f"{values['vgs']:.3f} | {values['vds']:.3f} | {values['vth']:.3f} | {values['cgg'] * 1e15:.4g} |")
+    load = load_figures(devices, nodes)
+    lines += ["", "| Figure | Value |", "|---|---|"]
+    lines += [f"| V({name}) | {nodes[name]:.4f} V |" for name in ("out_p", "out_n", "tail", "xp", "xn")]
+    lines += [f"| supply current, reference included | {nodes['idd'] * 1e6:.4g} uA |",
+              f"| g_out = gds of the loads and the quad at one output | {load['g_out'] * 1e6:.4g} uS |",
+              f"| g_diff = gm_diode + g_out - gm_cross | {load['g_diff'] * 1e6:.4g} uS |",
+              f"| g_diff from the AC admittance at {operating.PROBE_HZ / 1e6:g} MHz | {nodes['g_diff'] * 1e6:.4g} uS |",
+              f"| output node capacitance from the AC admittance, without the 5 fF load | {nodes['c_node'] * 1e15:.4g} fF |",
+              f"| tau = C/g_diff | {nodes['c_node'] / nodes['g_diff'] * 1e9:.3g} ns |",
+              f"| k by gm, gm_cross/gm_diode | {load['k'] :.4f} |",
+              f"| switching ratio k* = 1 + g_out/gm_diode | {load['k_star']:.4f} |"]
     (folder / "op.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+
+
+def load_figures(devices, nodes):
+    diode, cross = devices["MLDP"], devices["MLXP"]
+    g_out = diode["gds"] + cross["gds"] + devices["MQ2"]["gds"] + devices["MQ3"]["gds"]
+    return {"g_out": g_out, "g_diff": diode["gm"] + g_out - cross["gm"], "k": cross["gm"] / diode["gm"],
+            "k_star": 1 + g_out / diode["gm"]}
 
 
 def main(argv=None):

@@ -15,6 +15,7 @@ class Kit:
     models: dict
     symbols: dict
     xschemrc: str
+    library: str
     spiceinit: tuple
 
     def path(self, pattern):
@@ -35,6 +36,7 @@ KITS = {
         models={"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"},
         symbols={"nmos": ("sky130_fd_pr/nfet_01v8.sym", "nfet_01v8"), "pmos": ("sky130_fd_pr/pfet_01v8.sym", "pfet_01v8")},
         xschemrc="$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc",
+        library="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
         spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck"),
     ),
 }

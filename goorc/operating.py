@@ -7,13 +7,15 @@ from pathlib import Path
 from . import DesignError, kits
 from . import sizes as sizes_module
 
-QUANTITIES = ("id", "gm", "gds", "vgs", "vds", "vth")
+QUANTITIES = ("id", "gm", "gds", "vgs", "vds", "vth", "cgg", "capbd")
+PROBE_HZ = 100e6
 NODES = {"out_p": "out_p", "out_n": "out_n", "xdut.tail": "tail", "xdut.xp": "xp", "xdut.xn": "xn"}
 
 
 def deck(sizes, netlist, bias, kit):
-    """The balanced DC point at the typical corner: inputs at their common modes, reset low."""
-    library = kit.path("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice")
+    """The balanced DC point at the typical corner, inputs at their common modes and reset low, and the
+    differential output admittance at that point."""
+    library = kit.path(kit.library)
     lines = [f"* balanced operating point of the {kit.name} correlator",
              f".lib {library} tt",
              f".include {netlist}",
@@ -26,12 +28,18 @@ def deck(sizes, netlist, bias, kit):
              "vrst rst 0 0",
              "iref vdd ibias {ibias}",
              f"xdut {' '.join(sizes['ports'])} {sizes['cell']}",
+             "iprobe out_n out_p dc 0 ac 1",
              ".control", "op"]
     for device in sizes["devices"]:
         model = sizes["groups"][device["group"]]["model"]
         for quantity in QUANTITIES:
             lines.append(f"print @m.xdut.x{device['name'].lower()}.m{model}[{quantity}]")
-    lines += [f"print v({node})" for node in NODES] + ["print i(vvdd)", ".endc", ".end", ""]
+    lines += [f"print v({node})" for node in NODES] + ["print i(vvdd)"]
+
+    # the probe drives out_p up and out_n down, so each node sees half the differential voltage
+    lines += [f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}", "let admittance = 1/(v(out_p) - v(out_n))",
+              "let g_diff = 2*real(admittance)", f"let c_node = 2*imag(admittance)/(2*pi*{PROBE_HZ:g})",
+              "print g_diff", "print c_node", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -54,9 +62,11 @@ def parse(text, sizes):
         if f"v({node})" not in found:
             raise DesignError(f"ngspice printed no voltage of {name}")
         nodes[name] = found[f"v({node})"]
-    if "i(vvdd)" not in found:
-        raise DesignError("ngspice printed no supply current")
+    for name in ("i(vvdd)", "g_diff", "c_node"):
+        if name not in found:
+            raise DesignError(f"ngspice printed no {name}")
     nodes["idd"] = -found["i(vvdd)"]
+    nodes["g_diff"], nodes["c_node"] = found["g_diff"], found["c_node"]
     return devices, nodes
 
 

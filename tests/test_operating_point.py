@@ -62,7 +62,7 @@ def test_operating_point_table_is_written(point):
     _, _, _, root = point
     cli.operating_point("sky130", root)
     table = (root / "build" / "sky130" / "op.md").read_text()
-    assert "| MT |" in table and "| idd |" in table
+    assert "| MT |" in table and "| supply current, reference included |" in table
 
 
 def test_garbled_printout_fails(point):
@@ -74,3 +74,17 @@ def test_garbled_printout_fails(point):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(DesignError, match="correlator.spice is missing"):
         operating.run(tmp_path, "sky130")
+
+
+def test_differential_conductance_matches_the_small_signal_sum(point):
+    _, devices, nodes, _ = point
+    load = cli.load_figures(devices, nodes)
+    assert nodes["g_diff"] == pytest.approx(load["g_diff"], rel=0.03)
+    assert load["k_star"] == pytest.approx(1 + load["g_out"] / devices["MLDN"]["gm"], rel=1e-6)
+
+
+def test_node_capacitance_matches_the_gates_and_junctions_on_it(point):
+    _, devices, nodes, _ = point
+    gates = devices["MLDP"]["cgg"] + devices["MLXN"]["cgg"]
+    junctions = sum(devices[name]["capbd"] for name in ("MLDP", "MLXP", "MQ2", "MQ3", "MR"))
+    assert nodes["c_node"] == pytest.approx(gates + junctions, rel=0.2)

@@ -23,6 +23,7 @@ array set place {
     row_gap         0.30
     well_gap        0.40
     well_enclosure  0.18
+    pin_stub        1.00
     max_rows        4
     edge_margin     0.50
 }
@@ -752,6 +753,14 @@ proc draw_well {} {
 
 proc channel_extent {net} {
     global connections matched_pairs bottom_ports sizes well place
+
+    # a port that no device reaches still gets its pin at the edge
+    if {![info exists connections($net)]} {
+        if {$net in $bottom_ports} {
+            return [list 0.0 $place(pin_stub)]
+        }
+        return [list [expr {$well(top) - $place(pin_stub)}] $well(top)]
+    }
     set ys $connections($net)
     foreach pair $matched_pairs {
         if {$net in $pair} {
@@ -788,8 +797,8 @@ proc route_outputs {} {
 }
 
 proc route_channels {} {
-    global connections
-    foreach net [lsort [array names connections]] {
+    global connections sizes
+    foreach net [lsort -unique [concat [array names connections] [dict get $sizes ports]]] {
         if {$net ni {out_p out_n}} {
             draw_channel $net
         }
