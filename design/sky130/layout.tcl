@@ -229,45 +229,51 @@ proc chain {names left} {
     return $fingers
 }
 
-# two devices of one group: pairs around each drain, ABBA in even rows and
-# BAAB in odd rows, an odd finger of each at the ends of the last row
+# two devices of one group, the second outermost in odd rows, with drains at
+# both ends so that every source column lies between a finger of each device
+# and no source wiring can favour either
 proc pair_fingers {first second rows} {
     set nf [finger_count $first]
-    set pairs [expr {$nf / 2}]
     set result {}
     for {set r 0} {$r < $rows} {incr r} {
-        set share [expr {$pairs / $rows + ($r < $pairs % $rows)}]
+        set share [expr {$nf / $rows + ($r < $nf % $rows)}]
         lassign [expr {$r % 2 ? [list $second $first] : [list $first $second]}] outer inner
         set order {}
-        for {set i 0} {$i < 2 * $share} {incr i} {
-            if {$i % 4 == 0 || $i % 4 == 3} {
-                lappend order $outer $outer
-            } else {
-                lappend order $inner $inner
-            }
+        for {set k 0} {$k < 2 * $share} {incr k} {
+            lappend order [expr {(($k + 1) / 2) % 2 ? $inner : $outer}]
         }
-        set left [dict get [device $first] s]
-        if {$r == $rows - 1 && $nf % 2} {
-            set order [concat $first $order $second]
-            set left [dict get [device $first] d]
-        }
+        set left [dict get [device $outer] d]
         lappend result [concat [list [dummy $first]] [chain $order $left] [list [dummy $second]]]
     }
     return $result
 }
 
-proc quad_fingers {} {
-    set nf [finger_count MQ1]
-    set forward {MQ1 MQ4 MQ3 MQ2}
-    set order {}
-    for {set i 0} {$i < $nf} {incr i} {
-        if {$i < ($nf + 1) / 2} {
-            set order [concat $order $forward]
-        } else {
-            set order [concat $order [lreverse $forward]]
+proc device_between {names source drain} {
+    foreach name $names {
+        set entry [device $name]
+        if {[dict get $entry s] eq $source && [dict get $entry d] eq $drain} {
+            return $name
         }
     }
-    set left [dict get [device MQ1] s]
+    error "no device of $names runs from $source to $drain"
+}
+
+# each source column of the quad lies between the two devices that share
+# it, so the source wiring cannot tilt their split of the current, and the
+# two sources alternate ABBA along the row for a common centroid
+proc quad_fingers {} {
+    set quad {MQ1 MQ2 MQ3 MQ4}
+    set nf [finger_count MQ1]
+    set sources [list [dict get [device MQ1] s] [dict get [device MQ3] s]]
+    set drains [list [dict get [device MQ1] d] [dict get [device MQ2] d]]
+    set order {}
+    for {set j 0} {$j < 2 * $nf} {incr j} {
+        set source [lindex $sources [expr {$j % 4 == 1 || $j % 4 == 2}]]
+        set left [lindex $drains [expr {$j % 2}]]
+        set right [lindex $drains [expr {1 - $j % 2}]]
+        lappend order [device_between $quad $source $left] [device_between $quad $source $right]
+    }
+    set left [lindex $drains 0]
     return [concat [list [dummy MQ1]] [chain $order $left] [list [dummy MQ4]]]
 }
 
@@ -576,9 +582,14 @@ proc fold_options {fingers_command name device flip} {
     set limit [expr {min($place(max_rows), max(1, [finger_count $device] / 2))}]
     set options {}
     for {set rows 1} {$rows <= $limit} {incr rows} {
-        lappend options [lmap fingers [{*}$fingers_command $rows] {
-            plan_group $name $fingers $device $flip
-        }]
+        # alternate rows swap the matched tracks
+        set row_plans {}
+        set row_flip $flip
+        foreach fingers [{*}$fingers_command $rows] {
+            lappend row_plans [plan_group $name $fingers $device $row_flip]
+            set row_flip [expr {!$row_flip}]
+        }
+        lappend options $row_plans
     }
     return $options
 }
