@@ -13,7 +13,7 @@ On a fresh machine, from the repository's root:
 | `make` | builds the SKY130 correlator from source and signs it off |
 | `make test` | runs the tests |
 
-`make KIT=sky130 build` stops before the sign-off. `make views` copies a rebuilt LEF over the committed one after a layout change.
+`make KIT=sky130 build` stops before the sign-off. `make views` copies a rebuilt LEF over the committed one after a layout change. `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
 
 ## Required tools
 
@@ -30,6 +30,7 @@ Python 3.11 with the packages of `pyproject.toml` (numpy, scipy, jinja2 and pyte
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `docs/` | the block's report and the review table |
+| `doc/` | the cases of the second design review that held |
 
 ## Open items
 
