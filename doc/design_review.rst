@@ -32,8 +32,9 @@ wide, the integral of their product is 4/3 ns when aligned and 1/3 ns when 2 ns 
 linear multiplier keeps a quarter of the charge, and ideal hard switching keeps half. The bound
 for the offset row is therefore up to four times tighter than the plan's figure.
 
-The extracted detect bench at tt in the sign-off run of the SKY130 report gives the ratio of the
-two rows for the present design, which lies between a quarter and a half.
+In the sign-off run named in the SKY130 report, the extracted detect bench at tt gives 17.3 mV
+for the early echo and 17.1 mV for the late one, against 54.2 mV aligned. The present design thus
+keeps 0.32 of the aligned detection, between the quarter and the half.
 
 The load-window study is not built yet. Its entry in ``signoff/pending`` carries the rule: the
 bound takes the smaller of the early and late echo charges, computed with the quad's simulated

@@ -58,7 +58,7 @@ against 48.5 uS from the AC admittance. The diode width sets the outputs at 0.71
 
 ## Results
 
-The table is `spec/table.md` of the `.ci/run` on a clean clone of commit 2a4a2d4 (the run named in Run times). Every row is simulated on Magic's extraction with R and C.
+The table is `spec/table.md` of the `.ci/run` on a clean clone of commit b909180, the run named in Run times. Every row is simulated on Magic's extraction with R and C.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -86,9 +86,9 @@ The load-ratio question gets its first figures here. Without mismatch the reject
 
 | Fault | Patch | Caught by | Figure in the same run |
 |---|---|---|---|
-| wide cross-coupled load, 20 cross fingers against 15, k about 1.4 | `tests/faults/wide_load.patch` | spec:reject_template | 830 to 904 mV |
-| reset switch at 0.42 um with one finger | `tests/faults/narrow_reset.patch` | spec:reset | 74 mV at fs, 2 to 74 mV over the corners |
-| reset switch with its gate on vss | `tests/faults/dead_reset.patch` | spec:reset | 64 to 144 mV over the corners |
+| wide cross-coupled load, 20 cross fingers against 15, k about 1.4 | `tests/faults/wide_load.patch` | spec:reject_template | 841 to 929 mV over the corners |
+| reset switch at 0.42 um with one finger | `tests/faults/narrow_reset.patch` | spec:reset | 78 mV at fs, the other corners under 20 mV |
+| reset switch with its gate on vss | `tests/faults/dead_reset.patch` | spec:reset | 67 to 150 mV over the corners |
 | tail source opened in the layout | `tests/faults/open_tail_source.patch` | lvs | source nets of MT unmatched |
 
 ## Sizing study
@@ -110,6 +110,6 @@ Over a grid of load length, quad length and k, the worst-corner detection stayed
 | Run | Time |
 |---|---|
 | one extracted reject run, both transients, on one core | 6.7 s, with `ngspice -b run.sp` of the sign-off's tt folder pinned to one core |
-| whole `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores | see below |
+| whole `.ci/run` on a clean clone of commit b909180 with an empty HOME, pinned to 2 cores | 427 s, of which the sign-off's spec rows took 345 s and its faults 63 s |
 
 The benches use a tight truncation tolerance (trtol = 0.02) with a 200 ps largest step. In a comparison on the extracted block at tt, made before the last placement change with six runs side by side, this matched fixed 5 ps steps within 0.4% on every figure and took a reject run from 148 s to 8 s. ngspice's KLU solver, set in the sign-off configuration, was three times faster than its default solver on the extracted netlist, which holds about 6600 resistors, most of them on vdd and vss.
