@@ -107,9 +107,13 @@ Over a grid of load length, quad length and k, the worst-corner detection stayed
 
 ## Run times
 
+The bench runs are `ngspice -b run.sp` in the tt folders of a whole sign-off run of the same design, each pinned to one core, library loading included.
+
 | Run | Time |
 |---|---|
-| one extracted reject run, both transients, on one core | 6.7 s, with `ngspice -b run.sp` of the sign-off's tt folder pinned to one core |
+| one extracted reject run at tt, both transients | 6.7 s |
+| one extracted detect run at tt, four transients | 14.0 s |
+| one extracted reset run at tt | 4.8 s |
 | whole `.ci/run` on a clean clone of commit b909180 with an empty HOME, pinned to 2 cores | 427 s, of which the sign-off's spec rows took 345 s and its faults 63 s |
 
 The benches use a tight truncation tolerance (trtol = 0.02) with a 200 ps largest step. In a comparison on the extracted block at tt, made before the last placement change with six runs side by side, this matched fixed 5 ps steps within 0.4% on every figure and took a reject run from 148 s to 8 s. ngspice's KLU solver, set in the sign-off configuration, was three times faster than its default solver on the extracted netlist, which holds about 6600 resistors, most of them on vdd and vss.

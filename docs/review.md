@@ -5,7 +5,7 @@ Each finding of the plan's design review, with the test or run of this project t
 | Finding | Covered by |
 |---|---|
 | B1, the rejection rows under mismatch may be out of reach | Belongs to the load-window study (goorc:load_window). The first figures after extraction are in the SKY130 report, section Results. The spec rows that miss stand in `signoff/pending` with their best figure. |
-| B2, CI overruns 60 minutes | The time of one extracted reject run on one core and of the whole `.ci/run` on a clean clone are in the SKY130 report, section Run times. The sign-off passes `klu` to ngspice, which made an extracted run three times faster. |
+| B2, CI overruns 60 minutes | One extracted reject run takes 6.7 s on one core, and the whole `.ci/run` on a clean clone took 427 s on 2 cores (SKY130 report, section Run times). The benches stride through the idle window with a tight truncation tolerance, and the sign-off passes `klu` to ngspice. |
 | B3 and O2, tests run before their inputs exist | `.ci/run` builds the sizes, schematic, layout and LEF before `make test`, and fails on a test that fails and is not a listed miss. |
 | B4, one model load per sweep | Belongs to the tables (goorc:tables). |
 | O1, widths rounded as totals and drawn per finger | The design intent and `sizes.json` hold the finger width. `goorc size` refuses a finger width off the kit grid or under the kit minimum (`tests/test_intent.py`). The schematic's total width is fingers times finger width (`tests/test_schematic.py`), and the layout generator draws the finger width as given. |
