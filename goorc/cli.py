@@ -30,7 +30,7 @@ def operating_point(kit_name, root="."):
         ratio = values["gm"] / values["id"] if abs(values["id"]) > 1e-9 else 0.0
         lines.append(f"| {name} | {values['id'] * 1e6:.4g} | {values['gm'] * 1e6:.4g} | {values['gds'] * 1e6:.4g} | {ratio:.3g} | "
                      f"{values['vgs']:.3f} | {values['vds']:.3f} | {values['vth']:.3f} | {values['cgg'] * 1e15:.4g} |")
-    load = load_figures(devices, nodes)
+    load = operating.load_figures(devices)
     lines += ["", "| Figure | Value |", "|---|---|"]
     lines += [f"| V({name}) | {nodes[name]:.4f} V |" for name in ("out_p", "out_n", "tail", "xp", "xn")]
     lines += [f"| supply current, reference included | {nodes['idd'] * 1e6:.4g} uA |",
@@ -43,13 +43,6 @@ def operating_point(kit_name, root="."):
               f"| switching ratio k* = 1 + g_out/gm_diode | {load['k_star']:.4f} |"]
     (folder / "op.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-
-
-def load_figures(devices, nodes):
-    diode, cross = devices["MLDP"], devices["MLXP"]
-    g_out = diode["gds"] + cross["gds"] + devices["MQ2"]["gds"] + devices["MQ3"]["gds"]
-    return {"g_out": g_out, "g_diff": diode["gm"] + g_out - cross["gm"], "k": cross["gm"] / diode["gm"],
-            "k_star": 1 + g_out / diode["gm"]}
 
 
 def main(argv=None):

@@ -94,3 +94,11 @@ def run(folder, kit_name):
     if done.returncode != 0 or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
         raise DesignError(f"ngspice failed on the operating point; see {place / 'op.log'}")
     return parse(done.stdout, sizes)
+
+
+def load_figures(devices):
+    """The load's small-signal figures at one output: g_out, g_diff, k by gm and the switching ratio k*."""
+    diode, cross = devices["MLDP"], devices["MLXP"]
+    g_out = diode["gds"] + cross["gds"] + devices["MQ2"]["gds"] + devices["MQ3"]["gds"]
+    return {"g_out": g_out, "g_diff": diode["gm"] + g_out - cross["gm"], "k": cross["gm"] / diode["gm"],
+            "k_star": 1 + g_out / diode["gm"]}

@@ -4,13 +4,14 @@ import subprocess
 import pytest
 
 from goorc import DesignError, cli, kits, operating
+from conftest import CASES
 
 
 @pytest.fixture(scope="module")
 def point(tmp_path_factory):
     root = tmp_path_factory.mktemp("op")
     (root / "design" / "sky130").mkdir(parents=True)
-    (root / "design" / "sky130" / "correlator.toml").write_text((__import__("conftest").CASES / "intent_sky130.toml").read_text())
+    (root / "design" / "sky130" / "correlator.toml").write_text((CASES / "intent_sky130.toml").read_text())
     cli.size("sky130", root)
     cli.draw_schematic("sky130", root)
     folder = root / "build" / "sky130"
@@ -24,7 +25,7 @@ def lone_device(folder, group, gate, drain, source):
     kits.spiceinit(folder, "sky130")
     (folder / "lone.spice").write_text("\n".join([
         "* one input device alone",
-        f".lib {kit.path('$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice')} tt",
+        f".lib {kit.path(kit.library)} tt",
         ".temp 27",
         f"xm d g s 0 {group['model']} L={group['l']} W={group['w'] * group['nf']} nf={group['nf']}",
         f"vd d 0 {drain}", f"vg g 0 {gate}", f"vs s 0 {source}",
@@ -78,7 +79,7 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_differential_conductance_matches_the_small_signal_sum(point):
     _, devices, nodes, _ = point
-    load = cli.load_figures(devices, nodes)
+    load = operating.load_figures(devices)
     assert nodes["g_diff"] == pytest.approx(load["g_diff"], rel=0.03)
     assert load["k_star"] == pytest.approx(1 + load["g_out"] / devices["MLDN"]["gm"], rel=1e-6)
 
