@@ -1,9 +1,13 @@
 KIT ?= sky130
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD = build/$(KIT)
 
-.PHONY: all build sizes schematic layout signoff test views clean
+# the tables depend on the sweep code and the corners alone, so a change elsewhere in goorc does not rebuild them
+TABLE_SOURCES = goorc/sweeps.py goorc/pelgrom.py goorc/spice.py goorc/kits.py
+
+.PHONY: all build sizes schematic layout tables plots signoff test views clean
 
 all: signoff
 
@@ -14,6 +18,14 @@ schematic: $(BUILD)/correlator.spice
 layout: $(BUILD)/correlator.gds $(BUILD)/correlator.lef
 
 build: sizes schematic layout
+
+tables: build/tables/$(KIT)/build.json
+
+build/tables/%/build.json: signoff/%.limits.toml $(TABLE_SOURCES)
+	$(PYTHON) -m goorc tables $* --jobs $(JOBS)
+
+plots: tables
+	$(PYTHON) -m goorc plot $(KIT)
 
 $(BUILD)/sizes.json $(BUILD)/bias.spice &: design/$(KIT)/correlator.toml $(wildcard goorc/*.py)
 	$(PYTHON) -m goorc size $(KIT)
@@ -32,7 +44,7 @@ $(BUILD)/correlator.lef: $(BUILD)/correlator.gds design/$(KIT)/lef.tcl
 signoff: build
 	signoff run signoff/$(KIT).toml
 
-test:
+test: build/tables/sky130/build.json build/tables/sg13g2/build.json
 	$(PYTHON) -m pytest -q tests
 
 # copies the built LEF over the committed one after a layout change

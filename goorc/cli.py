@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import DesignError, intent, operating, schematic, sizes
+from . import DesignError, intent, operating, schematic, sizes, sweeps
 
 
 def size(kit_name, root="."):
@@ -25,7 +25,7 @@ def operating_point(kit_name, root="."):
     folder = Path(root) / "build" / kit_name
     devices, nodes = operating.run(folder, kit_name)
     lines = [f"Balanced operating point at tt, 27 C, written by goorc op {kit_name} from the schematic.", "",
-             "| Device | ID (uA) | gm (uS) | gds (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VTH (V) | Cgg (fF) |", "|---" * 9 + "|"]
+             "| Device | ID (uA) | gm (uS) | gds (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VTH (V) | intrinsic Cgg (fF) |", "|---" * 9 + "|"]
     for name, values in devices.items():
         ratio = values["gm"] / values["id"] if abs(values["id"]) > 1e-9 else 0.0
         lines.append(f"| {name} | {values['id'] * 1e6:.4g} | {values['gm'] * 1e6:.4g} | {values['gds'] * 1e6:.4g} | {ratio:.3g} | "
@@ -45,17 +45,34 @@ def operating_point(kit_name, root="."):
     print("\n".join(lines))
 
 
+def tables(kit_name, workers=None, root="."):
+    sweeps.build(kit_name, root, workers)
+
+
+def plot(kit_name, root="."):
+    from . import plots
+    for path in plots.draw(kit_name, root):
+        print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="goorc", description="Sizes, draws and signs off the pulse correlator.")
     steps = parser.add_subparsers(dest="step", required=True)
     for name, text in (("size", "design intent to sizes.json and bias.spice"),
                        ("schematic", "sizes.json to the xschem schematic, symbol and LVS netlist"),
-                       ("op", "the balanced operating point of the schematic at the typical corner")):
+                       ("op", "the balanced operating point of the schematic at the typical corner"),
+                       ("tables", "gm/ID tables of every corner and the Pelgrom coefficients, into build/tables"),
+                       ("plot", "curves of the typical-corner tables, into docs/figures")):
         step = steps.add_parser(name, help=text)
         step.add_argument("kit")
+        if name == "tables":
+            step.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side (default: every core)")
     args = parser.parse_args(argv)
     try:
-        {"size": size, "schematic": draw_schematic, "op": operating_point}[args.step](args.kit)
+        if args.step == "tables":
+            tables(args.kit, args.jobs)
+        else:
+            {"size": size, "schematic": draw_schematic, "op": operating_point, "plot": plot}[args.step](args.kit)
     except DesignError as error:
         print(f"goorc {args.step}: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,54 @@
+import math
+from pathlib import Path
+
+import numpy as np
+from matplotlib.figure import Figure
+
+from . import kits, lookup
+
+WIDTH_UM = 2.0
+SHOWN_CURRENT = 1e-9
+
+
+def draw(kit_name, root="."):
+    """PNG curves of each device at the typical corner, one line per table length."""
+    kit = kits.kit(kit_name)
+    root = Path(root)
+    folder = root / "docs" / "figures"
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for device in ("nmos", "pmos"):
+        table = lookup.Table.open(kit.name, "tt", device, root=root)
+        vds = kit.vdd / 2
+        figure = Figure(figsize=(10, 8), dpi=100)
+        panels = figure.subplots(2, 2)
+        for length in table.axes["length"]:
+            curves = table.curves(length, WIDTH_UM, vds, 0.0)
+            vgs = table.axes["vgs"]
+            gm_id = curves["gm"] / curves["id"]
+            peak = int(np.argmax(gm_id))
+
+            # the falling side of gm/ID, above a current that a design would use
+            falling = (np.arange(len(vgs)) >= peak) & (curves["id"] >= SHOWN_CURRENT)
+            label = f"L = {length:g} um"
+            panels[0, 0].plot(vgs[1:], gm_id[1:], label=label)
+            panels[0, 1].semilogy(gm_id[falling], curves["id"][falling], label=label)
+            panels[1, 0].semilogy(gm_id[falling], curves["gm"][falling] / (2 * math.pi * curves["cgg"][falling]), label=label)
+            panels[1, 1].semilogy(gm_id[falling], curves["gm"][falling] / curves["gds"][falling], label=label)
+
+        for panel, (xlabel, ylabel) in zip(panels.flat, (("|VGS| (V)", "gm/ID (1/V)"), ("gm/ID (1/V)", "ID/W (A/um)"),
+                                                         ("gm/ID (1/V)", "fT (Hz)"), ("gm/ID (1/V)", "gm/gds"))):
+            panel.set_xlabel(xlabel)
+            panel.set_ylabel(ylabel)
+            panel.grid(True, which="both", alpha=0.3)
+        panels[0, 0].legend(fontsize=8)
+        figure.suptitle(f"{kit.models[device]} at tt, 27 C, W = {WIDTH_UM:g} um per finger, "
+                        f"|VDS| = {vds:g} V, VSB = 0 V")
+        source = (root / "build" / "tables" / kit.name / f"tt-{device}.npz").relative_to(root)
+        figure.text(0.01, 0.005, f"made by goorc plot {kit.name} from {source.as_posix()}, ngspice {table.meta.get('ngspice', '?')}",
+                    fontsize=8)
+        figure.tight_layout(rect=(0, 0.02, 1, 0.97))
+        path = folder / f"{kit.name}-{device}.png"
+        figure.savefig(path, metadata={"Software": None})
+        written.append(path)
+    return written

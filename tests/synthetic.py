@@ -1,0 +1,59 @@
+import json
+import math
+
+import numpy as np
+
+from goorc import lookup
+
+AXES = {
+    "length": np.array([0.15, 0.25, 0.5, 1.0]),
+    "width": np.array([0.42, 1.0, 5.0]),
+    "vsb": np.array([0.0, 0.4, 0.8]),
+    "vds": np.array([0.05, 0.1, 0.2, 0.4, 0.9, 1.8]),
+    "vgs": np.round(np.arange(0, 73) * 0.025, 6),
+}
+SLOPE = 1.3
+THERMAL = 0.02585
+MOBILITY_COX = 300e-6
+CHANNEL_MODULATION = 0.1
+
+
+def threshold(vsb):
+    return 0.45 + 0.2 * (np.sqrt(0.7 + vsb) - math.sqrt(0.7))
+
+
+def device(length, width, vds, vsb, vgs, narrow=0.3):
+    """EKV drain current and its derivatives per um of width; narrow sets how ID/W moves with 1/W."""
+    specific = 2 * SLOPE * MOBILITY_COX * THERMAL ** 2 / length * (1 + narrow / width)
+    x = (vgs - threshold(vsb)) / (2 * SLOPE * THERMAL)
+    soft = np.logaddexp(0, x)
+    drive = 1 + CHANNEL_MODULATION * vds
+    current = specific * soft ** 2 * drive
+    gm = specific * 2 * soft / (1 + np.exp(-x)) / (2 * SLOPE * THERMAL) * drive
+    return {"id": current, "gm": gm, "gds": specific * soft ** 2 * CHANNEL_MODULATION, "gmb": 0.2 * gm,
+            "cgg": 8e-15 * length + 0 * vgs, "cgd": 0.3e-15 + 0 * vgs, "cdd": 0.5e-15 + 0 * vgs, "vth": threshold(vsb) + 0 * vgs}
+
+
+def write(path, kit="sky130", corner="tt", device_name="nmos", narrow=0.3):
+    """A small table of the EKV device in the form goorc tables writes."""
+    shape = tuple(len(AXES[name]) for name in ("length", "width", "vsb", "vds", "vgs"))
+    values = {quantity: np.zeros(shape, dtype=np.float32) for quantity in lookup.QUANTITIES}
+    for i, length in enumerate(AXES["length"]):
+        for j, width in enumerate(AXES["width"]):
+            for m, vsb in enumerate(AXES["vsb"]):
+                for k, vds in enumerate(AXES["vds"]):
+                    point = device(length, width, vds, vsb, AXES["vgs"], narrow)
+                    for quantity in lookup.QUANTITIES:
+                        scale = width if quantity in lookup.PER_WIDTH else 1
+                        values[quantity][i, j, m, k] = point[quantity] * scale
+    meta = {"kit": kit, "device": device_name, "corner": corner, "made_by": "tests/synthetic.py"}
+    with open(path, "wb") as stream:
+        np.savez(stream, meta=np.array(json.dumps(meta)), **AXES, **values)
+    return path
+
+
+def raw_bytes(names, values, flags="real"):
+    lines = ["Title: test", "Date: today", "Plotname: DC transfer characteristic", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {values.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    return ("\n".join(lines) + "\nBinary:\n").encode() + values.astype("<f8").tobytes()

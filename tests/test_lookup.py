@@ -1,0 +1,333 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import synthetic
+from goorc import DesignError, kits, lookup, pelgrom, spice, sweeps
+
+LIMITS = Path(__file__).parents[1] / "signoff" / "sky130.limits.toml"
+
+
+@pytest.fixture
+def table_root(tmp_path):
+    folder = tmp_path / "build" / "tables" / "sky130"
+    folder.mkdir(parents=True)
+    synthetic.write(folder / "tt-nmos.npz")
+    return tmp_path
+
+
+def exact(length, width, vds, vsb, gm_id, narrow=0.3):
+    """ID/W of the EKV device at the VGS where its gm/ID equals gm_id."""
+    from scipy.optimize import brentq
+
+    def ratio(vgs):
+        point = synthetic.device(length, width, vds, vsb, np.array([vgs]), narrow)
+        return float(point["gm"][0] / point["id"][0]) - gm_id
+
+    vgs = brentq(ratio, 0.0, 1.8, xtol=1e-9)
+    return vgs, float(synthetic.device(length, width, vds, vsb, np.array([vgs]), narrow)["id"][0])
+
+
+def test_bracket_weights_in_log_length():
+    picks = lookup.bracket(np.array([0.15, 0.18, 0.25]), 0.2, "length")
+    share = math.log(0.2 / 0.18) / math.log(0.25 / 0.18)
+    assert [index for index, _ in picks] == [1, 2]
+    assert picks[0][1] == pytest.approx(1 - share) and picks[1][1] == pytest.approx(share)
+
+
+def test_bracket_weights_in_one_over_width():
+    picks = lookup.bracket(np.array([1.0, 2.0, 5.0]), 3.0, "width")
+    share = (1 / 3.0 - 1 / 2.0) / (1 / 5.0 - 1 / 2.0)
+    assert [index for index, _ in picks] == [1, 2]
+    assert picks[0][1] == pytest.approx(1 - share) and picks[1][1] == pytest.approx(share)
+
+
+def test_bracket_on_a_table_point_takes_that_point():
+    assert lookup.bracket(np.array([0.05, 0.1, 0.2]), 0.1, "vds") == [(1, 1.0)]
+    assert lookup.bracket(np.array([0.0, 0.4, 0.8]), 0.0, "vsb") == [(0, 1.0)]
+
+
+@pytest.mark.parametrize("narrow", [0.3, -0.3])
+def test_width_between_unequal_neighbours_in_both_orders(tmp_path, narrow):
+    # narrow = 0.3 makes ID/W fall with width and -0.3 makes it rise, so a swapped bracket or weight shows
+    folder = tmp_path / "build" / "tables" / "sky130"
+    folder.mkdir(parents=True)
+    synthetic.write(folder / "tt-nmos.npz", narrow=narrow)
+    table = lookup.Table.open("sky130", "tt", "nmos", root=tmp_path)
+    point = table.at(0.25, 2.0, 0.4, 0.0, 15.0)
+    vgs, current = exact(0.25, 2.0, 0.4, 0.0, 15.0, narrow)
+    assert point.id_per_width == pytest.approx(current, rel=2e-3)
+    assert point.vgs == pytest.approx(vgs, abs=1e-3)
+
+
+@pytest.mark.parametrize("vds", [0.15, 0.7])
+def test_vds_between_unequal_neighbours(table_root, vds):
+    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    _, current = exact(0.5, 1.0, vds, 0.0, 12.0)
+    assert table.at(0.5, 1.0, vds, 0.0, 12.0).id_per_width == pytest.approx(current, rel=2e-3)
+
+
+def test_length_between_table_lengths(table_root):
+    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    _, current = exact(0.3, 1.0, 0.9, 0.0, 10.0)
+    assert table.at(0.3, 1.0, 0.9, 0.0, 10.0).id_per_width == pytest.approx(current, rel=2e-3)
+
+
+def test_vsb_between_table_points(table_root):
+    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    vgs, current = exact(0.5, 1.0, 0.9, 0.3, 10.0)
+    point = table.at(0.5, 1.0, 0.9, 0.3, 10.0)
+    assert point.id_per_width == pytest.approx(current, rel=0.01)
+    assert point.vgs == pytest.approx(vgs, abs=2e-3)
+
+
+def test_figures_of_a_point(table_root):
+    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    point = table.at(0.5, 1.0, 0.9, 0.0, 10.0)
+    truth = synthetic.device(0.5, 1.0, 0.9, 0.0, np.array([point.vgs]))
+    assert point.gm_per_width / point.id_per_width == pytest.approx(10.0, rel=1e-4)
+    assert point.gm_gds == pytest.approx(float(truth["gm"][0] / truth["gds"][0]), rel=5e-3)
+    assert point.ft == pytest.approx(float(truth["gm"][0]) / (2 * math.pi * 8e-15 * 0.5), rel=5e-3)
+    assert point.cgg_per_width == pytest.approx(4e-15, rel=1e-4)
+    assert table.gm_id(0.5, 1.0, 0.9, 0.0, point.vgs) == pytest.approx(10.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("axis, low, high", [("length", 0.149, 1.001), ("width", 0.419, 5.001),
+                                             ("vds", 0.049, 1.801), ("vsb", -0.001, 0.801)])
+def test_point_just_past_each_edge_refused(table_root, axis, low, high):
+    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    point = {"length": 0.5, "width": 1.0, "vds": 0.9, "vsb": 0.0}
+    for value in (low, high):
+        with pytest.raises(DesignError, match=f"{axis} .* is outside the table"):
+            table.at(**{**point, axis: value}, gm_id=10.0)
+
+
+def test_gm_id_and_vgs_past_the_curve_refused(table_root):
+    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    top = table.gm_id(0.5, 1.0, 0.9, 0.0, 0.0)
+    bottom = table.gm_id(0.5, 1.0, 0.9, 0.0, 1.8)
+    with pytest.raises(DesignError, match="gm/ID .* is outside the table"):
+        table.at(0.5, 1.0, 0.9, 0.0, top * 1.001)
+    with pytest.raises(DesignError, match="gm/ID .* is outside the table"):
+        table.at(0.5, 1.0, 0.9, 0.0, bottom * 0.999)
+    for vgs in (-0.001, 1.801):
+        with pytest.raises(DesignError, match="VGS .* is outside the table"):
+            table.gm_id(0.5, 1.0, 0.9, 0.0, vgs)
+
+
+@pytest.mark.parametrize("damage", ["bytes", "truncated", "quantity", "axis"])
+def test_garbled_table_refused(table_root, damage):
+    path = table_root / "build" / "tables" / "sky130" / "tt-nmos.npz"
+    if damage == "bytes":
+        path.write_bytes(b"this is not a table\n")
+    elif damage == "truncated":
+        path.write_bytes(path.read_bytes()[:5000])
+    else:
+        with np.load(path) as data:
+            arrays = {name: data[name] for name in data.files}
+        if damage == "quantity":
+            del arrays["gm"]
+        else:
+            arrays["vds"] = arrays["vds"][::-1]
+        with open(path, "wb") as stream:
+            np.savez(stream, **arrays)
+    with pytest.raises(DesignError, match="garbled table"):
+        lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+
+
+def test_missing_table_refused(tmp_path):
+    with pytest.raises(DesignError, match="no such table; run goorc tables sky130"):
+        lookup.Table.open("sky130", "tt", "nmos", root=tmp_path)
+
+
+@pytest.mark.parametrize("field, written", [("kit", "sg13g2"), ("corner", "ss"), ("device_name", "pmos")])
+def test_table_of_another_kit_corner_or_device_refused(tmp_path, field, written):
+    folder = tmp_path / "build" / "tables" / "sky130"
+    folder.mkdir(parents=True)
+    synthetic.write(folder / "tt-nmos.npz", **{field: written})
+    with pytest.raises(DesignError, match=f"not '{ {'device_name': 'nmos', 'kit': 'sky130', 'corner': 'tt'}[field] }'"):
+        lookup.Table.open("sky130", "tt", "nmos", root=tmp_path)
+
+
+def test_nokit_refused(tmp_path):
+    with pytest.raises(DesignError, match="unknown kit 'nokit'"):
+        lookup.Table.open("nokit", "tt", "nmos", root=tmp_path)
+    with pytest.raises(DesignError, match="unknown kit 'nokit'"):
+        lookup.pelgrom("nokit", "nmos", 0.5, root=tmp_path)
+    with pytest.raises(DesignError, match="unknown kit 'nokit'"):
+        sweeps.build("nokit", tmp_path)
+
+
+def pelgrom_record(path, rows, kit="sky130"):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    record = {"kit": kit, "devices": {"nmos": {"coefficients": [
+        {"length_um": length, "a_vt_mv_um": a_vt, "a_beta_pct_um": a_beta} for length, a_vt, a_beta in rows]}}}
+    path.write_text(json.dumps(record))
+
+
+@pytest.mark.parametrize("values", [(8.0, 5.0), (5.0, 8.0)])
+def test_pelgrom_between_unequal_neighbours_in_both_orders(tmp_path, values):
+    pelgrom_record(tmp_path / "build" / "tables" / "sky130" / "pelgrom.json",
+                   [(0.15, values[0], 1.0), (0.5, values[1], 2.0)])
+    share = (1 / 0.3 - 1 / 0.15) / (1 / 0.5 - 1 / 0.15)
+    a_vt, a_beta = lookup.pelgrom("sky130", "nmos", 0.3, root=tmp_path)
+    assert a_vt == pytest.approx(values[0] + share * (values[1] - values[0]))
+    assert a_beta == pytest.approx(1.0 + share)
+
+
+def test_pelgrom_without_beta_coefficient(tmp_path):
+    pelgrom_record(tmp_path / "build" / "tables" / "sky130" / "pelgrom.json", [(0.15, 8.0, None), (0.5, 5.0, None)])
+    assert lookup.pelgrom("sky130", "nmos", 0.15, root=tmp_path) == (8.0, None)
+
+
+def test_pelgrom_refusals(tmp_path):
+    path = tmp_path / "build" / "tables" / "sky130" / "pelgrom.json"
+    with pytest.raises(DesignError, match="no Pelgrom coefficients"):
+        lookup.pelgrom("sky130", "nmos", 0.5, root=tmp_path)
+    pelgrom_record(path, [(0.15, 8.0, None), (0.5, 5.0, None)])
+    for length in (0.149, 0.501):
+        with pytest.raises(DesignError, match="length .* is outside the table"):
+            lookup.pelgrom("sky130", "nmos", length, root=tmp_path)
+    path.write_text('{"kit": "sky130", "devices": {"nmos": ')
+    with pytest.raises(DesignError, match="garbled Pelgrom coefficients"):
+        lookup.pelgrom("sky130", "nmos", 0.5, root=tmp_path)
+    pelgrom_record(path, [(0.15, 8.0, None), (0.5, 5.0, None)], kit="sg13g2")
+    with pytest.raises(DesignError, match="of kit 'sg13g2', not 'sky130'"):
+        lookup.pelgrom("sky130", "nmos", 0.5, root=tmp_path)
+
+
+def pairs(shift_vt, shift_beta, count=20):
+    """EKV curves of pairs whose second device is shifted by the given threshold and current factor."""
+    vgs = np.round(np.arange(0, 361) * 0.005, 6)
+    first = [synthetic.device(0.5, 1.0, 0.9, 0.0, vgs) for _ in range(count)]
+    second = [synthetic.device(0.5, 1.0, 0.9, 0.0, vgs - shift_vt) for _ in range(count)]
+    return (vgs, np.array([row["id"] for row in first]), np.array([row["id"] * (1 + shift_beta) for row in second]),
+            np.array([row["gm"] for row in first]), np.array([row["gm"] * (1 + shift_beta) for row in second]))
+
+
+@pytest.mark.parametrize("shift_vt, shift_beta", [(0.004, 0.0), (0.0, 0.02), (-0.003, 0.01)])
+def test_decompose_recovers_known_shifts(shift_vt, shift_beta):
+    # the second device is the shifted one, and a pair's mismatch is first minus second
+    threshold, beta = pelgrom.decompose(*pairs(shift_vt, shift_beta))
+    assert np.mean(threshold) == pytest.approx(-shift_vt, abs=2e-4)
+    assert np.mean(beta) == pytest.approx(-shift_beta, abs=2e-3)
+
+
+def test_decompose_refuses_a_dead_device():
+    vgs, current_a, current_b, gm_a, gm_b = pairs(0.0, 0.0)
+    current_b[3] = 0.0
+    with pytest.raises(DesignError, match="not positive"):
+        pelgrom.decompose(vgs, current_a, current_b, gm_a, gm_b)
+
+
+def test_raw_file_read(tmp_path):
+    values = np.array([[0.0, 1.0, 2.0], [0.5, 3.0, 4.0]])
+    path = tmp_path / "a.raw"
+    path.write_bytes(synthetic.raw_bytes(["v(v-sweep)", "i(@m.x1.mnfet[id])", "@m.x1.mnfet[gm]"], values))
+    vectors = spice.read_raw(path)
+    assert list(vectors) == ["v(v-sweep)", "@m.x1.mnfet[id]", "@m.x1.mnfet[gm]"]
+    assert vectors["@m.x1.mnfet[gm]"].tolist() == [2.0, 4.0]
+
+
+@pytest.mark.parametrize("damage", ["truncated", "complex", "no binary", "variable line", "missing"])
+def test_garbled_raw_file_refused(tmp_path, damage):
+    values = np.array([[0.0, 1.0], [0.5, 3.0]])
+    path = tmp_path / "a.raw"
+    text = synthetic.raw_bytes(["v(v-sweep)", "@m.x1.mnfet[gm]"], values, "complex" if damage == "complex" else "real")
+    if damage == "truncated":
+        text = text[:-4]
+    elif damage == "no binary":
+        text = text.replace(b"Binary:\n", b"Values:\n")
+    elif damage == "variable line":
+        text = text.replace(b"\t1\t@m", b"\t7\t@m")
+    if damage != "missing":
+        path.write_bytes(text)
+    with pytest.raises(DesignError):
+        spice.read_raw(path)
+
+
+def test_corners_from_the_limits_file(tmp_path):
+    found = sweeps.corners(LIMITS)
+    assert [corner["name"] for corner in found] == ["tt", "ss", "ff", "sf", "fs"]
+    assert found[1] == {"name": "ss", "process": "ss", "vdd": 1.62, "temp": 85.0}
+    (tmp_path / "garbled.toml").write_text("[[corner]\nname = ")
+    (tmp_path / "short.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\n')
+    (tmp_path / "none.toml").write_text('kind = "analog"\n')
+    for name, message in (("garbled.toml", "garbled limits file"), ("short.toml", "lacks a name, process, vdd or temp"),
+                          ("none.toml", "no corners"), ("absent.toml", "can't be read")):
+        with pytest.raises(DesignError, match=message):
+            sweeps.corners(tmp_path / name)
+
+
+def test_sweep_axes_cover_the_highest_supply():
+    grid = sweeps.axes(kits.kit("sky130"), sweeps.corners(LIMITS))
+    assert grid["top"] == pytest.approx(2.0)
+    assert grid["vgs"][-1] == pytest.approx(2.0) and len(grid["vgs"]) == 81
+    kept = grid["swept_vds"][grid["vds_kept"]]
+    assert kept[:7].tolist() == pytest.approx([0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4])
+    assert kept[-1] == pytest.approx(2.0) and len(kept) == 23
+    assert grid["vsb"].tolist() == pytest.approx([0.0, 0.2, 0.4, 0.6, 0.8])
+
+
+def test_sweep_deck_signs_for_pmos():
+    kit = kits.kit("sky130")
+    grid = sweeps.axes(kit, sweeps.corners(LIMITS))
+    text = sweeps.deck(kit, {"name": "ss", "process": "ss", "vdd": 1.62, "temp": 85.0}, "pmos", grid)
+    assert "dc vg 0 -2 -0.025 vd -0.05 -2 -0.05" in text
+    assert "alter vb dc=0.8" in text and "alter vb dc=0\n" in text
+    assert ".temp 85" in text and text.count(" sky130_fd_pr__pfet_01v8 l=") == len(kit.table_lengths) * len(kit.table_widths)
+    assert "sky130.lib.spice ss\n" in text
+
+
+def test_collect_puts_vds_outside_and_vgs_inside(tmp_path):
+    # each vector holds 1000 VDS + VGS, so a swapped sweep order or a wrong kept VDS shows in the table
+    kit = kits.kit("sky130")
+    grid = {"length": np.array([0.15]), "width": np.array([1.0]), "vsb": np.array([0.0, 0.4]),
+            "vgs": np.array([0.0, 0.5, 1.0]), "swept_vds": np.array([0.1, 0.2, 0.3, 0.4]),
+            "vds_kept": np.array([True, False, True, True])}
+    vds, vgs = np.meshgrid(grid["swept_vds"], grid["vgs"], indexing="ij")
+    pattern = (1000 * vds + vgs).ravel()
+    names = sorted({name for sums in kit.op_sums.values() for _, name in sums})
+    probes = [kit.op_vector.format(instance="x0_0", model=kit.models["nmos"], name=name) for name in names]
+    for k, vsb in enumerate(grid["vsb"]):
+        columns = [pattern] + [pattern * (1 + vsb) if name == "id" else np.zeros_like(pattern) for name in names]
+        (tmp_path / f"sweep{k}.raw").write_bytes(synthetic.raw_bytes(["v(v-sweep)", *probes], np.array(columns).T))
+    table = sweeps.collect(kit, "nmos", grid, tmp_path)
+    assert table["id"].shape == (1, 1, 2, 3, 3)
+    assert table["id"][0, 0, 0, :, 1].tolist() == pytest.approx([100.5, 300.5, 400.5])
+    assert table["id"][0, 0, 1, 2, :].tolist() == pytest.approx([560.0, 560.7, 561.4])
+
+
+def test_collect_refuses_a_missing_vector(tmp_path):
+    kit = kits.kit("sky130")
+    grid = {"length": np.array([0.15]), "width": np.array([1.0]), "vsb": np.array([0.0]),
+            "vgs": np.array([0.0, 0.5]), "swept_vds": np.array([0.1]), "vds_kept": np.array([True])}
+    (tmp_path / "sweep0.raw").write_bytes(synthetic.raw_bytes(["v(v-sweep)"], np.array([[0.0], [0.5]])))
+    with pytest.raises(DesignError, match="has no vector"):
+        sweeps.collect(kit, "nmos", grid, tmp_path)
+
+
+@pytest.mark.parametrize("sigmas", [(12.0, 5.0), (5.0, 12.0)])
+def test_pelgrom_coefficient_is_the_geometric_mean(sigmas):
+    # by hand: sigma times the root of the area is 12 and 10 (or 5 and 24), whose geometric mean is the coefficient
+    kit = kits.kit("sg13g2")
+    rows = []
+    for length in kit.pelgrom_lengths:
+        for width, sigma in zip((1.0 / length, 4.0 / length), sigmas):
+            rows.append({"width_um": width, "length_um": length, "sigma_vt_mv": sigma, "sigma_beta_pct": sigma / 10})
+    found = pelgrom.coefficients(kit, rows)
+    expected = math.sqrt(sigmas[0] * 1.0 * sigmas[1] * 2.0)
+    assert [row["a_vt_mv_um"] for row in found] == pytest.approx([expected] * len(kit.pelgrom_lengths))
+    assert found[0]["a_beta_pct_um"] == pytest.approx(expected / 10)
+    assert pelgrom.coefficients(kits.kit("sky130"), [{**row, "length_um": length} for row in rows[:2]
+                                                     for length in kits.kit("sky130").pelgrom_lengths])[0]["a_beta_pct_um"] is None
+
+
+def test_pelgrom_coefficient_needs_two_widths():
+    kit = kits.kit("sg13g2")
+    rows = [{"width_um": 2.0, "length_um": length, "sigma_vt_mv": 5.0, "sigma_beta_pct": 0.5} for length in kit.pelgrom_lengths]
+    with pytest.raises(DesignError, match="1 mismatch widths at L 0.13 um"):
+        pelgrom.coefficients(kit, rows)

@@ -1,8 +1,8 @@
 # Goorc
 
-Goorc sizes, draws and signs off the coherent pulse correlator of an impulse radar receiver. The correlator is a double-balanced Gilbert-cell multiplier whose PMOS load, a diode-connected pair beside a cross-connected pair, adds positive feedback, and whose own output capacitance integrates the product. The block is carried on SKY130 at 1.8 V. SG13G2 at 1.2 V follows.
+Goorc sizes, draws and signs off the coherent pulse correlator of an impulse radar receiver. The correlator is a double-balanced Gilbert-cell multiplier whose PMOS load, a diode-connected pair beside a cross-connected pair, adds positive feedback, and whose own output capacitance integrates the product. The block is carried on SKY130 at 1.8 V. SG13G2 at 1.2 V follows, and its device tables are built already.
 
-The tool is a Python package, `goorc`. It reads the design intent of a kit, writes the sizes, the bench parameters and an xschem schematic and symbol, and has xschem netlist the schematic for LVS. Magic draws the layout with the kit's device generators and writes the LEF.
+The tool is a Python package, `goorc`. It sweeps each kit's devices into gm/ID tables with their Pelgrom coefficients. It reads the design intent of a kit, writes the sizes, the bench parameters and an xschem schematic and symbol, and has xschem netlist the schematic for LVS. Magic draws the layout with the kit's device generators and writes the LEF.
 
 ## Commands
 
@@ -11,25 +11,25 @@ On a fresh machine, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | builds the SKY130 correlator from source and signs it off |
-| `make test` | runs the tests |
+| `make test` | builds the device tables of both kits if they are missing or stale, then runs the tests |
 
-`make KIT=sky130 build` stops before the sign-off. `make views` copies a rebuilt LEF over the committed one after a layout change. `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
+`make KIT=sky130 build` stops before the sign-off. `make tables KIT=sg13g2` builds the gm/ID tables and Pelgrom coefficients of a kit into `build/tables/`, and `make plots KIT=...` draws their typical-corner curves into `docs/figures/`. `docs/tables.md` describes the tables and the lookup. `make views` copies a rebuilt LEF over the committed one after a layout change. `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
 
 ## Required tools
 
-Python 3.11 with the packages of `pyproject.toml` (numpy, scipy, jinja2 and pytest, installed by `pip install -e ".[test]"`), GNU make, ngspice, xschem, Magic, netgen, KLayout, the kits under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff run signoff/sky130.toml` runs DRC, LVS, extraction, the LEF check and every specification row on the extracted block. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+Python 3.11 with the packages of `pyproject.toml` (numpy, scipy, jinja2, matplotlib and pytest, installed by `pip install -e ".[test]"`), GNU make, ngspice, xschem, Magic, netgen, KLayout, the kits under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff run signoff/sky130.toml` runs DRC, LVS, extraction, the LEF check and every specification row on the extracted block. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `goorc/` | the package: kits, design intent, sizes, schematic writer, command line |
+| `goorc/` | the package: kits, device sweeps and lookup, design intent, sizes, schematic writer, command line |
 | `templates/` | jinja2 templates of the xschem schematic and symbol |
 | `design/sky130/` | design intent, Magic layout generator, committed LEF |
 | `benches/` | the locked stimulus and the detect, reject and reset benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `docs/` | the block's report and the review table |
+| `docs/` | the block's report, the device tables' description, the review table, and the curves in `docs/figures/` |
 | `doc/` | the cases of the second design review that held |
 
 ## Open items
