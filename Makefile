@@ -1,6 +1,9 @@
 KIT ?= sky130
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+
+# the packages that goorc imports, installed once for each interpreter that PYTHON names
+PYTHON_STAMP = build/python/$(subst /,-,$(shell command -v $(PYTHON) || echo missing)).stamp
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD = build/$(KIT)
 
@@ -10,6 +13,11 @@ TABLE_SOURCES = goorc/sweeps.py goorc/pelgrom.py goorc/spice.py goorc/kits.py
 .PHONY: all build sizes schematic layout tables plots signoff test views clean
 
 all: signoff
+
+$(PYTHON_STAMP): pyproject.toml
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
 
 sizes: $(BUILD)/sizes.json
 
@@ -21,16 +29,16 @@ build: sizes schematic layout
 
 tables: build/tables/$(KIT)/build.json
 
-build/tables/%/build.json: signoff/%.limits.toml $(TABLE_SOURCES)
+build/tables/%/build.json: signoff/%.limits.toml $(TABLE_SOURCES) | $(PYTHON_STAMP)
 	$(PYTHON) -m goorc tables $* --jobs $(JOBS)
 
-plots: tables
+plots: tables | $(PYTHON_STAMP)
 	$(PYTHON) -m goorc plot $(KIT)
 
-$(BUILD)/sizes.json $(BUILD)/bias.spice &: design/$(KIT)/correlator.toml $(wildcard goorc/*.py)
+$(BUILD)/sizes.json $(BUILD)/bias.spice &: design/$(KIT)/correlator.toml $(wildcard goorc/*.py) | $(PYTHON_STAMP)
 	$(PYTHON) -m goorc size $(KIT)
 
-$(BUILD)/correlator.spice $(BUILD)/correlator.sch $(BUILD)/correlator.sym &: $(BUILD)/sizes.json $(wildcard templates/*.j2)
+$(BUILD)/correlator.spice $(BUILD)/correlator.sch $(BUILD)/correlator.sym &: $(BUILD)/sizes.json $(wildcard templates/*.j2) | $(PYTHON_STAMP)
 	$(PYTHON) -m goorc schematic $(KIT)
 
 $(BUILD)/correlator.gds: $(BUILD)/sizes.json design/$(KIT)/layout.tcl
@@ -44,7 +52,7 @@ $(BUILD)/correlator.lef: $(BUILD)/correlator.gds design/$(KIT)/lef.tcl
 signoff: build
 	signoff run signoff/$(KIT).toml
 
-test: build/tables/sky130/build.json build/tables/sg13g2/build.json
+test: build/tables/sky130/build.json build/tables/sg13g2/build.json | $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # copies the built LEF over the committed one after a layout change

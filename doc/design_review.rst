@@ -1,41 +1,144 @@
-Design review cases
-===================
+Design review
+=============
 
-These are the cases of the second review of the plan that held when simulated. Each gives the
-case in brief, the run that showed it, and what the project does about it.
+Every finding of the reviews of the plan, one row each, named as in the review. A finding is of
+high severity when, unfixed, a block or a CI run would pass while wrong or could not pass at all,
+of medium severity when a check or budget would fail loudly, and of low severity when only a
+planted fault is at stake. A part named by its key in ``signoff/pending`` is not built yet, and the
+finding's test or run comes with it.
 
-Reset row without a working switch
-----------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 27 25
 
-The reset row is meant to start from a 400 mVpp detection, but the plan set no level at the
-reset edge and checked none. A block that leaks its charge between the sampling instant and the
-reset edge then meets the row with a switch that never turns on.
-
-The run ``signoff sim signoff/sky130.toml reset --schematic --corner tt,ss,ff,sf,fs --at push_gain=0``
-on a copy of the repository with ``tests/faults/dead_reset.patch`` applied shows it. With the
-strong echo alone and the switch's gate on vss, the output is 80 to 174 mV at the reset edge,
-never 400 mV, and 20 ns later it has leaked to 7.6 mV at ss and 14.4 mV at sf, under the 20 mV
-limit.
-
-The reset bench now adds a bench current that pushes the differential output up to about 450 mV
-between the sampling instant and the reset edge. It prints the level at the edge as ``edge_mv``
-and prints no ``after_mv`` when that level is under 400 mV, so the row then has no value and
-fails. The planted fault ``dead_reset`` ties the switch's gate to vss in the circuit table that
-both the schematic and the layout read, and the sign-off must miss ``spec:reset`` with it.
-
-Offset bound taken from the aligned charge
-------------------------------------------
-
-The bound on the offset current that the load-window study starts from uses the charge of an
-aligned echo. The offset row has the echo 2 ns early or late. For two triangular envelopes 4 ns
-wide, the integral of their product is 4/3 ns when aligned and 1/3 ns when 2 ns apart, so a
-linear multiplier keeps a quarter of the charge, and ideal hard switching keeps half. The bound
-for the offset row is therefore up to four times tighter than the plan's figure.
-
-In the sign-off run named in the SKY130 report, the extracted detect bench at tt gives 17.3 mV
-for the early echo and 17.1 mV for the late one, against 54.2 mV aligned. The present design thus
-keeps 0.32 of the aligned detection, between the quarter and the half.
-
-The load-window study is not built yet. Its entry in ``signoff/pending`` carries the rule: the
-bound takes the smaller of the early and late echo charges, computed with the quad's simulated
-switching curve, each with its own delay to the sampling instant.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The rejection rows under mismatch need an offset referred to the input near 150 uV, which
+       may be out of reach within the current and area limits.
+     - high
+     - The load-window study starts from this bound with the limits fixed, and reads each kit's
+       Pelgrom coefficients from fixed-seed mismatch runs of the tables step.
+     - The coefficients are checked by ``tests/test_tables.py`` against a separate mismatch set
+       and the kits' own mismatch parameters. The bound is goorc:load_window. The missed rows stand
+       in ``signoff/pending`` with their best figure.
+   * - B2
+     - CI overruns 60 minutes on 2 cores at 60 s a run.
+     - high
+     - signoff runs its simulations side by side and shares runs between rows. The benches stride
+       through the idle window.
+     - Run times in ``doc/correlator-sky130.md``. The summed budget is R5.
+   * - B3, O2
+     - CI runs the tests before the tables and sizes they read exist.
+     - high
+     - ``.ci/run`` builds the tables, sizes, schematic and layout first, then runs the tests, and
+       fails on a failing test that is not a listed miss. ``make test`` builds the tables it
+       needs.
+     - ``.ci/run``.
+   * - B4
+     - One ngspice process per sweep spends the table budget on loading the models.
+     - medium
+     - One ngspice process per kit, corner and device sweeps every length and width side by side.
+     - ``goorc tables``, with its build time in ``doc/tables.md``.
+   * - O1
+     - Widths rounded as totals are drawn per finger, off grid on SKY130 and without contacts on
+       SG13G2.
+     - high
+     - The finger width is the sized and rounded quantity, and the total is fingers times finger
+       width everywhere.
+     - ``tests/test_intent.py`` and ``tests/test_schematic.py``. The SG13G2 10 nm rule is
+       goorc:schematic_sg13g2.
+   * - O3
+     - One predicted point at nominal supply, a relative test of a switch carrying no current, and
+       a quad that is not switching make the prediction test fail on a correct design.
+     - medium
+     - A prediction at each corner's process, temperature and supply, 10% on non-zero currents
+       and gm only, and the reset switch tested by its on-conductance.
+     - goorc:prediction.
+   * - O4, L3
+     - The xschem view is not tied to what is signed off, and an empty HOME breaks the kits
+       silently.
+     - high
+     - LVS reads xschem's netlist of the generated schematic, written with the kit's xschemrc and
+       refused on IS MISSING or another device count. Every ngspice run of the project reads a
+       ``.spiceinit`` written into its run folder.
+     - ``tests/test_schematic.py``, and ``.ci/run`` with an empty HOME.
+   * - L1
+     - Corner rejection runs without mismatch cannot see a latch.
+     - high
+     - Mismatch rows at ss and ff, and the sizing tool keeps k below k* at every corner.
+     - The locked rows ``reject_*_mc_extremes``. The k* check is goorc:sizing.
+   * - L2
+     - A wildcard pending row hides a regression.
+     - medium
+     - ``signoff/pending`` names each row and fault.
+     - ``signoff lock`` and each sign-off run.
+   * - L4
+     - Tables without a width axis misread narrow SKY130 fingers by a third.
+     - high
+     - Finger width is a table axis at the kit's bin edges, and the lookup refuses a width outside
+       the table.
+     - ``tests/test_lookup.py`` and the lookup at W = 4.75 um against a fresh operating point in
+       ``tests/test_tables.py``.
+   * - L5
+     - A row out of reach cannot stand at a release.
+     - medium
+     - Three attempt records under ``doc/attempts/``, and the lock's owner marks the row.
+     - goorc:load_window.
+   * - O5
+     - The narrowed reset switch may still meet the reset row.
+     - low
+     - The patch narrows the switch to one finger at the kit's minimum width, and a miss stays
+       listed with its figure.
+     - The ``narrow_reset`` fault of ``signoff/sky130.toml``.
+   * - R1
+     - A kit without a layout fails sign-off on its own pending rows for checks that signoff
+       marks N/A.
+     - high
+     - No row for an N/A check, goorc:layout_sg13g2 for the layout, and schematic misses listed
+       as KIT:spec:ROW/schematic.
+     - goorc:schematic_sg13g2.
+   * - R2
+     - A saturated tail pushes the supply current over 900 uA.
+     - high
+     - The sizing tool predicts the current at every corner and holds it under the limit by a
+       margin wider than the prediction test's tolerance.
+     - goorc:sizing.
+   * - R3
+     - The fault patches stop applying when the intent changes form.
+     - high
+     - The sizing change rewrites all four patches, planting refused values in the sizes that the
+       equations write.
+     - goorc:sizing.
+   * - R4
+     - The wide-load fault's fallback row fails on the clean design and can catch nothing.
+     - medium
+     - ``spec:reject_template`` is its only spec target, and a second entry runs the check of k
+       against k*.
+     - The ``wide_load`` fault of ``signoff/sky130.toml``. The second entry is goorc:sizing.
+   * - R5
+     - The CI budget does not close at its own limits, and a tables rule on every goorc file
+       rebuilds the tables in each fault copy.
+     - medium
+     - One summed CI budget of 45 minutes on 2 cores, and tables that depend on the sweep code
+       and the limits file alone.
+     - The ``tables`` rule of the ``Makefile``. The summed budget is reported with
+       goorc:schematic_sg13g2.
+   * - Reset row without a working switch
+     - With no level checked at the reset edge, a block that leaks its charge meets the reset row
+       with a switch that never turns on.
+     - high
+     - The reset bench pushes the output to about 450 mV before the edge, prints ``edge_mv``, and
+       prints no ``after_mv`` when the edge is under 400 mV.
+     - The ``dead_reset`` fault of ``signoff/sky130.toml``.
+   * - Offset bound taken from the aligned charge
+     - The offset row's echo is 2 ns early or late and keeps a quarter to a half of the aligned
+       charge, so the bound from the aligned charge is up to four times loose.
+     - medium
+     - The bound takes the smaller of the early and late charges from the quad's simulated
+       switching curve.
+     - goorc:load_window. The extracted detect bench at tt gives 17.3 and 17.1 mV early and late
+       against 54.2 mV aligned (``doc/correlator-sky130.md``).

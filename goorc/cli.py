@@ -62,7 +62,7 @@ def main(argv=None):
                        ("schematic", "sizes.json to the xschem schematic, symbol and LVS netlist"),
                        ("op", "the balanced operating point of the schematic at the typical corner"),
                        ("tables", "gm/ID tables of every corner and the Pelgrom coefficients, into build/tables"),
-                       ("plot", "curves of the typical-corner tables, into docs/figures")):
+                       ("plot", "curves of the typical-corner tables, into doc/figures")):
         step = steps.add_parser(name, help=text)
         step.add_argument("kit")
         if name == "tables":

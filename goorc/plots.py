@@ -14,7 +14,7 @@ def draw(kit_name, root="."):
     """PNG curves of each device at the typical corner, one line per table length."""
     kit = kits.kit(kit_name)
     root = Path(root)
-    folder = root / "docs" / "figures"
+    folder = root / "doc" / "figures"
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for device in ("nmos", "pmos"):

@@ -13,11 +13,13 @@ On a fresh machine, from the repository's root:
 | `make` | builds the SKY130 correlator from source and signs it off |
 | `make test` | builds the device tables of both kits if they are missing or stale, then runs the tests |
 
-`make KIT=sky130 build` stops before the sign-off. `make tables KIT=sg13g2` builds the gm/ID tables and Pelgrom coefficients of a kit into `build/tables/`, and `make plots KIT=...` draws their typical-corner curves into `docs/figures/`. `docs/tables.md` describes the tables and the lookup. `make views` copies a rebuilt LEF over the committed one after a layout change. `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
+`make KIT=sky130 build` stops before the sign-off. `make tables KIT=sg13g2` builds the gm/ID tables and Pelgrom coefficients of a kit into `build/tables/`, and `make plots KIT=...` draws their typical-corner curves into `doc/figures/`. `doc/tables.md` describes the tables and the lookup. `make views` copies a rebuilt LEF over the committed one after a layout change. `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
 
 ## Required tools
 
-Python 3.11 with the packages of `pyproject.toml` (numpy, scipy, jinja2, matplotlib and pytest, installed by `pip install -e ".[test]"`), GNU make, ngspice, xschem, Magic, netgen, KLayout, the kits under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff run signoff/sky130.toml` runs DRC, LVS, extraction, the LEF check and every specification row on the extracted block. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The machine must provide Python 3.11 or later with pip, GNU make, ngspice, xschem, Magic, netgen, KLayout, the SKY130 and SG13G2 kits under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `make` and `make test` install the Python packages of `pyproject.toml` (numpy, scipy, jinja2, matplotlib and pytest) from PyPI into the interpreter that `PYTHON` names, `python3` by default, the first time they run with it.
+
+`signoff run signoff/sky130.toml` runs DRC, LVS, extraction, the LEF check and every specification row on the extracted block. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -29,8 +31,7 @@ Python 3.11 with the packages of `pyproject.toml` (numpy, scipy, jinja2, matplot
 | `benches/` | the locked stimulus and the detect, reject and reset benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `docs/` | the block's report, the device tables' description, the review table, and the curves in `docs/figures/` |
-| `doc/` | the cases of the second design review that held |
+| `doc/` | the block's report, the device tables' description and curves (`doc/figures/`), and the design review table |
 
 ## Open items
 

@@ -73,7 +73,7 @@ The SKY130 nfet scales its threshold mismatch by factors of 1/L, 1/W and 1/WL on
 
 ## Checks
 
-`tests/test_tables.py` compares the tables with separate simulations. Its tolerances are written once, in that file. The figures below are those of the test run named in the last section.
+`tests/test_tables.py` compares the tables with separate simulations. Its tolerances are written once, in that file. The figures below come from the test run named in the last section.
 
 The lookup at one point of each device against a fresh ngspice operating point of one device at the lookup's VGS, and the operating point's cgg against the imaginary gate current of a 1 MHz AC run (tolerance 2% on each).
 
@@ -97,15 +97,15 @@ A_VT at L = 1 um against the kit's own threshold mismatch coefficient of one dev
 
 ## Curves
 
-`goorc plot KIT` draws the typical-corner curves of each device at W = 2 um, |VDS| = VDD/2 and VSB = 0, one line per table length, into `docs/figures/KIT-DEVICE.png`. Each figure names the command and table that made it.
+`goorc plot KIT` draws the typical-corner curves of each device at W = 2 um, |VDS| = VDD/2 and VSB = 0, one line per table length, into `doc/figures/KIT-DEVICE.png`. Each figure names the command and table that made it.
 
 | Figure | Device |
 |---|---|
-| `docs/figures/sky130-nmos.png` | sky130_fd_pr__nfet_01v8 |
-| `docs/figures/sky130-pmos.png` | sky130_fd_pr__pfet_01v8 |
-| `docs/figures/sg13g2-nmos.png` | sg13_lv_nmos |
-| `docs/figures/sg13g2-pmos.png` | sg13_lv_pmos |
+| `doc/figures/sky130-nmos.png` | sky130_fd_pr__nfet_01v8 |
+| `doc/figures/sky130-pmos.png` | sky130_fd_pr__pfet_01v8 |
+| `doc/figures/sg13g2-nmos.png` | sg13_lv_nmos |
+| `doc/figures/sg13g2-pmos.png` | sg13_lv_pmos |
 
 ## Build time
 
-The budget is 5 minutes a kit on 2 cores.
+The budget is 5 minutes a kit on 2 cores. In the `.ci/run` on a clean clone of commit 883ed91 with an empty HOME, pinned to 2 cores, `make tables` took 124 s for SKY130 and 74 s for SG13G2, with two ngspice processes side by side. Each kit has 16 runs, ten sweeps of about 16 s (SKY130) or 11 s (SG13G2) on one core and six mismatch runs of about 13 s. The test figures of the Checks section come from `make test` in the same run. It added 4 operating-point and AC runs and 4 mismatch runs, and took 38 s for all the tests.

@@ -78,7 +78,7 @@ The table is `spec/table.md` of the `.ci/run` on a clean clone of commit b909180
 | dynamic latched comparator input offset | at most 30 |  | mV |  |  |  | not measured (stretch) |
 | process sensor corner resolution, NMOS-to-PMOS speed ratio per code step | no limit |  | % |  |  |  | not measured (stretch) |
 
-DRC (KLayout's deck and Magic's full rules), LVS, extraction, the LEF check and the committed LEF pass in the same run. The detection and offset rows miss by a factor of 8 at ss, and the four mismatch rows miss by a factor of 6. They stand in `signoff/pending` with these figures.
+DRC (KLayout's deck and Magic's full rules), LVS, extraction, the LEF check and the committed LEF pass in the same run. Antenna rules were not checked. signoff's DRC leaves them aside and says so, and `goorc:antenna` stands in `signoff/pending` until the project runs each kit's own antenna check on its layout. The detection and offset rows miss by a factor of 8 at ss, and the four mismatch rows miss by a factor of 6. They stand in `signoff/pending` with these figures.
 
 The load-ratio question gets its first figures here. Without mismatch the rejection residue is under 0.6 mV at every corner, so k = 1.049 sits below k* everywhere. With mismatch the residue reaches 298 mV, because the same small g_diff that holds the signal for 8 ns multiplies the offset current. The offset row keeps 0.32 of the aligned detection at tt (17.3 mV against 54.2 mV), between the quarter of a linear multiplier and the half of ideal hard switching.
 
