@@ -35,7 +35,8 @@ build/tables/%/build.json: signoff/%.limits.toml $(TABLE_SOURCES) | $(PYTHON_STA
 plots: tables | $(PYTHON_STAMP)
 	$(PYTHON) -m goorc plot $(KIT)
 
-$(BUILD)/sizes.json $(BUILD)/bias.spice &: design/$(KIT)/correlator.toml $(wildcard goorc/*.py) | $(PYTHON_STAMP)
+# the tables are an order-only prerequisite, so a copy whose files all carry new times keeps them
+$(BUILD)/sizes.json $(BUILD)/bias.spice &: design/$(KIT)/correlator.toml $(wildcard goorc/*.py) | $(PYTHON_STAMP) build/tables/$(KIT)/build.json
 	$(PYTHON) -m goorc size $(KIT)
 
 $(BUILD)/correlator.spice $(BUILD)/correlator.sch $(BUILD)/correlator.sym &: $(BUILD)/sizes.json $(wildcard templates/*.j2) | $(PYTHON_STAMP)
@@ -52,7 +53,7 @@ $(BUILD)/correlator.lef: $(BUILD)/correlator.gds design/$(KIT)/lef.tcl
 signoff: build
 	signoff run signoff/$(KIT).toml
 
-test: build/tables/sky130/build.json build/tables/sg13g2/build.json | $(PYTHON_STAMP)
+test: build/tables/sky130/build.json build/tables/sg13g2/build.json $(BUILD)/correlator.spice | $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # copies the built LEF over the committed one after a layout change

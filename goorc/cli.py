@@ -2,14 +2,36 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import DesignError, intent, operating, schematic, sizes, sweeps
+from . import DesignError, intent, operating, schematic, sizes, sizing, sweeps
 
 
-def size(kit_name, root="."):
+def size(kit_name, root=".", project=None):
+    """Size the intent under root with the limits file and tables of project (default: root)."""
     root = Path(root)
+    project = Path(project or root)
     design = intent.read(root / "design" / kit_name / "correlator.toml", kit_name)
-    written = sizes.write(design, root / "build" / kit_name)
+    groups, predictions, limit = sizing.run(design, project / "signoff" / f"{kit_name}.limits.toml", project)
+    problems = sizing.check(design, groups, predictions, limit)
+    if problems:
+        raise DesignError("the sized design is refused:\n  " + "\n  ".join(problems))
+    written = sizes.write(design, groups, predictions, root / "build" / kit_name)
+    for name, group in groups.items():
+        print(f"{name:11s} {group.nf:3d} x {group.w:g} / {group.l:g} um")
+    worst = max(predictions.values(), key=lambda found: found["supply"])
+    print(f"supply current at most {worst['supply'] * 1e6:.1f} uA at {worst['corner']}")
     print(f"wrote {written} and {written.with_name('bias.spice')}")
+
+
+def load_check(kit_name, root="."):
+    """The drawn load ratio of the sizes file against the predicted k* at every corner."""
+    folder = Path(root) / "build" / kit_name
+    table = sizes.load(folder / "sizes.json")
+    groups = sizes.groups_of(table)
+    for corner, found in table["prediction"].items():
+        print(f"{corner}: drawn k = {sizing.drawn_k(groups, found):.4f}, k* = {found['load']['k_star']:.4f}")
+    problems = sizing.check_k(groups, table["prediction"])
+    if problems:
+        raise DesignError("\n".join(problems))
 
 
 def draw_schematic(kit_name, root="."):
@@ -25,11 +47,11 @@ def operating_point(kit_name, root="."):
     folder = Path(root) / "build" / kit_name
     devices, nodes = operating.run(folder, kit_name)
     lines = [f"Balanced operating point at tt, 27 C, written by goorc op {kit_name} from the schematic.", "",
-             "| Device | ID (uA) | gm (uS) | gds (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VTH (V) | intrinsic Cgg (fF) |", "|---" * 9 + "|"]
+             "| Device | ID (uA) | gm (uS) | gds (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VDSAT (V) | VTH (V) | intrinsic Cgg (fF) |", "|---" * 10 + "|"]
     for name, values in devices.items():
         ratio = values["gm"] / values["id"] if abs(values["id"]) > 1e-9 else 0.0
         lines.append(f"| {name} | {values['id'] * 1e6:.4g} | {values['gm'] * 1e6:.4g} | {values['gds'] * 1e6:.4g} | {ratio:.3g} | "
-                     f"{values['vgs']:.3f} | {values['vds']:.3f} | {values['vth']:.3f} | {values['cgg'] * 1e15:.4g} |")
+                     f"{values['vgs']:.3f} | {values['vds']:.3f} | {values['vdsat']:.3f} | {values['vth']:.3f} | {values['cgg'] * 1e15:.4g} |")
     load = operating.load_figures(devices)
     lines += ["", "| Figure | Value |", "|---|---|"]
     lines += [f"| V({name}) | {nodes[name]:.4f} V |" for name in ("out_p", "out_n", "tail", "xp", "xn")]
@@ -40,7 +62,8 @@ def operating_point(kit_name, root="."):
               f"| output node capacitance from the AC admittance, without the 5 fF load | {nodes['c_node'] * 1e15:.4g} fF |",
               f"| tau = C/g_diff | {nodes['c_node'] / nodes['g_diff'] * 1e9:.3g} ns |",
               f"| k by gm, gm_cross/gm_diode | {load['k'] :.4f} |",
-              f"| switching ratio k* = 1 + g_out/gm_diode | {load['k_star']:.4f} |"]
+              f"| switching ratio k* = 1 + g_out/gm_diode | {load['k_star']:.4f} |",
+              f"| reset switch on-conductance with rst high | {nodes['reset_on'] * 1e6:.4g} uS |"]
     (folder / "op.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
@@ -61,6 +84,7 @@ def main(argv=None):
     for name, text in (("size", "design intent to sizes.json and bias.spice"),
                        ("schematic", "sizes.json to the xschem schematic, symbol and LVS netlist"),
                        ("op", "the balanced operating point of the schematic at the typical corner"),
+                       ("load-check", "the drawn load ratio against k* at every corner"),
                        ("tables", "gm/ID tables of every corner and the Pelgrom coefficients, into build/tables"),
                        ("plot", "curves of the typical-corner tables, into doc/figures")):
         step = steps.add_parser(name, help=text)
@@ -72,7 +96,8 @@ def main(argv=None):
         if args.step == "tables":
             tables(args.kit, args.jobs)
         else:
-            {"size": size, "schematic": draw_schematic, "op": operating_point, "plot": plot}[args.step](args.kit)
+            {"size": size, "schematic": draw_schematic, "op": operating_point, "plot": plot,
+             "load-check": load_check}[args.step](args.kit)
     except DesignError as error:
         print(f"goorc {args.step}: {error}", file=sys.stderr)
         return 1

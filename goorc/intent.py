@@ -7,20 +7,17 @@ from . import DesignError, kits, topology
 
 BIAS_KEYS = {"tail_current_ua": "tail current in uA", "reference_current_ua": "reference current in uA",
              "vcm_rf": "echo common mode in V", "vcm_lo": "template common mode in V"}
-GROUP_KEYS = ("w", "l", "nf")
 
-
-@dataclasses.dataclass(frozen=True)
-class Group:
-    name: str
-    polarity: str
-    w: float
-    l: float
-    nf: int
-
-    @property
-    def width(self):
-        return self.w * self.nf
+# the choices of each group; the tail repeats the bias diode and has none of its own
+CHOICES = {
+    "bias_diode": {"gm_id": "gm/ID in 1/V", "l": "length in um", "nf": "finger count"},
+    "input": {"gm_id": "gm/ID in 1/V", "l": "length in um", "nf": "finger count"},
+    "quad": {"gm_id": "gm/ID in 1/V", "l": "length in um", "nf": "finger count"},
+    "load_diode": {"gm_id": "gm/ID in 1/V", "l": "length in um", "nf": "finger count"},
+    "load_cross": {"k": "gm ratio to the diode pair", "nf": "finger count"},
+    "reset": {"on_conductance_us": "on-conductance in uS", "l": "length in um", "nf": "finger count"},
+}
+GM_ID_RANGE = (3.0, 30.0)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -46,7 +43,6 @@ def read(path, kit_name):
         raise DesignError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
     bias = _bias(path, table.get("bias"), kit)
     groups = _groups(path, table.get("group"), kit)
-    _mirror(path, bias, groups)
     return Intent(path, kit, bias, groups)
 
 
@@ -82,38 +78,36 @@ def on_grid(value, grid):
 def _groups(path, table, kit):
     if not isinstance(table, dict):
         raise DesignError(f"{path}: the [group.NAME] tables are missing")
-    if unknown := set(table) - set(topology.GROUPS):
+    if unknown := set(table) - set(CHOICES):
         raise DesignError(f"{path}: unknown groups {', '.join(sorted(unknown))}")
     groups = {}
-    for name, polarity in topology.GROUPS.items():
+    for name, keys in CHOICES.items():
         entry = table.get(name)
         if not isinstance(entry, dict):
             raise DesignError(f"{path}: the group {name} is missing")
-        if unknown := set(entry) - set(GROUP_KEYS):
+        if unknown := set(entry) - set(keys):
             raise DesignError(f"{path}: unknown keys in group {name}: {', '.join(sorted(unknown))}")
-        for key in GROUP_KEYS:
+        choice = {}
+        for key, what in keys.items():
             if key not in entry:
-                raise DesignError(f"{path}: group.{name}.{key} is missing")
-        w = _number(path, f"group.{name}.w", entry["w"], "finger width in um")
-        l = _number(path, f"group.{name}.l", entry["l"], "length in um")
-        nf = entry["nf"]
-        if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
-            raise DesignError(f"{path}: group.{name}.nf must be a whole number of fingers, 1 or more, not {nf!r}")
-        for key, value, least in (("w", w, kit.min_width_um), ("l", l, kit.min_length_um)):
-            if value < least - 1e-9:
-                raise DesignError(f"{path}: group.{name}.{key} = {value:g} um is under the kit's minimum of {least:g} um")
-            if not on_grid(value, kit.grid_um):
-                raise DesignError(f"{path}: group.{name}.{key} = {value:g} um is off the kit's {kit.grid_um * 1000:g} nm grid")
-        groups[name] = Group(name, polarity, round(w, 6), round(l, 6), nf)
+                raise DesignError(f"{path}: group.{name}.{key} ({what}) is missing")
+            if key == "nf":
+                nf = entry["nf"]
+                if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+                    raise DesignError(f"{path}: group.{name}.nf must be a whole number of fingers, 1 or more, not {nf!r}")
+                choice["nf"] = nf
+                continue
+            value = _number(path, f"group.{name}.{key}", entry[key], what)
+            if key == "l":
+                if value < kit.min_length_um - 1e-9:
+                    raise DesignError(f"{path}: group.{name}.l = {value:g} um is under the kit's minimum of {kit.min_length_um:g} um")
+                if not on_grid(value, kit.grid_um):
+                    raise DesignError(f"{path}: group.{name}.l = {value:g} um is off the kit's {kit.grid_um * 1000:g} nm grid")
+                value = round(value, 6)
+            elif key == "gm_id" and not GM_ID_RANGE[0] <= value <= GM_ID_RANGE[1]:
+                raise DesignError(f"{path}: group.{name}.gm_id = {value:g} /V lies outside {GM_ID_RANGE[0]:g} to {GM_ID_RANGE[1]:g} /V")
+            elif value <= 0:
+                raise DesignError(f"{path}: group.{name}.{key} must be positive")
+            choice[key] = value
+        groups[name] = choice
     return groups
-
-
-def _mirror(path, bias, groups):
-    """The tail current is set by the mirror, so the stated currents must follow its width ratio."""
-    diode, tail = groups["bias_diode"], groups["tail"]
-    if not math.isclose(diode.l, tail.l):
-        raise DesignError(f"{path}: the bias diode and the tail device need one length to mirror, not {diode.l:g} and {tail.l:g} um")
-    stated = bias["tail_current_ua"] / bias["reference_current_ua"]
-    drawn = tail.width / diode.width
-    if not math.isclose(stated, drawn, rel_tol=0.01):
-        raise DesignError(f"{path}: the currents give a mirror ratio of {stated:.4g}, the widths {drawn:.4g}")

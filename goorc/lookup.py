@@ -86,6 +86,10 @@ class Table:
             self.axes[name] = axis.astype(float)
         shape = tuple(len(self.axes[name]) for name in (*AXES[:2], "vsb", "vds", "vgs"))
         self.values = {}
+        zero = arrays.get("gds0")
+        if zero is None or zero.shape != shape[:3] + shape[4:] or not np.all(np.isfinite(zero)):
+            raise DesignError(f"{self.path}: garbled table, gds0 is missing, of another shape or not finite")
+        self.zero = zero.astype(float)
         for quantity in QUANTITIES:
             values = arrays.get(quantity)
             if values is None or values.shape != shape or not np.all(np.isfinite(values)):
@@ -176,15 +180,40 @@ class Table:
         return Point(gm_id=gm_id, vgs=total["vgs"], vth=total["vth"],
                      **{f"{quantity}_per_width": total[quantity] for quantity in PER_WIDTH})
 
-    def gm_id(self, length, width, vds, vsb, vgs):
-        """gm/ID at a given VGS."""
+    def at_vgs(self, length, width, vds, vsb, vgs):
+        """The device at a given VGS."""
         axis = self.axes["vgs"]
         if not axis[0] <= vgs <= axis[-1]:
             raise DesignError(f"VGS {vgs:g} V is outside the table's {axis[0]:g} to {axis[-1]:g} V")
         curves = self.curves(length, width, vds, vsb)
-        current = CubicSpline(axis, np.log(curves["id"]))(vgs)
-        transconductance = CubicSpline(axis, np.log(curves["gm"]))(vgs)
-        return float(np.exp(transconductance - current))
+        values = {}
+        for quantity in QUANTITIES:
+            if quantity in LOGARITHMIC:
+                values[quantity] = float(np.exp(CubicSpline(axis, np.log(curves[quantity]))(vgs)))
+            else:
+                values[quantity] = float(CubicSpline(axis, curves[quantity])(vgs))
+        return Point(gm_id=values["gm"] / values["id"], vgs=float(vgs), vth=values["vth"],
+                     **{f"{quantity}_per_width": values[quantity] for quantity in PER_WIDTH})
+
+    def on_conductance(self, length, width, vsb, vgs):
+        """Channel conductance per um of width at zero VDS, the on-conductance of a switch."""
+        axis = self.axes["vgs"]
+        if not axis[0] <= vgs <= axis[-1]:
+            raise DesignError(f"VGS {vgs:g} V is outside the table's {axis[0]:g} to {axis[-1]:g} V")
+        picks = [bracket(self.axes[name], value, name) for name, value in (("length", length), ("width", width), ("vsb", vsb))]
+        per_length = {}
+        for i, _ in picks[0]:
+            curve = np.zeros(len(axis))
+            for j, wj in picks[1]:
+                for m, wm in picks[2]:
+                    curve += wj * wm * np.log(np.maximum(self.zero[i, j, m] / self.axes["width"][j], 1e-30))
+            per_length[i] = {"gds": np.exp(curve)}
+        curve = self.across_lengths(per_length, length)["gds"]
+        return float(np.exp(CubicSpline(axis, np.log(curve))(vgs)))
+
+    def gm_id(self, length, width, vds, vsb, vgs):
+        """gm/ID at a given VGS."""
+        return self.at_vgs(length, width, vds, vsb, vgs).gm_id
 
 
 def pelgrom(kit_name, device, length, root="."):

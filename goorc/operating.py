@@ -7,21 +7,21 @@ from pathlib import Path
 from . import DesignError, kits
 from . import sizes as sizes_module
 
-QUANTITIES = ("id", "gm", "gds", "vgs", "vds", "vth", "cgg", "capbd")
+QUANTITIES = ("id", "gm", "gds", "vgs", "vds", "vth", "vdsat", "cgg", "capbd")
 PROBE_HZ = 100e6
-NODES = {"out_p": "out_p", "out_n": "out_n", "xdut.tail": "tail", "xdut.xp": "xp", "xdut.xn": "xn"}
+NODES = {"out_p": "out_p", "out_n": "out_n", "xdut.tail": "tail", "xdut.xp": "xp", "xdut.xn": "xn", "ibias": "ibias"}
 
 
-def deck(sizes, netlist, bias, kit):
-    """The balanced DC point at the typical corner, inputs at their common modes and reset low, and the
-    differential output admittance at that point."""
+def deck(sizes, netlist, bias, kit, corner):
+    """The balanced DC point at a corner, inputs at their common modes and reset low, the differential
+    output admittance at that point, and the reset switch's conductance with reset high."""
     library = kit.path(kit.library)
-    lines = [f"* balanced operating point of the {kit.name} correlator",
-             f".lib {library} tt",
+    lines = [f"* balanced operating point of the {kit.name} correlator at {corner['name']}",
+             f".lib {library} {kit.corner_section.format(process=corner['process'])}",
              f".include {netlist}",
              f".include {bias}",
-             ".temp 27",
-             f"vvdd vdd 0 {kit.vdd}",
+             f".temp {corner['temp']:g}",
+             f"vvdd vdd 0 {corner['vdd']:g}",
              "vvss vss 0 0",
              "vrfp rf_p 0 {vcm_rf}", "vrfn rf_n 0 {vcm_rf}",
              "vlop lo_p 0 {vcm_lo}", "vlon lo_n 0 {vcm_lo}",
@@ -39,7 +39,10 @@ def deck(sizes, netlist, bias, kit):
     # the probe drives out_p up and out_n down, so each node sees half the differential voltage
     lines += [f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}", "let admittance = 1/(v(out_p) - v(out_n))",
               "let g_diff = 2*real(admittance)", f"let c_node = 2*imag(admittance)/(2*pi*{PROBE_HZ:g})",
-              "print g_diff", "print c_node", ".endc", ".end", ""]
+              "print g_diff", "print c_node"]
+    reset_model = sizes["groups"]["reset"]["model"]
+    lines += [f"alter vrst dc={corner['vdd']:g}", "op", f"let reset_on = @m.xdut.xmr.m{reset_model}[gds]", "print reset_on",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -62,17 +65,19 @@ def parse(text, sizes):
         if f"v({node})" not in found:
             raise DesignError(f"ngspice printed no voltage of {name}")
         nodes[name] = found[f"v({node})"]
-    for name in ("i(vvdd)", "g_diff", "c_node"):
+    for name in ("i(vvdd)", "g_diff", "c_node", "reset_on"):
         if name not in found:
             raise DesignError(f"ngspice printed no {name}")
     nodes["idd"] = -found["i(vvdd)"]
-    nodes["g_diff"], nodes["c_node"] = found["g_diff"], found["c_node"]
+    nodes["g_diff"], nodes["c_node"], nodes["reset_on"] = found["g_diff"], found["c_node"], found["reset_on"]
     return devices, nodes
 
 
-def run(folder, kit_name):
-    """Run the balanced operating point of the built schematic in folder/op."""
+def run(folder, kit_name, corner=None, place=None):
+    """Run the balanced operating point of the built schematic at a corner (tt by default) in place
+    (folder/op by default)."""
     kit = kits.kit(kit_name)
+    corner = corner or {"name": "tt", "process": "tt", "temp": 27, "vdd": kit.vdd}
     folder = Path(folder).resolve()
     sizes_path, netlist, bias = folder / "sizes.json", folder / "correlator.spice", folder / "bias.spice"
     for path in (netlist, bias):
@@ -81,10 +86,10 @@ def run(folder, kit_name):
     sizes = sizes_module.load(sizes_path)
     if not shutil.which("ngspice"):
         raise DesignError("ngspice is not on PATH")
-    place = folder / "op"
-    place.mkdir(exist_ok=True)
+    place = Path(place or folder / "op").resolve()
+    place.mkdir(parents=True, exist_ok=True)
     kits.spiceinit(place, kit_name)
-    (place / "op.spice").write_text(deck(sizes, netlist, bias, kit))
+    (place / "op.spice").write_text(deck(sizes, netlist, bias, kit, corner))
     try:
         done = subprocess.run(["ngspice", "-b", "op.spice"], cwd=place, capture_output=True, text=True, timeout=300,
                               env=os.environ | {"SPICE_USERINIT_DIR": str(place), "HOME": str(place)})

@@ -1,10 +1,10 @@
 import json
 from pathlib import Path
 
-from . import DesignError, topology
+from . import DesignError, sizing, topology
 
 
-def table(intent):
+def table(intent, groups, predictions):
     kit = intent.kit
     return {
         "kit": kit.name,
@@ -14,10 +14,12 @@ def table(intent):
         "ports": list(topology.PORTS),
         "bias": {"itail_ua": intent.bias["tail_current_ua"], "ibias_ua": intent.bias["reference_current_ua"],
                  "vcm_rf": intent.bias["vcm_rf"], "vcm_lo": intent.bias["vcm_lo"]},
+        "choices": intent.groups,
         "groups": {name: {"model": kit.models[group.polarity], "w": group.w, "l": group.l, "nf": group.nf}
-                   for name, group in intent.groups.items()},
+                   for name, group in groups.items()},
         "devices": [{"name": name, "group": group, "d": d, "g": g, "s": s, "b": b}
                     for name, group, d, g, s, b in topology.DEVICES],
+        "prediction": predictions,
     }
 
 
@@ -32,10 +34,11 @@ def bias_deck(intent):
     ])
 
 
-def write(intent, folder):
+def write(intent, groups, predictions, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sizes.json").write_text(json.dumps(table(intent), indent=2) + "\n")
+    data = table(intent, groups, predictions)
+    (folder / "sizes.json").write_text(json.dumps(data, indent=2) + "\n")
     (folder / "bias.spice").write_text(bias_deck(intent))
     return folder / "sizes.json"
 
@@ -54,3 +57,9 @@ def load(path):
     except (ValueError, KeyError, TypeError) as error:
         raise DesignError(f"{path}: not a sizes file ({error!r})") from None
     return sizes
+
+
+def groups_of(sizes):
+    """The drawn groups of a sizes file."""
+    return {name: sizing.Group(name, topology.GROUPS[name], float(group["w"]), float(group["l"]), int(group["nf"]))
+            for name, group in sizes["groups"].items()}

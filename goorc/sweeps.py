@@ -78,7 +78,8 @@ def deck(kit, corner, polarity, grid):
     lines.append("set filetype=binary")
     top, vgs_step, vds_step = sign * grid["top"], sign * VGS_STEP, sign * VDS_STEP
     for k, vsb in enumerate(grid["vsb"]):
-        lines += [f"alter vb dc={-sign * vsb:g}",
+        lines += [f"alter vb dc={-sign * vsb:g}", "alter vd dc=0",
+                  f"dc vg 0 {top:g} {vgs_step:g}", f"write zero{k}.raw", "destroy all",
                   f"dc vg 0 {top:g} {vgs_step:g} vd {vds_step:g} {top:g} {vds_step:g}",
                   f"write sweep{k}.raw", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
@@ -86,12 +87,22 @@ def deck(kit, corner, polarity, grid):
 
 
 def collect(kit, polarity, grid, folder):
-    """{quantity: array (length, width, vsb, vds, vgs)} from the raw files of one run."""
+    """{quantity: array (length, width, vsb, vds, vgs)} from the raw files of one run, and gds0, the
+    channel conductance at zero VDS, as an array (length, width, vsb, vgs)."""
     model = kit.models[polarity]
     shape = (len(grid["length"]), len(grid["width"]), len(grid["vsb"]), int(grid["vds_kept"].sum()), len(grid["vgs"]))
     table = {quantity: np.zeros(shape, dtype=np.float32) for quantity in QUANTITIES}
+    table["gds0"] = np.zeros(shape[:3] + shape[4:], dtype=np.float32)
     points = len(grid["swept_vds"]) * len(grid["vgs"])
     for k in range(len(grid["vsb"])):
+        vectors = spice.read_raw(folder / f"zero{k}.raw")
+        for i in range(shape[0]):
+            for j in range(shape[1]):
+                (weight, name), = kit.op_sums["gds"]
+                probe = kit.op_vector.format(instance=instance(i, j), model=model, name=name).lower()
+                if len(vectors.get(probe, ())) != len(grid["vgs"]):
+                    raise DesignError(f"{folder}: zero{k}.raw holds no {len(grid['vgs'])} points of {probe}")
+                table["gds0"][i, j, k] = weight * vectors[probe]
         vectors = spice.read_raw(folder / f"sweep{k}.raw")
         for i in range(shape[0]):
             for j in range(shape[1]):
@@ -133,7 +144,7 @@ def build_one(kit, corner, polarity, grid, folder, version):
     with open(path, "wb") as stream:
         np.savez(stream, meta=np.array(json.dumps(meta)), length=grid["length"], width=grid["width"],
                  vsb=grid["vsb"], vds=grid["swept_vds"][grid["vds_kept"]], vgs=grid["vgs"], **table)
-    for raw in run.glob("sweep*.raw"):
+    for raw in [*run.glob("sweep*.raw"), *run.glob("zero*.raw")]:
         raw.unlink()
     return path
 

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 PENDING = Path(__file__).parent.parent / "signoff" / "pending"
 
 

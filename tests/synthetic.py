@@ -46,6 +46,8 @@ def write(path, kit="sky130", corner="tt", device_name="nmos", narrow=0.3):
                     for quantity in lookup.QUANTITIES:
                         scale = width if quantity in lookup.PER_WIDTH else 1
                         values[quantity][i, j, m, k] = point[quantity] * scale
+    # the channel conductance at zero VDS follows from the current's slope at the first VDS
+    values["gds0"] = (values["id"][:, :, :, 0, :] / AXES["vds"][0]).astype(np.float32)
     meta = {"kit": kit, "device": device_name, "corner": corner, "made_by": "tests/synthetic.py"}
     with open(path, "wb") as stream:
         np.savez(stream, meta=np.array(json.dumps(meta)), **AXES, **values)

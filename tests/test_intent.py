@@ -1,12 +1,18 @@
+from pathlib import Path
+
 import pytest
 
-from goorc import DesignError, intent, kits, sizes
+from goorc import DesignError, intent, kits, sizes, sizing
 from conftest import CASES
+
+ROOT = Path(__file__).parents[1]
+LIMITS = ROOT / "signoff" / "sky130.limits.toml"
 
 
 def test_reads_the_case():
     design = intent.read(CASES / "intent_sky130.toml", "sky130")
-    assert design.groups["input"].width == pytest.approx(20.0)
+    assert design.groups["input"] == {"gm_id": 15.0, "l": 0.15, "nf": 8}
+    assert design.groups["load_cross"] == {"k": 1.05, "nf": 4}
     assert design.bias["reference_current_ua"] == 50
 
 
@@ -20,18 +26,18 @@ def test_garbled_intent_fails():
         intent.read(CASES / "intent_garbled.toml", "sky130")
 
 
-def test_finger_width_off_grid_is_refused():
-    with pytest.raises(DesignError, match=r"group.quad.w = 2.502 um is off the kit's 5 nm grid"):
+def test_length_off_grid_is_refused():
+    with pytest.raises(DesignError, match=r"group.quad.l = 0.252 um is off the kit's 5 nm grid"):
         intent.read(CASES / "intent_off_grid.toml", "sky130")
 
 
-def test_finger_width_under_minimum_is_refused():
-    with pytest.raises(DesignError, match=r"group.reset.w = 0.415 um is under the kit's minimum of 0.42 um"):
+def test_length_under_minimum_is_refused():
+    with pytest.raises(DesignError, match=r"group.reset.l = 0.145 um is under the kit's minimum of 0.15 um"):
         intent.read(CASES / "intent_under_minimum.toml", "sky130")
 
 
-def test_finger_width_at_minimum_is_taken():
-    assert intent.read(CASES / "intent_at_minimum.toml", "sky130").groups["reset"].w == 0.42
+def test_length_at_minimum_is_taken():
+    assert intent.read(CASES / "intent_sky130.toml", "sky130").groups["reset"]["l"] == 0.15
 
 
 def test_unknown_kit_is_refused():
@@ -47,10 +53,15 @@ def test_intent_of_another_kit_is_refused():
 
 
 @pytest.mark.parametrize("key, value, message", [
-    ("nf = 16", "nf = 2.5", "group.tail.nf must be a whole number"),
-    ("l = 0.3\nnf = 5", "l = 0.3\nnf = 0", "group.load_cross.nf must be a whole number"),
-    ("vcm_lo = 1.3", "vcm_lo = 1.9", "bias.vcm_lo = 1.9 V lies outside the supply"),
-    ("vcm_lo = 1.3", "vcm_lo = \"high\"", "bias.vcm_lo must be a number"),
+    ("nf = 8", "nf = 2.5", "group.input.nf must be a whole number"),
+    ("k = 1.05\nnf = 4", "k = 1.05\nnf = 0", "group.load_cross.nf must be a whole number"),
+    ("k = 1.05", "k = -1.05", "group.load_cross.k must be positive"),
+    ("gm_id = 15\nl = 0.15", "gm_id = 31\nl = 0.15", "group.input.gm_id = 31 /V lies outside 3 to 30 /V"),
+    ("gm_id = 15\nl = 0.15", "gm_id = 2.9\nl = 0.15", "group.input.gm_id = 2.9 /V lies outside"),
+    ("gm_id = 15\nl = 0.15", "w = 2.0\nl = 0.15", "unknown keys in group input: w"),
+    ("on_conductance_us = 400\n", "", "group.reset.on_conductance_us .* is missing"),
+    ("vcm_lo = 1.25", "vcm_lo = 1.9", "bias.vcm_lo = 1.9 V lies outside the supply"),
+    ("vcm_lo = 1.25", "vcm_lo = \"high\"", "bias.vcm_lo must be a number"),
     ("[group.reset]", "[group.switch]", "unknown groups switch"),
     ("reference_current_ua = 50\n", "", "bias.reference_current_ua .* is missing"),
 ])
@@ -62,24 +73,29 @@ def test_bad_entries_are_refused(tmp_path, key, value, message):
         intent.read(tmp_path / "correlator.toml", "sky130")
 
 
-@pytest.mark.parametrize("tail_current, accepted", [(400, True), (403.9, True), (404.1, False), (396.1, True), (395.9, False)])
-def test_mirror_ratio_follows_the_widths(tmp_path, tail_current, accepted):
-    text = (CASES / "intent_sky130.toml").read_text().replace("tail_current_ua = 400", f"tail_current_ua = {tail_current}")
-    (tmp_path / "correlator.toml").write_text(text)
-    if accepted:
-        intent.read(tmp_path / "correlator.toml", "sky130")
-    else:
-        with pytest.raises(DesignError, match="mirror ratio"):
-            intent.read(tmp_path / "correlator.toml", "sky130")
-
-
-def test_sizes_and_bias_are_written(tmp_path):
+@pytest.fixture(scope="module")
+def sized():
     design = intent.read(CASES / "intent_sky130.toml", "sky130")
-    table = sizes.load(sizes.write(design, tmp_path))
+    groups, predictions, limit = sizing.run(design, LIMITS, ROOT)
+    return design, groups, predictions, limit
+
+
+def test_tail_carries_the_stated_current(sized):
+    # one tail finger carries about a ninth of the current here, so the count rounds to within 6%
+    design, groups, predictions, _ = sized
+    assert groups["tail"].w == groups["bias_diode"].w and groups["tail"].l == groups["bias_diode"].l
+    assert predictions["tt"]["devices"]["MT"]["id"] == pytest.approx(400e-6, rel=0.07)
+
+
+def test_sizes_and_bias_are_written(tmp_path, sized):
+    design, groups, predictions, limit = sized
+    table = sizes.load(sizes.write(design, groups, predictions, tmp_path))
     assert len(table["devices"]) == 13
-    assert table["groups"]["tail"] == {"model": "sky130_fd_pr__nfet_01v8", "w": 2.0, "l": 0.5, "nf": 16}
+    assert table["groups"]["tail"]["nf"] == groups["tail"].nf and table["groups"]["tail"]["model"] == "sky130_fd_pr__nfet_01v8"
+    assert set(table["prediction"]) == {"tt", "ss", "ff", "sf", "fs"}
+    assert sizes.groups_of(table) == groups
     deck = (tmp_path / "bias.spice").read_text()
-    assert ".param ibias = 50u" in deck and ".param vcm_lo = 1.3" in deck
+    assert ".param ibias = 50u" in deck and ".param vcm_lo = 1.25" in deck
 
 
 def test_garbled_sizes_fail(tmp_path):

@@ -84,6 +84,15 @@ def test_vsb_between_table_points(table_root):
     assert point.vgs == pytest.approx(vgs, abs=2e-3)
 
 
+def test_on_conductance_between_table_points(table_root):
+    # the synthetic gds0 is ID/VDS at the first VDS, so a point between widths and VSB values has that too
+    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    truth = synthetic.device(0.5, 2.0, 0.05, 0.2, np.array([1.2]))["id"][0] / 0.05
+    assert table.on_conductance(0.5, 2.0, 0.2, 1.2) == pytest.approx(float(truth), rel=0.01)
+    with pytest.raises(DesignError, match="width .* is outside the table"):
+        table.on_conductance(0.5, 5.01, 0.0, 1.2)
+
+
 def test_figures_of_a_point(table_root):
     table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
     point = table.at(0.5, 1.0, 0.9, 0.0, 10.0)
@@ -118,7 +127,7 @@ def test_gm_id_and_vgs_past_the_curve_refused(table_root):
             table.gm_id(0.5, 1.0, 0.9, 0.0, vgs)
 
 
-@pytest.mark.parametrize("damage", ["bytes", "truncated", "quantity", "axis"])
+@pytest.mark.parametrize("damage", ["bytes", "truncated", "quantity", "axis", "zero"])
 def test_garbled_table_refused(table_root, damage):
     path = table_root / "build" / "tables" / "sky130" / "tt-nmos.npz"
     if damage == "bytes":
@@ -130,6 +139,8 @@ def test_garbled_table_refused(table_root, damage):
             arrays = {name: data[name] for name in data.files}
         if damage == "quantity":
             del arrays["gm"]
+        elif damage == "zero":
+            arrays["gds0"] = arrays["gds0"][:, :, :, :-1]
         else:
             arrays["vds"] = arrays["vds"][::-1]
         with open(path, "wb") as stream:
@@ -292,10 +303,14 @@ def test_collect_puts_vds_outside_and_vgs_inside(tmp_path):
     pattern = (1000 * vds + vgs).ravel()
     names = sorted({name for sums in kit.op_sums.values() for _, name in sums})
     probes = [kit.op_vector.format(instance="x0_0", model=kit.models["nmos"], name=name) for name in names]
+    gds = kit.op_vector.format(instance="x0_0", model=kit.models["nmos"], name="gds")
     for k, vsb in enumerate(grid["vsb"]):
         columns = [pattern] + [pattern * (1 + vsb) if name == "id" else np.zeros_like(pattern) for name in names]
         (tmp_path / f"sweep{k}.raw").write_bytes(synthetic.raw_bytes(["v(v-sweep)", *probes], np.array(columns).T))
+        zero = np.array([grid["vgs"], 7 * grid["vgs"] + k]).T
+        (tmp_path / f"zero{k}.raw").write_bytes(synthetic.raw_bytes(["v(v-sweep)", gds], zero))
     table = sweeps.collect(kit, "nmos", grid, tmp_path)
+    assert table["gds0"][0, 0, 1].tolist() == pytest.approx([1.0, 4.5, 8.0])
     assert table["id"].shape == (1, 1, 2, 3, 3)
     assert table["id"][0, 0, 0, :, 1].tolist() == pytest.approx([100.5, 300.5, 400.5])
     assert table["id"][0, 0, 1, 2, :].tolist() == pytest.approx([560.0, 560.7, 561.4])
@@ -305,6 +320,11 @@ def test_collect_refuses_a_missing_vector(tmp_path):
     kit = kits.kit("sky130")
     grid = {"length": np.array([0.15]), "width": np.array([1.0]), "vsb": np.array([0.0]),
             "vgs": np.array([0.0, 0.5]), "swept_vds": np.array([0.1]), "vds_kept": np.array([True])}
+    gds = kit.op_vector.format(instance="x0_0", model=kit.models["nmos"], name="gds")
+    (tmp_path / "zero0.raw").write_bytes(synthetic.raw_bytes(["v(v-sweep)"], np.array([[0.0], [0.5]])))
+    with pytest.raises(DesignError, match="zero0.raw holds no 2 points"):
+        sweeps.collect(kit, "nmos", grid, tmp_path)
+    (tmp_path / "zero0.raw").write_bytes(synthetic.raw_bytes(["v(v-sweep)", gds], np.array([[0.0, 1.0], [0.5, 2.0]])))
     (tmp_path / "sweep0.raw").write_bytes(synthetic.raw_bytes(["v(v-sweep)"], np.array([[0.0], [0.5]])))
     with pytest.raises(DesignError, match="has no vector"):
         sweeps.collect(kit, "nmos", grid, tmp_path)

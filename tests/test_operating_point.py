@@ -4,7 +4,7 @@ import subprocess
 import pytest
 
 from goorc import DesignError, cli, kits, operating
-from conftest import CASES
+from conftest import CASES, ROOT
 
 
 @pytest.fixture(scope="module")
@@ -12,7 +12,7 @@ def point(tmp_path_factory):
     root = tmp_path_factory.mktemp("op")
     (root / "design" / "sky130").mkdir(parents=True)
     (root / "design" / "sky130" / "correlator.toml").write_text((CASES / "intent_sky130.toml").read_text())
-    cli.size("sky130", root)
+    cli.size("sky130", root, project=ROOT)
     cli.draw_schematic("sky130", root)
     folder = root / "build" / "sky130"
     devices, nodes = operating.run(folder, "sky130")

@@ -4,12 +4,13 @@ import re
 
 import pytest
 
+from conftest import ROOT
 from goorc import DesignError, cli, kits, schematic
 
 
 @pytest.fixture
 def netlisted(project):
-    cli.size("sky130", project)
+    cli.size("sky130", project, project=ROOT)
     cli.draw_schematic("sky130", project)
     folder = project / "build" / "sky130"
     return json.loads((folder / "sizes.json").read_text()), (folder / "correlator.spice").read_text()
@@ -35,7 +36,7 @@ def test_netlist_ports_are_in_the_block_order(netlisted):
 
 
 def test_missing_symbol_is_refused(project, monkeypatch):
-    cli.size("sky130", project)
+    cli.size("sky130", project, project=ROOT)
     sky130 = kits.KITS["sky130"]
     wrong = dataclasses.replace(sky130, symbols=sky130.symbols | {"pmos": ("sky130_fd_pr/pfet_01v9.sym", "pfet_01v9")})
     monkeypatch.setitem(kits.KITS, "sky130", wrong)
@@ -55,10 +56,10 @@ def test_other_device_count_is_refused(netlisted):
 
 def test_other_size_is_refused(netlisted):
     table, text = netlisted
-    wider = text.replace("XMLXP out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=10 nf=5",
-                         "XMLXP out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=12 nf=5")
+    drawn = re.search(r"(?m)^XMLXP .* W=(\S+) ", text)[1]
+    wider = re.sub(r"(?m)^(XMLXP .* W=)\S+ ", lambda match: f"{match[1]}{float(drawn) + 2:g} ", text)
     assert wider != text
-    with pytest.raises(DesignError, match="XMLXP has w = 12, not 10"):
+    with pytest.raises(DesignError, match=f"XMLXP has w = {float(drawn) + 2:g}, not {float(drawn):g}"):
         schematic.check(wider, table)
 
 

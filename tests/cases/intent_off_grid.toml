@@ -3,40 +3,34 @@ kit = "sky130"
 [bias]
 tail_current_ua = 400
 reference_current_ua = 50
-vcm_rf = 0.9
-vcm_lo = 1.3
+vcm_rf = 1.05
+vcm_lo = 1.25
+
+[group.bias_diode]
+gm_id = 14
+l = 0.5
+nf = 1
 
 [group.input]
-w = 2.5
+gm_id = 15
 l = 0.15
 nf = 8
 
 [group.quad]
-w = 2.502
-l = 0.15
+gm_id = 15
+l = 0.252
 nf = 4
 
 [group.load_diode]
-w = 2.0
-l = 0.3
+gm_id = 12
+l = 0.35
 nf = 4
 
 [group.load_cross]
-w = 2.0
-l = 0.3
-nf = 5
+k = 1.05
+nf = 4
 
 [group.reset]
-w = 1.0
+on_conductance_us = 400
 l = 0.15
-nf = 2
-
-[group.bias_diode]
-w = 2.0
-l = 0.5
-nf = 2
-
-[group.tail]
-w = 2.0
-l = 0.5
-nf = 16
+nf = 1

@@ -1,0 +1,46 @@
+from pathlib import Path
+
+from . import DesignError, intent, sizes, sizing, sweeps
+
+NODES = ("ibias", "tail", "xp", "xn", "out_p", "out_n")
+
+
+def drawn(kit_name, root=".", tables=None):
+    """The predicted operating point of the drawn sizes at every corner, made afresh from the tables under
+    tables (default: root)."""
+    root = Path(root)
+    design = intent.read(root / "design" / kit_name / "correlator.toml", kit_name)
+    groups = sizes.groups_of(sizes.load(root / "build" / kit_name / "sizes.json"))
+    corners = sweeps.corners(root / "signoff" / f"{kit_name}.limits.toml")
+    return {corner["name"]: sizing.predict(design, groups, sizing.Devices(design.kit, corner, tables or root))
+            for corner in corners}
+
+
+def compare(predicted, devices, nodes, tolerances):
+    """Misses of a predicted operating point against a simulated one, one line each.
+
+    tolerances holds the relative ones for "current", "gm", "reset_on" and "supply", and the absolute
+    "node_v" in volts."""
+    misses = []
+
+    def relative(what, guess, found, key):
+        if abs(guess - found) > tolerances[key] * abs(found):
+            misses.append(f"{what}: predicted {guess:.4g}, simulated {found:.4g}, "
+                          f"{(guess - found) / found:+.1%} against {tolerances[key]:.0%}")
+
+    try:
+        for name, guess in predicted["devices"].items():
+            if guess["id"] == 0:
+                continue
+            found = devices[name]
+            relative(f"{name} ID", guess["id"], abs(found["id"]), "current")
+            relative(f"{name} gm", guess["gm"], found["gm"], "gm")
+        for name in NODES:
+            if abs(predicted["nodes"][name] - nodes[name]) > tolerances["node_v"]:
+                misses.append(f"V({name}): predicted {predicted['nodes'][name]:.4f} V, simulated {nodes[name]:.4f} V, "
+                              f"against {tolerances['node_v'] * 1e3:g} mV")
+        relative("reset on-conductance", predicted["reset_on"], nodes["reset_on"], "reset_on")
+        relative("supply current", predicted["supply"], nodes["idd"], "supply")
+    except (KeyError, TypeError) as error:
+        raise DesignError(f"the prediction or the simulation lacks {error}") from error
+    return misses

@@ -1,0 +1,130 @@
+import copy
+import json
+from pathlib import Path
+
+import pytest
+
+from goorc import DesignError, operating, prediction, sizing, sweeps
+
+ROOT = Path(__file__).parents[1]
+KIT = "sky130"
+CORNERS = sweeps.corners(ROOT / "signoff" / f"{KIT}.limits.toml")
+
+TOLERANCES = {"current": 0.10, "gm": 0.10, "node_v": 0.050, "reset_on": 0.10, "supply": 0.03}
+
+# k* within 0.01, and g_diff within 0.01 of gm_diode, the error in g_out that the same 0.01 allows
+K_STAR_TOLERANCE = 0.01
+CAPACITANCE_TOLERANCE = 0.10
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """The predicted and the simulated balanced point at every corner, one ngspice run each."""
+    predicted = prediction.drawn(KIT, ROOT)
+    simulated = {}
+    for corner in CORNERS:
+        place = tmp_path_factory.mktemp(f"op-{corner['name']}")
+        simulated[corner["name"]] = operating.run(ROOT / "build" / KIT, KIT, corner, place)
+    figures = {name: {"predicted": {"nodes": predicted[name]["nodes"], "supply": predicted[name]["supply"],
+                                    "reset_on": predicted[name]["reset_on"], "load": predicted[name]["load"],
+                                    "devices": {device: {"id": values["id"], "gm": values["gm"]}
+                                                for device, values in predicted[name]["devices"].items()}},
+                      "simulated": {"nodes": simulated[name][1],
+                                    "devices": {device: {"id": values["id"], "gm": values["gm"], "gds": values["gds"]}
+                                                for device, values in simulated[name][0].items()}}}
+               for name in predicted}
+    folder = ROOT / "build" / KIT
+    (folder / "prediction-figures.json").write_text(json.dumps(figures, indent=2) + "\n")
+    return predicted, simulated
+
+
+@pytest.mark.parametrize("corner", [corner["name"] for corner in CORNERS])
+def test_prediction_matches_the_operating_point(runs, corner):
+    predicted, simulated = runs
+    devices, nodes = simulated[corner]
+    misses = prediction.compare(predicted[corner], devices, nodes, TOLERANCES)
+    assert not misses, "\n".join(misses)
+
+
+def test_load_figures_at_tt(runs):
+    predicted, simulated = runs
+    devices, nodes = simulated["tt"]
+    load = predicted["tt"]["load"]
+    measured = operating.load_figures(devices)
+    print(f"k*: predicted {load['k_star']:.4f}, goorc op {measured['k_star']:.4f}")
+    print(f"g_diff: predicted {load['g_diff'] * 1e6:.1f} uS, goorc op {nodes['g_diff'] * 1e6:.1f} uS from the AC admittance")
+    print(f"node capacitance: predicted {load['c_node'] * 1e15:.0f} fF, goorc op {nodes['c_node'] * 1e15:.0f} fF")
+    assert load["k_star"] == pytest.approx(measured["k_star"], abs=K_STAR_TOLERANCE)
+    assert load["g_diff"] == pytest.approx(nodes["g_diff"], abs=K_STAR_TOLERANCE * devices["MLDP"]["gm"])
+    assert load["c_node"] == pytest.approx(nodes["c_node"], rel=CAPACITANCE_TOLERANCE)
+
+
+def test_supply_margin_is_wider_than_the_proved_tolerance():
+    assert sizing.SUPPLY_MARGIN > TOLERANCES["supply"]
+
+
+def synthetic():
+    """A predicted and a simulated point that agree exactly."""
+    device = {"id": 100e-6, "gm": 1e-3}
+    predicted = {"devices": {"MA": dict(device), "MR": {"id": 0.0, "gm": 0.0}},
+                 "nodes": {name: 0.5 for name in prediction.NODES}, "reset_on": 700e-6, "supply": 800e-6}
+    devices = {"MA": dict(device), "MR": {"id": 0.0, "gm": 0.0}}
+    nodes = {**{name: 0.5 for name in prediction.NODES}, "reset_on": 700e-6, "idd": 800e-6}
+    return predicted, devices, nodes
+
+
+def test_compare_passes_an_exact_prediction():
+    assert prediction.compare(*synthetic(), TOLERANCES) == []
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("key, change", [
+    ("current", lambda p, share: p["devices"]["MA"].__setitem__("id", 100e-6 * (1 + share))),
+    ("gm", lambda p, share: p["devices"]["MA"].__setitem__("gm", 1e-3 * (1 + share))),
+    ("reset_on", lambda p, share: p.__setitem__("reset_on", 700e-6 * (1 + share))),
+    ("supply", lambda p, share: p.__setitem__("supply", 800e-6 * (1 + share))),
+])
+def test_prediction_just_past_each_relative_tolerance_fails(key, change, sign):
+    predicted, devices, nodes = synthetic()
+    inside = copy.deepcopy(predicted)
+    change(inside, sign * TOLERANCES[key] * 0.99)
+    assert prediction.compare(inside, devices, nodes, TOLERANCES) == []
+    change(predicted, sign * TOLERANCES[key] * 1.01)
+    assert len(prediction.compare(predicted, devices, nodes, TOLERANCES)) == 1
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_node_just_past_its_tolerance_fails(sign):
+    predicted, devices, nodes = synthetic()
+    predicted["nodes"]["tail"] += sign * TOLERANCES["node_v"] * 0.99
+    assert prediction.compare(predicted, devices, nodes, TOLERANCES) == []
+    predicted["nodes"]["tail"] += sign * TOLERANCES["node_v"] * 0.02
+    assert prediction.compare(predicted, devices, nodes, TOLERANCES)[0].startswith("V(tail)")
+
+
+def test_missing_simulated_value_fails():
+    predicted, devices, nodes = synthetic()
+    del nodes["reset_on"]
+    with pytest.raises(DesignError, match="lacks 'reset_on'"):
+        prediction.compare(predicted, devices, nodes, TOLERANCES)
+
+
+def test_garbled_op_printout_fails(runs):
+    sizes = json.loads((ROOT / "build" / KIT / "sizes.json").read_text())
+    with pytest.raises(DesignError, match="printed no"):
+        operating.parse("@m.xdut.xmb.msky130_fd_pr__nfet_01v8[id] = 2.5e-05\nnot a value\n", sizes)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(DesignError, match="no such table"):
+        prediction.drawn(KIT, ROOT, tables=tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    folder = tmp_path / "build" / "tables" / KIT
+    folder.mkdir(parents=True)
+    for corner in CORNERS:
+        for device in ("nmos", "pmos"):
+            (folder / f"{corner['name']}-{device}.npz").write_bytes(b"garbled\n")
+    with pytest.raises(DesignError, match="garbled table"):
+        prediction.drawn(KIT, ROOT, tables=tmp_path)

@@ -1,0 +1,69 @@
+import copy
+
+import pytest
+
+from goorc import sizing
+
+LIMIT = 900e-6
+
+
+def design():
+    """Groups and a one-corner prediction that meet every check with room to spare."""
+    groups = {"load_diode": sizing.Group("load_diode", "pmos", 10.0, 0.5, 10),
+              "load_cross": sizing.Group("load_cross", "pmos", 10.5, 0.5, 10)}
+    devices = {name: {"vds": 0.4, "vdsat": 0.1} for name in ("MT", "MIP", "MQ1")}
+    devices["MLDP"] = {"gm": 2e-3, "width": 100.0}
+    devices["MLXP"] = {"gm": 2.1e-3, "width": 105.0}
+    found = {"devices": devices, "load": {"k_star": 1.2}, "supply": 700e-6, "quad_ft": 10e9, "quad_switch": 0.2}
+    return groups, {"tt": found}
+
+
+def test_a_sound_design_passes():
+    groups, predictions = design()
+    assert sizing.check(None, groups, predictions, LIMIT) == []
+
+
+@pytest.mark.parametrize("name, margin", [("MT", sizing.TAIL_MARGIN_V), ("MIP", 0.0), ("MQ1", 0.0)])
+def test_vds_just_under_saturation_is_refused(name, margin):
+    groups, predictions = design()
+    device = predictions["tt"]["devices"][name]
+    device["vds"] = device["vdsat"] + margin + 0.001
+    assert sizing.check(None, groups, predictions, LIMIT) == []
+    device["vds"] = device["vdsat"] + margin - 0.001
+    assert [problem.split(":")[0] for problem in sizing.check(None, groups, predictions, LIMIT)] == [f"{name} at tt"]
+
+
+@pytest.mark.parametrize("key, inside, outside, words", [
+    ("supply", LIMIT * (1 - sizing.SUPPLY_MARGIN) * 0.999, LIMIT * (1 - sizing.SUPPLY_MARGIN) * 1.001, "supply current"),
+    ("quad_ft", sizing.FT_RATIO * sizing.CARRIER_HZ * 1.001, sizing.FT_RATIO * sizing.CARRIER_HZ * 0.999, "quad fT"),
+    ("quad_switch", sizing.TEMPLATE_PEAK_V / sizing.SWITCH_RATIO * 0.999, sizing.TEMPLATE_PEAK_V / sizing.SWITCH_RATIO * 1.001,
+     "the quad switches fully"),
+])
+def test_each_limit_just_past_is_refused(key, inside, outside, words):
+    groups, predictions = design()
+    predictions["tt"][key] = inside
+    assert sizing.check(None, groups, predictions, LIMIT) == []
+    predictions["tt"][key] = outside
+    problems = sizing.check(None, groups, predictions, LIMIT)
+    assert len(problems) == 1 and problems[0].startswith(words)
+
+
+def test_drawn_k_just_over_the_switching_ratio_is_refused():
+    groups, predictions = design()
+    k = sizing.drawn_k(groups, predictions["tt"])
+    assert k == pytest.approx(1.05 * (2.1 / 105) / (2.0 / 100))
+    predictions["tt"]["load"]["k_star"] = k + sizing.K_MARGIN + 0.001
+    assert sizing.check_k(groups, predictions) == []
+    predictions["tt"]["load"]["k_star"] = k + sizing.K_MARGIN - 0.001
+    assert sizing.check_k(groups, predictions)[0].startswith("drawn k =")
+
+
+def test_the_worst_corner_is_named_in_either_order():
+    groups, predictions = design()
+    low = copy.deepcopy(predictions["tt"])
+    low["load"]["k_star"] = 1.0
+    values = {"tt": predictions["tt"], "ff": low}
+    for order in (("tt", "ff"), ("ff", "tt")):
+        both = {name: values[name] for name in order}
+        problems = sizing.check_k(groups, both)
+        assert len(problems) == 1 and " at ff " in problems[0]
