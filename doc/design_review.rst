@@ -57,7 +57,7 @@ finding's test or run comes with it.
      - medium
      - A prediction at each corner's process, temperature and supply, 10% on non-zero currents
        and gm only, and the reset switch tested by its on-conductance.
-     - goorc:prediction.
+     - ``tests/test_prediction.py``, with the ``wrong_length`` fault of ``signoff/sky130.toml``.
    * - O4, L3
      - The xschem view is not tied to what is signed off, and an empty HOME breaks the kits
        silently.
@@ -70,7 +70,8 @@ finding's test or run comes with it.
      - Corner rejection runs without mismatch cannot see a latch.
      - high
      - Mismatch rows at ss and ff, and the sizing tool keeps k below k* at every corner.
-     - The locked rows ``reject_*_mc_extremes``. The k* check is goorc:sizing.
+     - The locked rows ``reject_*_mc_extremes``, ``goorc size`` and ``goorc load-check``
+       (``tests/test_sizing.py``).
    * - L2
      - A wildcard pending row hides a regression.
      - medium
@@ -106,19 +107,19 @@ finding's test or run comes with it.
      - high
      - The sizing tool predicts the current at every corner and holds it under the limit by a
        margin wider than the prediction test's tolerance.
-     - goorc:sizing.
+     - ``goorc size`` (``tests/test_sizing.py``) and ``tests/test_prediction.py``.
    * - R3
      - The fault patches stop applying when the intent changes form.
      - high
      - The sizing change rewrites all four patches, planting refused values in the sizes that the
        equations write.
-     - goorc:sizing.
+     - The four faults of ``signoff/sky130.toml`` that patch the design.
    * - R4
      - The wide-load fault's fallback row fails on the clean design and can catch nothing.
      - medium
      - ``spec:reject_template`` is its only spec target, and a second entry runs the check of k
        against k*.
-     - The ``wide_load`` fault of ``signoff/sky130.toml``. The second entry is goorc:sizing.
+     - The ``wide_load`` and ``wide_load_check`` faults of ``signoff/sky130.toml``.
    * - R5
      - The CI budget does not close at its own limits, and a tables rule on every goorc file
        rebuilds the tables in each fault copy.

@@ -13,7 +13,7 @@ On a fresh machine, from the repository's root:
 | `make` | builds the SKY130 correlator from source and signs it off |
 | `make test` | builds the device tables of both kits if they are missing or stale, then runs the tests |
 
-`make KIT=sky130 build` stops before the sign-off. `make tables KIT=sg13g2` builds the gm/ID tables and Pelgrom coefficients of a kit into `build/tables/`, and `make plots KIT=...` draws their typical-corner curves into `doc/figures/`. `doc/tables.md` describes the tables and the lookup. `make views` copies a rebuilt LEF over the committed one after a layout change. `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
+`make KIT=sky130 build` stops before the sign-off. `make tables KIT=sg13g2` builds the gm/ID tables and Pelgrom coefficients of a kit into `build/tables/`, and `make plots KIT=...` draws their typical-corner curves into `doc/figures/`. `doc/tables.md` describes the tables and the lookup. `make views` copies a rebuilt LEF over the committed one after a layout change. `python3 -m goorc size sky130` sizes the design intent from the tables and predicts its operating point at every corner (`doc/sizing.md`), `python3 -m goorc load-check sky130` holds the drawn load ratio against the predicted switching ratio, and `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
 
 ## Required tools
 

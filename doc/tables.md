@@ -25,11 +25,13 @@ VGS and VDS run to the highest supply of the kit's corners, rounded up to 50 mV.
 | cdd | total drain capacitance | cdd + cgdo + capbd | cdd + cgdol + cjd |
 | vth | threshold voltage magnitude | vth | vth |
 
-Both models report the intrinsic capacitances apart from the overlap and junction parts, so each capacitance of the table is the sum in the last two columns. Without the overlap, the SKY130 cgg of a 2/0.15 um nfet reads 1.55 fF against 2.51 fF in an AC run.
+Both models report the intrinsic capacitances apart from the overlap and junction parts, so each capacitance of the table is the sum in the last two columns. Without the overlap, the SKY130 cgg of a 2/0.15 um nfet reads 1.55 fF against 2.51 fF in an AC run. Each table also holds gds0, the channel conductance at zero VDS over the same lengths, widths, VSB and VGS, which gives the on-conductance of a switch.
+
+The SKY130 models scale their corner threshold shift by a device's total width, while the tables sweep one finger. A device of several narrow fingers therefore departs from the table at corners other than tt. Two fingers of 0.9 um conduct 13% more than one table finger of 0.9 um at fs, while fingers of several um differ by under 1%.
 
 ## Runs
 
-Each kit, corner and device is one ngspice process on one thread, with a `.spiceinit` written into its run folder (`set ngbehavior=hsa` on SKY130, the kit's OSDI models on SG13G2). The deck places every length and width side by side on shared gate, drain and bulk nodes, so a single two-source DC sweep of VGS and VDS covers them all. It repeats the sweep at each VSB. Mismatch runs, described below, use one process for each device and mismatch length. `goorc tables` runs these processes side by side (`--jobs`, every core by default) and prints a line as each one ends.
+Each kit, corner and device is one ngspice process on one thread, with a `.spiceinit` written into its run folder (`set ngbehavior=hsa` on SKY130, the kit's OSDI models on SG13G2). The deck places every length and width side by side on shared gate, drain and bulk nodes, so a single two-source DC sweep of VGS and VDS covers them all. It repeats the sweep at each VSB, after a sweep of VGS alone at zero VDS for gds0. Mismatch runs, described below, use one process for each device and mismatch length. `goorc tables` runs these processes side by side (`--jobs`, every core by default) and prints a line as each one ends.
 
 ## Lookup
 
