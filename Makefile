@@ -23,7 +23,10 @@ sizes: $(BUILD)/sizes.json
 
 schematic: $(BUILD)/correlator.spice
 
-layout: $(BUILD)/correlator.gds $(BUILD)/correlator.lef
+# SG13G2 has no layout generator yet, so its build stops at the schematic
+LAYOUT_sky130 = $(BUILD)/correlator.gds $(BUILD)/correlator.lef
+
+layout: $(LAYOUT_$(KIT))
 
 build: sizes schematic layout
 
@@ -36,11 +39,11 @@ plots: tables | $(PYTHON_STAMP)
 	$(PYTHON) -m goorc plot $(KIT)
 
 # the tables are an order-only prerequisite, so a copy whose files all carry new times keeps them
-$(BUILD)/sizes.json $(BUILD)/bias.spice &: design/$(KIT)/correlator.toml $(wildcard goorc/*.py) | $(PYTHON_STAMP) build/tables/$(KIT)/build.json
-	$(PYTHON) -m goorc size $(KIT)
+build/%/sizes.json build/%/bias.spice: design/%/correlator.toml $(wildcard goorc/*.py) | $(PYTHON_STAMP) build/tables/%/build.json
+	$(PYTHON) -m goorc size $*
 
-$(BUILD)/correlator.spice $(BUILD)/correlator.sch $(BUILD)/correlator.sym &: $(BUILD)/sizes.json $(wildcard templates/*.j2) | $(PYTHON_STAMP)
-	$(PYTHON) -m goorc schematic $(KIT)
+build/%/correlator.spice build/%/correlator.sch build/%/correlator.sym: build/%/sizes.json $(wildcard templates/*.j2) | $(PYTHON_STAMP)
+	$(PYTHON) -m goorc schematic $*
 
 $(BUILD)/correlator.gds: $(BUILD)/sizes.json design/$(KIT)/layout.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) design/$(KIT)/layout.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
@@ -53,7 +56,7 @@ $(BUILD)/correlator.lef: $(BUILD)/correlator.gds design/$(KIT)/lef.tcl
 signoff: build
 	signoff run signoff/$(KIT).toml
 
-test: build/tables/sky130/build.json build/tables/sg13g2/build.json $(BUILD)/correlator.spice | $(PYTHON_STAMP)
+test: build/tables/sky130/build.json build/tables/sg13g2/build.json build/sky130/correlator.spice build/sg13g2/correlator.spice | $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # copies the built LEF over the committed one after a layout change

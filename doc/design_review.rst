@@ -49,8 +49,8 @@ finding's test or run comes with it.
      - high
      - The finger width is the sized and rounded quantity, and the total is fingers times finger
        width everywhere.
-     - ``tests/test_intent.py`` and ``tests/test_schematic.py``. The SG13G2 10 nm rule is
-       goorc:schematic_sg13g2.
+     - ``tests/test_intent.py`` and ``tests/test_schematic.py``. The SG13G2 10 nm rule is held by
+       ``goorc size`` (``tests/test_sizing.py``).
    * - O3
      - One predicted point at nominal supply, a relative test of a switch carrying no current, and
        a quad that is not switching make the prediction test fail on a correct design.
@@ -101,7 +101,7 @@ finding's test or run comes with it.
      - high
      - No row for an N/A check, goorc:layout_sg13g2 for the layout, and schematic misses listed
        as KIT:spec:ROW/schematic.
-     - goorc:schematic_sg13g2.
+     - ``signoff run signoff/sg13g2.toml`` in ``.ci/run``, and ``signoff/pending``.
    * - R2
      - A saturated tail pushes the supply current over 900 uA.
      - high
@@ -126,8 +126,8 @@ finding's test or run comes with it.
      - medium
      - One summed CI budget of 45 minutes on 2 cores, and tables that depend on the sweep code
        and the limits file alone.
-     - The ``tables`` rule of the ``Makefile``. The summed budget is reported with
-       goorc:schematic_sg13g2.
+     - The ``tables`` rule of the ``Makefile``, and the summed budget in
+       ``doc/correlator-sg13g2.md``.
    * - Reset row without a working switch
      - With no level checked at the reset edge, a block that leaks its charge meets the reset row
        with a switch that never turns on.

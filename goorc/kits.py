@@ -25,9 +25,16 @@ class Kit:
     table_lengths: tuple
     table_widths: tuple
     vsb_max: float
+    vsb_step: float
     pelgrom_lengths: tuple
     pelgrom_widths: tuple
     beta_mismatch: bool
+    symbol_pins: dict
+    instance_format: tuple
+    netlist_keys: dict
+    op_names: dict
+    narrow_finger: tuple
+    lvs_format: bool
 
     def path(self, pattern):
         root = os.environ.get("PDK_ROOT")
@@ -79,10 +86,18 @@ KITS = {
         op_sums=SKY130_SUMS,
         table_lengths=(0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0),
         table_widths=(0.42, 0.55, 0.75, 1.0, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0),
-        vsb_max=0.8,
+        vsb_max=1.0,
+        vsb_step=0.2,
         pelgrom_lengths=(0.15, 0.5, 1.0),
         pelgrom_widths=(2.0, 8.0),
         beta_mismatch=False,
+        symbol_pins={"nmos": ((20, -30), (-20, 0), (20, 30), (20, 0)), "pmos": ((20, 30), (-20, 0), (20, -30), (20, 0))},
+        instance_format=(("L", "{l}"), ("W", "{w}"), ("nf", "{nf}"), ("mult", "1")),
+        netlist_keys={"w": "w", "l": "l", "nf": "nf"},
+        op_names={"id": "id", "gm": "gm", "gds": "gds", "vgs": "vgs", "vds": "vds", "vth": "vth", "vdsat": "vdsat",
+                  "cgg": "cgg", "capbd": "capbd"},
+        narrow_finger=(0.0, 0.005),
+        lvs_format=True,
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -104,10 +119,22 @@ KITS = {
         op_sums=PSP_SUMS,
         table_lengths=(0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0),
         table_widths=(0.15, 0.3, 0.5, 0.75, 1.0, 2.0, 3.0, 5.0, 7.0, 10.0, 15.0),
-        vsb_max=0.6,
+        vsb_max=0.9,
+        vsb_step=0.15,
         pelgrom_lengths=(0.13, 0.5, 1.0),
         pelgrom_widths=(2.0, 8.0),
         beta_mismatch=True,
+        symbol_pins={"nmos": ((20, -30), (-20, 0), (20, 30), (20, 0)), "pmos": ((20, 30), (-20, 0), (20, -30), (20, 0))},
+        instance_format=(("l", "{l}u"), ("w", "{w}u"), ("ng", "{nf}"), ("m", "1")),
+        netlist_keys={"w": "w", "l": "l", "nf": "ng"},
+        op_names={"id": "ids", "gm": "gm", "gds": "gds", "vgs": "vgs", "vds": "vds", "vth": "vth", "vdsat": "vdss",
+                  "cgg": "cgg", "capbd": "cjd"},
+
+        # the PCell draws no contacts on a finger under 0.3 um that is not a multiple of 10 nm
+        narrow_finger=(0.3, 0.01),
+
+        # the symbols' LVS format writes M lines, which ngspice can't simulate with the kit's subcircuit models
+        lvs_format=False,
     ),
 }
 

@@ -31,35 +31,39 @@ def deck(sizes, netlist, bias, kit, corner):
              "iprobe out_n out_p dc 0 ac 1",
              ".control", "op"]
     for device in sizes["devices"]:
-        model = sizes["groups"][device["group"]]["model"]
         for quantity in QUANTITIES:
-            lines.append(f"print @m.xdut.x{device['name'].lower()}.m{model}[{quantity}]")
+            lines.append(f"print {probe(kit, sizes, device['name'], quantity)}")
     lines += [f"print v({node})" for node in NODES] + ["print i(vvdd)"]
 
     # the probe drives out_p up and out_n down, so each node sees half the differential voltage
     lines += [f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}", "let admittance = 1/(v(out_p) - v(out_n))",
               "let g_diff = 2*real(admittance)", f"let c_node = 2*imag(admittance)/(2*pi*{PROBE_HZ:g})",
               "print g_diff", "print c_node"]
-    reset_model = sizes["groups"]["reset"]["model"]
-    lines += [f"alter vrst dc={corner['vdd']:g}", "op", f"let reset_on = @m.xdut.xmr.m{reset_model}[gds]", "print reset_on",
+    lines += [f"alter vrst dc={corner['vdd']:g}", "op", f"let reset_on = {probe(kit, sizes, 'MR', 'gds')}", "print reset_on",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def probe(kit, sizes, name, quantity):
+    """The kit's name of one operating-point value of one device of the block."""
+    group = next(device["group"] for device in sizes["devices"] if device["name"] == name)
+    return kit.op_vector.format(instance=f"xdut.x{name.lower()}", model=sizes["groups"][group]["model"], name=kit.op_names[quantity])
+
+
 def parse(text, sizes):
     """{device name: {quantity: value}} and {node: volts} from ngspice's printout."""
+    kit = kits.kit(sizes["kit"])
     found = {}
     for name, value in re.findall(r"(?m)^(\S+)\s+=\s+([-+0-9.eE]+)\s*$", text):
         found[name.lower()] = float(value)
     devices = {}
     for device in sizes["devices"]:
-        model = sizes["groups"][device["group"]]["model"]
-        key = f"@m.xdut.x{device['name'].lower()}.m{model}"
         devices[device["name"]] = {}
         for quantity in QUANTITIES:
-            if f"{key}[{quantity}]" not in found:
+            key = probe(kit, sizes, device["name"], quantity).lower()
+            if key not in found:
                 raise DesignError(f"ngspice printed no {quantity} of {device['name']}")
-            devices[device["name"]][quantity] = found[f"{key}[{quantity}]"]
+            devices[device["name"]][quantity] = found[key]
     nodes = {}
     for node, name in NODES.items():
         if f"v({node})" not in found:

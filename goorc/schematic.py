@@ -12,8 +12,6 @@ from . import DesignError, kits
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 SYMBOL_PINS = {"inputs": ("rf_p", "rf_n", "lo_p", "lo_n", "rst", "ibias"), "outputs": ("out_p", "out_n"),
                "top": ("vdd",), "bottom": ("vss",)}
-# pin offsets of the kit's MOS symbols, drain, gate, source, body
-PIN_OFFSETS = {"nmos": ((20, -30), (-20, 0), (20, 30), (20, 0)), "pmos": ((20, 30), (-20, 0), (20, -30), (20, 0))}
 PITCH_X, PITCH_Y, COLUMNS = 260, 160, 4
 
 
@@ -29,9 +27,11 @@ def _placed(sizes, kit):
         polarity = "pmos" if group["model"] == kit.models["pmos"] else "nmos"
         symbol, model = kit.symbols[polarity]
         x, y = 200 + PITCH_X * (index % COLUMNS), PITCH_Y * (index // COLUMNS)
-        pins = [(x + dx, y + dy, device[terminal]) for (dx, dy), terminal in zip(PIN_OFFSETS[polarity], "dgsb")]
+        pins = [(x + dx, y + dy, device[terminal]) for (dx, dy), terminal in zip(kit.symbol_pins[polarity], "dgsb")]
+        sizes_text = {"w": f"{group['w'] * group['nf']:.6g}", "l": f"{group['l']:.6g}", "nf": group["nf"]}
+        parameters = [f"{key}={value.format(**sizes_text)}" for key, value in kit.instance_format]
         devices.append({"name": device["name"], "symbol": symbol, "model": model, "x": x, "y": y,
-                        "w": f"{group['w'] * group['nf']:.6g}", "l": f"{group['l']:.6g}", "nf": group["nf"], "pins": pins})
+                        "parameters": parameters, "pins": pins})
     return devices
 
 
@@ -72,7 +72,7 @@ def netlist(sizes, folder):
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     environment = os.environ | {"HOME": str(home.resolve()), "PDK": kit.pdk}
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", rcfile,
-               "--tcl", "set lvs_netlist 1; set top_is_subckt 1; set undo_type memory",
+               "--tcl", f"set lvs_netlist {int(kit.lvs_format)}; set top_is_subckt 1; set undo_type memory",
                "-o", str(folder.resolve()), "-N", target.name, "correlator.sch"]
     try:
         done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
@@ -108,6 +108,7 @@ def devices_of(text):
 
 def check(text, sizes):
     """Refuse a netlist that is not exactly the sizes file's circuit."""
+    kit = kits.kit(sizes["kit"])
     if "IS MISSING" in text:
         raise DesignError("the netlist holds a symbol that xschem could not find (IS MISSING)")
     head = re.search(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", text)
@@ -126,9 +127,10 @@ def check(text, sizes):
         if nodes != wanted or model != group["model"]:
             raise DesignError(f"{name} is {model} on {' '.join(nodes)}, not {group['model']} on {' '.join(wanted)}")
         for key, value in (("w", group["w"] * group["nf"]), ("l", group["l"]), ("nf", group["nf"])):
+            written = values.get(kit.netlist_keys[key], "nan")
             try:
-                same = math.isclose(float(values.get(key, "nan")), value, rel_tol=1e-6)
+                same = math.isclose(float(written.removesuffix(kit.length_unit) if key != "nf" else written), value, rel_tol=1e-6)
             except ValueError:
                 same = False
             if not same:
-                raise DesignError(f"{name} has {key} = {values.get(key)}, not {value:g}")
+                raise DesignError(f"{name} has {key} = {written}, not {value:g}")

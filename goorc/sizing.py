@@ -50,7 +50,10 @@ class Devices:
         vds = min(max(vds, self.bottom), self.top)
         vsb = min(max(vsb, 0.0), table.axes["vsb"][-1])
         vgs = min(max(vgs, 0.0), table.axes["vgs"][-1])
-        return table.at_vgs(group.l, group.w, vds, vsb, vgs)
+        try:
+            return table.at_vgs(group.l, group.w, vds, vsb, vgs)
+        except DesignError as error:
+            raise DesignError(f"{group.name}: {error}") from error
 
     def current(self, group, vgs, vds, vsb):
         return self.point(group, vgs, vds, vsb).id_per_width * group.width
@@ -67,8 +70,10 @@ class Devices:
 
 
 def finger(kit, name, total, nf):
-    """Finger width on the kit grid for a total width over nf fingers."""
-    width = round(total / nf / kit.grid_um) * kit.grid_um
+    """Finger width on the kit grid for a total width over nf fingers, on the coarser grid of a narrow finger."""
+    narrow, coarse = kit.narrow_finger
+    grid = coarse if total / nf < narrow else kit.grid_um
+    width = round(total / nf / grid) * grid
     if width < kit.min_width_um - 1e-9:
         raise DesignError(f"{name}: {total:.4g} um over {nf} fingers is under the kit's {kit.min_width_um:g} um finger; use fewer fingers")
     return round(width, 6)
@@ -158,8 +163,10 @@ def reset_switch(intent, devices, out):
 
 
 def on_conductance(devices, group, vdd, out):
-    table = devices.tables[group.polarity]
-    return table.on_conductance(group.l, group.w, min(out, table.axes["vsb"][-1]), min(vdd - out, table.axes["vgs"][-1])) * group.width
+    try:
+        return devices.tables[group.polarity].on_conductance(group.l, group.w, out, vdd - out) * group.width
+    except DesignError as error:
+        raise DesignError(f"{group.name}: {error}") from error
 
 
 def size(intent, devices):
@@ -242,8 +249,9 @@ def predict(intent, groups, devices):
     for name in ("MQ1", "MQ2", "MQ3", "MQ4"):
         biases[name] = (vcm_lo - x, out - x, x)
     for name, (vgs, vds, vsb) in biases.items():
-        if vds < devices.bottom - 1e-9 or vds > devices.top + 1e-9:
-            raise DesignError(f"{name} sits at VDS = {vds:.3f} V at {corner['name']}, outside the table")
+        table = devices.tables[groups[DEVICE_GROUPS[name]].polarity]
+        if not devices.bottom - 1e-9 <= vds <= devices.top + 1e-9 or vsb > table.axes["vsb"][-1] + 1e-9:
+            raise DesignError(f"{name} sits at VDS = {vds:.3f} V and VSB = {vsb:.3f} V at {corner['name']}, outside the table")
 
     found = {}
     for name, (vgs, vds, vsb) in biases.items():
@@ -288,6 +296,10 @@ def supply_limit(limits_path):
 def check(intent, groups, predictions, limit):
     """Refusals of the drawn design over every corner."""
     problems = []
+    narrow, coarse = intent.kit.narrow_finger
+    for group in groups.values():
+        if group.w < narrow and abs(group.w / coarse - round(group.w / coarse)) > 1e-6:
+            problems.append(f"{group.name}: a finger of {group.w:g} um, under {narrow:g} um, is not a multiple of {coarse * 1e3:g} nm")
     for corner, found in predictions.items():
         for name, margin in (("MT", TAIL_MARGIN_V), ("MIP", 0.0), ("MQ1", 0.0)):
             device = found["devices"][name]

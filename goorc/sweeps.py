@@ -17,7 +17,6 @@ VGS_STEP = 0.025
 VDS_STEP = 0.05
 VDS_COARSE_ABOVE = 0.3
 VDS_COARSE_STEP = 0.1
-VSB_POINTS = 5
 
 
 def corners(limits_path):
@@ -49,7 +48,7 @@ def axes(kit, corner_list):
     # the table keeps every swept VDS up to the knee and one in two above it
     kept = (swept_vds <= VDS_COARSE_ABOVE + 1e-9) | (np.abs(swept_vds / VDS_COARSE_STEP - np.round(swept_vds / VDS_COARSE_STEP)) < 1e-6)
     return {"top": top, "vgs": vgs, "swept_vds": swept_vds, "vds_kept": kept,
-            "vsb": np.round(np.linspace(0, kit.vsb_max, VSB_POINTS), 6),
+            "vsb": np.round(np.arange(0, round(kit.vsb_max / kit.vsb_step) + 1) * kit.vsb_step, 6),
             "length": np.array(kit.table_lengths), "width": np.array(kit.table_widths)}
 
 

@@ -10,10 +10,9 @@ C {{ "{" ~ port.symbol ~ "}" }} {{ port.x }} {{ port.y }} 0 0 {name=p{{ loop.ind
 {% endfor %}
 {% for device in devices %}
 C {{ "{" ~ device.symbol ~ "}" }} {{ device.x }} {{ device.y }} 0 0 {name={{ device.name }}
-L={{ device.l }}
-W={{ device.w }}
-nf={{ device.nf }}
-mult=1
+{% for parameter in device.parameters %}
+{{ parameter }}
+{% endfor %}
 model={{ device.model }}
 spiceprefix=X
 }

@@ -280,7 +280,7 @@ def test_sweep_axes_cover_the_highest_supply():
     kept = grid["swept_vds"][grid["vds_kept"]]
     assert kept[:7].tolist() == pytest.approx([0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4])
     assert kept[-1] == pytest.approx(2.0) and len(kept) == 23
-    assert grid["vsb"].tolist() == pytest.approx([0.0, 0.2, 0.4, 0.6, 0.8])
+    assert grid["vsb"].tolist() == pytest.approx([0.0, 0.2, 0.4, 0.6, 0.8, 1.0])
 
 
 def test_sweep_deck_signs_for_pmos():
@@ -288,7 +288,7 @@ def test_sweep_deck_signs_for_pmos():
     grid = sweeps.axes(kit, sweeps.corners(LIMITS))
     text = sweeps.deck(kit, {"name": "ss", "process": "ss", "vdd": 1.62, "temp": 85.0}, "pmos", grid)
     assert "dc vg 0 -2 -0.025 vd -0.05 -2 -0.05" in text
-    assert "alter vb dc=0.8" in text and "alter vb dc=0\n" in text
+    assert "alter vb dc=1" in text and "alter vb dc=0\n" in text
     assert ".temp 85" in text and text.count(" sky130_fd_pr__pfet_01v8 l=") == len(kit.table_lengths) * len(kit.table_widths)
     assert "sky130.lib.spice ss\n" in text
 

@@ -7,8 +7,8 @@ import pytest
 from goorc import DesignError, operating, prediction, sizing, sweeps
 
 ROOT = Path(__file__).parents[1]
-KIT = "sky130"
-CORNERS = sweeps.corners(ROOT / "signoff" / f"{KIT}.limits.toml")
+KITS = ("sky130", "sg13g2")
+CORNERS = {kit: [corner["name"] for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml")] for kit in KITS}
 
 TOLERANCES = {"current": 0.10, "gm": 0.10, "node_v": 0.050, "reset_on": 0.10, "supply": 0.03}
 
@@ -17,14 +17,18 @@ K_STAR_TOLERANCE = 0.01
 CAPACITANCE_TOLERANCE = 0.10
 
 
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    """The predicted and the simulated balanced point at every corner, one ngspice run each."""
-    predicted = prediction.drawn(KIT, ROOT)
+RUNS = {}
+
+
+def runs(kit, folder_factory):
+    """The predicted and the simulated balanced point of a kit at every corner, one ngspice run each."""
+    if kit in RUNS:
+        return RUNS[kit]
+    predicted = prediction.drawn(kit, ROOT)
     simulated = {}
-    for corner in CORNERS:
-        place = tmp_path_factory.mktemp(f"op-{corner['name']}")
-        simulated[corner["name"]] = operating.run(ROOT / "build" / KIT, KIT, corner, place)
+    for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml"):
+        place = folder_factory.mktemp(f"op-{kit}-{corner['name']}")
+        simulated[corner["name"]] = operating.run(ROOT / "build" / kit, kit, corner, place)
     figures = {name: {"predicted": {"nodes": predicted[name]["nodes"], "supply": predicted[name]["supply"],
                                     "reset_on": predicted[name]["reset_on"], "load": predicted[name]["load"],
                                     "devices": {device: {"id": values["id"], "gm": values["gm"]}
@@ -33,21 +37,22 @@ def runs(tmp_path_factory):
                                     "devices": {device: {"id": values["id"], "gm": values["gm"], "gds": values["gds"]}
                                                 for device, values in simulated[name][0].items()}}}
                for name in predicted}
-    folder = ROOT / "build" / KIT
-    (folder / "prediction-figures.json").write_text(json.dumps(figures, indent=2) + "\n")
-    return predicted, simulated
+    (ROOT / "build" / kit / "prediction-figures.json").write_text(json.dumps(figures, indent=2) + "\n")
+    RUNS[kit] = predicted, simulated
+    return RUNS[kit]
 
 
-@pytest.mark.parametrize("corner", [corner["name"] for corner in CORNERS])
-def test_prediction_matches_the_operating_point(runs, corner):
-    predicted, simulated = runs
+@pytest.mark.parametrize("kit, corner", [(kit, corner) for kit in KITS for corner in CORNERS[kit]])
+def test_prediction_matches_the_operating_point(kit, corner, tmp_path_factory):
+    predicted, simulated = runs(kit, tmp_path_factory)
     devices, nodes = simulated[corner]
     misses = prediction.compare(predicted[corner], devices, nodes, TOLERANCES)
     assert not misses, "\n".join(misses)
 
 
-def test_load_figures_at_tt(runs):
-    predicted, simulated = runs
+@pytest.mark.parametrize("kit", KITS)
+def test_load_figures_at_tt(kit, tmp_path_factory):
+    predicted, simulated = runs(kit, tmp_path_factory)
     devices, nodes = simulated["tt"]
     load = predicted["tt"]["load"]
     measured = operating.load_figures(devices)
@@ -109,22 +114,22 @@ def test_missing_simulated_value_fails():
         prediction.compare(predicted, devices, nodes, TOLERANCES)
 
 
-def test_garbled_op_printout_fails(runs):
-    sizes = json.loads((ROOT / "build" / KIT / "sizes.json").read_text())
+def test_garbled_op_printout_fails():
+    sizes = json.loads((ROOT / "build" / "sky130" / "sizes.json").read_text())
     with pytest.raises(DesignError, match="printed no"):
         operating.parse("@m.xdut.xmb.msky130_fd_pr__nfet_01v8[id] = 2.5e-05\nnot a value\n", sizes)
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(DesignError, match="no such table"):
-        prediction.drawn(KIT, ROOT, tables=tmp_path)
+        prediction.drawn("sky130", ROOT, tables=tmp_path)
 
 
 def test_garbled_table_fails(tmp_path):
-    folder = tmp_path / "build" / "tables" / KIT
+    folder = tmp_path / "build" / "tables" / "sky130"
     folder.mkdir(parents=True)
-    for corner in CORNERS:
+    for corner in CORNERS["sky130"]:
         for device in ("nmos", "pmos"):
-            (folder / f"{corner['name']}-{device}.npz").write_bytes(b"garbled\n")
+            (folder / f"{corner}-{device}.npz").write_bytes(b"garbled\n")
     with pytest.raises(DesignError, match="garbled table"):
-        prediction.drawn(KIT, ROOT, tables=tmp_path)
+        prediction.drawn("sky130", ROOT, tables=tmp_path)

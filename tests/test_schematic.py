@@ -68,3 +68,19 @@ def test_swapped_outputs_are_refused(netlisted):
     swapped = text.replace("XMLDP out_p out_p", "XMLDP out_n out_n")
     with pytest.raises(DesignError, match="XMLDP is .* on out_n out_n vdd vdd"):
         schematic.check(swapped, table)
+
+
+def test_sg13g2_netlist_is_held_to_its_sizes():
+    folder = ROOT / "build" / "sg13g2"
+    table = json.loads((folder / "sizes.json").read_text())
+    text = (folder / "correlator.spice").read_text()
+    schematic.check(text, table)
+    drawn = re.search(r"(?m)^XMLXP .* w=(\S+)u ", text)[1]
+    wider = re.sub(r"(?m)^(XMLXP .* w=)\S+u ", lambda match: f"{match[1]}{float(drawn) + 2:g}u ", text)
+    with pytest.raises(DesignError, match=f"XMLXP has w = {float(drawn) + 2:g}u, not {float(drawn):g}"):
+        schematic.check(wider, table)
+    with pytest.raises(DesignError, match="IS MISSING"):
+        schematic.check(text.replace("sg13_lv_pmos", "sg13_lv_pmos IS MISSING", 1), table)
+    fingers = re.sub(r"(?m)^(XMR .* ng=)\d+", r"\g<1>7", text)
+    with pytest.raises(DesignError, match="XMR has nf = 7"):
+        schematic.check(fingers, table)

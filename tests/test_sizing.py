@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from goorc import sizing
+from goorc import kits, sizing
 
 LIMIT = 900e-6
 
@@ -18,9 +18,23 @@ def design():
     return groups, {"tt": found}
 
 
+class Intent:
+    kit = kits.kit("sg13g2")
+
+
 def test_a_sound_design_passes():
     groups, predictions = design()
-    assert sizing.check(None, groups, predictions, LIMIT) == []
+    assert sizing.check(Intent, groups, predictions, LIMIT) == []
+
+
+@pytest.mark.parametrize("width, refused", [(0.29, False), (0.295, True), (0.3, False), (0.305, False), (0.15, False)])
+def test_narrow_finger_off_the_coarse_grid_is_refused(width, refused):
+    groups, predictions = design()
+    groups["reset"] = sizing.Group("reset", "nmos", width, 0.13, 1)
+    problems = sizing.check(Intent, groups, predictions, LIMIT)
+    assert bool(problems) == refused
+    assert sizing.finger(Intent.kit, "reset", 0.296, 1) == pytest.approx(0.3)
+    assert sizing.finger(Intent.kit, "reset", 0.284, 1) == pytest.approx(0.28)
 
 
 @pytest.mark.parametrize("name, margin", [("MT", sizing.TAIL_MARGIN_V), ("MIP", 0.0), ("MQ1", 0.0)])
@@ -28,9 +42,9 @@ def test_vds_just_under_saturation_is_refused(name, margin):
     groups, predictions = design()
     device = predictions["tt"]["devices"][name]
     device["vds"] = device["vdsat"] + margin + 0.001
-    assert sizing.check(None, groups, predictions, LIMIT) == []
+    assert sizing.check(Intent, groups, predictions, LIMIT) == []
     device["vds"] = device["vdsat"] + margin - 0.001
-    assert [problem.split(":")[0] for problem in sizing.check(None, groups, predictions, LIMIT)] == [f"{name} at tt"]
+    assert [problem.split(":")[0] for problem in sizing.check(Intent, groups, predictions, LIMIT)] == [f"{name} at tt"]
 
 
 @pytest.mark.parametrize("key, inside, outside, words", [
@@ -42,9 +56,9 @@ def test_vds_just_under_saturation_is_refused(name, margin):
 def test_each_limit_just_past_is_refused(key, inside, outside, words):
     groups, predictions = design()
     predictions["tt"][key] = inside
-    assert sizing.check(None, groups, predictions, LIMIT) == []
+    assert sizing.check(Intent, groups, predictions, LIMIT) == []
     predictions["tt"][key] = outside
-    problems = sizing.check(None, groups, predictions, LIMIT)
+    problems = sizing.check(Intent, groups, predictions, LIMIT)
     assert len(problems) == 1 and problems[0].startswith(words)
 
 

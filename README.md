@@ -1,6 +1,6 @@
 # Goorc
 
-Goorc sizes, draws and signs off the coherent pulse correlator of an impulse radar receiver. The correlator is a double-balanced Gilbert-cell multiplier whose PMOS load, a diode-connected pair beside a cross-connected pair, adds positive feedback, and whose own output capacitance integrates the product. The block is carried on SKY130 at 1.8 V. SG13G2 at 1.2 V follows, and its device tables are built already.
+Goorc sizes, draws and signs off the coherent pulse correlator of an impulse radar receiver. The correlator is a double-balanced Gilbert-cell multiplier whose PMOS load, a diode-connected pair beside a cross-connected pair, adds positive feedback, and whose own output capacitance integrates the product. The block is carried on SKY130 at 1.8 V through layout and sign-off, and on SG13G2 at 1.2 V as a schematic signed off at schematic level.
 
 The tool is a Python package, `goorc`. It sweeps each kit's devices into gm/ID tables with their Pelgrom coefficients. It reads the design intent of a kit, writes the sizes, the bench parameters and an xschem schematic and symbol, and has xschem netlist the schematic for LVS. Magic draws the layout with the kit's device generators and writes the LEF.
 
@@ -10,7 +10,7 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the SKY130 correlator from source and signs it off |
+| `make` | builds the SKY130 correlator from source and signs it off; `make KIT=sg13g2` does the same for the SG13G2 schematic |
 | `make test` | builds the device tables of both kits if they are missing or stale, then runs the tests |
 
 `make KIT=sky130 build` stops before the sign-off. `make tables KIT=sg13g2` builds the gm/ID tables and Pelgrom coefficients of a kit into `build/tables/`, and `make plots KIT=...` draws their typical-corner curves into `doc/figures/`. `doc/tables.md` describes the tables and the lookup. `make views` copies a rebuilt LEF over the committed one after a layout change. `python3 -m goorc size sky130` sizes the design intent from the tables and predicts its operating point at every corner (`doc/sizing.md`), `python3 -m goorc load-check sky130` holds the drawn load ratio against the predicted switching ratio, and `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
@@ -19,7 +19,7 @@ On a fresh machine, from the repository's root:
 
 The machine must provide Python 3.11 or later with pip, GNU make, ngspice, xschem, Magic, netgen, KLayout, the SKY130 and SG13G2 kits under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `make` and `make test` install the Python packages of `pyproject.toml` (numpy, scipy, jinja2, matplotlib and pytest) from PyPI into the interpreter that `PYTHON` names, `python3` by default, the first time they run with it.
 
-`signoff run signoff/sky130.toml` runs DRC, LVS, extraction, the LEF check and every specification row on the extracted block. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`signoff run signoff/sky130.toml` runs DRC, LVS, extraction, the LEF check and every specification row on the extracted block. `signoff run signoff/sg13g2.toml` holds every row to the SG13G2 schematic until its layout exists. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -28,6 +28,7 @@ The machine must provide Python 3.11 or later with pip, GNU make, ngspice, xsche
 | `goorc/` | the package: kits, device sweeps and lookup, design intent, sizes, schematic writer, command line |
 | `templates/` | jinja2 templates of the xschem schematic and symbol |
 | `design/sky130/` | design intent, Magic layout generator, committed LEF |
+| `design/sg13g2/` | design intent |
 | `benches/` | the locked stimulus and the detect, reject and reset benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |

@@ -10,7 +10,7 @@ There is one table for each kit, corner and device, `build/tables/KIT/CORNER-DEV
 |---|---|---|
 | length (um) | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0 | 0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0 |
 | finger width (um) | 0.42, 0.55, 0.75, 1, 2, 3, 5, 7, 10, 15 | 0.15, 0.3, 0.5, 0.75, 1, 2, 3, 5, 7, 10, 15 |
-| VSB (V) | 0 to 0.8 in 0.2 steps | 0 to 0.6 in 0.15 steps |
+| VSB (V) | 0 to 1.0 in 0.2 steps | 0 to 0.9 in 0.15 steps |
 | VDS (V) | 0.05 to 0.3 in 50 mV steps, then to 2.0 in 100 mV steps | 0.05 to 0.3 in 50 mV steps, then to 1.35 in 100 mV steps |
 | VGS (V) | 0 to 2.0 in 25 mV steps | 0 to 1.35 in 25 mV steps |
 

@@ -1,0 +1,101 @@
+# SG13G2 correlator
+
+The SG13G2 correlator is the SKY130 block's circuit on IHP's 130 nm BiCMOS process at 1.2 V, with sg13_lv_nmos and sg13_lv_pmos devices. A differential NMOS pair takes the echo, an NMOS quad steers its current by the template, and a PMOS load of a diode pair beside a cross-coupled pair turns the steered current into a differential voltage. One NMOS switch shorts the outputs while `rst` is high.
+
+The block exists as a schematic only. Its layout, and with it DRC, LVS, extraction and the LEF check, is not built yet, so none of these were run, and every figure below is a schematic-level figure.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.2 V |
+| vss | supply | ground and substrate |
+| rf_p, rf_n | input | echo, at vcm_rf = 0.75 V |
+| lo_p, lo_n | input | template, at vcm_lo = 0.9 V |
+| rst | input | reset, active high |
+| ibias | input | reference current, 25 uA into the block |
+| out_p, out_n | output | correlation result, out_p rises on positive correlation |
+
+## Devices
+
+The design intent is `design/sg13g2/correlator.toml`, in the form that `doc/sizing.md` describes. `goorc size sg13g2` sizes it with the SG13G2 tables, and `goorc schematic sg13g2` writes the xschem schematic and symbol with the kit's sg13g2_pr symbols and has xschem netlist it. The netlist is xschem's simulation format, because the symbols' LVS format writes M lines that ngspice can't simulate with the kit's subcircuit models.
+
+| Group | Devices | gm/ID (1/V) | Finger width (um) | Length (um) | Fingers | Total width (um) |
+|---|---|---|---|---|---|---|
+| bias diode | MB | 16 | 4.71 | 0.5 | 2 | 9.42 |
+| tail | MT | | 4.71 | 0.5 | 67 | 315.57 |
+| input pair | MIP, MIN | 16 | 7.38 | 0.13 | 10 | 73.8 |
+| quad | MQ1 to MQ4 | 14 | 6.47 | 0.18 | 4 | 25.88 |
+| diode load | MLDP, MLDN | 14 | 9.295 | 0.5 | 18 | 167.31 |
+| cross load | MLXP, MLXN | k = 1.115 | 10.42 | 0.5 | 18 | 187.56 |
+| reset switch | MR | 600 uS | 14.62 | 0.13 | 2 | 29.24 |
+
+## Sizing
+
+The equations are those of `doc/sizing.md`. The hand calculations below repeat them at tt with the lookup's figures.
+
+**Bias mirror.** At 16 /V and 0.5 um with VDS = VGS = 0.341 V the table gives 2.653 uA/um, so the 25 uA reference takes 9.42 um, two fingers of 4.71 um. One such finger at the tail node's 0.231 V carries 11.38 uA, so the 760 uA tail takes 67 fingers, which carry 763 uA. The tail's VDS stands 0.110 V above 2/(gm/ID).
+
+**Input pair.** At 16 /V, 0.13 um, VDS = 0.169 V and VSB = 0.231 V the table gives 5.148 uA/um, so 380 uA takes 73.8 um, ten fingers of 7.38 um. Each device has gm = 6.09 mS and fT = 8.5 GHz. The tail node sits at 0.75 - 0.519 = 0.231 V.
+
+**Quad.** At 14 /V, 0.18 um, VDS = 0.338 V and VSB = 0.400 V the table gives 7.341 uA/um, so 190 uA takes 25.9 um, four fingers of 6.47 um. xp sits at 0.9 - 0.500 = 0.400 V. Its fT is 8.9 GHz, 2.2 times the carrier, and a pair switches fully at 236 mV of differential template.
+
+**Load.** The diode pair carries 380 uA / 2.115 = 179.7 uA at 14 /V, where the table gives 1.074 uA/um at VSG = 0.462 V, so it takes 167.3 um in 18 fingers and holds the outputs at 0.738 V. The cross pair has 1.115 times its gm, 2.813 mS, in 187.6 um. At one output g_out = 30.3 + 33.8 + 2 × 209.2 = 482.6 uS, so k* = 1 + 482.6/2522 = 1.191 and g_diff = 2522 + 482.6 - 2813 = 192.3 uS. The node capacitance is 651.8 + 240.4 + 855.7 + 48.4 + 26.7 = 1823 fF by the terms of `doc/sizing.md`, and tau = 9.5 ns. The short quad's output conductance is 87% of g_out, so k* lies well above the SKY130 block's.
+
+**Reset switch.** With rst at 1.2 V and the outputs at 0.738 V, the switch has only 0.462 V of VGS with 0.738 V of VSB, and the table gives 20.67 uS/um, so 600 uS takes 29.0 um in two fingers of 14.62 um. At sf, where the outputs sit at 0.765 V, the same switch conducts 144 uS.
+
+| Corner | supply (uA) | tail VDS - VDSAT (V) | input VDS - VDSAT (V) | quad VDS - VDSAT (V) | quad fT (GHz) | full switching (mV) | k* | g_diff (uS) | tau (ns) | reset on (uS) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 787.8 | 0.110 | 0.043 | 0.195 | 8.88 | 236 | 1.1913 | 192.3 | 9.5 | 604 |
+| ss | 767.6 | 0.069 | 0.029 | 0.075 | 8.06 | 259 | 1.2541 | 303.9 | 5.8 | 709 |
+| ff | 803.6 | 0.147 | 0.057 | 0.329 | 9.56 | 207 | 1.1450 | 91.1 | 20.9 | 384 |
+| sf | 757.4 | 0.089 | 0.050 | 0.243 | 8.82 | 230 | 1.1797 | 160.1 | 11.5 | 144 |
+| fs | 818.4 | 0.131 | 0.038 | 0.149 | 8.98 | 238 | 1.2016 | 222.6 | 8.1 | 1739 |
+
+The prediction test holds this operating point to ngspice's at every corner, with the tolerances of `doc/sizing.md`. Each cell gives the predicted figure, then the simulated one, from the tests of the CI run named in Run times.
+
+| Corner | V(tail) (V) | V(xp) (V) | V(out_p) (V) | supply (uA) | reset on (uS) | worst ID error | worst gm error |
+|---|---|---|---|---|---|---|---|
+| tt | 0.231, 0.231 | 0.400, 0.400 | 0.738, 0.738 | 787.8, 786.8 | 604, 599 | +0.3% (MLDP) | -0.2% (MIP) |
+| ss | 0.211, 0.211 | 0.372, 0.372 | 0.603, 0.603 | 767.6, 766.7 | 709, 703 | +0.3% (MLDP) | +0.2% (MLDP) |
+| ff | 0.247, 0.247 | 0.421, 0.421 | 0.880, 0.880 | 803.6, 802.4 | 384, 380 | +0.3% (MLDP) | +0.2% (MLDP) |
+| sf | 0.209, 0.209 | 0.381, 0.381 | 0.765, 0.765 | 757.4, 756.3 | 144, 142 | +0.3% (MLDP) | +0.2% (MLDP) |
+| fs | 0.254, 0.253 | 0.418, 0.418 | 0.712, 0.712 | 818.4, 817.5 | 1739, 1730 | +0.3% (MLDP) | +0.2% (MLDP) |
+
+## Results
+
+The table is `spec/table.md` of the sign-off named in Run times, `signoff run signoff/sg13g2.toml`, simulated on the schematic netlist. DRC, LVS, extraction and the LEF check were not run, as there is no layout. signoff marks them N/A and holds every row to the schematic as the item ROW/schematic.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| aligned 50 mVpp input, differential output at the sampling instant | at least 200 | 10.562 | mV | ss | 10.562 | 47.94 | missed on the schematic |
+| 50 mVpp input 2 ns early or late, differential output at the sampling instant | at least 200 | 2.8903 | mV | ss | 2.8903 | 17.108 | missed on the schematic |
+| template alone, residue 100 ns after reset release | at most 50 | 5.3368e-06 | mV | ff | 3.868e-09 | 5.3368e-06 | met on the schematic |
+| input alone, residue 100 ns after reset release | at most 50 | 1.9399e-06 | mV | ff | 1.3596e-08 | 1.9399e-06 | met on the schematic |
+| template alone under mismatch, residue after 100 ns | at most 50 | 132.66 | mV | tt sample 2 | 4.168 | 132.66 | missed on the schematic |
+| input alone under mismatch, residue after 100 ns | at most 50 | 132.66 | mV | tt sample 2 | 4.168 | 132.66 | missed on the schematic |
+| template alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 173.54 | mV | ff sample 2 | 1.9522 | 173.54 | missed on the schematic |
+| input alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 173.54 | mV | ff sample 2 | 1.9522 | 173.54 | missed on the schematic |
+| residue 20 ns after the reset edge, from a strong detection | at most 20 | 1.2261 | mV | sf | 1.1172e-07 | 1.2261 | met on the schematic |
+| supply current while on, bias reference included | at most 900 | 819.62 | uA | fs | 758.39 | 819.62 | met on the schematic |
+| core bounding box | at most 2500 |  | um2 |  |  |  | not measured |
+| aligned 20 mVpp input, differential output at the sampling instant | at least 200 | 4.2748 | mV | ss | 4.2748 | 20.472 | missed on the schematic (stretch) |
+| template alone, residue at the sampling instant | at most 50 | 0.00020785 | mV | ff | 1.2171e-05 | 0.00020785 | met on the schematic (stretch) |
+| dynamic latched comparator input offset | at most 30 |  | mV |  |  |  | not measured (stretch) |
+| process sensor corner resolution, NMOS-to-PMOS speed ratio per code step | no limit |  | % |  |  |  | not measured (stretch) |
+
+The detection and offset rows miss by factors of 19 and 69 at ss, and the four mismatch rows by factors of 2.7 to 3.5. Each stands in `signoff/pending` as sg13g2:spec:ROW/schematic with its figure, beside the row sg13g2:spec:ROW that waits for the layout. The rows met on the schematic, the residues without mismatch, the reset and the supply current, still stand as sg13g2:spec:ROW until the layout exists, and the area row has no figure without a layout.
+
+### Planted faults
+
+| Fault | Patch | Caught by | Figure in the same run |
+|---|---|---|---|
+| wide cross-coupled load drawn with 24 fingers against 18, k about 1.49 | `tests/faults/wide_load.patch` | spec:reject_template on the schematic | 285 to 334 mV over the corners |
+| the same wide load | `tests/faults/wide_load.patch` | `goorc load-check sg13g2` | drawn k against k* at every corner |
+| reset switch at 0.15 um with one finger | `tests/faults/narrow_reset.patch` | spec:reset on the schematic | 48.5 mV at ff and one other corner over 20 mV |
+
+The open tail source is a layout fault, and goorc:layout_sg13g2 stands for it.
+
+## Run times
+
+RUN_TIMES
