@@ -98,4 +98,17 @@ The open tail source is a layout fault, and goorc:layout_sg13g2 stands for it.
 
 ## Run times
 
-RUN_TIMES
+The `.ci/run` of both kits on a clean clone of commit d8f11c0 with an empty HOME, pinned to 2 cores, took 912 s against the budget of 45 minutes on 2 cores. The spec tables and the prediction figures above come from that run.
+
+| Step | Time |
+|---|---|
+| SKY130 tables, 16 ngspice runs on 2 workers | 159 s |
+| SG13G2 tables, 16 ngspice runs on 2 workers | 103 s |
+| both builds, sizes, schematics, the SKY130 layout and LEF | about 20 s |
+| `make test`, 138 tests | 111 s |
+| SKY130 sign-off, spec rows | 351 s |
+| SKY130 sign-off, six faults | 122 s |
+| SG13G2 sign-off, spec rows on the schematic | 25 s |
+| SG13G2 sign-off, three faults | 18 s |
+
+On the schematic one SG13G2 run at tt takes 1.6 s for the detect bench, 0.7 s for the reject bench and 0.5 s for the reset bench on one core, with the run folders of a local sign-off of the same design, so no bench comes near 15 s.
