@@ -23,8 +23,9 @@ finding's test or run comes with it.
      - The load-window study starts from this bound with the limits fixed, and reads each kit's
        Pelgrom coefficients from fixed-seed mismatch runs of the tables step.
      - The coefficients are checked by ``tests/test_tables.py`` against a separate mismatch set
-       and the kits' own mismatch parameters. The bound is goorc:load_window. The missed rows stand
-       in ``signoff/pending`` with their best figure.
+       and the kits' own mismatch parameters. ``goorc window`` gives the bound, short of the rows
+       by a factor of 7 on both kits (``doc/load-window.md``, ``tests/test_window.py``). The
+       attempts are goorc:attempts, and the missed rows stand in ``signoff/pending``.
    * - B2
      - CI overruns 60 minutes on 2 cores at 60 s a run.
      - high
@@ -88,7 +89,7 @@ finding's test or run comes with it.
      - A row out of reach cannot stand at a release.
      - medium
      - Three attempt records under ``doc/attempts/``, and the lock's owner marks the row.
-     - goorc:load_window.
+     - goorc:attempts.
    * - O5
      - The narrowed reset switch may still meet the reset row.
      - low
@@ -141,5 +142,6 @@ finding's test or run comes with it.
      - medium
      - The bound takes the smaller of the early and late charges from the quad's simulated
        switching curve.
-     - goorc:load_window. The extracted detect bench at tt gives 17.3 and 17.1 mV early and late
-       against 54.2 mV aligned (``doc/correlator-sky130.md``).
+     - ``goorc window`` takes the smaller held output of the early and late echoes
+       (``tests/test_window.py``). The extracted detect bench at tt gives 4.6 and 5.0 mV early
+       and late against 18.0 mV aligned (``doc/correlator-sky130.md``).

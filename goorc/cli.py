@@ -78,6 +78,32 @@ def plot(kit_name, root="."):
         print(f"wrote {path}")
 
 
+def load_window(kit_name, root="."):
+    from . import window
+    study, _ = window.run(kit_name, root)
+    text = window.lines(kit_name, study)
+    (Path(root) / "build" / kit_name / "window.md").write_text("\n".join(text) + "\n")
+    print("\n".join(text))
+
+
+def candidate_study(kit_name, root="."):
+    from . import window
+    rows = ["| Candidate | worst detect (mV) | offset (mV) | worst residue (mV) | ratio | tau (ns) | regime at tt |", "|---" * 7 + "|"]
+    for name, study in window.candidates(kit_name, root).items():
+        taus = [entry["tau"] * 1e9 for entry in study["corners"].values()]
+        offset = min(entry["offset"] for entry in study["corners"].values())
+        regime = min(study["regimes"]["tt"]["rows"], key=lambda row: abs(row["k"] - study["k_drawn"]))["regime"]
+        rows.append(f"| {name} | {study['worst_detect'] * 1e3:.1f} | {offset * 1e3:.1f} | {study['worst_residue'] * 1e3:.1f} | "
+                    f"{study['ratio']:.3f} | {min(taus):.1f} to {max(taus):.1f} | {regime} |")
+    (Path(root) / "build" / kit_name / "candidates.md").write_text("\n".join(rows) + "\n")
+    print("\n".join(rows))
+
+
+def plot_window(kit_name, root="."):
+    from . import plots
+    print(f"wrote {plots.draw_window(kit_name, root)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="goorc", description="Sizes, draws and signs off the pulse correlator.")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -85,6 +111,9 @@ def main(argv=None):
                        ("schematic", "sizes.json to the xschem schematic, symbol and LVS netlist"),
                        ("op", "the balanced operating point of the schematic at the typical corner"),
                        ("load-check", "the drawn load ratio against k* at every corner"),
+                       ("window", "the load-window study of the drawn design at every corner"),
+                       ("plot-window", "g_diff against k from the load-window study, into doc/figures"),
+                       ("candidates", "the load-window study of each candidate intent in design/KIT/candidates"),
                        ("tables", "gm/ID tables of every corner and the Pelgrom coefficients, into build/tables"),
                        ("plot", "curves of the typical-corner tables, into doc/figures")):
         step = steps.add_parser(name, help=text)
@@ -97,7 +126,8 @@ def main(argv=None):
             tables(args.kit, args.jobs)
         else:
             {"size": size, "schematic": draw_schematic, "op": operating_point, "plot": plot,
-             "load-check": load_check}[args.step](args.kit)
+             "load-check": load_check, "window": load_window, "plot-window": plot_window,
+             "candidates": candidate_study}[args.step](args.kit)
     except DesignError as error:
         print(f"goorc {args.step}: {error}", file=sys.stderr)
         return 1

@@ -52,3 +52,39 @@ def draw(kit_name, root="."):
         figure.savefig(path, metadata={"Software": None})
         written.append(path)
     return written
+
+
+def draw_window(kit_name, root="."):
+    """g_diff at rest and at the template's peak against k at every corner, from build/KIT/window.json."""
+    import json
+
+    root = Path(root)
+    source = root / "build" / kit_name / "window.json"
+    if not source.is_file():
+        raise lookup.DesignError(f"{source}: no load-window study; run goorc window {kit_name} first")
+    study = json.loads(source.read_text())
+    figure = Figure(figsize=(10, 5), dpi=100)
+    panels = figure.subplots(1, 2)
+    for corner, entry in study["regimes"].items():
+        k = [row["k"] for row in entry["rows"]]
+        for panel, key in zip(panels, ("g_diff_rest", "g_diff_peak")):
+            line, = panel.plot(k, [row[key] * 1e6 for row in entry["rows"]], marker=".", label=corner)
+            star = entry["k_star"] if key == "g_diff_rest" else entry["k_star_peak"]
+            if star:
+                panel.axvline(star, color=line.get_color(), linestyle=":", alpha=0.6)
+    for panel, title in zip(panels, ("template at rest", "template at its peak")):
+        panel.axhline(0.0, color="black", linewidth=0.8)
+        panel.axvline(study["k_drawn"], color="black", linestyle="--", linewidth=0.8)
+        panel.set_xlabel("k, cross pair gm over diode pair gm")
+        panel.set_ylabel("g_diff at zero differential output (uS)")
+        panel.set_title(title)
+        panel.grid(True, alpha=0.3)
+    panels[0].legend(fontsize=8)
+    figure.suptitle(f"{kit_name} load: g_diff against k at every corner, k* dotted, drawn k dashed")
+    figure.text(0.01, 0.005, f"made by goorc plot-window {kit_name} from {source.relative_to(root).as_posix()}", fontsize=8)
+    figure.tight_layout(rect=(0, 0.03, 1, 0.95))
+    folder = root / "doc" / "figures"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{kit_name}-window.png"
+    figure.savefig(path, metadata={"Software": None})
+    return path

@@ -1,0 +1,179 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from goorc import DesignError, sizes, sizing, window
+
+ROOT = Path(__file__).parents[1]
+KITS = ("sky130", "sg13g2")
+
+# the detect bench at tt on the schematic; the residue is the worst of 30 mismatch samples, whose
+# 10% to 90% spread runs from 0.79 to 1.28 times its median, so it is held to 35%
+DETECT_TOLERANCE = 0.20
+RESIDUE_TOLERANCE = 0.35
+K_STAR_TOLERANCE = 0.015
+
+
+def cubic(g, a):
+    voltage = np.linspace(-0.6, 0.6, 241)
+    return voltage, g * voltage + a * voltage ** 3
+
+
+def test_equilibria_of_a_latching_cubic():
+    # i = -100 uS v + 1 mS/V2 v^3 crosses zero at 0 and at +-0.316 V, where its slope is +200 uS
+    found = window.equilibria(*cubic(-100e-6, 1e-3))
+    assert len(found) == 3
+    assert found[1][0] == pytest.approx(0.0, abs=1e-9) and found[1][1] == pytest.approx(-100e-6, rel=0.01)
+    for v, slope in (found[0], found[2]):
+        assert abs(v) == pytest.approx(math.sqrt(0.1), rel=0.01)
+        assert slope == pytest.approx(200e-6, rel=0.03)
+
+
+def test_regimes():
+    stable = window.equilibria(*cubic(100e-6, 1e-3))
+    unstable = window.equilibria(*cubic(-100e-6, 1e-3))
+    assert window.regime(stable, stable) == "leaky integrator"
+    assert window.regime(stable, unstable) == "template regenerates"
+    assert window.regime(unstable, unstable) == "latch"
+    voltage = np.linspace(-0.6, 0.6, 241)
+    both = window.equilibria(voltage, voltage * (voltage - 0.2) * (voltage + 0.2) * (voltage - 0.4) * (voltage + 0.4))
+    assert window.regime(both, both) == "threshold latch"
+
+
+@pytest.mark.parametrize("values, expected", [([3.0, 1.0, -1.0, -3.0], 1.5), ([-3.0, -1.0, 1.0, 3.0], 1.5),
+                                              ([4.0, 1.0, -3.0, -5.0], 1.25), ([1.0, 2.0, 3.0, 4.0], None)])
+def test_crossing_between_unequal_neighbours_in_both_orders(values, expected):
+    assert window.crossing([0.0, 1.0, 2.0, 3.0], values) == (pytest.approx(expected) if expected is not None else None)
+
+
+def test_worst_of_samples_by_hand():
+    # the median of |x| is 0.6745, and of the largest of 30 it is the (1 + 0.5^(1/30))/2 = 0.98858 quantile, 2.276
+    assert window.worst_of(1) == pytest.approx(0.6745, abs=1e-4)
+    assert window.worst_of(30) == pytest.approx(2.276, abs=1e-3)
+
+
+def test_held_output_of_a_linear_load_decays_by_tau():
+    capacitance, conductance = 1e-12, 100e-6
+    v = window.held(0.1, 0.0, 10e-9, capacitance, lambda v: conductance * v)
+    assert v == pytest.approx(0.1 * math.exp(-1.0), rel=0.005)
+    assert window.held(0.1, 5e-9, 5e-9, capacitance, lambda v: conductance * v) == 0.1
+
+
+def test_offset_charge_of_a_linear_load_by_hand():
+    current, capacitance, conductance = 10e-6, 1e-12, 100e-6
+    v = window.settle(current, capacitance, lambda v: conductance * v, 20e-9)
+    assert v == pytest.approx(current / conductance * (1 - math.exp(-2.0)), rel=0.005)
+
+
+def test_signal_charge_of_ideal_hard_switching():
+    # a sign switch turns the echo into a rectified sine, (vpp/2)(2/pi) times the envelope's 2 ns
+    switching = window.Switching(np.array([-0.4, -1e-9, 1e-9, 0.4]), np.array([-1.0, -1.0, 1.0, 1.0]))
+    charge, centroid = window.signal_charge(1e-3, switching, 0.0)
+    assert charge == pytest.approx(1e-3 * 0.025 * 2 / math.pi * 2e-9, rel=0.01)
+    assert centroid == pytest.approx(window.TEMPLATE_CENTER_S, abs=1e-12)
+    quadrature, _ = window.signal_charge(1e-3, switching, 0.0, lag=math.pi / 2)
+    assert abs(quadrature) < 0.01 * charge
+    early, _ = window.signal_charge(1e-3, switching, -window.SHIFT_S)
+    assert 0.2 * charge < early < 0.55 * charge
+
+
+def test_source_node_by_hand():
+    assert window.source_node(1e-3, 0.0) == (1.0, 0.0)
+    gain, lag = window.source_node(1e-3, 2e-3 / (2 * math.pi * window.CARRIER_HZ))
+    assert gain == pytest.approx(1 / math.sqrt(2)) and lag == pytest.approx(math.pi / 4)
+
+
+def test_offset_current_by_hand():
+    groups = {"quad": sizing.Group("quad", "nmos", 10.0, 0.25, 4), "load_diode": sizing.Group("load_diode", "pmos", 10.0, 0.5, 10),
+              "load_cross": sizing.Group("load_cross", "pmos", 10.0, 0.5, 10)}
+    found = {"devices": {"MQ1": {"gm": 3e-3, "id": 200e-6}, "MLDP": {"gm": 2e-3, "id": 200e-6}, "MLXP": {"gm": 2e-3, "id": 200e-6}}}
+    pelgrom = {"quad": (5.0, None), "load_diode": (5.0, None), "load_cross": (5.0, None)}
+    sigma, shares = window.offset_current(groups, found, pelgrom)
+    quad = math.sqrt(2) * 3e-3 * 5e-3 / math.sqrt(10.0)
+    load = 2e-3 * 5e-3 / math.sqrt(50.0)
+    assert sigma == pytest.approx(math.sqrt(quad ** 2 + 2 * load ** 2))
+    assert shares["quad"] == pytest.approx(quad ** 2 / sigma ** 2) and shares["input"] == 0.0
+
+
+def test_ratio_bound_by_hand():
+    ratio, area = window.ratio_bound(20.0, 10.0, 5e-6, 0.25, 5.0, 200e-6, 30, 10e-9)
+    assert area == pytest.approx(10.0)
+    charge = 20.0 * 400e-6 * window.hard_switching_integral()
+    sigma = math.sqrt(2) * 10.0 * 200e-6 * 5e-3 / math.sqrt(10.0)
+    assert ratio == pytest.approx(charge / (math.e * 10e-9 * window.worst_of(30) * sigma))
+
+
+def test_mismatch_samples_of_the_limits(tmp_path):
+    assert window.mismatch_samples(ROOT / "signoff" / "sky130.limits.toml") == {"tt": 30, "ss": 20, "ff": 20}
+    (tmp_path / "none.toml").write_text('[[spec]]\nname = "detect"\n')
+    with pytest.raises(DesignError, match="no row with mismatch samples"):
+        window.mismatch_samples(tmp_path / "none.toml")
+
+
+def test_missing_sweep_or_coefficient_fails(tmp_path):
+    with pytest.raises(DesignError, match="no load current sweep at tt"):
+        window.analyse("sky130", ROOT, curves={})
+    with pytest.raises(DesignError, match="no Pelgrom coefficients"):
+        window.analyse("sky130", ROOT, tables=tmp_path, curves={})
+
+
+STUDIES = {}
+
+
+def study(kit):
+    if kit not in STUDIES:
+        STUDIES[kit] = window.run(kit, ROOT)[0]
+    return STUDIES[kit]
+
+
+def signoff_sim(kit, bench, *extra):
+    """What signoff sim prints of a bench at tt on the schematic; it exits 1 when a row is missed."""
+    done = subprocess.run(["signoff", "sim", f"signoff/{kit}.toml", bench, "--schematic", "--corner", "tt", *extra],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode not in (0, 1) or "Not a sign-off." not in done.stdout:
+        raise DesignError(f"signoff sim {bench} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return done.stdout
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_detection_against_the_schematic_at_tt(kit):
+    text = signoff_sim(kit, "detect")
+    printed = dict(re.findall(r"(\w+)=(-?[0-9.eE+-]+)", re.search(r"(?m)^detect tt: (.*)$", text)[1]))
+    found = study(kit)["corners"]["tt"]
+    measured = {"detect": float(printed["aligned_mv"]) * 1e-3,
+                "offset": min(abs(float(printed["early_v"])), abs(float(printed["late_v"])))}
+    assert not window.misses(found, measured, {"detect": DETECT_TOLERANCE, "offset": DETECT_TOLERANCE})
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_residue_against_the_schematic_at_tt(kit):
+    text = signoff_sim(kit, "reject", "--samples", "30")
+    worst = float(re.search(r"(?m)^row reject_template_mc\b[^:]*: ([0-9.eE+-]+) mV", text)[1])
+    assert not window.misses(study(kit)["corners"]["tt"], {"residue": worst * 1e-3}, {"residue": RESIDUE_TOLERANCE})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("tolerance", [DETECT_TOLERANCE, RESIDUE_TOLERANCE])
+def test_prediction_just_past_its_tolerance_fails(sign, tolerance):
+    measured = {"detect": 0.05}
+    assert window.misses({"detect": 0.05 * (1 + sign * tolerance * 0.99)}, measured, {"detect": tolerance}) == []
+    assert len(window.misses({"detect": 0.05 * (1 + sign * tolerance * 1.01)}, measured, {"detect": tolerance})) == 1
+    with pytest.raises(DesignError, match="no residue to compare"):
+        window.misses({"detect": 0.05}, measured, {"residue": tolerance})
+
+
+@pytest.mark.parametrize("early, late", [(0.01, 0.02), (0.02, 0.01)])
+def test_offset_takes_the_smaller_echo_in_either_order(early, late):
+    assert window.offset_of({"early": {"held": early}, "late": {"held": late}}) == 0.01
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_switching_ratio_against_the_dc_sweep(kit):
+    found = study(kit)
+    table = sizes.load(ROOT / "build" / kit / "sizes.json")
+    for corner, entry in found["regimes"].items():
+        assert table["prediction"][corner]["load"]["k_star"] == pytest.approx(entry["k_star"], abs=K_STAR_TOLERANCE)

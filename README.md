@@ -13,7 +13,7 @@ On a fresh machine, from the repository's root:
 | `make` | builds the SKY130 correlator from source and signs it off; `make KIT=sg13g2` does the same for the SG13G2 schematic |
 | `make test` | builds the device tables of both kits if they are missing or stale, then runs the tests |
 
-`make KIT=sky130 build` stops before the sign-off. `make tables KIT=sg13g2` builds the gm/ID tables and Pelgrom coefficients of a kit into `build/tables/`, and `make plots KIT=...` draws their typical-corner curves into `doc/figures/`. `doc/tables.md` describes the tables and the lookup. `make views` copies a rebuilt LEF over the committed one after a layout change. `python3 -m goorc size sky130` sizes the design intent from the tables and predicts its operating point at every corner (`doc/sizing.md`), `python3 -m goorc load-check sky130` holds the drawn load ratio against the predicted switching ratio, and `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
+`make KIT=sky130 build` stops before the sign-off. `make tables KIT=sg13g2` builds the gm/ID tables and Pelgrom coefficients of a kit into `build/tables/`, and `make plots KIT=...` draws their typical-corner curves into `doc/figures/`. `doc/tables.md` describes the tables and the lookup. `make views` copies a rebuilt LEF over the committed one after a layout change. `python3 -m goorc size sky130` sizes the design intent from the tables and predicts its operating point at every corner (`doc/sizing.md`), `python3 -m goorc load-check sky130` holds the drawn load ratio against the predicted switching ratio, `python3 -m goorc window sky130` works out the load window, its regimes and the bound of `doc/load-window.md`, `python3 -m goorc candidates sky130` runs the same study on the candidate intents in `design/sky130/candidates/`, and `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
 
 ## Required tools
 
@@ -27,8 +27,8 @@ The machine must provide Python 3.11 or later with pip, GNU make, ngspice, xsche
 |---|---|
 | `goorc/` | the package: kits, device sweeps and lookup, design intent, sizes, schematic writer, command line |
 | `templates/` | jinja2 templates of the xschem schematic and symbol |
-| `design/sky130/` | design intent, Magic layout generator, committed LEF |
-| `design/sg13g2/` | design intent |
+| `design/sky130/` | design intent, candidate intents, Magic layout generator, committed LEF |
+| `design/sg13g2/` | design intent and candidate intents |
 | `benches/` | the locked stimulus and the detect, reject and reset benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |

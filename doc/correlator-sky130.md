@@ -87,7 +87,7 @@ Before this design, a study at schematic level tried five directions, with the t
 | k between the resting and the switching k*, so that only the template regenerates | 91 mV at ss but 4 mV at ff, as the window moves with the corner |
 | a short strong-inversion diode pair against a long weak-inversion cross pair | no latched state at tt, and a latch at ss without mismatch |
 
-Over a grid of load length, quad length and k, the worst-corner detection stayed under a tenth of three times the residue spread, where the rows need four times. The design above took the largest worst-corner detection of the points tried. The load-window study (goorc:load_window) takes this question up with tables and Pelgrom coefficients of the kit.
+Over a grid of load length, quad length and k, the worst-corner detection stayed under a tenth of three times the residue spread, where the rows need four times. The first design took the largest worst-corner detection of the points tried. `doc/load-window.md` takes this question up with the tables and the Pelgrom coefficients of the kit.
 
 ## Run times
 
