@@ -3,7 +3,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import DesignError, kits, topology
+from . import DesignError, kits
 
 BIAS_KEYS = {"tail_current_ua": "tail current in uA", "reference_current_ua": "reference current in uA",
              "vcm_rf": "echo common mode in V", "vcm_lo": "template common mode in V"}

@@ -23,11 +23,20 @@ SAMPLE_S = 25e-9
 RELEASE_S = 5e-9
 REJECT_S = 105e-9
 LOAD_CAPACITANCE = 5e-15
-DETECT_LIMIT_MV = 200.0
-RESIDUE_LIMIT_MV = 50.0
+
+TEMPLATE_PEAK_V = TEMPLATE_VPP / 2
 
 TIME_STEP_S = 1e-12
 SWITCH_POINTS = 81
+
+# the floating-source sweeps: k from 0.9 to 1.2 times the drawn one, template at rest and at its peak
+SWEEP_V = 0.6
+SWEEP_STEP_V = 0.005
+K_SCALES = (0.9, 0.95, 0.98, 1.0, 1.01, 1.02, 1.03, 1.04, 1.06, 1.08, 1.1, 1.13, 1.16, 1.2)
+STATES = {"rest": 0.0, "peak": TEMPLATE_VPP / 2}
+
+# the quad's four gates may take a quarter of the core area
+QUAD_AREA_SHARE = 0.25
 
 
 def envelope(t):
@@ -148,12 +157,6 @@ def held(v0, start, stop, capacitance, load_current):
 def settle(current, capacitance, load_current, duration):
     """Differential output after a constant offset current has charged the outputs for duration."""
     return held(0.0, 0.0, duration, capacitance, lambda v: load_current(v) - current)
-
-
-SWEEP_V = 0.6
-SWEEP_STEP_V = 0.005
-K_SCALES = (0.9, 0.95, 0.98, 1.0, 1.01, 1.02, 1.03, 1.04, 1.06, 1.08, 1.1, 1.13, 1.16, 1.2)
-STATES = {"rest": 0.0, "peak": TEMPLATE_VPP / 2}
 
 
 def sweep_deck(kit, table, netlist, bias, corner, cross_widths):
@@ -374,10 +377,6 @@ def regime_map(curves, k_drawn):
     return found
 
 
-# the quad's four gates may take a quarter of the core area
-QUAD_AREA_SHARE = 0.25
-
-
 def hard_switching_integral():
     """The charge per unit of input gm that ideal hard switching makes of the aligned echo, in V s."""
     return INPUT_VPP / 2 * (2 / math.pi) * HALFWIDTH_S
@@ -410,7 +409,6 @@ def bound(kit_name, root=".", tables=None, project=None):
     table = sizes.load(root / "build" / kit_name / "sizes.json")
     quad_current = (current_limit * (1 - sizing.SUPPLY_MARGIN) - table["bias"]["ibias_ua"] * 1e-6) / 4
     samples = max(mismatch_samples(limits_path).values())
-    tt = next(corner for corner in sweeps.corners(limits_path) if corner["name"] == "tt")
     nmos = lookup.Table.open(kit_name, "tt", "nmos", root=tables)
     vds, vsb = kit.vdd / 4, kit.vdd / 4
     delay = SAMPLE_S - TEMPLATE_CENTER_S
@@ -437,9 +435,6 @@ def bound(kit_name, root=".", tables=None, project=None):
         raise DesignError(f"no quad length of the {kit_name} table meets the fT ratio and the area share")
     best["factor"] = 4 / best["ratio"]
     return best
-
-
-TEMPLATE_PEAK_V = TEMPLATE_VPP / 2
 
 
 def pair_switch(table, length, vds, vsb, point):

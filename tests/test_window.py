@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import subprocess
@@ -130,6 +131,13 @@ def study(kit):
     return STUDIES[kit]
 
 
+def record(kit, figures):
+    """Add the compared figures to build/KIT/window-figures.json."""
+    path = ROOT / "build" / kit / "window-figures.json"
+    found = json.loads(path.read_text()) if path.is_file() else {}
+    path.write_text(json.dumps({**found, **figures}, indent=2) + "\n")
+
+
 def signoff_sim(kit, bench, *extra):
     """What signoff sim prints of a bench at tt on the schematic; it exits 1 when a row is missed."""
     done = subprocess.run(["signoff", "sim", f"signoff/{kit}.toml", bench, "--schematic", "--corner", "tt", *extra],
@@ -146,6 +154,8 @@ def test_detection_against_the_schematic_at_tt(kit):
     found = study(kit)["corners"]["tt"]
     measured = {"detect": float(printed["aligned_mv"]) * 1e-3,
                 "offset": min(abs(float(printed["early_v"])), abs(float(printed["late_v"])))}
+    record(kit, {f"{name}_{side}": value for side, figures in (("predicted", found), ("simulated", measured))
+                 for name, value in figures.items() if name in measured})
     assert not window.misses(found, measured, {"detect": DETECT_TOLERANCE, "offset": DETECT_TOLERANCE})
 
 
@@ -153,6 +163,7 @@ def test_detection_against_the_schematic_at_tt(kit):
 def test_residue_against_the_schematic_at_tt(kit):
     text = signoff_sim(kit, "reject", "--samples", "30")
     worst = float(re.search(r"(?m)^row reject_template_mc\b[^:]*: ([0-9.eE+-]+) mV", text)[1])
+    record(kit, {"residue_predicted": study(kit)["corners"]["tt"]["residue"], "residue_simulated": worst * 1e-3})
     assert not window.misses(study(kit)["corners"]["tt"], {"residue": worst * 1e-3}, {"residue": RESIDUE_TOLERANCE})
 
 

@@ -124,14 +124,14 @@ A die with the worst sample's offset, in a window with the template alone, behav
 
 ## Prediction against simulation
 
-`tests/test_window.py` holds `goorc window` to `signoff sim` on the schematic at tt, and its k* to the floating-source sweep at every corner. The tolerances are written in the test. Detection and offset must lie within 20%. The residue, the worst of 30 samples, must lie within 35%, because the worst of 30 draws has a 10% to 90% spread from 0.79 to 1.28 times its median. k* must lie within 0.015. These are the figures of this machine's run of the tests at the commit that added them.
+`tests/test_window.py` holds `goorc window` to `signoff sim` on the schematic at tt, and its k* to the floating-source sweep at every corner. The tolerances are written in the test. Detection and offset must lie within 20%. The residue, the worst of 30 samples, must lie within 35%, because the worst of 30 draws has a 10% to 90% spread from 0.79 to 1.28 times its median. k* must lie within 0.015. The tests write the compared figures to `build/KIT/window-figures.json`, and those below come from the `.ci/run` named in `doc/tables.md`.
 
 | Kit | detect predicted, simulated (mV) | offset predicted, simulated (mV) | worst residue of 30 predicted, simulated (mV) |
 |---|---|---|---|
 | SKY130 | 51.0, 51.0 | 16.7, 16.1 | 225, 182 |
 | SG13G2 | 21.3, 24.2 | 6.2, 7.2 | 115, 133 |
 
-The predicted k* lies within 0.011 of the sweep's at every corner on both kits. The window tests make, per kit, 5 sweep runs of 28 DC sweeps each, one detect run and 30 reject runs, and took 79 s on 4 cores for both kits.
+The predicted k* lies within 0.011 of the sweep's at every corner on both kits. The window tests make, per kit, 5 sweep runs of 28 DC sweeps each, one detect run and 30 reject runs.
 
 ## Candidates
 
