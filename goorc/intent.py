@@ -8,7 +8,7 @@ from . import DesignError, kits
 BIAS_KEYS = {"tail_current_ua": "tail current in uA", "reference_current_ua": "reference current in uA",
              "vcm_rf": "echo common mode in V", "vcm_lo": "template common mode in V"}
 
-# the choices of each group; the tail repeats the bias diode and has none of its own
+# the choices of each group, none for the tail, which repeats the bias diode
 CHOICES = {
     "bias_diode": {"gm_id": "gm/ID in 1/V", "l": "length in um", "nf": "finger count"},
     "input": {"gm_id": "gm/ID in 1/V", "l": "length in um", "nf": "finger count"},

@@ -43,8 +43,8 @@ class Kit:
         return pattern.replace("$PDK_ROOT", root)
 
 
-# each table quantity as a signed sum of the model's operating-point values; the gate and drain
-# capacitances add the overlap and junction parts, which the models report apart from the intrinsic ones
+# each table quantity as a signed sum of the model's operating-point values, where the gate and drain
+# capacitances add the overlap and junction parts that the models report apart from the intrinsic ones
 SKY130_SUMS = {
     "id": ((1, "id"),),
     "gm": ((1, "gm"),),

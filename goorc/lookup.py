@@ -17,7 +17,7 @@ POWER = ("id", "gm", "gds", "gmb", "cgg", "cdd")
 AXES = ("length", "width", "vds", "vsb")
 
 # between lengths the quantities that follow a power of L are interpolated on log scales and the rest
-# linearly; between widths in 1/W, where narrow-channel effects are linear; VDS and VSB linearly
+# linearly, between widths in 1/W, where narrow-channel effects are linear, and in VDS and VSB linearly
 TRANSFORMS = {"length": math.log, "width": lambda value: 1 / value, "vds": lambda value: value, "vsb": lambda value: value}
 UNITS = {"length": "um", "width": "um", "vds": "V", "vsb": "V"}
 EDGE = 1e-9

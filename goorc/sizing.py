@@ -12,7 +12,7 @@ CARRIER_HZ = 4e9
 TEMPLATE_PEAK_V = 0.4
 LOAD_CAPACITANCE = 5e-15
 
-# design margins, each held at every corner of the limits file; 2/(gm/ID) stands for VDSAT
+# design margins held at every corner, with 2/(gm/ID) standing for VDSAT
 FT_RATIO = 1.5
 SWITCH_RATIO = 1.25
 FULL_SWITCH_SHARE = 0.99

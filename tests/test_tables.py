@@ -111,7 +111,7 @@ CARD_TOLERANCE = 0.10
 
 @pytest.mark.parametrize("kit_name, device", list(MODEL_CARDS), ids=[f"{kit}-{device}" for kit, device in MODEL_CARDS])
 def test_pelgrom_against_the_model_card(kit_name, device, figures):
-    # these three scale the threshold mismatch by the area alone; the SKY130 nfet adds factors of W and L
+    # these three scale the threshold mismatch by the area alone, while the SKY130 nfet adds factors of W and L
     a_vt, _ = lookup.pelgrom(kit_name, device, 1.0, root=ROOT)
     expected = MODEL_CARDS[kit_name, device] * math.sqrt(2)
     figures[f"{kit_name}-{device}-card"] = {"length_um": 1.0, "a_vt_mv_um": a_vt, "card_times_root_2_mv_um": expected}

@@ -12,8 +12,8 @@ from goorc import DesignError, sizes, sizing, window
 ROOT = Path(__file__).parents[1]
 KITS = ("sky130", "sg13g2")
 
-# the detect bench at tt on the schematic; the residue is the worst of 30 mismatch samples, whose
-# 10% to 90% spread runs from 0.79 to 1.28 times its median, so it is held to 35%
+# the residue is the worst of 30 mismatch samples, whose 10% to 90% spread runs from 0.79 to 1.28
+# times its median, so it is held to 35%
 DETECT_TOLERANCE = 0.20
 RESIDUE_TOLERANCE = 0.35
 K_STAR_TOLERANCE = 0.015

@@ -98,17 +98,17 @@ The open tail source is a layout fault, and goorc:layout_sg13g2 stands for it.
 
 ## Run times
 
-The `.ci/run` of both kits on a clean clone of commit d8f11c0 with an empty HOME, pinned to 2 cores, took 912 s against the budget of 45 minutes on 2 cores. The spec tables and the prediction figures above come from that run.
+The `.ci/run` of both kits on a clean clone of commit 975b743 with an empty HOME, pinned to 2 cores, took 1207 s against the budget of 45 minutes on 2 cores. The spec tables and the prediction figures above are those of that run, and the same as in the run of commit d8f11c0 that first signed off this design.
 
 | Step | Time |
 |---|---|
-| SKY130 tables, 16 ngspice runs on 2 workers | 159 s |
-| SG13G2 tables, 16 ngspice runs on 2 workers | 103 s |
+| SKY130 tables, 16 ngspice runs on 2 workers | 189 s |
+| SG13G2 tables, 16 ngspice runs on 2 workers | 110 s |
 | both builds, sizes, schematics, the SKY130 layout and LEF | about 20 s |
-| `make test`, 138 tests | 111 s |
-| SKY130 sign-off, spec rows | 351 s |
-| SKY130 sign-off, six faults | 122 s |
-| SG13G2 sign-off, spec rows on the schematic | 25 s |
-| SG13G2 sign-off, three faults | 18 s |
+| `make test`, 165 tests, the load-window study of both kits among them | 242 s |
+| SKY130 sign-off, spec rows | 440 s |
+| SKY130 sign-off, six faults | 146 s |
+| SG13G2 sign-off, spec rows on the schematic | 31 s |
+| SG13G2 sign-off, three faults | 22 s |
 
 On the schematic one SG13G2 run at tt takes 1.6 s for the detect bench, 0.7 s for the reject bench and 0.5 s for the reset bench on one core, with the run folders of a local sign-off of the same design, so no bench comes near 15 s.

@@ -110,4 +110,4 @@ A_VT at L = 1 um against the kit's own threshold mismatch coefficient of one dev
 
 ## Build time
 
-The budget is 5 minutes a kit on 2 cores. In the `.ci/run` on a clean clone of commit 668a8e0 with an empty HOME, pinned to 2 cores, `make tables` took 155 s for SKY130 and 99 s for SG13G2, with two ngspice processes side by side. Each kit has 16 runs, ten sweeps of about 21 s (SKY130) or 16 s (SG13G2) and six mismatch runs of about 15 s (SKY130) or 6 s (SG13G2). The test figures of the Checks section come from `make test` in the same run, which added 4 operating-point and AC runs and 4 mismatch runs to the other tests. All 165 tests took 217 s in that run.
+The budget is 5 minutes a kit on 2 cores. In the `.ci/run` on a clean clone of commit 975b743 with an empty HOME, pinned to 2 cores, `make tables` took 189 s for SKY130 and 110 s for SG13G2, with two ngspice processes side by side. Each kit has 16 runs, ten sweeps of about 22 s (SKY130) or 16 s (SG13G2) and six mismatch runs of about 15 s (SKY130) or 6 s (SG13G2). The test figures of the Checks section come from `make test` in the same run, which added 4 operating-point and AC runs and 4 mismatch runs to the other tests. All 165 tests took 242 s in that run.
