@@ -73,7 +73,7 @@ The load's switching ratio moves with the corner because the quad's output condu
 
 ## Prediction against simulation
 
-`tests/test_prediction.py` predicts the balanced operating point of the drawn sizes afresh from the tables and compares it with ngspice's operating point of the generated schematic at every corner, with both inputs at their common modes and rst low. A second operating point with rst high gives the reset switch's on-conductance. Each non-zero drain current and gm must lie within 10%, each node voltage within 50 mV, the on-conductance within 10% and the supply current within 3%. At tt, k* must lie within 0.01 of `goorc op`'s, g_diff within 0.01 of gm_diode (the error in g_out that the same 0.01 allows), and the node capacitance within 10% of the AC admittance's. The test makes 5 ngspice runs, one a corner, and takes about 25 s on one core.
+`tests/test_prediction.py` predicts the balanced operating point of the drawn sizes afresh from the tables and compares it with ngspice's operating point of the generated schematic at every corner, with both inputs at their common modes and rst low. A second operating point with rst high gives the reset switch's on-conductance. Each non-zero drain current and gm must lie within 10%, each node voltage within 50 mV, the on-conductance within 10% and the supply current within 3%. At tt, k* must lie within 0.01 of `goorc op`'s, g_diff within 0.01 of gm_diode (the error in g_out that the same 0.01 allows), and the node capacitance within 10% of the AC admittance's. The test makes 10 ngspice runs, one for each corner of each kit, and took about 35 s on one core on this machine.
 
 Each cell below gives the predicted figure, then the simulated one, from the tests of the CI run named in `doc/correlator-sky130.md`.
 
