@@ -27,9 +27,7 @@ class Kit:
     vsb_max: float
     vsb_step: float
     pelgrom_lengths: tuple
-    pelgrom_widths: tuple
     beta_mismatch: bool
-    symbol_pins: dict
     instance_format: tuple
     netlist_keys: dict
     op_names: dict
@@ -89,9 +87,7 @@ KITS = {
         vsb_max=1.0,
         vsb_step=0.2,
         pelgrom_lengths=(0.15, 0.5, 1.0),
-        pelgrom_widths=(2.0, 8.0),
         beta_mismatch=False,
-        symbol_pins={"nmos": ((20, -30), (-20, 0), (20, 30), (20, 0)), "pmos": ((20, 30), (-20, 0), (20, -30), (20, 0))},
         instance_format=(("L", "{l}"), ("W", "{w}"), ("nf", "{nf}"), ("mult", "1")),
         netlist_keys={"w": "w", "l": "l", "nf": "nf"},
         op_names={"id": "id", "gm": "gm", "gds": "gds", "vgs": "vgs", "vds": "vds", "vth": "vth", "vdsat": "vdsat",
@@ -122,9 +118,7 @@ KITS = {
         vsb_max=0.9,
         vsb_step=0.15,
         pelgrom_lengths=(0.13, 0.5, 1.0),
-        pelgrom_widths=(2.0, 8.0),
         beta_mismatch=True,
-        symbol_pins={"nmos": ((20, -30), (-20, 0), (20, 30), (20, 0)), "pmos": ((20, 30), (-20, 0), (20, -30), (20, 0))},
         instance_format=(("l", "{l}u"), ("w", "{w}u"), ("ng", "{nf}"), ("m", "1")),
         netlist_keys={"w": "w", "l": "l", "nf": "ng"},
         op_names={"id": "ids", "gm": "gm", "gds": "gds", "vgs": "vgs", "vds": "vds", "vth": "vth", "vdsat": "vdss",
@@ -145,10 +139,10 @@ def kit(name):
     return KITS[name]
 
 
-def spiceinit(folder, kit_name, extra=()):
+def spiceinit(folder, kit_name):
     """Write the .spiceinit that every ngspice run of the project's own reads from its run folder."""
     entry = kit(kit_name)
-    lines = [*(entry.path(line) for line in entry.spiceinit), "set num_threads=1", *extra]
+    lines = [*(entry.path(line) for line in entry.spiceinit), "set num_threads=1"]
     path = os.path.join(folder, ".spiceinit")
     with open(path, "w") as stream:
         stream.write("\n".join(lines) + "\n")

@@ -1,10 +1,7 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
-from . import DesignError, kits
+from . import DesignError, kits, spice
 from . import sizes as sizes_module
 
 QUANTITIES = ("id", "gm", "gds", "vgs", "vds", "vth", "vdsat", "cgg", "capbd")
@@ -88,21 +85,8 @@ def run(folder, kit_name, corner=None, place=None):
         if not path.is_file():
             raise DesignError(f"{path} is missing; run goorc size and goorc schematic first")
     sizes = sizes_module.load(sizes_path)
-    if not shutil.which("ngspice"):
-        raise DesignError("ngspice is not on PATH")
-    place = Path(place or folder / "op").resolve()
-    place.mkdir(parents=True, exist_ok=True)
-    kits.spiceinit(place, kit_name)
-    (place / "op.spice").write_text(deck(sizes, netlist, bias, kit, corner))
-    try:
-        done = subprocess.run(["ngspice", "-b", "op.spice"], cwd=place, capture_output=True, text=True, timeout=300,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(place), "HOME": str(place)})
-    except subprocess.TimeoutExpired:
-        raise DesignError("ngspice did not finish the operating point within 300 s") from None
-    (place / "op.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
-        raise DesignError(f"ngspice failed on the operating point; see {place / 'op.log'}")
-    return parse(done.stdout, sizes)
+    place = Path(place or folder / "op")
+    return parse(spice.run(place, kit, deck(sizes, netlist, bias, kit, corner), name="op.spice"), sizes)
 
 
 def load_figures(devices):

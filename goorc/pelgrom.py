@@ -6,6 +6,7 @@ import numpy as np
 from . import DesignError, spice
 
 PAIRS = 400
+WIDTHS = (2.0, 8.0)
 FIT_SEED = 1
 VGS_STEP = 0.01
 WEAK_FRACTION = 0.75

@@ -12,6 +12,8 @@ from . import DesignError, kits
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 SYMBOL_PINS = {"inputs": ("rf_p", "rf_n", "lo_p", "lo_n", "rst", "ibias"), "outputs": ("out_p", "out_n"),
                "top": ("vdd",), "bottom": ("vss",)}
+# pin offsets of both kits' MOS symbols, drain, gate, source, body
+PIN_OFFSETS = {"nmos": ((20, -30), (-20, 0), (20, 30), (20, 0)), "pmos": ((20, 30), (-20, 0), (20, -30), (20, 0))}
 PITCH_X, PITCH_Y, COLUMNS = 260, 160, 4
 
 
@@ -27,7 +29,7 @@ def _placed(sizes, kit):
         polarity = "pmos" if group["model"] == kit.models["pmos"] else "nmos"
         symbol, model = kit.symbols[polarity]
         x, y = 200 + PITCH_X * (index % COLUMNS), PITCH_Y * (index // COLUMNS)
-        pins = [(x + dx, y + dy, device[terminal]) for (dx, dy), terminal in zip(kit.symbol_pins[polarity], "dgsb")]
+        pins = [(x + dx, y + dy, device[terminal]) for (dx, dy), terminal in zip(PIN_OFFSETS[polarity], "dgsb")]
         sizes_text = {"w": f"{group['w'] * group['nf']:.6g}", "l": f"{group['l']:.6g}", "nf": group["nf"]}
         parameters = [f"{key}={value.format(**sizes_text)}" for key, value in kit.instance_format]
         devices.append({"name": device["name"], "symbol": symbol, "model": model, "x": x, "y": y,

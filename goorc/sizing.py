@@ -7,10 +7,7 @@ import numpy as np
 from scipy.optimize import brentq, root
 
 from . import DesignError, lookup, sweeps
-
-CARRIER_HZ = 4e9
-TEMPLATE_PEAK_V = 0.4
-LOAD_CAPACITANCE = 5e-15
+from .stimulus import CARRIER_HZ, TEMPLATE_PEAK_V
 
 # design margins held at every corner, with 2/(gm/ID) standing for VDSAT
 FT_RATIO = 1.5
@@ -19,6 +16,7 @@ FULL_SWITCH_SHARE = 0.99
 TAIL_MARGIN_V = 0.05
 K_MARGIN = 0.01
 SUPPLY_MARGIN = 0.05
+
 
 @dataclasses.dataclass(frozen=True)
 class Group:

@@ -1,5 +1,7 @@
+import os
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 
@@ -64,18 +66,25 @@ def version():
     return found.group(1)
 
 
-def run(folder, kit, text, name="sweep.spice", extra=()):
-    """Run one deck in its own folder with the project's .spiceinit; raise with the log's tail if it fails."""
+def run(folder, kit, text, name="sweep.spice"):
+    """Run one deck in its own folder with the project's .spiceinit and return what it printed; raise with
+    the log's tail if it fails.
+
+    HOME points at the run folder too, so that no .spiceinit of the user's joins the project's."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    kits.spiceinit(folder, kit.name, extra)
+    kits.spiceinit(folder, kit.name)
     (folder / name).write_text(text)
+    environment = os.environ | {"HOME": str(folder), "SPICE_USERINIT_DIR": str(folder)}
     try:
-        with open(folder / "ngspice.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, errors="replace",
+                              env=environment)
     except OSError as error:
         raise DesignError(f"ngspice can't be run ({error.strerror})") from error
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if status != 0 or re.search(r"(?im)^\s*error", text):
-        tail = "\n".join(text.splitlines()[-8:])
-        raise DesignError(f"{folder}: ngspice failed with status {status}\n{tail}")
-    return text
+
+    # stdout alone is returned, since messages on stderr may land inside its printed lines
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
+        tail = "\n".join((done.stdout + done.stderr).splitlines()[-8:])
+        raise DesignError(f"{folder}: ngspice failed with status {done.returncode}\n{tail}")
+    return done.stdout

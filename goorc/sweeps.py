@@ -161,7 +161,7 @@ def build(kit_name, root=".", workers=None):
 
     # the mismatch runs are the longest, so they start first
     work = [(f"mismatch {polarity} L {length:g}", pelgrom.measure,
-             (kit, polarity, [(width, length) for width in kit.pelgrom_widths], folder / "run" / f"mismatch-{polarity}-{length:g}", grid["top"]))
+             (kit, polarity, [(width, length) for width in pelgrom.WIDTHS], folder / "run" / f"mismatch-{polarity}-{length:g}", grid["top"]))
             for polarity in POLARITIES for length in kit.pelgrom_lengths]
     work += [(f"{corner['name']} {polarity}", build_one, (kit, corner, polarity, grid, folder, version))
              for corner in corner_list for polarity in POLARITIES]

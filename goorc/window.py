@@ -11,20 +11,8 @@ from scipy.optimize import brentq
 from scipy.stats import norm
 
 from . import DesignError, kits, lookup, sizes, sizing, spice, sweeps
-
-# the locked stimulus: a 4 GHz carrier under a triangular envelope 4 ns wide at its base
-CARRIER_HZ = 4e9
-HALFWIDTH_S = 2e-9
-TEMPLATE_VPP = 0.8
-INPUT_VPP = 0.05
-TEMPLATE_CENTER_S = 15e-9
-SHIFT_S = 2e-9
-SAMPLE_S = 25e-9
-RELEASE_S = 5e-9
-REJECT_S = 105e-9
-LOAD_CAPACITANCE = 5e-15
-
-TEMPLATE_PEAK_V = TEMPLATE_VPP / 2
+from .stimulus import (CARRIER_HZ, HALFWIDTH_S, INPUT_VPP, LOAD_CAPACITANCE, RELEASE_S, REJECT_S, SAMPLE_S, SHIFT_S,
+                       TEMPLATE_CENTER_S, TEMPLATE_PEAK_V, TEMPLATE_VPP)
 
 TIME_STEP_S = 1e-12
 SWITCH_POINTS = 81
@@ -409,7 +397,9 @@ def bound(kit_name, root=".", tables=None, project=None):
     table = sizes.load(root / "build" / kit_name / "sizes.json")
     quad_current = (current_limit * (1 - sizing.SUPPLY_MARGIN) - table["bias"]["ibias_ua"] * 1e-6) / 4
     samples = max(mismatch_samples(limits_path).values())
-    nmos = lookup.Table.open(kit_name, "tt", "nmos", root=tables)
+    typical = next(corner for corner in sweeps.corners(limits_path) if corner["name"] == "tt")
+    devices = sizing.Devices(kit, typical, tables)
+    nmos = devices.tables["nmos"]
     vds, vsb = kit.vdd / 4, kit.vdd / 4
     delay = SAMPLE_S - TEMPLATE_CENTER_S
 
@@ -421,7 +411,12 @@ def bound(kit_name, root=".", tables=None, project=None):
         if gm_id_quad is None:
             continue
         point = nmos.at(length, 5.0, vds, vsb, gm_id_quad)
-        if pair_switch(nmos, length, vds, vsb, point) * sizing.SWITCH_RATIO > TEMPLATE_PEAK_V:
+        pair = sizing.Group("quad", "nmos", 5.0, float(length), 1)
+        try:
+            switch = sizing.full_switch(devices, pair, point.id_per_width * pair.width, vds, vsb)
+        except DesignError:
+            continue
+        if switch * sizing.SWITCH_RATIO > TEMPLATE_PEAK_V:
             continue
         a_vt, _ = lookup.pelgrom(kit_name, "nmos", min(max(length, kit.pelgrom_lengths[0]), kit.pelgrom_lengths[-1]), root=tables)
         ratio, area = ratio_bound(gm_id_input, gm_id_quad, point.id_per_width, length, a_vt, quad_current, samples, delay)
@@ -435,18 +430,6 @@ def bound(kit_name, root=".", tables=None, project=None):
         raise DesignError(f"no quad length of the {kit_name} table meets the fT ratio and the area share")
     best["factor"] = 4 / best["ratio"]
     return best
-
-
-def pair_switch(table, length, vds, vsb, point):
-    """The differential gate voltage at which a pair biased at point carries sizing.FULL_SWITCH_SHARE in one device."""
-    curves = table.curves(length, 5.0, vds, vsb)
-    vgs, current = table.axes["vgs"], curves["id"]
-    total = 2 * point.id_per_width
-    if current[-1] < sizing.FULL_SWITCH_SHARE * total:
-        return math.inf
-    high = float(np.interp(math.log(sizing.FULL_SWITCH_SHARE * total), np.log(current), vgs))
-    low = float(np.interp(math.log((1 - sizing.FULL_SWITCH_SHARE) * total), np.log(current), vgs))
-    return high - low
 
 
 def best_gm_id(table, length, width, vds, vsb):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from goorc import DesignError, sizes, sizing, window
+from goorc import DesignError, sizes, sizing, stimulus, window
 
 ROOT = Path(__file__).parents[1]
 KITS = ("sky130", "sg13g2")
@@ -188,3 +188,16 @@ def test_switching_ratio_against_the_dc_sweep(kit):
     table = sizes.load(ROOT / "build" / kit / "sizes.json")
     for corner, entry in found["regimes"].items():
         assert table["prediction"][corner]["load"]["k_star"] == pytest.approx(entry["k_star"], abs=K_STAR_TOLERANCE)
+
+
+def test_stimulus_follows_the_locked_bench_file():
+    suffixes = {"g": 1e9, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    values = {}
+    for name, number, suffix in re.findall(r"(?m)^\.param (\w+) = ([0-9.]+)([gnpf]?)\s*$", (ROOT / "benches" / "stimulus.spice").read_text()):
+        values[name] = float(number) * suffixes.get(suffix, 1.0)
+    expected = {"carrier": stimulus.CARRIER_HZ, "halfwidth": stimulus.HALFWIDTH_S, "template_vpp": stimulus.TEMPLATE_VPP,
+                "input_vpp": stimulus.INPUT_VPP, "template_center": stimulus.TEMPLATE_CENTER_S, "offset": stimulus.SHIFT_S,
+                "t_sample": stimulus.SAMPLE_S, "reset_release": stimulus.RELEASE_S,
+                "t_reject": stimulus.REJECT_S, "cload": stimulus.LOAD_CAPACITANCE}
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value), name
