@@ -32,6 +32,8 @@ R_max = sqrt(2) (gm/ID)_in s sqrt(I_q L_q / (ID/W)_q) / (e dt z (gm/ID)_q A_VT(L
 
 `goorc window` evaluates it at tt with the supply current held 5% under 900 uA, so I_q = 207.5 uA, over every table length of the quad and its highest gm/ID whose fT is at least 1.5 times the carrier and whose full-switching voltage is at most the template's 400 mV peak over 1.25, with the quad's four gates in at most a quarter of the area limit. The input pair takes the highest gm/ID at the kit's shortest length that keeps its fT at 1.5 times the carrier.
 
+The figures below come from `goorc window` on this machine at commit 668a8e0.
+
 | Kit | R_max | quad length (um) | quad gm/ID (1/V) | input gm/ID (1/V) | A_VT (mV um) | short of 4 by |
 |---|---|---|---|---|---|---|
 | SKY130 | 0.570 | 0.35 | 12.5 | 19 | 6.10 | 7.0 |
@@ -43,7 +45,7 @@ The rows alone, without mismatch, are bounded by the held output. Over the k swe
 
 ## SKY130
 
-`goorc window sky130` on the drawn design:
+`goorc window sky130` on the drawn design, as printed on this machine at commit 668a8e0:
 
 | Corner | gm_diode (uS) | gm_cross (uS) | g_out (uS) | k | k* rest | k* peak | g_diff (uS) | C (fF) | tau (ns) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -65,7 +67,7 @@ The worst detection is 32.3 mV at ss and the worst residue 225 mV at tt, a ratio
 
 ## SG13G2
 
-`goorc window sg13g2` on the drawn design, at schematic level:
+`goorc window sg13g2` on the drawn design, at schematic level, as printed on this machine at commit 668a8e0:
 
 | Corner | gm_diode (uS) | gm_cross (uS) | g_out (uS) | k | k* rest | k* peak | g_diff (uS) | C (fF) | tau (ns) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -135,7 +137,7 @@ The predicted k* lies within 0.011 of the sweep's at every corner on both kits. 
 
 ## Candidates
 
-`goorc candidates KIT` sizes each intent in `design/KIT/candidates/` with the equations of `doc/sizing.md` and runs the study on it. The three candidates of each kit follow the analysis: a k lower by about 0.02 (SKY130) or 0.035 (SG13G2), which brings tau towards the 10 ns of the bound's optimum, a wider input pair at 17.5 /V with 16 fingers, which raises the charge, and both together. A template common mode 30 mV higher keeps the wider input pair in saturation.
+`goorc candidates KIT` sizes each intent in `design/KIT/candidates/` with the equations of `doc/sizing.md` and runs the study on it. The tables below are its printout on this machine at commit 668a8e0. The three candidates of each kit follow the analysis: a k lower by about 0.02 (SKY130) or 0.035 (SG13G2), which brings tau towards the 10 ns of the bound's optimum, a wider input pair at 17.5 /V with 16 fingers, which raises the charge, and both together. A template common mode 30 mV higher keeps the wider input pair in saturation.
 
 SKY130:
 
