@@ -2,6 +2,8 @@ KIT ?= sky130
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
+TESTS ?= tests
+
 # the packages that goorc imports, installed once for each interpreter that PYTHON names
 PYTHON_STAMP = build/python/$(subst /,-,$(shell command -v $(PYTHON) || echo missing)).stamp
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -10,13 +12,19 @@ BUILD = build/$(KIT)
 # the tables depend on the sweep code and the corners alone, so a change elsewhere in goorc does not rebuild them
 TABLE_SOURCES = goorc/sweeps.py goorc/pelgrom.py goorc/spice.py goorc/kits.py
 
-.PHONY: all build sizes schematic layout tables plots signoff test views clean
+# the tests read both kits, and naming the sizes here keeps make from deleting them as intermediate files
+TEST_INPUTS = build/tables/sky130/build.json build/tables/sg13g2/build.json build/sky130/sizes.json build/sg13g2/sizes.json \
+	build/sky130/correlator.spice build/sg13g2/correlator.spice
+
+.PHONY: all build sizes schematic layout tables plots load-check signoff test after-signoff pytest views clean
 
 all: signoff
 
+# goorc itself is never installed, so that each clone runs its own code from its root, where python -m finds it first
 $(PYTHON_STAMP): pyproject.toml
 	mkdir -p $(@D)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	$(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*project["dependencies"], *project["optional-dependencies"]["test"], sep="\n")' > $(@:.stamp=.txt)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $(@:.stamp=.txt)
 	touch $@
 
 sizes: $(BUILD)/sizes.json
@@ -53,11 +61,23 @@ $(BUILD)/correlator.lef: $(BUILD)/correlator.gds design/$(KIT)/lef.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) design/$(KIT)/lef.tcl < /dev/null > $(BUILD)/lef.log 2>&1 || (tail -20 $(BUILD)/lef.log; exit 1)
 	test -s $@
 
-signoff: build
+load-check: $(BUILD)/sizes.json | $(PYTHON_STAMP)
+	$(PYTHON) -m goorc load-check $(KIT)
+
+# a planted fault runs tests in a copy of the project, which builds nothing for them
+signoff: build $(TEST_INPUTS)
 	signoff run signoff/$(KIT).toml
 
-test: build/tables/sky130/build.json build/tables/sg13g2/build.json build/sky130/correlator.spice build/sg13g2/correlator.spice | $(PYTHON_STAMP)
-	$(PYTHON) -m pytest -q tests
+test: $(TEST_INPUTS) | $(PYTHON_STAMP)
+	$(PYTHON) -m pytest -q tests --ignore=tests/test_after_signoff.py
+
+# compares the sign-offs' own figures with the study that make test wrote, after both sign-offs
+after-signoff: | $(PYTHON_STAMP)
+	$(PYTHON) -m pytest -q -rf tests/test_after_signoff.py
+
+# runs the tests without building anything first
+pytest: | $(PYTHON_STAMP)
+	$(PYTHON) -m pytest -q -rf $(TESTS)
 
 # copies the built LEF over the committed one after a layout change
 views: $(BUILD)/correlator.lef

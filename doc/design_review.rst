@@ -145,3 +145,52 @@ finding's test or run comes with it.
      - ``goorc window`` takes the smaller held output of the early and late echoes
        (``tests/test_window.py``). The extracted detect bench at tt gives 4.6 and 5.0 mV early
        and late against 18.0 mV aligned (``doc/correlator-sky130.md``).
+   * - T1
+     - The bound is the leaky integrator's, not the topology's: it leaves out the gain that the
+       cross pair adds while the template stands near its peak.
+     - high
+     - ``goorc window`` integrates the held output through the pulse with a load that follows the
+       template, prints the regenerative gain G per corner, and bounds the ratio with G;
+       ``goorc load-map`` takes the bound over the load lengths.
+     - ``test_gain_against_the_schematic`` and
+       ``test_detection_with_the_following_load_against_the_schematic`` in
+       ``tests/test_window.py`` at tt and ss, the SG13G2 figures in
+       ``tests/test_after_signoff.py``, and the by-hand gain in ``tests/test_regeneration.py``.
+       The SKY130 gain at ss misses and is listed in ``signoff/pending``.
+   * - T2
+     - The window's lower edge is taken from a template held at its peak.
+     - high
+     - Both edges come from the load that follows the template through the carrier: k* at rest
+       and k* with the template swinging at the top of its envelope.
+     - ``test_lower_edge_at_ss_against_a_transient`` in ``tests/test_window.py``, a transient at
+       0.01 above and below the swinging k* at ss. The case above the edge misses on both kits
+       and is listed, so the transient's edge lies higher than the integration's.
+   * - T3
+     - A pole costs its cosine twice, and a template delay costs switching.
+     - high
+     - The signal current carries the source node's gain and lag, |H| cos(phi), and the lag is
+       held to the schematic's, measured from the detection at two echo delays.
+     - ``test_lag_against_the_schematic_at_tt`` in ``tests/test_window.py``. No template delay
+       is drawn.
+   * - T6
+     - The lookup lands on a non-physical branch of a gm/ID curve that is not monotonic.
+     - medium
+     - The lookup takes only the strong-inversion branch above the last stall of the curve and
+       refuses a gm/ID that has no point on it.
+     - The SKY130 pfet cases at 0.15 um and 0.5 um and the dipped synthetic curves in
+       ``tests/test_lookup.py``, with cases just inside each edge of a curve.
+   * - T7
+     - Clones share one install, and the faults need it.
+     - medium
+     - goorc is installed nowhere. The Makefile installs its dependencies alone into the
+       interpreter that ``PYTHON`` names, each clone runs its own code from its root, and the
+       fault commands go through ``make load-check`` and ``make pytest``.
+     - A run with two clones side by side and three fresh interpreters, each reading its own
+       code, and the ``wide_load_check`` and ``wrong_length`` faults of ``signoff run``.
+   * - T11
+     - The sizing accepts a load that latches at rest.
+     - high
+     - ``goorc size`` sweeps the drawn load at every corner before it accepts and refuses a k that
+       is not 0.01 under the swept k*.
+     - ``tests/test_latching.py``, which refuses the SKY130 design with 0.2 um loads at
+       k = 1.125 and the SG13G2 design at k = 1.137.

@@ -7,18 +7,31 @@ from . import DesignError, intent, operating, schematic, sizes, sizing, sweeps
 
 def size(kit_name, root=".", project=None):
     """Size the intent under root with the limits file and tables of project (default: root)."""
+    from . import latching
     root = Path(root)
     project = Path(project or root)
     design = intent.read(root / "design" / kit_name / "correlator.toml", kit_name)
-    groups, predictions, limit = sizing.run(design, project / "signoff" / f"{kit_name}.limits.toml", project)
+    limits = project / "signoff" / f"{kit_name}.limits.toml"
+    groups, predictions, limit = sizing.run(design, limits, project)
     problems = sizing.check(design, groups, predictions, limit)
     if problems:
         raise DesignError("the sized design is refused:\n  " + "\n  ".join(problems))
+
+    # the predicted k* may lie further from the simulated one than the margin, so the sweep has the last word
+    swept = latching.sweep(kit_name, sizes.table(design, groups, predictions), sizes.bias_deck(design), limits,
+                           root / "build" / kit_name / "latching")
+    problems = latching.refusals(swept)
+    if problems:
+        raise DesignError("the sized design is refused:\n  " + "\n  ".join(problems))
+
     written = sizes.write(design, groups, predictions, root / "build" / kit_name)
     for name, group in groups.items():
         print(f"{name:11s} {group.nf:3d} x {group.w:g} / {group.l:g} um")
     worst = max(predictions.values(), key=lambda found: found["supply"])
     print(f"supply current at most {worst['supply'] * 1e6:.1f} uA at {worst['corner']}")
+    print("swept k* at rest " + ", ".join(f"{entry['k_star']:.4f} at {corner}" for corner, entry in swept.items()))
+    closest = latching.worst(swept)
+    print(f"drawn k {swept[closest]['k']:.4f} lies {swept[closest]['k_star'] - swept[closest]['k']:.4f} under it at {closest}")
     print(f"wrote {written} and {written.with_name('bias.spice')}")
 
 
@@ -99,6 +112,47 @@ def candidate_study(kit_name, root="."):
     print("\n".join(rows))
 
 
+def load_map(kit_name, root="."):
+    from . import study, window
+    points = study.load_map(kit_name, root)
+    rows = ["| Load length (um) | k | highest k | k* rest spread | worst detect (mV) | worst residue (mV) | ratio | G by corner | tau (ns) |",
+            "|---" * 9 + "|"]
+    for length, point in points.items():
+        if "refused" in point:
+            rows.append(f"| {length} | refused: {point['refused']} |||||||")
+            continue
+        gains = ", ".join(f"{value:.2f}" for value in point["gain"].values())
+        taus = [value * 1e9 for value in point["tau"].values()]
+        rows.append(f"| {length} | {point['k']:.4f} | {point['k_max']:.4f} | {point['spread']:.4f} | {point['worst_detect'] * 1e3:.1f} | "
+                    f"{point['worst_residue'] * 1e3:.1f} | {point['ratio']:.3f} | {gains} | {min(taus):.1f} to {max(taus):.1f} |")
+    found = study.topology_bound(window.bound(kit_name, root), points)
+    rows += ["", f"bound with G: the leaky integrator's {found['leaky']:.3f} times the largest G that every corner reaches, "
+                 f"{found['gain']:.3f} with loads of {found['gain_length']} um, gives {found['ratio']:.3f}, short of 4 by a factor of {found['factor']:.1f}",
+             f"best ratio of the map {found['map_ratio']:.3f} with loads of {found['map_ratio_length']} um; "
+             f"best worst-corner detection {found['map_detect'] * 1e3:.1f} mV with loads of {found['map_detect_length']} um"]
+    (Path(root) / "build" / kit_name / "map.md").write_text("\n".join(rows) + "\n")
+    print("\n".join(rows))
+
+
+def codes(kit_name, root="."):
+    from . import study
+    table = study.tail_codes(kit_name, root)
+    rows = ["| Setting | k* spread at the drawn setting | least spread with a setting per corner | settings by corner |", "|---" * 4 + "|"]
+    for name, key, drawn in (("reference current scale", study.TAIL, 1.0), ("template common-mode step (V)", study.TEMPLATE, 0.0)):
+        found = study.recentred(table, key, drawn)
+        rows.append(f"| {name} | {found['spread']:.4f} | {found['least_spread']:.4f} | "
+                    + ", ".join(f"{corner} {setting:g}" for corner, setting in found["chosen"].items()) + " |")
+    rows += ["", "| Corner | k* over the reference current scales " + " ".join(f"{scale:g}" for scale in study.TAIL_SCALES)
+             + " | k* over the template common-mode steps " + " ".join(f"{step:+g}" for step in study.VCM_LO_STEPS) + " |", "|---" * 3 + "|"]
+    for corner, entries in table.items():
+        def series(key, fixed, values):
+            picked = {entry[key]: entry for entry in entries if entry[{"scale": "step", "step": "scale"}[key]] == fixed}
+            return ", ".join(f"{picked[value]['k_star']:.4f}" if "k_star" in picked.get(value, {}) else "refused" for value in values)
+        rows.append(f"| {corner} | {series('scale', 0.0, study.TAIL_SCALES)} | {series('step', 1.0, study.VCM_LO_STEPS)} |")
+    (Path(root) / "build" / kit_name / "codes.md").write_text("\n".join(rows) + "\n")
+    print("\n".join(rows))
+
+
 def plot_window(kit_name, root="."):
     from . import plots
     print(f"wrote {plots.draw_window(kit_name, root)}")
@@ -114,6 +168,8 @@ def main(argv=None):
                        ("window", "the load-window study of the drawn design at every corner"),
                        ("plot-window", "g_diff against k from the load-window study, into doc/figures"),
                        ("candidates", "the load-window study of each candidate intent in design/KIT/candidates"),
+                       ("load-map", "the load-window study over load lengths, k under each window's top, and the bound with G"),
+                       ("codes", "k* at rest over a per-corner reference current or template common mode, from the equations"),
                        ("tables", "gm/ID tables of every corner and the Pelgrom coefficients, into build/tables"),
                        ("plot", "curves of the typical-corner tables, into doc/figures")):
         step = steps.add_parser(name, help=text)
@@ -127,7 +183,7 @@ def main(argv=None):
         else:
             {"size": size, "schematic": draw_schematic, "op": operating_point, "plot": plot,
              "load-check": load_check, "window": load_window, "plot-window": plot_window,
-             "candidates": candidate_study}[args.step](args.kit)
+             "candidates": candidate_study, "load-map": load_map, "codes": codes}[args.step](args.kit)
     except DesignError as error:
         print(f"goorc {args.step}: {error}", file=sys.stderr)
         return 1

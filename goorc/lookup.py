@@ -22,6 +22,11 @@ TRANSFORMS = {"length": math.log, "width": lambda value: 1 / value, "vds": lambd
 UNITS = {"length": "um", "width": "um", "vds": "V", "vsb": "V"}
 EDGE = 1e-9
 
+# relative fall of gm/ID per volt, 3% per 25 mV step, between the SKY130 pfet's stalls and the nfet's
+# shallowest fall below threshold
+STALL = 1.2
+THRESHOLD_MARGIN = 0.1
+
 
 @dataclasses.dataclass(frozen=True)
 class Point:
@@ -58,6 +63,25 @@ def bracket(axis, value, name, transform=None):
     transform = transform or TRANSFORMS[name]
     share = (transform(value) - transform(axis[lower])) / (transform(axis[upper]) - transform(axis[lower]))
     return [(lower, 1.0 - share), (upper, share)]
+
+
+def branch(gm_id, vgs, vth):
+    """Index of the VGS at which the strong-inversion branch of a gm/ID curve begins.
+
+    Below threshold the SKY130 pfet's curve stalls, or dips and rises again, before it falls for good,
+    and below the stall it carries a few nA/um. The branch therefore begins after the last stall, a step
+    below VTH + THRESHOLD_MARGIN that falls by less than STALL, or rises, after a steeper step. A curve
+    without a stall is taken whole from its peak. A rise above threshold also begins the branch anew, so
+    the branch always falls monotonically."""
+    peak = int(np.argmax(gm_id))
+    fall = -np.diff(gm_id[peak:]) / gm_id[peak:-1] / np.diff(vgs[peak:])
+    below = vgs[peak:-1] < vth[peak:-1] + THRESHOLD_MARGIN
+    start, steep = 0, False
+    for k, value in enumerate(fall):
+        if value < 0 or (steep and below[k] and value <= STALL):
+            start = k + 1
+        steep = steep or value > STALL
+    return peak + start
 
 
 class Table:
@@ -144,23 +168,40 @@ class Table:
         return result
 
     def invert(self, curves, gm_id, where):
-        """{quantity: value} and the VGS where a curve's gm/ID equals gm_id, on its falling side."""
+        """{quantity: value} and the VGS where a curve's gm/ID equals gm_id, on its strong-inversion branch."""
         vgs = self.axes["vgs"]
         splines = {quantity: CubicSpline(vgs, np.log(curves[quantity]) if quantity in LOGARITHMIC else curves[quantity])
                    for quantity in QUANTITIES}
         grid = curves["gm"] / curves["id"]
-        peak = int(np.argmax(grid))
-        if not grid[-1] <= gm_id <= grid[peak]:
-            raise DesignError(f"gm/ID {gm_id:g} /V is outside the table's {grid[-1]:.3g} to {grid[peak]:.3g} /V at {where}")
-        upper = peak + int(np.argmax(grid[peak:] <= gm_id))
-        if upper == peak:
-            gate = vgs[peak]
+        start = branch(grid, vgs, curves["vth"])
+        if not grid[-1] <= gm_id <= grid[start]:
+            device = self.meta.get("model", self.meta["device"])
+            text = (f"gm/ID {gm_id:g} /V is outside the table's {grid[-1]:.3g} to {grid[start]:.3g} /V, the strong-inversion "
+                    f"branch of {device} above VGS {vgs[start]:.3g} V, at {where}")
+            if grid[start] < gm_id <= grid.max():
+                text += "; the curve reaches it only below that VGS, where it stalls or dips"
+            raise DesignError(text)
+
+        def excess(gate):
+            return math.exp(splines["gm"](gate) - splines["id"](gate)) - gm_id
+
+        upper = start + int(np.argmax(grid[start:] <= gm_id))
+        # a gm/ID equal to the curve's value at a table VGS can round to either side of it in the spline
+        if upper == start or excess(vgs[upper]) >= 0:
+            gate = vgs[upper]
         else:
-            gate = brentq(lambda v: math.exp(splines["gm"](v) - splines["id"](v)) - gm_id, vgs[upper - 1], vgs[upper], xtol=1e-7)
+            gate = brentq(excess, vgs[upper - 1], vgs[upper], xtol=1e-7)
         values = {quantity: float(np.exp(splines[quantity](gate)) if quantity in LOGARITHMIC else splines[quantity](gate))
                   for quantity in QUANTITIES}
         values["vgs"] = float(gate)
         return values
+
+    def named(self, axis, index, value):
+        """An asked length or width, with the table value whose curve was used when the two differ."""
+        symbol, table_value = axis[0].upper(), self.axes[axis][index]
+        if abs(table_value - value) <= EDGE * value:
+            return f"{symbol} {value:g} um"
+        return f"{symbol} {value:g} um (table {symbol} {table_value:g} um)"
 
     def at(self, length, width, vds, vsb, gm_id):
         """The device at a given gm/ID.
@@ -169,11 +210,11 @@ class Table:
         interpolated, because current per width at a fixed gm/ID hardly moves with the threshold, which
         shifts with length."""
         picks = [bracket(self.axes[name], value, name) for name, value in zip(AXES, (length, width, vds, vsb))]
-        where = f"L {length:g} um, W {width:g} um, VDS {vds:g} V, VSB {vsb:g} V"
         per_length = {}
         for i, _ in picks[0]:
             per_length[i] = {}
             for j, wj in picks[1]:
+                where = f"{self.named('length', i, length)}, {self.named('width', j, width)}, VDS {vds:g} V, VSB {vsb:g} V"
                 for quantity, value in self.invert(self.bias_curves(i, j, picks[2], picks[3]), gm_id, where).items():
                     per_length[i][quantity] = per_length[i].get(quantity, 0.0) + wj * value
         total = {quantity: float(value) for quantity, value in self.across_lengths(per_length, length).items()}

@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import brentq
 from scipy.stats import norm
 
-from . import DesignError, kits, lookup, sizes, sizing, spice, sweeps
+from . import DesignError, kits, lookup, regeneration, sizes, sizing, spice, sweeps
 from .stimulus import (CARRIER_HZ, HALFWIDTH_S, INPUT_VPP, LOAD_CAPACITANCE, RELEASE_S, REJECT_S, SAMPLE_S, SHIFT_S,
                        TEMPLATE_CENTER_S, TEMPLATE_PEAK_V, TEMPLATE_VPP)
 
@@ -147,23 +147,32 @@ def settle(current, capacitance, load_current, duration):
     return held(0.0, 0.0, duration, capacitance, lambda v: load_current(v) - current)
 
 
-def sweep_deck(kit, table, netlist, bias, corner, cross_widths):
-    """DC sweeps of a floating source between the outputs, for each cross pair width and template state."""
-    cross = table["groups"]["load_cross"]
-    text = netlist.read_text()
-    unit = "*1e-6" if kit.length_unit else ""
-    key = kit.netlist_keys["w"]
+def scalable(netlist):
+    """The netlist's lines with the cross pair's m set by the parameter mcross.
+
+    The scale multiplies m, with the widths left as written: on the SKY130 ss corner a width given as a
+    parameter expression models a different device than the same width written out."""
     lines = []
-    for line in text.splitlines():
+    for line in Path(netlist).read_text().splitlines():
         words = line.split()
         if words and words[0] in ("XMLXP", "XMLXN"):
-            line = " ".join(f"{key}={{wcross{unit}}}" if word.lower().startswith(f"{key}=") else word for word in words)
+            if not any(word.lower() == "m=1" for word in words):
+                raise DesignError(f"{netlist}: {words[0]} has no m=1 to scale")
+            line = " ".join("m={mcross}" if word.lower() == "m=1" else word for word in words)
         lines.append(line)
+    return lines
+
+
+def sweep_deck(kit, table, netlist, bias, corner, scales, states=STATES):
+    """DC sweeps of a floating source between the outputs, for each cross pair scale and template state.
+
+    states maps a name to the differential template voltage held during the sweep."""
+    lines = scalable(netlist)
     deck = [f"* load current of the {kit.name} correlator at {corner['name']}, written by goorc window",
             f".lib {kit.path(kit.library)} {kit.corner_section.format(process=corner['process'])}",
             *lines,
             f".include {bias.resolve()}",
-            f".param wcross = {cross['w'] * cross['nf']:g}",
+            ".param mcross = 1",
             f".temp {corner['temp']:g}",
             f"vvdd vdd 0 {corner['vdd']:g}", "vvss vss 0 0",
             "vrfp rf_p 0 {vcm_rf}", "vrfn rf_n 0 {vcm_rf}",
@@ -173,16 +182,16 @@ def sweep_deck(kit, table, netlist, bias, corner, cross_widths):
             "vfloat out_p out_n 0",
             ".control", "set filetype=binary"]
     vcm_lo = table["bias"]["vcm_lo"]
-    for i, width in enumerate(cross_widths):
-        deck += [f"alterparam wcross = {width:g}", "reset"]
-        for state, peak in STATES.items():
-            deck += [f"alter vlop dc={vcm_lo + peak / 2:g}", f"alter vlon dc={vcm_lo - peak / 2:g}",
+    for i, scale in enumerate(scales):
+        deck += [f"alterparam mcross = {scale:g}", "reset"]
+        for state, level in states.items():
+            deck += [f"alter vlop dc={vcm_lo + level / 2:g}", f"alter vlon dc={vcm_lo - level / 2:g}",
                      f"dc vfloat {-SWEEP_V:g} {SWEEP_V:g} {SWEEP_STEP_V:g}", f"write load{i}-{state}.raw", "destroy all"]
     deck += ["quit", ".endc", ".end", ""]
     return "\n".join(deck)
 
 
-def load_curves(kit_name, root, corner, scales=K_SCALES, folder=None):
+def load_curves(kit_name, root, corner, scales=K_SCALES, folder=None, states=STATES):
     """{(scale, state): (V, i)} of the load current against the differential output, i = 2 i(source).
 
     The source carries the current of one output node, while the differential equation of the half
@@ -191,14 +200,12 @@ def load_curves(kit_name, root, corner, scales=K_SCALES, folder=None):
     root = Path(root)
     build = root / "build" / kit_name
     table = sizes.load(build / "sizes.json")
-    cross = table["groups"]["load_cross"]
-    widths = [scale * cross["w"] * cross["nf"] for scale in scales]
     folder = Path(folder or build / "window" / corner["name"])
-    deck = sweep_deck(kit, table, build / "correlator.spice", build / "bias.spice", corner, widths)
+    deck = sweep_deck(kit, table, build / "correlator.spice", build / "bias.spice", corner, scales, states)
     spice.run(folder, kit, deck, name="load.spice")
     curves = {}
     for i, scale in enumerate(scales):
-        for state in STATES:
+        for state in states:
             vectors = spice.read_raw(folder / f"load{i}-{state}.raw")
             if "v(v-sweep)" not in vectors or "i(vfloat)" not in vectors:
                 raise DesignError(f"{folder}: load{i}-{state}.raw lacks the sweep or the source current")
@@ -268,9 +275,12 @@ def peak_k_star(devices, groups, found, vcm_lo):
     return 1 + (diode["gds"] + cross["gds"] + cascode + off) / diode["gm"]
 
 
-def analyse(kit_name, root=".", tables=None, curves=None, project=None):
+def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces=None):
     """The load-window figures of the design built under root at every corner of the limits file of project
-    (default: root), with the tables under tables (default: project)."""
+    (default: root), with the tables under tables (default: project).
+
+    surfaces maps a corner to the load's Surfaces at the two scales of regeneration.LEVEL_SCALES; where
+    given, the corner also gets the figures of the load that follows the template."""
     root = Path(root)
     project = Path(project or root)
     tables = tables or project
@@ -315,22 +325,43 @@ def analyse(kit_name, root=".", tables=None, curves=None, project=None):
                  "tau": load["tau"], "charges": charges, "detect": charges["aligned"]["held"],
                  "offset": offset_of(charges),
                  "offset_sigma": sigma, "shares": shares, "samples": samples.get(name)}
-        if name in samples:
-            worst = worst_of(samples[name]) * sigma
+        worst = worst_of(samples[name]) * sigma if name in samples else None
+        if worst is not None:
             entry["residue"] = abs(settle(worst, capacitance, load_current, REJECT_S - RELEASE_S))
             entry["residue_small_signal"] = worst / load["g_diff"] * (1 - math.exp(-(REJECT_S - RELEASE_S) / load["tau"]))
+        if surfaces is not None:
+            if name not in surfaces:
+                raise DesignError(f"no load current sweep over the template levels at {name}")
+            echoes = {label: (lambda t, shift=shift: regeneration.echo_current(t, gm_input, switching, shift, gain, lag))
+                      for label, shift in (("aligned", 0.0), ("early", -SHIFT_S), ("late", SHIFT_S))}
+            entry["regeneration"] = regeneration.corner_figures(*surfaces[name], capacitance, load["k"], echoes, worst)
         report[name] = entry
     detect = min(entry["detect"] for entry in report.values())
     residue = max(entry["residue"] for entry in report.values() if "residue" in entry)
-    return {"corners": report, "worst_detect": detect, "worst_residue": residue, "ratio": detect / residue}
+    study = {"corners": report, "worst_detect": detect, "worst_residue": residue, "ratio": detect / residue}
+    if surfaces is not None:
+        figures = [entry["regeneration"] for entry in report.values()]
+        study["regenerative"] = {"worst_detect": min(found["detect"] for found in figures),
+                                 "worst_residue": max(found["residue"] for found in figures if "residue" in found)}
+        study["regenerative"]["ratio"] = study["regenerative"]["worst_detect"] / study["regenerative"]["worst_residue"]
+    return study
 
 
 def sweep_all(kit_name, root=".", workers=None, project=None):
-    """Load current sweeps of every corner, one ngspice process each, side by side."""
+    """Load current sweeps of every corner, one ngspice process each, side by side: over k at rest and at the
+    template's peak, and over the template levels at the scales of regeneration.LEVEL_SCALES."""
     corners = sweeps.corners(Path(project or root) / "signoff" / f"{kit_name}.limits.toml")
+    build = Path(root) / "build" / kit_name / "window"
+    jobs = [(corner, {}) for corner in corners]
+    jobs += [(corner, {"scales": regeneration.LEVEL_SCALES, "states": regeneration.LEVEL_STATES,
+                       "folder": build / f"{corner['name']}-levels"}) for corner in corners]
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        results = list(pool.map(lambda corner: load_curves(kit_name, root, corner), corners))
-    return {corner["name"]: curves for corner, curves in zip(corners, results)}
+        results = list(pool.map(lambda job: load_curves(kit_name, root, job[0], **job[1]), jobs))
+    count = len(corners)
+    curves = {corner["name"]: found for corner, found in zip(corners, results[:count])}
+    surfaces = {corner["name"]: tuple(regeneration.surface(found, scale) for scale in regeneration.LEVEL_SCALES)
+                for corner, found in zip(corners, results[count:])}
+    return curves, surfaces
 
 
 def crossing(scales, values):
@@ -450,10 +481,13 @@ def run(kit_name, root=".", workers=None, project=None):
     """Every figure of the study for the design built under root, written to build/KIT/window.json."""
     root = Path(root)
     table = sizes.load(root / "build" / kit_name / "sizes.json")
-    curves = sweep_all(kit_name, root, workers, project)
+    curves, surfaces = sweep_all(kit_name, root, workers, project)
     k_drawn = sizing.drawn_k(sizes.groups_of(table), table["prediction"]["tt"])
-    study = analyse(kit_name, root, curves={corner: by_scale[1.0, "rest"] for corner, by_scale in curves.items()}, project=project)
+    study = analyse(kit_name, root, curves={corner: by_scale[1.0, "rest"] for corner, by_scale in curves.items()}, project=project,
+                    surfaces=surfaces)
     study["regimes"] = regime_map(curves, k_drawn)
+    study["window"] = regeneration.window_edges({name: entry["regeneration"] for name, entry in study["corners"].items()},
+                                                sizing.K_MARGIN)
     study["bound"] = bound(kit_name, root, project=project)
     study["k_drawn"] = k_drawn
     (root / "build" / kit_name / "window.json").write_text(json.dumps(plain(study), indent=2) + "\n")
@@ -497,9 +531,15 @@ def lines(kit_name, study):
     out += ["", f"worst detection {study['worst_detect'] * 1e3:.1f} mV, worst residue {study['worst_residue'] * 1e3:.1f} mV, "
                 f"ratio {study['ratio']:.3f} against the 4 that the rows need together"]
     best = study["bound"]
-    out += [f"bound: ratio at most {best['ratio']:.3f} with the quad at {best['quad_length_um']:g} um and "
-            f"{best['quad_gm_id']:g} /V, the input pair at {best['input_gm_id']:g} /V; short of 4 by a factor of {best['factor']:.1f}", ""]
-    out += ["| Corner | k* rest (DC) | k* peak (DC) | regime at the drawn k | regimes over k |", "|---" * 5 + "|"]
+    out += [f"bound of the leaky integrator: ratio at most {best['ratio']:.3f} with the quad at {best['quad_length_um']:g} um and "
+            f"{best['quad_gm_id']:g} /V, the input pair at {best['input_gm_id']:g} /V; short of 4 by a factor of {best['factor']:.1f}"]
+    if "regenerative" in study:
+        gain = min(entry["regeneration"]["gain"] for entry in corners.values())
+        out += [f"bound with the drawn design's G of {gain:.3f} at its weakest corner: ratio at most {best['ratio'] * gain:.3f}, "
+                f"short of 4 by a factor of {4 / (best['ratio'] * gain):.1f}"]
+    out += [""]
+    out += regenerative_lines(study)
+    out += ["", "| Corner | k* rest (DC) | k* peak (DC) | regime at the drawn k | regimes over k |", "|---" * 5 + "|"]
     for name, entry in study["regimes"].items():
         spans = []
         for row in entry["rows"]:
@@ -511,6 +551,37 @@ def lines(kit_name, study):
         rest = f"{entry['k_star']:.4f}" if entry["k_star"] else "none"
         peak = f"{entry['k_star_peak']:.4f}" if entry["k_star_peak"] else "none"
         out.append(f"| {name} | {rest} | {peak} | {drawn} | " + "; ".join(f"{regime} {low:.3f} to {high:.3f}" for regime, low, high in spans) + " |")
+    return out
+
+
+def regenerative_lines(study):
+    """The load that follows the template: gain, switching ratios, outputs and the window."""
+    if "regenerative" not in study:
+        return []
+    out = ["", "| Corner | G | G small-signal | G at 1.04 k | G ceiling | g_diff rest, swinging, held peak (uS) | "
+               "k* rest | k* swinging | k* held peak | output grows |", "|---" * 10 + "|"]
+    for name, entry in study["corners"].items():
+        found = entry["regeneration"]
+        out.append(f"| {name} | {found['gain']:.3f} | {found['gain_small_signal']:.3f} | {found['gain_other']:.3f} | "
+                   f"{found['gain_ceiling']:.2f} | {found['g_diff_rest'] * 1e6:.1f}, {found['g_diff_swing'] * 1e6:.1f}, "
+                   f"{found['g_diff_held_peak'] * 1e6:.1f} | {found['k_star_rest']:.4f} | {found['k_star_swing']:.4f} | "
+                   f"{found['k_star_held']:.4f} | {'yes' if found['grows'] else 'no'} |")
+    out += ["", "| Corner | pulse end, load following, at rest (mV) | detect following, at rest (mV) | offset (mV) | "
+                "worst residue following, at rest (mV) |", "|---" * 5 + "|"]
+    for name, entry in study["corners"].items():
+        found = entry["regeneration"]
+        aligned = found["outputs"]["aligned"]
+        residue = f"{found['residue'] * 1e3:.1f}, {found['residue_rest'] * 1e3:.1f}" if "residue" in found else ""
+        out.append(f"| {name} | {aligned['pulse_end'] * 1e3:.1f}, {aligned['pulse_end_rest'] * 1e3:.1f} | "
+                   f"{found['detect'] * 1e3:.1f}, {abs(aligned['sample_rest']) * 1e3:.1f} | {found['offset'] * 1e3:.1f} | {residue} |")
+    edges, regenerative = study["window"], study["regenerative"]
+    out += ["", f"with the load following the template: worst detection {regenerative['worst_detect'] * 1e3:.1f} mV, "
+                f"worst residue {regenerative['worst_residue'] * 1e3:.1f} mV, ratio {regenerative['ratio']:.3f}",
+            f"G moves by at most {edges['gain_change']:.2%} between k and 1.04 k, so the window is the range of k by its tau",
+            f"highest k: {edges['k_max']:.4f}, {sizing.K_MARGIN:g} under k* at rest at {edges['k_max_corner']}; "
+            f"k* at rest spreads by {edges['k_star_rest_spread']:.4f} over the corners",
+            f"the output grows during the pulse at every corner above k = {edges['k_grows']:.4f} ({edges['k_grows_corner']}); "
+            + (f"window {edges['k_grows']:.4f} to {edges['k_max']:.4f}" if edges["grows_everywhere"] else "no such k lies under the highest k")]
     return out
 
 

@@ -59,3 +59,43 @@ def raw_bytes(names, values, flags="real"):
              f"No. Variables: {len(names)}", f"No. Points: {values.shape[0]}", "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
     return ("\n".join(lines) + "\nBinary:\n").encode() + values.astype("<f8").tobytes()
+
+
+LEAK_SHARE = 0.01
+LEAK_SHIFT = 0.35
+
+
+def leak(length, vsb, vgs):
+    """A parallel channel with a threshold LEAK_SHIFT lower and LEAK_SHARE of the current factor, in EKV form."""
+    specific = LEAK_SHARE * 2 * SLOPE * MOBILITY_COX * THERMAL ** 2 / length
+    x = (vgs - threshold(vsb) + LEAK_SHIFT) / (2 * SLOPE * THERMAL)
+    soft = np.logaddexp(0, x)
+    gm = specific * 2 * soft / (1 + np.exp(-x)) / (2 * SLOPE * THERMAL)
+    return {"id": specific * soft ** 2, "gm": gm, "gds": specific * soft ** 2 * CHANNEL_MODULATION, "gmb": 0.2 * gm}
+
+
+def dipped(length, width, vds, vsb, vgs, narrow=0.3):
+    """The EKV device with the leak beside it, whose gm/ID dips below threshold and rises again before it falls."""
+    point = device(length, width, vds, vsb, vgs, narrow)
+    for quantity, values in leak(length, vsb, vgs).items():
+        scale = 1 + CHANNEL_MODULATION * vds if quantity in ("id", "gm", "gmb") else 1
+        point[quantity] = point[quantity] + values * scale
+    return point
+
+
+def write_dipped(path, kit="sky130", corner="tt", device_name="pmos"):
+    """A table of the dipped device in the form goorc tables writes."""
+    write(path, kit, corner, device_name)
+    with np.load(path) as data:
+        arrays = {name: np.array(data[name]) for name in data.files}
+    for i, length in enumerate(AXES["length"]):
+        for j, width in enumerate(AXES["width"]):
+            for m, vsb in enumerate(AXES["vsb"]):
+                for k, vds in enumerate(AXES["vds"]):
+                    point = dipped(length, width, vds, vsb, AXES["vgs"])
+                    for quantity in ("id", "gm", "gds", "gmb"):
+                        arrays[quantity][i, j, m, k] = point[quantity] * width
+    arrays["gds0"] = (arrays["id"][:, :, :, 0, :] / AXES["vds"][0]).astype(np.float32)
+    with open(path, "wb") as stream:
+        np.savez(stream, **arrays)
+    return path

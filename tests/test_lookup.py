@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,11 @@ import pytest
 import synthetic
 from goorc import DesignError, kits, lookup, pelgrom, spice, sweeps
 
-LIMITS = Path(__file__).parents[1] / "signoff" / "sky130.limits.toml"
+ROOT = Path(__file__).parents[1]
+LIMITS = ROOT / "signoff" / "sky130.limits.toml"
+
+# the SKY130 pfet carries a few nA/um where its gm/ID dips below threshold and hundreds above it
+STRONG_SIDE_A_PER_UM = 100e-9
 
 
 @pytest.fixture
@@ -125,6 +130,146 @@ def test_gm_id_and_vgs_past_the_curve_refused(table_root):
     for vgs in (-0.001, 1.801):
         with pytest.raises(DesignError, match="VGS .* is outside the table"):
             table.gm_id(0.5, 1.0, 0.9, 0.0, vgs)
+
+
+def ratio_on_grid(table, length, width, vds, vsb):
+    curves = table.curves(length, width, vds, vsb)
+    return curves["gm"] / curves["id"], curves["id"], curves["vth"]
+
+
+@pytest.mark.parametrize("axis_point", [(0.5, 1.0, 0.9, 0.0), (0.15, 5.0, 0.05, 0.8)])
+def test_gm_id_a_hair_inside_each_edge_accepted_and_outside_refused(table_root, axis_point):
+    # a hair is a thousandth of the last VGS step at each end of the curve
+    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    vgs = table.axes["vgs"]
+    ratio, _, vth = ratio_on_grid(table, *axis_point)
+    top, bottom = 0, len(vgs) - 1
+    assert lookup.branch(ratio, vgs, vth) == top
+    cases = [(ratio[top] - 1e-3 * (ratio[top] - ratio[top + 1]), (vgs[top], vgs[top + 1])),
+             (ratio[bottom] + 1e-3 * (ratio[bottom - 1] - ratio[bottom]), (vgs[bottom - 1], vgs[bottom]))]
+    for gm_id, (low, high) in cases:
+        point = table.at(*axis_point, gm_id)
+        assert low <= point.vgs <= high
+        assert point.gm_per_width / point.id_per_width == pytest.approx(gm_id, rel=1e-6)
+    for gm_id in (ratio[top] + 1e-3 * (ratio[top] - ratio[top + 1]), ratio[bottom] - 1e-3 * (ratio[bottom - 1] - ratio[bottom])):
+        with pytest.raises(DesignError, match="gm/ID .* is outside the table"):
+            table.at(*axis_point, gm_id)
+
+
+def test_gm_id_at_a_table_vgs_taken_there(table_root):
+    # the spline and the table value of gm/ID can round to either side of each other at a table VGS
+    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    for vgs in table.axes["vgs"][1:-1]:
+        gm_id = table.gm_id(0.5, 1.0, 0.9, 0.0, float(vgs))
+        assert table.at(0.5, 1.0, 0.9, 0.0, gm_id).vgs == pytest.approx(vgs, abs=1e-6)
+
+
+@pytest.fixture
+def dipped_root(tmp_path):
+    folder = tmp_path / "build" / "tables" / "sky130"
+    folder.mkdir(parents=True)
+    synthetic.write_dipped(folder / "tt-pmos.npz")
+    return tmp_path
+
+
+def dip_of(length, vds, vsb):
+    """(VGS and gm/ID of the dip, VGS and gm/ID of the hump after it) of the exact dipped device."""
+    vgs = np.linspace(0.0, 1.0, 10001)
+    point = synthetic.dipped(length, 1.0, vds, vsb, vgs)
+    ratio = point["gm"] / point["id"]
+    dip = int(np.argmin(ratio[:int(np.argmax(vgs >= synthetic.threshold(vsb)))]))
+    hump = dip + int(np.argmax(ratio[dip:]))
+    return vgs[dip], ratio[dip], vgs[hump], ratio[hump]
+
+
+@pytest.mark.parametrize("length, vds, vsb", [(0.5, 0.9, 0.0), (0.25, 0.05, 0.8), (0.3, 0.7, 0.2)])
+def test_dipped_curve_answered_above_its_hump(dipped_root, length, vds, vsb):
+    table = lookup.Table.open("sky130", "tt", "pmos", root=dipped_root)
+    dip_vgs, dip_ratio, hump_vgs, hump_ratio = dip_of(length, vds, vsb)
+    gm_id = 14.0
+    assert dip_ratio < gm_id < hump_ratio - 1.0
+
+    def ratio(vgs):
+        point = synthetic.dipped(length, 1.0, vds, vsb, np.array([vgs]))
+        return float(point["gm"][0] / point["id"][0]) - gm_id
+
+    from scipy.optimize import brentq
+    weak = brentq(ratio, 0.0, dip_vgs, xtol=1e-9)
+    strong = brentq(ratio, hump_vgs, 1.8, xtol=1e-9)
+    current = float(synthetic.dipped(length, 1.0, vds, vsb, np.array([strong]))["id"][0])
+    point = table.at(length, 1.0, vds, vsb, gm_id)
+    assert point.vgs == pytest.approx(strong, abs=2e-3) and point.vgs > weak + 0.2
+    assert point.id_per_width == pytest.approx(current, rel=0.01)
+
+
+@pytest.mark.parametrize("length, table_length, named", [(0.5, 0.5, "L 0.5 um,"), (0.3, 0.25, r"L 0.3 um \(table L 0.25 um\),")])
+def test_dipped_curve_refuses_a_gm_id_only_its_weak_side_holds(dipped_root, length, table_length, named):
+    table = lookup.Table.open("sky130", "tt", "pmos", root=dipped_root)
+    _, dip_ratio, _, hump_ratio = dip_of(table_length, 0.9, 0.0)
+    with pytest.raises(DesignError, match=f"gm/ID 20 /V is outside the table's .* branch of pmos above VGS .* at {named} W 1 um, "
+                                          "VDS 0.9 V, VSB 0 V; the curve reaches it only below that VGS") as refusal:
+        table.at(length, 1.0, 0.9, 0.0, 20.0)
+    low, high = map(float, re.search(r"table's ([0-9.]+) to ([0-9.]+) /V", str(refusal.value)).groups())
+    assert dip_ratio < high <= hump_ratio
+    last = synthetic.dipped(table_length, 1.0, 0.9, 0.0, np.array([1.8]))
+    assert low == pytest.approx(float(last["gm"][0] / last["id"][0]), rel=5e-3)
+
+
+def test_dipped_curve_edges(dipped_root):
+    table = lookup.Table.open("sky130", "tt", "pmos", root=dipped_root)
+    vgs = table.axes["vgs"]
+    ratio, _, vth = ratio_on_grid(table, 0.5, 1.0, 0.9, 0.0)
+    start = lookup.branch(ratio, vgs, vth)
+    _, _, hump_vgs, _ = dip_of(0.5, 0.9, 0.0)
+    assert hump_vgs - 0.025 <= vgs[start] <= hump_vgs + 0.1 and ratio[:start].max() > ratio[start]
+    inside = ratio[start] - 1e-3 * (ratio[start] - ratio[start + 1])
+    assert vgs[start] <= table.at(0.5, 1.0, 0.9, 0.0, inside).vgs <= vgs[start + 1]
+    with pytest.raises(DesignError, match="the curve reaches it only below that VGS"):
+        table.at(0.5, 1.0, 0.9, 0.0, ratio[start] + 1e-3 * (ratio[start] - ratio[start + 1]))
+
+
+STEP = 0.025
+CRAFTED = {
+    # name: (gm/ID over VGS in 25 mV steps, VTH, index at which the branch begins)
+    "falling": ([30, 29.9, 29.5, 28, 25, 20, 15, 11, 8, 6], 1.0, 0),
+    "leak at low VGS": ([5, 20, 29, 30, 28, 24, 18, 12, 8, 6], 1.0, 3),
+    "dip with the left peak higher": ([25, 22, 18, 14, 13.5, 14, 15, 14.8, 13, 10, 7, 5], 1.0, 7),
+    "dip with the hump higher": ([14, 13, 12, 12.5, 14, 17, 20, 19.9, 17, 13, 9, 6], 1.0, 6),
+    "stall without a rise": ([30, 29, 26, 22, 19, 18.9, 18.8, 18.7, 17, 13, 9, 6], 1.0, 7),
+    "stall above threshold": ([30, 29, 26, 22, 19, 18.9, 18.8, 18.7, 17, 13, 9, 6], 0.0, 0),
+    "rise above threshold": ([30, 29, 26, 18, 12, 9, 8, 7.5, 7.6, 7.0, 6.5, 6.1], 0.0, 8),
+}
+
+
+@pytest.mark.parametrize("name", list(CRAFTED))
+def test_branch_of_crafted_curves(name):
+    values, threshold, start = CRAFTED[name]
+    ratio = np.array(values, dtype=float)
+    assert lookup.branch(ratio, np.arange(len(ratio)) * STEP, np.full(len(ratio), threshold)) == start
+    assert np.all(np.diff(ratio[start:]) <= 0)
+
+
+@pytest.fixture(scope="module")
+def sky130_pfet():
+    return lookup.Table.open("sky130", "tt", "pmos", root=ROOT)
+
+
+@pytest.mark.parametrize("length, gm_id", [(0.15, 15.0), (0.5, 20.0)])
+@pytest.mark.parametrize("width", [0.42, 2.0, 15.0])
+@pytest.mark.parametrize("vds", [0.05, 0.9, 1.8])
+def test_sky130_pfet_dip_answered_on_the_strong_side_or_refused(sky130_pfet, length, gm_id, width, vds):
+    # the curve first reaches the gm/ID below its stall, at a few nA/um, which the lookup must not take
+    ratio, current, _ = ratio_on_grid(sky130_pfet, length, width, vds, 0.0)
+    peak = int(np.argmax(ratio))
+    weak = peak + int(np.argmax(ratio[peak:] <= gm_id))
+    assert ratio[peak] > gm_id and current[weak] < 10e-9
+    try:
+        point = sky130_pfet.at(length, width, vds, 0.0, gm_id)
+    except DesignError as error:
+        assert re.search(rf"gm/ID {gm_id:g} /V is outside the table's [0-9.]+ to [0-9.]+ /V, the strong-inversion branch of "
+                         rf"sky130_fd_pr__pfet_01v8 above VGS [0-9.]+ V, at L {length:g} um,", str(error))
+    else:
+        assert point.id_per_width > STRONG_SIDE_A_PER_UM
 
 
 @pytest.mark.parametrize("damage", ["bytes", "truncated", "quantity", "axis", "zero"])

@@ -1,15 +1,20 @@
 import dataclasses
 import json
 import re
+import shutil
 
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from goorc import DesignError, cli, kits, schematic
 
 
-@pytest.fixture
-def netlisted(project):
+# one sizing for the module, since each runs the swept k* check; the tests change only copies of its text
+@pytest.fixture(scope="module")
+def netlisted(tmp_path_factory):
+    project = tmp_path_factory.mktemp("project")
+    (project / "design" / "sky130").mkdir(parents=True)
+    shutil.copy(CASES / "intent_sky130.toml", project / "design" / "sky130" / "correlator.toml")
     cli.size("sky130", project, project=ROOT)
     cli.draw_schematic("sky130", project)
     folder = project / "build" / "sky130"

@@ -7,16 +7,29 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from goorc import DesignError, sizes, sizing, stimulus, window
+from goorc import DesignError, cli, regeneration, schematic, sizes, sizing, stimulus, study as design_study, sweeps, window
 
 ROOT = Path(__file__).parents[1]
 KITS = ("sky130", "sg13g2")
+
+# the SG13G2 sign-off runs on the schematic, so its detect and reject figures are compared after it, in
+# tests/test_after_signoff.py, instead of being simulated again here
+SIMULATED_KITS = ("sky130",)
 
 # the residue is the worst of 30 mismatch samples, whose 10% to 90% spread runs from 0.79 to 1.28
 # times its median, so it is held to 35%
 DETECT_TOLERANCE = 0.20
 RESIDUE_TOLERANCE = 0.35
 K_STAR_TOLERANCE = 0.015
+
+# the load that follows the template: detection within 15%, the regenerative part ln G within 25% and the
+# echo's lag within 12%, each tight enough to catch a factor of 2
+FOLLOWING_TOLERANCE = 0.15
+LOG_GAIN_TOLERANCE = 0.25
+LAG_TOLERANCE = 0.12
+
+# a design with k in the upper half of the SG13G2 window; the SKY130 window is empty
+UPPER_K = {"sg13g2": 1.130}
 
 
 def cubic(g, a):
@@ -138,28 +151,65 @@ def record(kit, figures):
     path.write_text(json.dumps({**found, **figures}, indent=2) + "\n")
 
 
-def signoff_sim(kit, bench, *extra):
-    """What signoff sim prints of a bench at tt on the schematic; it exits 1 when a row is missed."""
-    done = subprocess.run(["signoff", "sim", f"signoff/{kit}.toml", bench, "--schematic", "--corner", "tt", *extra],
-                          cwd=ROOT, capture_output=True, text=True)
-    if done.returncode not in (0, 1) or "Not a sign-off." not in done.stdout:
-        raise DesignError(f"signoff sim {bench} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return done.stdout
+SIMULATED = {}
 
 
-@pytest.mark.parametrize("kit", KITS)
+def signoff_sim(kit, bench, *extra, corner="tt", root=ROOT):
+    """What signoff sim prints of a bench on the schematic under root; it exits 1 when a row is missed."""
+    key = (kit, bench, extra, corner, str(root))
+    if key not in SIMULATED:
+        done = subprocess.run(["signoff", "sim", f"signoff/{kit}.toml", bench, "--schematic", "--corner", corner, *extra],
+                              cwd=root, capture_output=True, text=True)
+        if done.returncode not in (0, 1) or "Not a sign-off." not in done.stdout:
+            raise DesignError(f"signoff sim {bench} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+        SIMULATED[key] = done.stdout
+    return SIMULATED[key]
+
+
+def detection(text, corner):
+    """The aligned detection and the smaller offset output that signoff sim printed, in V."""
+    line = re.search(rf"(?m)^detect {corner}: (.*)$", text)
+    if not line:
+        raise DesignError(f"signoff sim printed no detect line at {corner}")
+    printed = dict(re.findall(r"(\w+)=(-?[0-9.eE+-]+)", line[1]))
+    return {"detect": float(printed["aligned_mv"]) * 1e-3,
+            "offset": min(abs(float(printed["early_v"])), abs(float(printed["late_v"])))}
+
+
+def corner_of(kit, name):
+    return next(corner for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml") if corner["name"] == name)
+
+
+UPPER = {}
+
+
+def upper(kit):
+    """The drawn design with k in the upper half of the window, built and studied under build/KIT/upper."""
+    if kit not in UPPER:
+        place = ROOT / "build" / kit / "upper"
+        text = design_study.with_choices((ROOT / "design" / kit / "correlator.toml").read_text(),
+                                         {("group.load_cross", "k"): UPPER_K[kit]})
+        found = design_study.build_point(kit, place, text, ROOT)
+        (place / "signoff").mkdir(exist_ok=True)
+        for name in (f"{kit}.toml", f"{kit}.limits.toml"):
+            (place / "signoff" / name).write_text((ROOT / "signoff" / name).read_text())
+        (place / "benches").mkdir(exist_ok=True)
+        for path in (ROOT / "benches").glob("*.spice"):
+            (place / "benches" / path.name).write_text(path.read_text())
+        UPPER[kit] = place, found
+    return UPPER[kit]
+
+
+@pytest.mark.parametrize("kit", SIMULATED_KITS)
 def test_detection_against_the_schematic_at_tt(kit):
-    text = signoff_sim(kit, "detect")
-    printed = dict(re.findall(r"(\w+)=(-?[0-9.eE+-]+)", re.search(r"(?m)^detect tt: (.*)$", text)[1]))
     found = study(kit)["corners"]["tt"]
-    measured = {"detect": float(printed["aligned_mv"]) * 1e-3,
-                "offset": min(abs(float(printed["early_v"])), abs(float(printed["late_v"])))}
+    measured = detection(signoff_sim(kit, "detect"), "tt")
     record(kit, {f"{name}_{side}": value for side, figures in (("predicted", found), ("simulated", measured))
                  for name, value in figures.items() if name in measured})
     assert not window.misses(found, measured, {"detect": DETECT_TOLERANCE, "offset": DETECT_TOLERANCE})
 
 
-@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("kit", SIMULATED_KITS)
 def test_residue_against_the_schematic_at_tt(kit):
     text = signoff_sim(kit, "reject", "--samples", "30")
     worst = float(re.search(r"(?m)^row reject_template_mc\b[^:]*: ([0-9.eE+-]+) mV", text)[1])
@@ -201,3 +251,102 @@ def test_stimulus_follows_the_locked_bench_file():
                 "t_reject": stimulus.REJECT_S, "cload": stimulus.LOAD_CAPACITANCE}
     for name, value in expected.items():
         assert values[name] == pytest.approx(value), name
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("kit", SIMULATED_KITS)
+def test_detection_with_the_following_load_against_the_schematic(kit, corner):
+    """One detect run of signoff sim, shared with the test above at tt."""
+    found = study(kit)["corners"][corner]["regeneration"]
+    measured = detection(signoff_sim(kit, "detect", corner=corner), corner)
+    record(kit, {f"following_{name}_{corner}_{side}": figures[name] for side, figures in (("predicted", found), ("simulated", measured))
+                 for name in ("detect", "offset")})
+    assert not window.misses(found, measured, {"detect": FOLLOWING_TOLERANCE, "offset": FOLLOWING_TOLERANCE})
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("kit", KITS)
+def test_gain_against_the_schematic(kit, corner):
+    """Two transients to the pulse's end, with and without the template, after a charge placed between the outputs."""
+    measured, _ = regeneration.schematic_gain(kit, ROOT, corner_of(kit, corner), ROOT / "build" / kit / "window" / f"{corner}-gain")
+    predicted = study(kit)["corners"][corner]["regeneration"]["gain"]
+    record(kit, {f"gain_{corner}_predicted": predicted, f"gain_{corner}_simulated": measured})
+    assert not window.misses({"log_gain": math.log(predicted)}, {"log_gain": math.log(measured)}, {"log_gain": LOG_GAIN_TOLERANCE})
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_lag_against_the_schematic_at_tt(kit):
+    """Two detect transients, the echo at zero delay and a quarter period late."""
+    measured = regeneration.schematic_lag(kit, ROOT, corner_of(kit, "tt"), ROOT / "build" / kit / "window" / "tt-lag")
+    predicted = study(kit)["corners"]["tt"]["source_lag"] / (2 * math.pi * stimulus.CARRIER_HZ)
+    record(kit, {"lag_predicted": predicted, "lag_simulated": measured})
+    assert not window.misses({"lag": predicted}, {"lag": measured}, {"lag": LAG_TOLERANCE})
+
+
+@pytest.mark.parametrize("kit", sorted(UPPER_K))
+def test_upper_design_lies_in_the_upper_half_of_the_window(kit):
+    edges = study(kit)["window"]
+    _, found = upper(kit)
+    assert edges["grows_everywhere"]
+    assert (edges["k_grows"] + edges["k_max"]) / 2 <= found["k_drawn"] <= edges["k_max"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("kit", sorted(UPPER_K))
+def test_detection_of_the_upper_design_against_the_schematic(kit, corner):
+    """A sizing with its sweeps, the window study of the design and one detect run of signoff sim per corner."""
+    place, found = upper(kit)
+    measured = detection(signoff_sim(kit, "detect", corner=corner, root=place), corner)
+    predicted = found["corners"][corner]["regeneration"]
+    record(kit, {f"upper_detect_{corner}_predicted": predicted["detect"], f"upper_detect_{corner}_simulated": measured["detect"]})
+    assert not window.misses(predicted, measured, {"detect": FOLLOWING_TOLERANCE, "offset": FOLLOWING_TOLERANCE})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("tolerance", [FOLLOWING_TOLERANCE, LOG_GAIN_TOLERANCE, LAG_TOLERANCE])
+def test_following_load_prediction_just_past_its_tolerance_fails(sign, tolerance):
+    measured = {"lag": 25e-12}
+    assert window.misses({"lag": 25e-12 * (1 + sign * tolerance * 0.99)}, measured, {"lag": tolerance}) == []
+    assert len(window.misses({"lag": 25e-12 * (1 + sign * tolerance * 1.01)}, measured, {"lag": tolerance})) == 1
+
+
+EDGE_STEP = 0.01
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("kit", KITS)
+def test_lower_edge_at_ss_against_a_transient(kit, side):
+    """One transient at ss with the cross pair scaled to a k just above or just below the swinging k* there."""
+    found = study(kit)["corners"]["ss"]
+    scale = (found["regeneration"]["k_star_swing"] + side * EDGE_STEP) / found["k"]
+    growth = regeneration.schematic_growth(kit, ROOT, corner_of(kit, "ss"), scale,
+                                           ROOT / "build" / kit / "window" / f"ss-edge{side:+d}")
+    record(kit, {f"growth_ss_{'above' if side > 0 else 'below'}": growth})
+    assert (growth > 1) == (side > 0)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_bound_reads_the_quad_coefficient_at_each_length(kit, monkeypatch):
+    asked = []
+    real = window.lookup.pelgrom
+
+    def spy(kit_name, device, length, root="."):
+        asked.append(length)
+        return real(kit_name, device, length, root=root)
+
+    monkeypatch.setattr(window.lookup, "pelgrom", spy)
+    best = window.bound(kit, ROOT)
+    assert len(set(asked)) == len(asked) > 1
+    assert best["quad_length_um"] in asked
+    assert best["a_vt_mv_um"] == pytest.approx(real(kit, "nmos", best["quad_length_um"], root=ROOT)[0])
+
+
+@pytest.mark.parametrize("kit, label", [("sky130", "SKY130"), ("sg13g2", "SG13G2")])
+def test_bound_matches_the_document(kit, label):
+    best = window.bound(kit, ROOT)
+    row = re.search(rf"(?m)^\| {label} \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|$",
+                    (ROOT / "doc" / "load-window.md").read_text())
+    assert row, f"doc/load-window.md has no bound row for {label}"
+    printed = [float(value) for value in row.groups()]
+    assert printed == pytest.approx([round(best["ratio"], 3), best["quad_length_um"], best["quad_gm_id"], best["input_gm_id"],
+                                     round(best["a_vt_mv_um"], 2), round(best["factor"], 1)])

@@ -1,0 +1,53 @@
+import csv
+import json
+from pathlib import Path
+
+from . import DesignError
+
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+UNITS = {"V": 1.0, "mV": 1e-3, "A": 1.0, "mA": 1e-3, "uA": 1e-6, "um2": 1.0}
+
+
+def values(kit_name, root="."):
+    """The rows of the sign-off's spec/values.csv of a kit, each with its value in SI units (um2 for areas)."""
+    path = Path(root) / "build" / "signoff" / kit_name / "spec" / "values.csv"
+    if not path.is_file():
+        raise DesignError(f"{path}: no sign-off figures; run signoff run signoff/{kit_name}.toml first")
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != COLUMNS:
+            raise DesignError(f"{path}: the header is {header}, not {COLUMNS}")
+        rows = []
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) != len(COLUMNS):
+                raise DesignError(f"{path}: line {number} has {len(fields)} fields")
+            row = dict(zip(COLUMNS, fields))
+            if row["unit"] not in UNITS:
+                raise DesignError(f"{path}: line {number} is in {row['unit']!r}, a unit not read here")
+            try:
+                row["value"] = float(row["value"]) * UNITS[row["unit"]]
+            except ValueError:
+                raise DesignError(f"{path}: line {number} holds no number") from None
+            rows.append(row)
+    return rows
+
+
+def picked(rows, name, corner, pick):
+    """The least or greatest magnitude of a row at a corner, its samples included."""
+    found = [abs(row["value"]) for row in rows
+             if row["row"] == name and (row["where"] == corner or row["where"].startswith(f"{corner} sample "))]
+    if not found:
+        raise DesignError(f"the sign-off has no {name} at {corner}")
+    return pick(found)
+
+
+def prediction(kit_name, root="."):
+    """The load-window study that make test wrote, build/KIT/window.json."""
+    path = Path(root) / "build" / kit_name / "window.json"
+    if not path.is_file():
+        raise DesignError(f"{path}: no load-window study; make test writes it")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DesignError(f"{path}: garbled study ({error})") from None

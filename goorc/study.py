@@ -1,0 +1,172 @@
+import dataclasses
+import json
+import math
+import re
+from pathlib import Path
+
+from . import DesignError, cli, intent, schematic, sizes, sizing, sweeps, window
+from .stimulus import HALFWIDTH_S, SAMPLE_S, TEMPLATE_CENTER_S
+
+# the load lengths of the map, in um, from each kit's minimum to 1 um
+LOAD_LENGTHS = {"sky130": (0.15, 0.25, 0.35, 0.5, 0.75, 1.0), "sg13g2": (0.13, 0.2, 0.3, 0.5, 0.75, 1.0)}
+
+# k is placed this far under the window's top, so that the width rounding keeps the sizing's margin
+PLACEMENT_SLACK = 0.002
+PASSES = 3
+
+# reference current scales of the tail-bias code, and template common-mode steps in V
+TAIL_SCALES = (0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
+VCM_LO_STEPS = (-0.1, -0.05, 0.0, 0.05, 0.1)
+
+
+def with_choices(text, choices):
+    """The intent text with key = value replaced inside the named tables, {(table, key): value}."""
+    for (table, key), value in choices.items():
+        pattern = rf"(?ms)(^\[{re.escape(table)}\]\n(?:(?!^\[).)*?^{key} = )[^\n]*"
+        text, count = re.subn(pattern, lambda match: f"{match[1]}{value:g}", text)
+        if count != 1:
+            raise DesignError(f"the intent has no {key} in [{table}]")
+    return text
+
+
+def build_point(kit_name, place, text, project, workers=None):
+    """Size, netlist and study one intent under place; the study's figures."""
+    (place / "design" / kit_name).mkdir(parents=True, exist_ok=True)
+    (place / "design" / kit_name / "correlator.toml").write_text(text)
+    cli.size(kit_name, place, project=project)
+    schematic.netlist(sizes.load(place / "build" / kit_name / "sizes.json"), place / "build" / kit_name)
+    return window.run(kit_name, place, workers, project=project)[0]
+
+
+def load_point(kit_name, length, root=".", workers=None):
+    """The design of root with its loads at length and k placed under the top of its own window."""
+    root = Path(root)
+    place = root / "build" / kit_name / "map" / f"load-{length:g}"
+    base = (root / "design" / kit_name / "correlator.toml").read_text()
+    design = intent.read(root / "design" / kit_name / "correlator.toml", kit_name)
+    diode, cross = design.groups["load_diode"], design.groups["load_cross"]
+
+    # loads longer than drawn take more fingers, as their width grows with the length at a given gm/ID
+    stretch = max(1.0, length / diode["l"])
+    fingers = {"load_diode": 2 * math.ceil(diode["nf"] * stretch / 2), "load_cross": 2 * math.ceil(cross["nf"] * stretch / 2)}
+    text = with_choices(base, {("group.load_diode", "l"): length, ("group.load_diode", "nf"): fingers["load_diode"],
+                               ("group.load_cross", "nf"): fingers["load_cross"]})
+
+    # first placement from the predicted k*, then from the swept one
+    shaped = intent.Intent(design.path, design.kit, design.bias,
+                           design.groups | {"load_diode": diode | {"l": length, "nf": fingers["load_diode"]},
+                                            "load_cross": cross | {"nf": fingers["load_cross"]}})
+    groups, predictions, _ = sizing.run(shaped, root / "signoff" / f"{kit_name}.limits.toml", root)
+    k = min(found["load"]["k_star"] for found in predictions.values()) - sizing.K_MARGIN - 0.01
+    for _ in range(PASSES):
+        try:
+            found = build_point(kit_name, place, with_choices(text, {("group.load_cross", "k"): round(k, 4)}), root, workers)
+        except DesignError as error:
+            swept = [float(value) for value in re.findall(r"swept k\* = ([0-9.]+)", str(error))]
+            if not swept:
+                raise
+            k = min(swept) - sizing.K_MARGIN - PLACEMENT_SLACK
+            continue
+        top = found["window"]["k_max"] - PLACEMENT_SLACK
+        if abs(top - found["k_drawn"]) < 0.003:
+            return found
+        k += top - found["k_drawn"]
+    raise DesignError(f"k of the {length:g} um loads did not settle under the window's top in {PASSES} passes")
+
+
+def summary(found):
+    """The figures of one map point that the bound needs."""
+    corners = found["corners"]
+    regenerative = found["regenerative"]
+    return {"k": found["k_drawn"], "k_max": found["window"]["k_max"], "spread": found["window"]["k_star_rest_spread"],
+            "worst_detect": regenerative["worst_detect"], "worst_residue": regenerative["worst_residue"],
+            "ratio": regenerative["ratio"],
+            "gain": {name: entry["regeneration"]["gain"] for name, entry in corners.items()},
+            "tau": {name: entry["tau"] for name, entry in corners.items()},
+            "capacitance": {name: entry["capacitance"] for name, entry in corners.items()},
+            "detect": {name: entry["regeneration"]["detect"] for name, entry in corners.items()},
+            "residue": {name: entry["regeneration"]["residue"] for name, entry in corners.items() if "residue" in entry["regeneration"]}}
+
+
+def load_map(kit_name, root=".", workers=None, lengths=None):
+    """{length: summary} over the load lengths, written to build/KIT/map.json."""
+    root = Path(root)
+    found = {}
+    for length in lengths or LOAD_LENGTHS[kit_name]:
+        try:
+            found[f"{length:g}"] = summary(load_point(kit_name, length, root, workers))
+        except DesignError as error:
+            found[f"{length:g}"] = {"refused": str(error).splitlines()[0]}
+    (root / "build" / kit_name / "map.json").write_text(json.dumps(window.plain(found), indent=2) + "\n")
+    return found
+
+
+def topology_bound(leaky, points):
+    """The bound with G: the leaky integrator's bound times the largest G that every corner of a map point
+    reaches, beside the best ratio and the best worst-corner detection among the points."""
+    built = {length: point for length, point in points.items() if "refused" not in point}
+    if not built:
+        raise DesignError("no point of the load map was built")
+    gains = {length: min(point["gain"].values()) for length, point in built.items()}
+    best_gain = max(gains, key=gains.get)
+    best_ratio = max(built, key=lambda length: built[length]["ratio"])
+    best_detect = max(built, key=lambda length: built[length]["worst_detect"])
+    return {"leaky": leaky["ratio"], "gain": gains[best_gain], "gain_length": best_gain,
+            "ratio": leaky["ratio"] * gains[best_gain], "factor": 4 / (leaky["ratio"] * gains[best_gain]),
+            "map_ratio": built[best_ratio]["ratio"], "map_ratio_length": best_ratio,
+            "map_detect": built[best_detect]["worst_detect"], "map_detect_length": best_detect}
+
+
+def tail_codes(kit_name, root="."):
+    """Per corner, the predicted k* at rest and the leaky detection and residue factors over the reference
+    current scales and the template common-mode steps, from the equations of the sizing."""
+    root = Path(root)
+    limits = root / "signoff" / f"{kit_name}.limits.toml"
+    design = intent.read(root / "design" / kit_name / "correlator.toml", kit_name)
+    table = sizes.load(root / "build" / kit_name / "sizes.json")
+    groups = sizes.groups_of(table)
+    found = {}
+    for corner in sweeps.corners(limits):
+        devices = sizing.Devices(design.kit, corner, root)
+        rows = []
+        for scale in TAIL_SCALES:
+            for step in VCM_LO_STEPS:
+                bias = design.bias | {"reference_current_ua": design.bias["reference_current_ua"] * scale,
+                                      "vcm_lo": design.bias["vcm_lo"] + step}
+                try:
+                    point = sizing.predict(dataclasses.replace(design, bias=bias), groups, devices)
+                except (DesignError, ValueError) as error:
+                    rows.append({"scale": scale, "step": step, "refused": str(error).splitlines()[0]})
+                    continue
+                load = point["load"]
+                rows.append({"scale": scale, "step": step, "k": sizing.drawn_k(groups, point), "k_star": load["k_star"],
+                             "gm_diode": point["devices"]["MLDP"]["gm"], "gm_input": point["devices"]["MIP"]["gm"],
+                             "quad_gds": point["devices"]["MQ2"]["gds"], "capacitance": load["c_node"],
+                             "supply": point["supply"]})
+        found[corner["name"]] = rows
+    return found
+
+
+def recentred(codes, key, drawn):
+    """The spread of k* at rest over the corners at the drawn setting, and the least spread that a setting
+    chosen per corner from the rows of codes reaches, with the target k* and each corner's setting."""
+    ranges = {}
+    for corner, rows in codes.items():
+        usable = [row for row in rows if "refused" not in row and row[key["other"]] == key["fixed"]]
+        if not usable:
+            raise DesignError(f"no usable {key['name']} setting at {corner}")
+        ranges[corner] = {row[key["name"]]: row["k_star"] for row in usable}
+    at_drawn = [values[drawn] for values in ranges.values() if drawn in values]
+    if len(at_drawn) != len(ranges):
+        raise DesignError(f"the drawn {key['name']} setting is missing at some corner")
+    low = max(min(values.values()) for values in ranges.values())
+    high = min(max(values.values()) for values in ranges.values())
+    target = (low + high) / 2 if low <= high else high + (low - high) / 2
+    chosen = {corner: min(values, key=lambda setting: abs(values[setting] - target)) for corner, values in ranges.items()}
+    reached = [ranges[corner][setting] for corner, setting in chosen.items()]
+    return {"spread": max(at_drawn) - min(at_drawn), "least_spread": max(reached) - min(reached), "target": target,
+            "chosen": chosen, "ranges": {corner: (min(values.values()), max(values.values())) for corner, values in ranges.items()}}
+
+
+TAIL = {"name": "scale", "other": "step", "fixed": 0.0}
+TEMPLATE = {"name": "step", "other": "scale", "fixed": 1.0}

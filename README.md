@@ -13,11 +13,13 @@ On a fresh machine, from the repository's root:
 | `make` | builds the SKY130 correlator from source and signs it off; `make KIT=sg13g2` does the same for the SG13G2 schematic |
 | `make test` | builds the device tables of both kits if they are missing or stale, then runs the tests |
 
-`make KIT=sky130 build` stops before the sign-off. `make tables KIT=sg13g2` builds the gm/ID tables and Pelgrom coefficients of a kit into `build/tables/`, and `make plots KIT=...` draws their typical-corner curves into `doc/figures/`. `doc/tables.md` describes the tables and the lookup. `make views` copies a rebuilt LEF over the committed one after a layout change. `python3 -m goorc size sky130` sizes the design intent from the tables and predicts its operating point at every corner (`doc/sizing.md`), `python3 -m goorc load-check sky130` holds the drawn load ratio against the predicted switching ratio, `python3 -m goorc window sky130` works out the load window, its regimes and the bound of `doc/load-window.md`, `python3 -m goorc candidates sky130` runs the same study on the candidate intents in `design/sky130/candidates/`, and `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
+`make KIT=sky130 build` stops before the sign-off. `make tables KIT=sg13g2` builds the gm/ID tables and Pelgrom coefficients of a kit into `build/tables/`, and `make plots KIT=...` draws their typical-corner curves into `doc/figures/`. `doc/tables.md` describes the tables and the lookup. `make views` copies a rebuilt LEF over the committed one after a layout change. From the repository's root, `python3 -m goorc size sky130` sizes the design intent from the tables and predicts its operating point at every corner (`doc/sizing.md`), `python3 -m goorc load-check sky130` holds the drawn load ratio against the predicted switching ratio, `python3 -m goorc window sky130` works out the load window with the load that follows the template, its regimes and the bound of `doc/load-window.md`, `python3 -m goorc load-map sky130` runs that study over the load lengths with k under each design's window and bounds the ratio with the regenerative gain, `python3 -m goorc codes sky130` works out how far a reference current or template common mode chosen per corner would re-centre the switching ratio, `python3 -m goorc candidates sky130` runs the same study on the candidate intents in `design/sky130/candidates/`, and `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
+
+`make load-check KIT=sky130` sizes the design if it is stale and runs the load check, and `make pytest TESTS=tests/test_prediction.py` runs the named tests without building anything first. `make after-signoff` compares the figures of both sign-offs with the load-window study that `make test` wrote, and `.ci/run` runs it after both sign-offs. Both use the interpreter that `PYTHON` names, and the planted faults of the sign-off run their commands through them. Since such a fault runs the tests in a copy of the project that builds nothing for them, `make` builds the tables, sizes and schematics of both kits before it signs off either.
 
 ## Required tools
 
-The machine must provide Python 3.11 or later with pip, GNU make, ngspice, xschem, Magic, netgen, KLayout, the SKY130 and SG13G2 kits under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `make` and `make test` install the Python packages of `pyproject.toml` (numpy, scipy, jinja2, matplotlib and pytest) from PyPI into the interpreter that `PYTHON` names, `python3` by default, the first time they run with it.
+The machine must provide Python 3.11 or later with pip, GNU make, ngspice, xschem, Magic, netgen, KLayout, the SKY130 and SG13G2 kits under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. The first time `make` or `make test` runs with an interpreter, it installs the packages that `pyproject.toml` lists (numpy, scipy, jinja2, matplotlib and pytest) from PyPI into the interpreter that `PYTHON` names, `python3` by default. Goorc itself is not installed. Each clone runs its own code from its root, where `python3 -m goorc` finds the package in the working directory, so clones side by side share the packages but not the code. Run from another folder, `python3 -m goorc` finds no package and stops. The tests import the package of the clone that holds them, from whatever folder pytest starts.
 
 `signoff run signoff/sky130.toml` runs DRC, LVS, extraction, the LEF check and every specification row on the extracted block. `signoff run signoff/sg13g2.toml` holds every row to the SG13G2 schematic until its layout exists. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 

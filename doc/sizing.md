@@ -56,7 +56,7 @@ and tau = C/g_diff = 21.5 ns.
 | input pair and quad VDS | at least VDSAT |
 | quad fT | at least 1.5 times the 4 GHz carrier |
 | quad full-switching voltage | at most the template's 400 mV differential peak over 1.25 |
-| drawn k by gm | at least 0.01 under k* |
+| drawn k by gm | at least 0.01 under k*, predicted and swept |
 | supply current, tail and reference | at least 5% under the 900 uA of the current row |
 
 The supply margin is wider than the 3% within which the prediction test holds the supply current. `goorc load-check KIT` repeats the k check on the drawn widths of a sizes file, so that a drawn load that differs from the sized one is caught.
@@ -70,6 +70,8 @@ The supply margin is wider than the 3% within which the prediction test holds th
 | fs | 802.3 | 0.073 | 0.025 | 0.327 | 7.52 | 231 | 1.0652 | 47.4 | 30.4 |
 
 The load's switching ratio moves with the corner because the quad's output conductance does. At ss the outputs sit 0.1 V lower, the quad has less VDS, and g_diff doubles, which halves tau.
+
+The predicted k* can lie further from the simulated one than the k margin, so once the equation checks pass, `goorc size` repeats the k check against a swept k* before it writes the sizes file. It netlists the rounded sizes in `build/KIT/latching/` and runs the floating-source DC sweep of `doc/load-window.md` at every corner of the limits file, one ngspice process per corner side by side, with both inputs at their common modes and the template at rest. Each sweep takes the cross pair at 0.98, 1 and 1.02 times its drawn width. g_diff at zero output falls linearly with the cross width, so the width at which it reaches zero gives the swept k* as that scale times the corner's drawn k. The scale is read between the two widths around the zero, or on the line through the nearest two where the zero lies outside them. A g_diff that does not fall with the width, or a sweep file that is missing or garbled, fails the sizing. A load of 0.2 um at 12 /V with k = 1.125 (`tests/cases/latching_sky130_short_load.toml`) passes the predicted check, and `tests/test_latching.py` holds that this check refuses it at every corner and finds it latched at rest at tt, ff and fs. That test makes 20 ngspice runs, five for each of the four designs it sizes.
 
 ## Prediction against simulation
 

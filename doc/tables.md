@@ -35,16 +35,25 @@ Each kit, corner and device is one ngspice process on one thread, with a `.spice
 
 ## Lookup
 
-`goorc.lookup.Table.open(KIT, CORNER, DEVICE)` reads one table. `Table.at(length, width, vds, vsb, gm_id)` returns the device at a given gm/ID on the falling side of its gm/ID curve, with VGS, ID/W, gm/W, gds/W, gmb/W, gm/gds, fT = gm/(2 pi cgg), VTH and the capacitances per um of width. `Table.gm_id(length, width, vds, vsb, vgs)` returns gm/ID at a given VGS.
+`goorc.lookup.Table.open(KIT, CORNER, DEVICE)` reads one table. `Table.at(length, width, vds, vsb, gm_id)` returns the device at a given gm/ID on the strong-inversion branch of its gm/ID curve, with VGS, ID/W, gm/W, gds/W, gmb/W, gm/gds, fT = gm/(2 pi cgg), VTH and the capacitances per um of width. `Table.gm_id(length, width, vds, vsb, vgs)` returns gm/ID at a given VGS.
 
 The lookup works in four steps.
 
 1. It takes the two table values around the point on each axis, or the one value when the point lies on it.
 2. At each table length and width it interpolates linearly in VDS and VSB, taking current and conductances in their logarithm.
-3. It finds the VGS at which that curve reaches the asked gm/ID, with cubic splines along VGS.
+3. It finds the VGS at which that curve reaches the asked gm/ID on its strong-inversion branch, with cubic splines along VGS.
 4. It interpolates the results between widths linearly in 1/W, and between lengths on log scales for current, conductances and capacitances and linearly for VGS, VTH and cgd.
 
 Interpolating at a fixed gm/ID rather than a fixed VGS keeps the threshold's shift with length out of the current per width. The lookup refuses a length, width, VDS, VSB, gm/ID or VGS outside the table. It also refuses a missing or garbled table and a table whose kit, corner or device is not the one asked.
+
+The strong-inversion branch is the part of the curve after its last stall. A stall is a 25 mV step of VGS below VTH + 0.1 V over which gm/ID rises, or falls by less than 3%, after a steeper step. Below threshold the SKY130 pfet's gm/ID falls from its peak, then levels off or dips and rises again before it falls for good, so the same gm/ID can also be reached below the stall, at a few nA/um. The lookup takes only the branch and refuses any other gm/ID with a message that names the device, the length and the branch's gm/ID range. The table below gives two such curves at tt, W = 2 um, |VDS| = 0.9 V and VSB = 0, from the tables that `make tables` built at commit b2fa30f.
+
+| pfet L (um) | Peak | Below threshold | Branch begins | Crossing below the stall |
+|---|---|---|---|---|
+| 0.15 | 23.8 /V at VGS = 0 | falls to 13.9 /V at 0.4 V, rises to 15.1 /V at 0.6 V | 0.65 V, 14.7 /V, 675 nA/um | 15 /V at 0.24 V, 1.9 nA/um |
+| 0.5 | 30.7 /V at VGS = 0 | levels off at 17.1 /V from 0.8 to 0.9 V | 0.95 V, 16.4 /V, 257 nA/um | 20 /V at 0.69 V, 2.5 nA/um |
+
+Every tt curve of the SKY130 pfet table stalls, with a fall of at most 2.2% a step, and its branch begins at 30 nA/um or more. Where the SKY130 nfet's fall slows at tt it still falls by at least 4% a step, and the SG13G2 curves steepen steadily from their peak, so for these devices the branch is the whole falling side from the peak. Neither design depends on the rule, and `goorc size` writes the same `build/KIT/sizes.json` for both kits whether the lookup takes the branch or the first crossing after the peak. At the other corners the rule leaves a weak-inversion side on 118 of the 9660 SKY130 pfet curves at ss, whose stalls fall by 3 to 3.9% a step, and it finds a stall on 280 SKY130 nfet curves at ff.
 
 `goorc.lookup.pelgrom(KIT, DEVICE, length)` returns A_VT and A_beta at a length between the mismatch lengths, interpolated in 1/L.
 
