@@ -135,15 +135,29 @@ def load_map(kit_name, root="."):
 
 
 def codes(kit_name, root="."):
+    import json
+
     from . import study
+    path = Path(root) / "build" / kit_name / "window.json"
+    if not path.is_file():
+        raise DesignError(f"{path}: no load-window study; run goorc window {kit_name} first")
+    window_study = json.loads(path.read_text())
     table = study.tail_codes(kit_name, root)
-    rows = ["| Setting | k* spread at the drawn setting | least spread with a setting per corner | settings by corner |", "|---" * 4 + "|"]
-    for name, key, drawn in (("reference current scale", study.TAIL, 1.0), ("template common-mode step (V)", study.TEMPLATE, 0.0)):
+    rows = ["| Setting per corner | k* spread, drawn setting | least k* spread | settings by corner | highest k | "
+            "worst detect (mV) | worst residue (mV) | ratio |", "|---" * 8 + "|"]
+    for name, key, drawn in (("drawn at every corner", study.TAIL, 1.0), ("reference current scale", study.TAIL, 1.0),
+                             ("template common-mode step (V)", study.TEMPLATE, 0.0)):
         found = study.recentred(table, key, drawn)
-        rows.append(f"| {name} | {found['spread']:.4f} | {found['least_spread']:.4f} | "
-                    + ", ".join(f"{corner} {setting:g}" for corner, setting in found["chosen"].items()) + " |")
-    rows += ["", "| Corner | k* over the reference current scales " + " ".join(f"{scale:g}" for scale in study.TAIL_SCALES)
-             + " | k* over the template common-mode steps " + " ".join(f"{step:+g}" for step in study.VCM_LO_STEPS) + " |", "|---" * 3 + "|"]
+        if name == "drawn at every corner":
+            found = found | {"chosen": {corner: drawn for corner in found["chosen"]}}
+        scaled = study.rescaled(table, key, found, drawn, window_study, sizing.K_MARGIN)
+        least = found["least_spread"] if name != "drawn at every corner" else found["spread"]
+        rows.append(f"| {name} | {found['spread']:.4f} | {least:.4f} | "
+                    + ", ".join(f"{corner} {setting:g}" for corner, setting in found["chosen"].items())
+                    + f" | {scaled['k']:.4f} | {scaled['worst_detect'] * 1e3:.1f} | {scaled['worst_residue'] * 1e3:.1f} | {scaled['ratio']:.3f} |")
+    rows += ["", "| Corner | k* over the reference current scales " + ", ".join(f"{scale:g}" for scale in study.TAIL_SCALES)
+             + " | k* over the template common-mode steps " + ", ".join(f"{step:+g}" for step in study.VCM_LO_STEPS) + " |",
+             "|---" * 3 + "|"]
     for corner, entries in table.items():
         def series(key, fixed, values):
             picked = {entry[key]: entry for entry in entries if entry[{"scale": "step", "step": "scale"}[key]] == fixed}

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from . import DesignError, cli, intent, schematic, sizes, sizing, sweeps, window
-from .stimulus import HALFWIDTH_S, SAMPLE_S, TEMPLATE_CENTER_S
+from .stimulus import REJECT_S, RELEASE_S, SAMPLE_S, TEMPLATE_CENTER_S
 
 # the load lengths of the map, in um, from each kit's minimum to 1 um
 LOAD_LENGTHS = {"sky130": (0.15, 0.25, 0.35, 0.5, 0.75, 1.0), "sg13g2": (0.13, 0.2, 0.3, 0.5, 0.75, 1.0)}
@@ -166,6 +166,39 @@ def recentred(codes, key, drawn):
     reached = [ranges[corner][setting] for corner, setting in chosen.items()]
     return {"spread": max(at_drawn) - min(at_drawn), "least_spread": max(reached) - min(reached), "target": target,
             "chosen": chosen, "ranges": {corner: (min(values.values()), max(values.values())) for corner, values in ranges.items()}}
+
+
+def rescaled(codes, key, found, drawn, window_study, margin):
+    """The drawn design's regenerative rows with the setting of found chosen at each corner and k moved to
+    the new window's top, scaled from the study of the drawn design by the leaky integrator's equations.
+
+    G follows exp(integral of the quad's conductance fall over C), so ln G scales with the quad's gds over
+    C; the detection scales with G gm_in/C exp(-dt/tau) and the residue with gm_in tau/C (1 - exp(-T/tau))."""
+    dt, hold = SAMPLE_S - TEMPLATE_CENTER_S, REJECT_S - RELEASE_S
+    points = {}
+    for corner, rows in codes.items():
+        by_setting = {row[key["name"]]: row for row in rows if "refused" not in row and row[key["other"]] == key["fixed"]}
+        points[corner] = (by_setting[drawn], by_setting[found["chosen"][corner]])
+    top = min(new["k_star"] for _, new in points.values()) - margin
+    figures = {}
+    for corner, (old, new) in points.items():
+        entry = window_study["corners"][corner]
+        regenerative = entry["regeneration"]
+        k = top
+        tau_old = old["capacitance"] / (old["gm_diode"] * (old["k_star"] - old["k"]))
+        tau_new = new["capacitance"] / (new["gm_diode"] * (new["k_star"] - k))
+        gain_old = regenerative["gain"]
+        gain_new = math.exp(math.log(gain_old) * (new["quad_gds"] / old["quad_gds"]) * (old["capacitance"] / new["capacitance"]))
+        detect = regenerative["detect"] * (gain_new / gain_old) * (new["gm_input"] / old["gm_input"]) * (
+            old["capacitance"] / new["capacitance"]) * math.exp(-dt / tau_new + dt / tau_old)
+        figures[corner] = {"k_star": new["k_star"], "tau": tau_new, "gain": gain_new, "detect": detect}
+        if "residue" in regenerative:
+            figures[corner]["residue"] = regenerative["residue"] * (new["gm_input"] / old["gm_input"]) * (
+                tau_new / new["capacitance"]) / (tau_old / old["capacitance"]) * (1 - math.exp(-hold / tau_new)) / (1 - math.exp(-hold / tau_old))
+    worst_detect = min(value["detect"] for value in figures.values())
+    worst_residue = max(value["residue"] for value in figures.values() if "residue" in value)
+    return {"k": top, "corners": figures, "worst_detect": worst_detect, "worst_residue": worst_residue,
+            "ratio": worst_detect / worst_residue}
 
 
 TAIL = {"name": "scale", "other": "step", "fixed": 0.0}
