@@ -113,8 +113,19 @@ def candidate_study(kit_name, root="."):
 
 
 def load_map(kit_name, root="."):
+    from . import study
+    study.load_map(kit_name, root)
+    bound(kit_name, root)
+
+
+def bound(kit_name, root="."):
+    import json
+
     from . import study, window
-    points = study.load_map(kit_name, root)
+    path = Path(root) / "build" / kit_name / "map.json"
+    if not path.is_file():
+        raise DesignError(f"{path}: no load map; run goorc load-map {kit_name} first")
+    points = json.loads(path.read_text())
     rows = ["| Load length (um) | k | highest k | k* rest spread | worst detect (mV) | worst residue (mV) | ratio | G by corner | tau (ns) |",
             "|---" * 9 + "|"]
     for length, point in points.items():
@@ -125,11 +136,14 @@ def load_map(kit_name, root="."):
         taus = [value * 1e9 for value in point["tau"].values()]
         rows.append(f"| {length} | {point['k']:.4f} | {point['k_max']:.4f} | {point['spread']:.4f} | {point['worst_detect'] * 1e3:.1f} | "
                     f"{point['worst_residue'] * 1e3:.1f} | {point['ratio']:.3f} | {gains} | {min(taus):.1f} to {max(taus):.1f} |")
-    found = study.topology_bound(window.bound(kit_name, root), points)
-    rows += ["", f"bound with G: the leaky integrator's {found['leaky']:.3f} times the largest G that every corner reaches, "
-                 f"{found['gain']:.3f} with loads of {found['gain_length']} um, gives {found['ratio']:.3f}, short of 4 by a factor of {found['factor']:.1f}",
-             f"best ratio of the map {found['map_ratio']:.3f} with loads of {found['map_ratio_length']} um; "
-             f"best worst-corner detection {found['map_detect'] * 1e3:.1f} mV with loads of {found['map_detect_length']} um"]
+    found = study.topology_bound(window.bound(kit_name, root), points, sizing.K_MARGIN)
+    rows += ["", f"the leaky integrator's bound {found['leaky']:.3f} times the largest G that every corner reaches, "
+                 f"{found['gain']:.3f} with loads of {found['gain_length']} um, gives {found['without_spread']:.3f} were k* the same at every corner",
+             f"bound with G and the corner spread of k*: at most {found['closed']:.3f} with loads of {found['closed_length']} um "
+             f"(G {found['closed_gain']:.3f}, spread {found['spread']:.4f}), short of 4 by a factor of {found['factor']:.1f}",
+             f"best ratio of the map {found['map_ratio']:.3f} with loads of {found['map_ratio_length']} um, short of 4 by a factor of "
+             f"{found['map_factor']:.0f}; best worst-corner detection {found['map_detect'] * 1e3:.1f} mV with loads of "
+             f"{found['map_detect_length']} um, short of 200 mV by a factor of {found['detect_factor']:.0f}"]
     (Path(root) / "build" / kit_name / "map.md").write_text("\n".join(rows) + "\n")
     print("\n".join(rows))
 
@@ -183,6 +197,7 @@ def main(argv=None):
                        ("plot-window", "g_diff against k from the load-window study, into doc/figures"),
                        ("candidates", "the load-window study of each candidate intent in design/KIT/candidates"),
                        ("load-map", "the load-window study over load lengths, k under each window's top, and the bound with G"),
+                       ("bound", "the bound with G from the load map of goorc load-map"),
                        ("codes", "k* at rest over a per-corner reference current or template common mode, from the equations"),
                        ("tables", "gm/ID tables of every corner and the Pelgrom coefficients, into build/tables"),
                        ("plot", "curves of the typical-corner tables, into doc/figures")):
@@ -197,7 +212,7 @@ def main(argv=None):
         else:
             {"size": size, "schematic": draw_schematic, "op": operating_point, "plot": plot,
              "load-check": load_check, "window": load_window, "plot-window": plot_window,
-             "candidates": candidate_study, "load-map": load_map, "codes": codes}[args.step](args.kit)
+             "candidates": candidate_study, "load-map": load_map, "bound": bound, "codes": codes}[args.step](args.kit)
     except DesignError as error:
         print(f"goorc {args.step}: {error}", file=sys.stderr)
         return 1

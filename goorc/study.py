@@ -14,6 +14,9 @@ LOAD_LENGTHS = {"sky130": (0.15, 0.25, 0.35, 0.5, 0.75, 1.0), "sg13g2": (0.13, 0
 PLACEMENT_SLACK = 0.002
 PASSES = 3
 
+# a group whose finger grows past the table's widest takes twice the fingers, at most this often
+WIDENINGS = 2
+
 # reference current scales of the tail-bias code, and template common-mode steps in V
 TAIL_SCALES = (0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
 VCM_LO_STEPS = (-0.1, -0.05, 0.0, 0.05, 0.1)
@@ -56,16 +59,24 @@ def load_point(kit_name, length, root=".", workers=None):
     shaped = intent.Intent(design.path, design.kit, design.bias,
                            design.groups | {"load_diode": diode | {"l": length, "nf": fingers["load_diode"]},
                                             "load_cross": cross | {"nf": fingers["load_cross"]}})
-    groups, predictions, _ = sizing.run(shaped, root / "signoff" / f"{kit_name}.limits.toml", root)
-    k = min(found["load"]["k_star"] for found in predictions.values()) - sizing.K_MARGIN - 0.01
-    for _ in range(PASSES):
+    try:
+        _, predictions, _ = sizing.run(shaped, root / "signoff" / f"{kit_name}.limits.toml", root)
+        k = min(found["load"]["k_star"] for found in predictions.values()) - sizing.K_MARGIN - 0.01
+    except DesignError:
+        k = cross["k"]
+    for _ in range(PASSES + WIDENINGS):
         try:
             found = build_point(kit_name, place, with_choices(text, {("group.load_cross", "k"): round(k, 4)}), root, workers)
         except DesignError as error:
             swept = [float(value) for value in re.findall(r"swept k\* = ([0-9.]+)", str(error))]
-            if not swept:
+            wide = re.match(r"(\w+): .*outside the table's", str(error))
+            if swept:
+                k = min(swept) - sizing.K_MARGIN - PLACEMENT_SLACK
+            elif wide and wide[1] in design.groups and "nf" in design.groups[wide[1]]:
+                text = with_choices(text, {(f"group.{wide[1]}", "nf"): 2 * int(re.search(
+                    rf"(?ms)^\[group\.{wide[1]}\]\n(?:(?!^\[).)*?^nf = (\d+)", text)[1])})
+            else:
                 raise
-            k = min(swept) - sizing.K_MARGIN - PLACEMENT_SLACK
             continue
         top = found["window"]["k_max"] - PLACEMENT_SLACK
         if abs(top - found["k_drawn"]) < 0.003:
@@ -101,20 +112,29 @@ def load_map(kit_name, root=".", workers=None, lengths=None):
     return found
 
 
-def topology_bound(leaky, points):
-    """The bound with G: the leaky integrator's bound times the largest G that every corner of a map point
-    reaches, beside the best ratio and the best worst-corner detection among the points."""
+def topology_bound(leaky, points, margin):
+    """The bound with G over the load map, in closed form and as simulated.
+
+    With k margin under the smallest k* at rest and k* spread by spread over the corners, tau at the fastest
+    corner is margin/(spread + margin) of tau at the slowest, so the best ratio, at the slowest tau of
+    delay (spread + margin)/margin, is the leaky integrator's bound times G times margin/(spread + margin)."""
     built = {length: point for length, point in points.items() if "refused" not in point}
     if not built:
         raise DesignError("no point of the load map was built")
+    closed = {length: leaky["ratio"] * min(point["gain"].values()) * margin / (point["spread"] + margin)
+              for length, point in built.items()}
     gains = {length: min(point["gain"].values()) for length, point in built.items()}
+    best_closed = max(closed, key=closed.get)
     best_gain = max(gains, key=gains.get)
     best_ratio = max(built, key=lambda length: built[length]["ratio"])
     best_detect = max(built, key=lambda length: built[length]["worst_detect"])
     return {"leaky": leaky["ratio"], "gain": gains[best_gain], "gain_length": best_gain,
-            "ratio": leaky["ratio"] * gains[best_gain], "factor": 4 / (leaky["ratio"] * gains[best_gain]),
+            "without_spread": leaky["ratio"] * gains[best_gain],
+            "closed": closed[best_closed], "closed_length": best_closed, "spread": built[best_closed]["spread"],
+            "closed_gain": gains[best_closed], "factor": 4 / closed[best_closed],
             "map_ratio": built[best_ratio]["ratio"], "map_ratio_length": best_ratio,
-            "map_detect": built[best_detect]["worst_detect"], "map_detect_length": best_detect}
+            "map_detect": built[best_detect]["worst_detect"], "map_detect_length": best_detect,
+            "map_factor": 4 / built[best_ratio]["ratio"], "detect_factor": 0.2 / built[best_detect]["worst_detect"]}
 
 
 def tail_codes(kit_name, root="."):

@@ -57,23 +57,26 @@ def test_rescaled_rows_by_hand():
     assert found["corners"]["tt"]["tau"] == pytest.approx(1.4e-12 / (2e-3 * 0.01))
 
 
-def point(gains, ratio, detect):
-    return {"gain": gains, "ratio": ratio, "worst_detect": detect}
+def point(gains, ratio, detect, spread):
+    return {"gain": gains, "ratio": ratio, "worst_detect": detect, "spread": spread}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_topology_bound_picks_the_largest_in_either_order(order):
-    points = dict(list({"0.25": point({"tt": 1.5, "ss": 1.3}, 0.05, 0.010), "0.5": point({"tt": 1.2, "ss": 1.25}, 0.08, 0.020),
+    points = dict(list({"0.25": point({"tt": 1.5, "ss": 1.3}, 0.05, 0.010, 0.03), "0.5": point({"tt": 1.2, "ss": 1.25}, 0.08, 0.020, 0.01),
                         "0.15": {"refused": "outside the table"}}.items())[::order])
-    found = study.topology_bound({"ratio": 0.5}, points)
+    found = study.topology_bound({"ratio": 0.5}, points, 0.01)
     assert found["gain"] == pytest.approx(1.3) and found["gain_length"] == "0.25"
-    assert found["ratio"] == pytest.approx(0.65) and found["factor"] == pytest.approx(4 / 0.65)
+    assert found["without_spread"] == pytest.approx(0.65)
+    # 0.5 x 1.3 x 0.01/0.04 = 0.1625 against 0.5 x 1.2 x 0.01/0.02 = 0.3
+    assert found["closed"] == pytest.approx(0.3) and found["closed_length"] == "0.5"
+    assert found["factor"] == pytest.approx(4 / 0.3)
     assert found["map_ratio_length"] == "0.5" and found["map_detect"] == pytest.approx(0.020)
 
 
 def test_topology_bound_without_a_built_point_fails():
     with pytest.raises(DesignError, match="no point of the load map"):
-        study.topology_bound({"ratio": 0.5}, {"0.15": {"refused": "outside the table"}})
+        study.topology_bound({"ratio": 0.5}, {"0.15": {"refused": "outside the table"}}, 0.01)
 
 
 def test_rescaled_gain_follows_the_quad_conductance():
