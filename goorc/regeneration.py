@@ -121,11 +121,20 @@ def echo_current(t, gm_input, switching, shift, gain, lag):
     return gm_input * gain * echo * switching(template(t))
 
 
-def integrate(load, capacitance, start, stop, v0=0.0, signal=None, offset=0.0, swing=True):
-    """Differential output at stop under C dV/dt = i_signal(t) + i_offset - i(V, |v_lo(t)|), from v0 at start.
+def held_level(times):
+    return np.abs(template(times))
 
-    load is Surface.function(); signal maps an array of times to the signal current. Steps are fine while
-    the template stands and coarse elsewhere; with swing False the load stays at rest throughout."""
+
+def amplitude(times):
+    return TEMPLATE_PEAK_V * envelope(times - TEMPLATE_CENTER_S)
+
+
+def integrate(load, capacitance, start, stop, v0=0.0, signal=None, offset=0.0, swing=True, level=held_level):
+    """Differential output at stop under C dV/dt = i_signal(t) + i_offset - i(V, level(t)), from v0 at start.
+
+    load is Surface.function() with level the template's instantaneous |v_lo|, or averaged() with level its
+    amplitude; signal maps an array of times to the signal current. Steps are fine while the template
+    stands and coarse elsewhere; with swing False the load stays at rest throughout."""
     low, high = TEMPLATE_CENTER_S - HALFWIDTH_S, TEMPLATE_CENTER_S + HALFWIDTH_S
     v = v0
     for first, last, step, inside in ((start, min(stop, low), COARSE_STEP_S, False),
@@ -136,21 +145,43 @@ def integrate(load, capacitance, start, stop, v0=0.0, signal=None, offset=0.0, s
         count = max(1, int(round((last - first) / step)))
         dt = (last - first) / count
         times = first + (np.arange(count) + 0.5) * dt
-        levels = np.abs(template(times)) if inside and swing else np.zeros(count)
+        levels = level(times) if inside and swing else np.zeros(count)
         drive = np.full(count, offset)
         if inside and signal is not None:
             drive = drive + signal(times)
-        for level, current in zip(levels.tolist(), drive.tolist()):
-            v += (current - load(v, level)) / capacitance * dt
+        for value, current in zip(levels.tolist(), drive.tolist()):
+            v += (current - load(v, value)) / capacitance * dt
     return v
 
 
-def gain(load, capacitance):
+def gain(load, capacitance, level=held_level):
     """The regenerative gain G: a small charge placed before the pulse, held through it with the template
     against the same with the load at rest."""
-    held = integrate(load, capacitance, PROBE_START_S, PULSE_END_S, PROBE_V)
+    held = integrate(load, capacitance, PROBE_START_S, PULSE_END_S, PROBE_V, level=level)
     rest = integrate(load, capacitance, PROBE_START_S, PULSE_END_S, PROBE_V, swing=False)
     return held / rest
+
+
+def averaged(surface, slopes):
+    """i(V, amplitude) of the carrier-averaged load: the load at rest, less the fall of its averaged slope
+    at the amplitude times V."""
+    rest = surface.function()
+    levels = [float(value) for value in LEVELS]
+    falls = [float(slopes[0] - value) for value in slopes]
+
+    def current(v, level):
+        return rest(v, 0.0) - float(np.interp(level, levels, falls)) * v
+
+    return current
+
+
+def averaged_held_gain(slopes, levels, capacitance, points=401):
+    """G of the held-level load averaged over each carrier cycle, to set against its full integration."""
+    t = np.linspace(TEMPLATE_CENTER_S - HALFWIDTH_S, TEMPLATE_CENTER_S + HALFWIDTH_S, points)
+    cycle = np.linspace(0.0, 1 / CARRIER_HZ, 200, endpoint=False)
+    phase = np.abs(np.sin(2 * math.pi * CARRIER_HZ * cycle))
+    mean = np.array([np.mean(np.interp(value * phase, levels, slopes)) for value in amplitude(t)])
+    return float(math.exp(np.trapezoid(slopes[0] - mean, t) / capacitance))
 
 
 def small_signal_gain(slopes, levels, capacitance, points=20000):
@@ -178,37 +209,41 @@ def k_star(first, second, first_scale, second_scale):
     return first_scale - first * (second_scale - first_scale) / (second - first)
 
 
-def corner_figures(first, second, capacitance, k_drawn, echoes, worst_current):
-    """The regenerative figures of one corner from the Surfaces at the drawn scale and at the second one.
+def corner_figures(first, second, capacitance, k_drawn, echoes, worst_current, swing):
+    """The regenerative figures of one corner.
 
-    echoes maps a label to the signal current function of that echo; worst_current is the worst sample's
-    offset current or None where the corner has no mismatch row."""
+    first and second are the held-level Surfaces at the two scales of LEVEL_SCALES, swing their
+    carrier-averaged slopes. echoes maps a label to the signal current function of that echo;
+    worst_current is the worst sample's offset current or None where the corner has no mismatch row."""
     first_scale, second_scale = LEVEL_SCALES
     levels = first.levels
     slopes, other = first.slopes(), second.slopes()
-    load = first.function()
-    rest_star = k_star(slopes[0], other[0], first_scale, second_scale)
-    swing_star = k_star(swing_conductance(slopes, levels), swing_conductance(other, levels), first_scale, second_scale)
-    held_star = k_star(slopes[-1], other[-1], first_scale, second_scale)
-    found = {"gain": gain(load, capacitance),
-             "gain_other": gain(second.function(), capacitance),
-             "gain_small_signal": small_signal_gain(slopes, levels, capacitance),
+    averaged_slopes, averaged_other = swing[first_scale], swing[second_scale]
+    load = averaged(first, averaged_slopes)
+    found = {"gain": gain(load, capacitance, amplitude),
+             "gain_other": gain(averaged(second, averaged_other), capacitance, amplitude),
+             "gain_envelope": envelope_gain(averaged_slopes, levels, capacitance),
+             "gain_held": gain(first.function(), capacitance),
+             "gain_held_averaged": averaged_held_gain(slopes, levels, capacitance),
              "gain_ceiling": gain_ceiling(slopes, capacitance),
-             "g_diff_rest": float(slopes[0]), "g_diff_held_peak": float(slopes[-1]),
-             "g_diff_swing": swing_conductance(slopes, levels),
-             "k_star_rest": rest_star * k_drawn, "k_star_swing": swing_star * k_drawn, "k_star_held": held_star * k_drawn,
-             "grows": swing_conductance(slopes, levels) < 0}
+             "g_diff_rest": float(slopes[0]), "g_diff_swing": float(averaged_slopes[-1]),
+             "g_diff_held_peak": float(slopes[-1]),
+             "k_star_rest": k_star(slopes[0], other[0], first_scale, second_scale) * k_drawn,
+             "k_star_swing": k_star(averaged_slopes[-1], averaged_other[-1], first_scale, second_scale) * k_drawn,
+             "k_star_held": k_star(slopes[-1], other[-1], first_scale, second_scale) * k_drawn,
+             "grows": bool(averaged_slopes[-1] < 0), "averaged_slopes": averaged_slopes}
     outputs = {}
     for label, signal in echoes.items():
-        outputs[label] = {"pulse_end": integrate(load, capacitance, RELEASE_S, PULSE_END_S, signal=signal),
+        outputs[label] = {"pulse_end": integrate(load, capacitance, RELEASE_S, PULSE_END_S, signal=signal, level=amplitude),
                           "pulse_end_rest": integrate(load, capacitance, RELEASE_S, PULSE_END_S, signal=signal, swing=False),
-                          "sample": integrate(load, capacitance, RELEASE_S, SAMPLE_S, signal=signal),
-                          "sample_rest": integrate(load, capacitance, RELEASE_S, SAMPLE_S, signal=signal, swing=False)}
+                          "sample": integrate(load, capacitance, RELEASE_S, SAMPLE_S, signal=signal, level=amplitude),
+                          "sample_rest": integrate(load, capacitance, RELEASE_S, SAMPLE_S, signal=signal, swing=False),
+                          "sample_held": integrate(first.function(), capacitance, RELEASE_S, SAMPLE_S, signal=signal)}
     found["outputs"] = outputs
     found["detect"] = abs(outputs["aligned"]["sample"])
     found["offset"] = min(abs(outputs["early"]["sample"]), abs(outputs["late"]["sample"]))
     if worst_current is not None:
-        residue = integrate(load, capacitance, RELEASE_S, REJECT_S, offset=worst_current)
+        residue = integrate(load, capacitance, RELEASE_S, REJECT_S, offset=worst_current, level=amplitude)
         rest = integrate(load, capacitance, RELEASE_S, REJECT_S, offset=worst_current, swing=False)
         found["residue"] = abs(residue)
         found["residue_rest"] = abs(rest)
@@ -315,3 +350,64 @@ def schematic_growth(kit_name, root, corner, scale, folder):
     runs = [("growth", full({"echo_on": 0.0, "probe": PROBE_CURRENT, "mcross": scale}), times)]
     found = transients(kit_name, root, corner, runs, times[-1], folder)["growth"]
     return found[1] / found[0]
+
+
+# the carrier-averaged load: the template swings at a steady amplitude while a floating source holds the
+# outputs apart, and the source current is averaged over eight carrier cycles after the first nanosecond
+SWING_SETTLE_S = 1e-9
+SWING_STOP_S = 3e-9
+SWING_OUTPUT_V = 0.005
+
+
+def swing_deck(kit, table, netlist, bias, corner, scales):
+    """Transients at each cross pair scale and template amplitude of LEVELS, printing the averaged source current."""
+    deck = [f"* carrier-averaged load of the {kit.name} correlator at {corner['name']}, written by goorc window",
+            f".lib {kit.path(kit.library)} {kit.corner_section.format(process=corner['process'])}",
+            *window.scalable(netlist),
+            f".include {bias.resolve()}",
+            ".param mcross = 1", ".param amplitude = 0",
+            f".temp {corner['temp']:g}",
+            f"vvdd vdd 0 {corner['vdd']:g}", "vvss vss 0 0",
+            "vrfp rf_p 0 {vcm_rf}", "vrfn rf_n 0 {vcm_rf}",
+            f"blop lo_p 0 v = {{vcm_lo}} + {{amplitude}}/2*sin({2 * math.pi * CARRIER_HZ:.10g}*time)",
+            f"blon lo_n 0 v = {{vcm_lo}} - {{amplitude}}/2*sin({2 * math.pi * CARRIER_HZ:.10g}*time)",
+            "vrst rst 0 0", "iref vdd ibias {ibias}",
+            f"xdut {' '.join(table['ports'])} {table['cell']}",
+            f"vfloat out_p out_n {SWING_OUTPUT_V:g}",
+            ".control"]
+    for i, scale in enumerate(scales):
+        for j, level in enumerate(LEVELS):
+            deck += [f"alterparam mcross = {scale:g}", f"alterparam amplitude = {level:g}", "reset",
+                     f"tran 1p {SWING_STOP_S:g} 0 1p",
+                     f"meas tran s{i}l{j} avg i(vfloat) from={SWING_SETTLE_S:g} to={SWING_STOP_S:g}"]
+    deck += ["quit", ".endc", ".end", ""]
+    return "\n".join(deck)
+
+
+def swing_slopes(kit_name, root, corner, folder, scales=LEVEL_SCALES):
+    """{scale: g_diff at zero output averaged over the carrier, at each template amplitude of LEVELS}.
+
+    By symmetry the averaged current is zero at zero output, so one output voltage gives the slope."""
+    kit = kits.kit(kit_name)
+    build = Path(root) / "build" / kit_name
+    table = sizes.load(build / "sizes.json")
+    text = spice.run(folder, kit, swing_deck(kit, table, build / "correlator.spice", build / "bias.spice", corner, scales),
+                     name="swing.spice")
+    found = {}
+    for i, scale in enumerate(scales):
+        slopes = []
+        for j in range(len(LEVELS)):
+            match = re.search(rf"(?m)^s{i}l{j}\s*=\s*(\S+)", text)
+            if not match:
+                raise DesignError(f"{folder}: no averaged current at scale {scale:g} and amplitude {LEVELS[j] * 1e3:g} mV")
+            slopes.append(-2 * float(match[1]) / SWING_OUTPUT_V)
+        found[scale] = np.array(slopes)
+    return found
+
+
+def envelope_gain(slopes, levels, capacitance, points=4001):
+    """G from carrier-averaged slopes: exp of the integral over the envelope of the fall below rest, over C."""
+    t = np.linspace(TEMPLATE_CENTER_S - HALFWIDTH_S, TEMPLATE_CENTER_S + HALFWIDTH_S, points)
+    amplitude = TEMPLATE_PEAK_V * envelope(t - TEMPLATE_CENTER_S)
+    fall = slopes[0] - np.interp(amplitude, levels, slopes)
+    return float(math.exp(np.trapezoid(fall, t) / capacitance))

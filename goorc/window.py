@@ -279,8 +279,9 @@ def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces
     """The load-window figures of the design built under root at every corner of the limits file of project
     (default: root), with the tables under tables (default: project).
 
-    surfaces maps a corner to the load's Surfaces at the two scales of regeneration.LEVEL_SCALES; where
-    given, the corner also gets the figures of the load that follows the template."""
+    surfaces maps a corner to {"held": the load's Surfaces at the two scales of regeneration.LEVEL_SCALES,
+    "averaged": its carrier-averaged slopes at those scales}; where given, the corner also gets the figures
+    of the load that follows the template."""
     root = Path(root)
     project = Path(project or root)
     tables = tables or project
@@ -334,7 +335,8 @@ def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces
                 raise DesignError(f"no load current sweep over the template levels at {name}")
             echoes = {label: (lambda t, shift=shift: regeneration.echo_current(t, gm_input, switching, shift, gain, lag))
                       for label, shift in (("aligned", 0.0), ("early", -SHIFT_S), ("late", SHIFT_S))}
-            entry["regeneration"] = regeneration.corner_figures(*surfaces[name], capacitance, load["k"], echoes, worst)
+            entry["regeneration"] = regeneration.corner_figures(*surfaces[name]["held"], capacitance, load["k"], echoes, worst,
+                                                                surfaces[name]["averaged"])
         report[name] = entry
     detect = min(entry["detect"] for entry in report.values())
     residue = max(entry["residue"] for entry in report.values() if "residue" in entry)
@@ -349,18 +351,22 @@ def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces
 
 def sweep_all(kit_name, root=".", workers=None, project=None):
     """Load current sweeps of every corner, one ngspice process each, side by side: over k at rest and at the
-    template's peak, and over the template levels at the scales of regeneration.LEVEL_SCALES."""
+    template's peak, over the template levels at the scales of regeneration.LEVEL_SCALES, and the
+    carrier-averaged slopes at those scales."""
     corners = sweeps.corners(Path(project or root) / "signoff" / f"{kit_name}.limits.toml")
     build = Path(root) / "build" / kit_name / "window"
-    jobs = [(corner, {}) for corner in corners]
-    jobs += [(corner, {"scales": regeneration.LEVEL_SCALES, "states": regeneration.LEVEL_STATES,
-                       "folder": build / f"{corner['name']}-levels"}) for corner in corners]
+    jobs = [lambda corner=corner: regeneration.swing_slopes(kit_name, root, corner, build / f"{corner['name']}-swing")
+            for corner in corners]
+    jobs += [lambda corner=corner: load_curves(kit_name, root, corner) for corner in corners]
+    jobs += [lambda corner=corner: load_curves(kit_name, root, corner, regeneration.LEVEL_SCALES,
+                                               build / f"{corner['name']}-levels", regeneration.LEVEL_STATES) for corner in corners]
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
-        results = list(pool.map(lambda job: load_curves(kit_name, root, job[0], **job[1]), jobs))
+        results = list(pool.map(lambda job: job(), jobs))
     count = len(corners)
-    curves = {corner["name"]: found for corner, found in zip(corners, results[:count])}
-    surfaces = {corner["name"]: tuple(regeneration.surface(found, scale) for scale in regeneration.LEVEL_SCALES)
-                for corner, found in zip(corners, results[count:])}
+    curves = {corner["name"]: found for corner, found in zip(corners, results[count:2 * count])}
+    surfaces = {corner["name"]: {"held": tuple(regeneration.surface(found, scale) for scale in regeneration.LEVEL_SCALES),
+                                 "averaged": averaged}
+                for corner, averaged, found in zip(corners, results[:count], results[2 * count:])}
     return curves, surfaces
 
 
@@ -558,22 +564,24 @@ def regenerative_lines(study):
     """The load that follows the template: gain, switching ratios, outputs and the window."""
     if "regenerative" not in study:
         return []
-    out = ["", "| Corner | G | G small-signal | G at 1.04 k | G ceiling | g_diff rest, swinging, held peak (uS) | "
-               "k* rest | k* swinging | k* held peak | output grows |", "|---" * 10 + "|"]
+    out = ["", "| Corner | G | G closed form | G at 1.04 k | G held levels, full, averaged | G ceiling | "
+               "g_diff rest, swinging, held peak (uS) | k* rest | k* swinging | k* held peak | output grows |", "|---" * 11 + "|"]
     for name, entry in study["corners"].items():
         found = entry["regeneration"]
-        out.append(f"| {name} | {found['gain']:.3f} | {found['gain_small_signal']:.3f} | {found['gain_other']:.3f} | "
-                   f"{found['gain_ceiling']:.2f} | {found['g_diff_rest'] * 1e6:.1f}, {found['g_diff_swing'] * 1e6:.1f}, "
-                   f"{found['g_diff_held_peak'] * 1e6:.1f} | {found['k_star_rest']:.4f} | {found['k_star_swing']:.4f} | "
-                   f"{found['k_star_held']:.4f} | {'yes' if found['grows'] else 'no'} |")
-    out += ["", "| Corner | pulse end, load following, at rest (mV) | detect following, at rest (mV) | offset (mV) | "
+        out.append(f"| {name} | {found['gain']:.3f} | {found['gain_envelope']:.3f} | {found['gain_other']:.3f} | "
+                   f"{found['gain_held']:.3f}, {found['gain_held_averaged']:.3f} | {found['gain_ceiling']:.2f} | "
+                   f"{found['g_diff_rest'] * 1e6:.1f}, {found['g_diff_swing'] * 1e6:.1f}, {found['g_diff_held_peak'] * 1e6:.1f} | "
+                   f"{found['k_star_rest']:.4f} | {found['k_star_swing']:.4f} | {found['k_star_held']:.4f} | "
+                   f"{'yes' if found['grows'] else 'no'} |")
+    out += ["", "| Corner | pulse end, load following, at rest (mV) | detect following, at rest, held levels (mV) | offset (mV) | "
                 "worst residue following, at rest (mV) |", "|---" * 5 + "|"]
     for name, entry in study["corners"].items():
         found = entry["regeneration"]
         aligned = found["outputs"]["aligned"]
         residue = f"{found['residue'] * 1e3:.1f}, {found['residue_rest'] * 1e3:.1f}" if "residue" in found else ""
         out.append(f"| {name} | {aligned['pulse_end'] * 1e3:.1f}, {aligned['pulse_end_rest'] * 1e3:.1f} | "
-                   f"{found['detect'] * 1e3:.1f}, {abs(aligned['sample_rest']) * 1e3:.1f} | {found['offset'] * 1e3:.1f} | {residue} |")
+                   f"{found['detect'] * 1e3:.1f}, {abs(aligned['sample_rest']) * 1e3:.1f}, {abs(aligned['sample_held']) * 1e3:.1f} | "
+                   f"{found['offset'] * 1e3:.1f} | {residue} |")
     edges, regenerative = study["window"], study["regenerative"]
     out += ["", f"with the load following the template: worst detection {regenerative['worst_detect'] * 1e3:.1f} mV, "
                 f"worst residue {regenerative['worst_residue'] * 1e3:.1f} mV, ratio {regenerative['ratio']:.3f}",

@@ -102,3 +102,30 @@ def test_scaled_surface_is_linear_in_the_scale():
     first, second = falling(100e-6, 0.0), falling(60e-6, 0.0)
     middle = regeneration.scaled(first, second, 1.0, 1.04, 1.02)
     assert middle.slope(0) == pytest.approx(80e-6)
+
+
+def test_averaged_load_and_envelope_gain_by_hand():
+    # an averaged slope falling as g0 - a A gives ln G = a (peak)(2 ns)/C, the envelope's area being 2 ns
+    capacitance, fall = 1e-12, 100e-6 / TEMPLATE_PEAK_V
+    slopes = 100e-6 - fall * LEVELS
+    expected = math.exp(fall * TEMPLATE_PEAK_V * HALFWIDTH_S / capacitance)
+    assert regeneration.envelope_gain(slopes, LEVELS, capacitance) == pytest.approx(expected, rel=0.002)
+    load = regeneration.averaged(falling(100e-6, 0.0), slopes)
+    assert load(0.01, 0.2) == pytest.approx((100e-6 - fall * 0.2) * 0.01)
+    assert regeneration.gain(load, capacitance, regeneration.amplitude) == pytest.approx(expected, rel=0.005)
+
+
+def test_averaging_the_held_levels_over_the_carrier_keeps_a_linear_gain():
+    capacitance, fall = 1e-12, 200e-6 / TEMPLATE_PEAK_V
+    surface = falling(100e-6, fall)
+    assert regeneration.averaged_held_gain(surface.slopes(), LEVELS, capacitance) == pytest.approx(
+        regeneration.gain(surface.function(), capacitance), rel=0.005)
+
+
+def test_missing_averaged_current_fails(monkeypatch, tmp_path):
+    from conftest import ROOT
+    from goorc import sweeps
+    corner = sweeps.corners(ROOT / "signoff" / "sky130.limits.toml")[0]
+    monkeypatch.setattr(regeneration.spice, "run", lambda *args, **kwargs: "s0l0 = -1e-7\n")
+    with pytest.raises(DesignError, match="no averaged current at scale 1 and amplitude 50 mV"):
+        regeneration.swing_slopes("sky130", ROOT, corner, tmp_path)
