@@ -27,6 +27,9 @@ PROBE_AT_S = PROBE_START_S - 1e-9
 PROBE_WIDTH_S = 100e-12
 PROBE_CURRENT = 20e-6
 
+# the span at the top of the envelope over which the output's growth is judged
+TOP_S = 1e-9
+
 
 @dataclasses.dataclass(frozen=True)
 class Surface:
@@ -175,6 +178,13 @@ def averaged(surface, slopes):
     return current
 
 
+def top_slope(slopes, levels, points=401):
+    """The carrier-averaged g_diff over the nanosecond at the top of the envelope, where the output grows
+    first as k rises."""
+    t = np.linspace(TEMPLATE_CENTER_S - TOP_S / 2, TEMPLATE_CENTER_S + TOP_S / 2, points)
+    return float(np.mean(np.interp(amplitude(t), levels, slopes)))
+
+
 def averaged_held_gain(slopes, levels, capacitance, points=401):
     """G of the held-level load averaged over each carrier cycle, to set against its full integration."""
     t = np.linspace(TEMPLATE_CENTER_S - HALFWIDTH_S, TEMPLATE_CENTER_S + HALFWIDTH_S, points)
@@ -226,12 +236,13 @@ def corner_figures(first, second, capacitance, k_drawn, echoes, worst_current, s
              "gain_held": gain(first.function(), capacitance),
              "gain_held_averaged": averaged_held_gain(slopes, levels, capacitance),
              "gain_ceiling": gain_ceiling(slopes, capacitance),
-             "g_diff_rest": float(slopes[0]), "g_diff_swing": float(averaged_slopes[-1]),
+             "g_diff_rest": float(slopes[0]), "g_diff_swing": top_slope(averaged_slopes, levels),
              "g_diff_held_peak": float(slopes[-1]),
              "k_star_rest": k_star(slopes[0], other[0], first_scale, second_scale) * k_drawn,
-             "k_star_swing": k_star(averaged_slopes[-1], averaged_other[-1], first_scale, second_scale) * k_drawn,
+             "k_star_swing": k_star(top_slope(averaged_slopes, levels), top_slope(averaged_other, levels),
+                                    first_scale, second_scale) * k_drawn,
              "k_star_held": k_star(slopes[-1], other[-1], first_scale, second_scale) * k_drawn,
-             "grows": bool(averaged_slopes[-1] < 0), "averaged_slopes": averaged_slopes}
+             "grows": top_slope(averaged_slopes, levels) < 0, "averaged_slopes": averaged_slopes}
     outputs = {}
     for label, signal in echoes.items():
         outputs[label] = {"pulse_end": integrate(load, capacitance, RELEASE_S, PULSE_END_S, signal=signal, level=amplitude),
@@ -346,7 +357,7 @@ def window_edges(figures, margin):
 def schematic_growth(kit_name, root, corner, scale, folder):
     """The growth over the nanosecond around the envelope's top of a charge placed between the outputs,
     with the echo off and the cross pair scaled; above 1 the output grows during the pulse."""
-    times = [TEMPLATE_CENTER_S - 0.5e-9, TEMPLATE_CENTER_S + 0.5e-9]
+    times = [TEMPLATE_CENTER_S - TOP_S / 2, TEMPLATE_CENTER_S + TOP_S / 2]
     runs = [("growth", full({"echo_on": 0.0, "probe": PROBE_CURRENT, "mcross": scale}), times)]
     found = transients(kit_name, root, corner, runs, times[-1], folder)["growth"]
     return found[1] / found[0]

@@ -129,3 +129,9 @@ def test_missing_averaged_current_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(regeneration.spice, "run", lambda *args, **kwargs: "s0l0 = -1e-7\n")
     with pytest.raises(DesignError, match="no averaged current at scale 1 and amplitude 50 mV"):
         regeneration.swing_slopes("sky130", ROOT, corner, tmp_path)
+
+
+def test_top_slope_by_hand():
+    # the amplitude runs from 0.3 V to the 0.4 V peak and back over the top nanosecond, 0.35 V on average
+    slopes = 100e-6 - 200e-6 * LEVELS / TEMPLATE_PEAK_V
+    assert regeneration.top_slope(slopes, LEVELS) == pytest.approx(100e-6 - 200e-6 * 0.35 / TEMPLATE_PEAK_V, rel=0.001)
