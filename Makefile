@@ -69,7 +69,7 @@ signoff: build $(TEST_INPUTS)
 	signoff run signoff/$(KIT).toml
 
 test: $(TEST_INPUTS) | $(PYTHON_STAMP)
-	$(PYTHON) -m pytest -q tests --ignore=tests/test_after_signoff.py
+	$(PYTHON) -m pytest -q tests --ignore=tests/test_after_signoff.py --junitxml=build/pytest.xml
 
 # compares the sign-offs' own figures with the study that make test wrote, after both sign-offs
 after-signoff: | $(PYTHON_STAMP)
