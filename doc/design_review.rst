@@ -150,21 +150,24 @@ finding's test or run comes with it.
        cross pair adds while the template stands near its peak.
      - high
      - ``goorc window`` integrates the held output through the pulse with a load that follows the
-       template, prints the regenerative gain G per corner, and bounds the ratio with G;
-       ``goorc load-map`` takes the bound over the load lengths.
+       template, measured as its conductance averaged over the carrier, prints the regenerative
+       gain G per corner, and ``goorc load-map`` and ``goorc bound`` bound the ratio with G and the
+       corner spread of k* over the load lengths.
      - ``test_gain_against_the_schematic`` and
        ``test_detection_with_the_following_load_against_the_schematic`` in
        ``tests/test_window.py`` at tt and ss, the SG13G2 figures in
-       ``tests/test_after_signoff.py``, and the by-hand gain in ``tests/test_regeneration.py``.
-       The SKY130 gain at ss misses and is listed in ``signoff/pending``.
+       ``tests/test_after_signoff.py``, and the by-hand gains in ``tests/test_regeneration.py``
+       and ``tests/test_study.py``. The SKY130 offset at tt misses by 1.5% and is listed in
+       ``signoff/pending``.
    * - T2
      - The window's lower edge is taken from a template held at its peak.
      - high
-     - Both edges come from the load that follows the template through the carrier: k* at rest
-       and k* with the template swinging at the top of its envelope.
+     - Both edges come from the load that follows the template: k* at rest, and k* with the
+       template swinging, from the conductance averaged over the carrier at the top of the
+       envelope.
      - ``test_lower_edge_at_ss_against_a_transient`` in ``tests/test_window.py``, a transient at
-       0.01 above and below the swinging k* at ss. The case above the edge misses on both kits
-       and is listed, so the transient's edge lies higher than the integration's.
+       0.01 above and below the swinging k* at ss on each kit. The quasi-static load of the
+       review put this edge about 0.03 too low.
    * - T3
      - A pole costs its cosine twice, and a template delay costs switching.
      - high

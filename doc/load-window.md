@@ -1,6 +1,6 @@
 # Load window
 
-The load of the correlator, a diode-connected PMOS pair beside a cross-coupled pair, sets how long the outputs hold a charge and how much an offset current moves them. This document is the reference for `goorc window KIT`, which works out the load window of the drawn design at every corner of the kit's limits file, and for the bound that the topology puts on the detection and rejection rows taken together.
+The load of the correlator, a diode-connected PMOS pair beside a cross-coupled pair, sets how long the outputs hold a charge and how much an offset current moves them. While the template stands near its peak the quad's output conductance falls, so the load regenerates and holds the echo's charge better than it would at rest. This document is the reference for `goorc window KIT`, which works out the load window of the drawn design at every corner of the kit's limits file with a load that follows the template, for `goorc load-map KIT` and `goorc bound KIT`, which bound the detection and rejection rows taken together over the load lengths, and for `goorc codes KIT`, which studies a bias setting chosen per corner.
 
 ## Equations
 
@@ -10,9 +10,9 @@ g_diff = gm_diode + g_out - gm_cross, k* = 1 + g_out/gm_diode.
 
 Below k* the balanced state is stable and the outputs leak with tau = C/g_diff, where C is the node capacitance of the differential half circuit (`doc/sizing.md`) plus the 5 fF load. With the template at its peak, one quad device of each pair carries both currents while its partner is off, so it stands as a cascode on the input device and an output sees its conductance divided by its gain, gds gds_in/(gm + gmb + gds + gds_in). That lowers g_out and with it k*.
 
-**Signal charge.** The input pair turns the echo into a differential current gm_in v_rf(t). The current reaches the quad through xp and xn, whose capacitance C_x against the two quad sources 2 gm_q is a pole near the carrier, with gain 1/sqrt(1 + (w C_x/2 gm_q)^2) and a phase lag atan(w C_x/2 gm_q) at 4 GHz. The quad passes the share f(v_lo) = (I_A - I_B)/(I_A + I_B) of it to the outputs, where f is the quad pair's switching curve solved from the tables at each differential template voltage with its common source free. The charge of an echo shifted by d is Q(d) = integral of gm_in G v_rf(t - d - lag) f(v_lo(t)) dt. The aligned echo and the echoes 2 ns early and late each have their own centroid, and the output decays from Q/C at that centroid to the sampling instant at 25 ns.
+**Signal charge.** The input pair turns the echo into a differential current gm_in v_rf(t). The current reaches the quad through xp and xn, whose capacitance C_x against the two quad sources 2 gm_q is a pole near the carrier, with gain |H| = 1/sqrt(1 + (w C_x/2 gm_q)^2) and a phase lag atan(w C_x/2 gm_q) at 4 GHz. The pole costs its cosine twice, once in |H|, which equals the cosine of the lag, and once in the correlation of the delayed current with the template. The quad passes the share f(v_lo) = (I_A - I_B)/(I_A + I_B) of it to the outputs, where f is the quad pair's switching curve solved from the tables at each differential template voltage with its common source free. The charge of an echo shifted by d is Q(d) = integral of gm_in |H| v_rf(t - d - lag) f(v_lo(t)) dt. The aligned echo and the echoes 2 ns early and late each have their own centroid, and the output decays from Q/C at that centroid to the sampling instant at 25 ns.
 
-**Held output.** The cross pair's negative conductance saturates above a few tens of mV, so the output is held by the load's large-signal differential current i(V), not by g_diff alone. `goorc window` sweeps a floating source between the outputs of the schematic at every corner, with both inputs at their common modes and the template at rest, and takes i(V) as twice the source current, so that its slope at zero is g_diff. The held output then follows C dV/dt = -i(V) from Q/C at the charge centroid. The offset row takes the smaller of the early and late outputs.
+**Held output at rest.** The cross pair's negative conductance saturates above a few tens of mV, so the output is held by the load's large-signal differential current i(V), not by g_diff alone. `goorc window` sweeps a floating source between the outputs of the schematic at every corner, with both inputs at their common modes and the template at rest, and takes i(V) as twice the source current, so that its slope at zero is g_diff. The held output then follows C dV/dt = -i(V) from Q/C at the charge centroid. The offset row takes the smaller of the early and late outputs.
 
 **Offset.** At rest each quad pair splits its current evenly, so a threshold difference within a pair reaches the outputs as gm_q times that difference. The input pair's difference reaches both outputs alike and cancels, and the tail's is common mode. With sigma(dVT) = A_VT/sqrt(WL) from the Pelgrom coefficients at each group's length,
 
@@ -20,7 +20,97 @@ sigma_I^2 = 2 (gm_q sigma_q)^2 + (gm_diode sigma_diode)^2 + (gm_cross sigma_cros
 
 with the current-factor terms added on SG13G2, whose models vary it. The worst of N samples is taken as z_N sigma_I, where z_N is the median of the largest |x| of N standard normal draws, 2.276 for the 30 samples at tt and 2.119 for the 20 at ss and ff. The residue is the held output of C dV/dt = z_N sigma_I - i(V) after the 100 ns from the reset release to the rejection instant.
 
+**Load that follows the template.** The quad switches fully only near the crests of the 4 GHz carrier, and at the slow corners not quickly enough for a load held at each instantaneous template level. `goorc window` therefore measures the load's conductance averaged over the carrier. A transient of the schematic at each corner holds the outputs 5 mV apart with a floating source while the template swings at a steady amplitude, and averages the source current over eight carrier cycles after the first nanosecond. This gives g_avg(A), the carrier-averaged g_diff at zero output, at the nine amplitudes A = 0, 50, ..., 400 mV and at k and 1.04 k. The load current is then
+
+i(V, A) = i_rest(V) - (g_avg(0) - g_avg(A)) V,
+
+the swept load at rest less the fall of the averaged slope, and the held output follows
+
+C dV/dt = i_signal(t) + i_offset - i(V, A(t))
+
+through the pulse, A(t) being the template's triangular envelope. The signal current keeps its carrier, and the integration takes 1 ps steps while the template stands and 10 ps steps elsewhere. For comparison `goorc window` also sweeps the floating source with the template held at the same nine levels and integrates through every carrier cycle with the load at the instantaneous |v_lo(t)|. That held-level load is the quasi-static model of the review.
+
+**Regenerative gain.** G is the growth of a 1 mV charge placed 1 ns before the pulse, held to the pulse's end with the load that follows the template, over the same with the load at rest. In closed form
+
+ln G = (1/C) integral over the pulse of (g_avg(0) - g_avg(A(t))) dt.
+
+The cross pair adds the same conductance at rest and during the pulse, so k cancels out of G. The template lowers only the quad's conductance. The ceiling of G is exp(4 ns (g_rest - g_peak)/C), the fall with the template held at its peak lasting the whole pulse.
+
+**Window.** k* at rest is the k at which g_diff at zero output reaches zero with the template at rest, and the highest k that the design may take lies the sizing's margin of 0.01 under the smallest k* at rest over the corners. k* swinging is the k at which g_avg, averaged over the nanosecond at the top of the envelope, reaches zero. Above it the output grows during the pulse. Both follow from the two scales of the cross pair, since g_diff is linear in its width. The sweeps scale the cross pair by its multiplier m and leave its widths as written, because on the SKY130 ss corner a width given as a parameter expression models a different device than the same width written out. The earlier sweeps scaled the width and read k* at ss 0.011 low.
+
+## Drawn designs
+
+The tables below are printed by `goorc window` on this machine at commit 0dd2426. G is the integration with the load that follows the template, its closed form beside it, and G at 1.04 k shows that k cancels out. The held-level columns give G of the quasi-static load integrated through every carrier cycle and of the same load averaged over each cycle, whose agreement states the error of averaging over the carrier at every corner. The detection columns give the sample at 25 ns with the load following the template, with the load at rest and with the held-level load.
+
+SKY130:
+
+| Corner | G | G closed form | G at 1.04 k | G held levels, full, averaged | G ceiling | g_diff rest, swinging, held peak (uS) | k* rest | k* swinging | k* held peak | output grows |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.159 | 1.159 | 1.159 | 1.189, 1.189 | 1.45 | 64.5, -22.4, -69.1 | 1.0726 | 1.0395 | 1.0217 | yes |
+| ss | 1.092 | 1.092 | 1.095 | 1.206, 1.206 | 1.49 | 133.0, 97.7, -7.5 | 1.1047 | 1.0890 | 1.0453 | no |
+| ff | 1.185 | 1.185 | 1.186 | 1.196, 1.196 | 1.41 | 39.5, -61.1, -91.2 | 1.0601 | 1.0277 | 1.0180 | yes |
+| sf | 1.170 | 1.170 | 1.170 | 1.219, 1.219 | 1.48 | 98.0, 10.1, -44.6 | 1.0858 | 1.0523 | 1.0316 | no |
+| fs | 1.145 | 1.145 | 1.146 | 1.169, 1.169 | 1.40 | 45.8, -34.9, -76.0 | 1.0650 | 1.0342 | 1.0185 | yes |
+
+| Corner | pulse end, load following, at rest (mV) | detect following, at rest, held levels (mV) | offset (mV) | worst residue following, at rest (mV) |
+|---|---|---|---|---|
+| tt | 80.5, 74.9 | 54.8, 51.2, 55.5 | 18.8 | 225.1, 225.1 |
+| ss | 59.4, 56.9 | 27.8, 26.6, 29.1 | 8.3 | 134.5, 134.5 |
+| ff | 114.1, 105.1 | 83.7, 78.1, 83.9 | 31.5 | 236.5, 236.5 |
+| sf | 79.7, 73.8 | 45.6, 42.4, 46.5 | 15.3 |  |
+| fs | 79.4, 74.3 | 59.6, 56.0, 60.2 | 20.3 |  |
+
+SG13G2:
+
+| Corner | G | G closed form | G at 1.04 k | G held levels, full, averaged | G ceiling | g_diff rest, swinging, held peak (uS) | k* rest | k* swinging | k* held peak | output grows |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.349 | 1.349 | 1.350 | 1.396, 1.396 | 2.25 | 184.5, -59.3, -186.7 | 1.1916 | 1.0906 | 1.0379 | yes |
+| ss | 1.289 | 1.289 | 1.291 | 1.394, 1.394 | 2.27 | 292.3, 94.8, -70.7 | 1.2528 | 1.1593 | 1.0826 | no |
+| ff | 1.322 | 1.322 | 1.322 | 1.353, 1.353 | 1.97 | 82.8, -145.0, -241.5 | 1.1435 | 1.0638 | 1.0300 | yes |
+| sf | 1.323 | 1.323 | 1.323 | 1.364, 1.364 | 2.11 | 153.3, -74.0, -189.6 | 1.1799 | 1.0836 | 1.0345 | yes |
+| fs | 1.369 | 1.369 | 1.370 | 1.426, 1.426 | 2.36 | 215.5, -38.5, -174.2 | 1.2024 | 1.0998 | 1.0451 | yes |
+
+| Corner | pulse end, load following, at rest (mV) | detect following, at rest, held levels (mV) | offset (mV) | worst residue following, at rest (mV) |
+|---|---|---|---|---|
+| tt | 56.1, 48.5 | 24.7, 21.4, 25.0 | 8.1 | 114.9, 114.9 |
+| ss | 41.2, 36.5 | 10.9, 9.7, 11.3 | 3.2 | 68.5, 68.5 |
+| ff | 71.4, 62.3 | 47.9, 42.3, 48.4 | 15.9 | 153.9, 153.9 |
+| sf | 55.9, 48.8 | 28.2, 24.7, 28.6 | 9.2 |  |
+| fs | 57.4, 49.3 | 21.9, 18.9, 22.3 | 7.1 |  |
+
+G is 1.09 to 1.19 on SKY130 and 1.29 to 1.37 on SG13G2, and moves by at most 0.2% between k and 1.04 k. The quasi-static load gives 1.17 to 1.22 and 1.35 to 1.43, and overstates G most at ss, where the slow quad does not follow the carrier. The residue, read 88 ns after the pulse, keeps none of G: its following and resting figures agree to the printed digit. The regenerative gain raises the detection by 4 to 16% and leaves the residue, so the ratio of detection to worst residue becomes 0.117 on SKY130 (27.8 mV at ss against 236.5 mV at ff) and 0.071 on SG13G2 (10.9 mV at ss against 153.9 mV at ff).
+
+The window of k follows from tau alone, since G does not depend on k. The highest k is 1.0501 on SKY130 and 1.1335 on SG13G2, both set at ff. The output grows during the pulse at every corner only above k = 1.0890 (SKY130) and 1.1593 (SG13G2), both set at ss, so on neither kit does a k below the highest one regenerate at ss. k* at rest spreads by 0.045 over the SKY130 corners and by 0.109 over the SG13G2 corners. The drawn SKY130 k of 1.0475 lies 0.003 under its highest k, and the drawn SG13G2 k of 1.115 lies 0.018 under.
+
+## Prediction against simulation
+
+`tests/test_window.py` holds the study to the schematic. Its tolerances are written in the test. The detection and offset at rest must lie within 20% and the worst residue of 30 within 35%, because the worst of 30 draws has a 10% to 90% spread from 0.79 to 1.28 times its median. With the load that follows the template, the detection and offset must lie within 15%, ln G within 25% and the echo's lag within 12%. The predicted k* must lie within 0.015 of the sweep's. The SKY130 figures come from `signoff sim --schematic`. The SG13G2 sign-off itself runs on the schematic, so `tests/test_after_signoff.py` compares its detect and reject figures from `build/signoff/sg13g2/spec/values.csv` after the sign-off, and nothing is simulated twice.
+
+G is measured on the schematic the way the review's probe did. A 100 ps current pulse between the outputs 2 ns before the pulse places a charge with the echo off, and G is the ratio of its growth to the pulse's end with the template to that without. The echo's lag is measured from the detection at two echo delays, zero and a quarter period, since the detection follows A cos(w (d - d0)) in the delay d. The lower edge of the window is tested at ss with one transient at 0.01 above and one at 0.01 below k* swinging, whose growth over the nanosecond at the top of the envelope must lie on the predicted side of 1. A design with k = 1.130 on SG13G2, in the upper half of the span from the drawn k to the highest, is sized, studied and simulated as well. On SKY130 that span is 0.003 wide, and no such design is built.
+
+The figures below come from the `make test` of this machine at commit 680386f and, for SG13G2's detect and offset, from its sign-off in the `.ci/run` of commit d2da02f, whose schematic is the same.
+
+| Figure | SKY130 predicted, simulated | SG13G2 predicted, simulated |
+|---|---|---|
+| G at tt | 1.159, 1.158 | 1.349, 1.387 |
+| G at ss | 1.092, 1.093 | 1.289, 1.325 |
+| echo's lag at tt (ps) | 23.8, 25.3 | 24.7, 22.8 |
+| detect at tt, load following (mV) | 54.8, 51.0 | 24.7, 24.2 |
+| offset at tt, load following (mV) | 18.8, 16.1 | 8.1, 7.2 |
+| detect at ss, load following (mV) | 27.8, 27.2 | 10.9, 10.6 |
+| offset at ss, load following (mV) | 8.3, 7.9 | 3.2, 2.9 |
+| detect at tt, load at rest (mV) | 51.0, 51.0 | 21.3, 24.2 |
+| worst residue of 30 at tt (mV) | 225, 182 | 115, 133 |
+| growth at ss, 0.01 below and above k* swinging | 0.987, 1.020 | 0.992, 1.017 |
+| upper design, detect at tt and ss (mV) | | 29.7, 29.7 and 13.0, 12.8 |
+
+Every figure lies within its tolerance but the SKY130 offset at tt with the load following the template, 16.5% over the simulated one against 15%. That case stays in the tests and is listed in `signoff/pending`. The held-level load of the review's model gave ln G of 0.187 at SKY130's ss against the schematic's 0.089, and put the lower edge at ss about 0.03 too low on both kits. The carrier-averaged load replaced it for those two reasons.
+
+The study makes, per kit and corner, one ngspice run of 28 DC sweeps over k, one of 18 DC sweeps over the template levels and one of 18 transients of 3 ns for the averaged load. The tests add, per kit, two transients for G at each of tt and ss, two for the lag, two at the lower edge, one SKY130 detect run at ss, and for the SG13G2 upper design one sizing with its sweeps, one study and two detect runs.
+
 ## The bound
+
+### Leaky integrator
 
 The detection is Q/C exp(-dt/tau) with dt = 10 ns from the centroid to the sampling instant, and the residue is z sigma_I tau/C once the 100 ns are long against tau. Their ratio, Q exp(-dt/tau)/(z sigma_I tau), no longer holds C, k or the current, and is greatest at tau = dt:
 
@@ -32,64 +122,93 @@ R_max = sqrt(2) (gm/ID)_in s sqrt(I_q L_q / (ID/W)_q) / (e dt z (gm/ID)_q A_VT(L
 
 `goorc window` evaluates it at tt with the supply current held 5% under 900 uA, so I_q = 207.5 uA, over every table length of the quad and its highest gm/ID whose fT is at least 1.5 times the carrier and whose full-switching voltage is at most the template's 400 mV peak over 1.25, with the quad's four gates in at most a quarter of the area limit. The input pair takes the highest gm/ID at the kit's shortest length that keeps its fT at 1.5 times the carrier.
 
-The figures below come from `goorc window` on this machine at commit 668a8e0.
+The figures below come from `goorc window` on this machine at commit 0dd2426, and `tests/test_window.py` holds them to this table.
 
 | Kit | R_max | quad length (um) | quad gm/ID (1/V) | input gm/ID (1/V) | A_VT (mV um) | short of 4 by |
 |---|---|---|---|---|---|---|
 | SKY130 | 0.570 | 0.35 | 12.5 | 19 | 6.10 | 7.0 |
 | SG13G2 | 0.543 | 0.35 | 10 | 18 | 5.73 | 7.4 |
 
-The detection and mismatch rows cannot be met together on either kit, by a factor of 7. The bound leaves out the loads' offset, the source node's loss and the compression of the held output, all of which lower the ratio further, and it holds the quad's fT and switching only at tt. At ss the candidates below found a quad of 0.35 um either too slow or too soft to switch within the sizing checks.
+### With the regenerative gain and the corner spread
 
-The rows alone, without mismatch, are bounded by the held output. Over the k sweep of the drawn design, with its charges and node capacitances, the worst-corner detection grows with k only up to the smallest k* at rest, above which the block latches on any offset. Just below it, the worst corner reaches 38 mV of detection and 12 mV of offset on SKY130 (k = 1.06) and 12.5 mV and 3.4 mV on SG13G2 (k = 1.14). On SKY130 that is a fifth and a sixteenth of the 200 mV rows, so neither row is met alone either.
+A single tau for every corner is not available, because k* at rest differs between corners by a spread S. With k at the margin m = 0.01 under the smallest k*, tau at the fastest corner is m/(S + m) of tau at the slowest. The detection at the fastest corner and the residue at the slowest then give, at the best slowest tau of dt (S + m)/m,
 
-## SKY130
+R_max = G Q m / (e dt z sigma_I (S + m)),
 
-`goorc window sky130` on the drawn design, as printed on this machine at commit 668a8e0:
+the leaky integrator's bound times G times m/(S + m). `goorc load-map KIT` sizes the drawn intent with its loads at each length from the kit's minimum to 1 um, the longer loads in proportionally more fingers, places k 0.002 under the top of that design's own window from the swept k*, and runs the study of the drawn design on it. `goorc bound KIT` prints the map and the bound from `build/KIT/map.json`. The tables below come from `goorc load-map` on this machine at commit 76b3b26. The later commits change only the span over which the output's growth is judged, which the map does not print.
 
-| Corner | gm_diode (uS) | gm_cross (uS) | g_out (uS) | k | k* rest | k* peak | g_diff (uS) | C (fF) | tau (ns) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2713 | 2843 | 197.5 | 1.0480 | 1.0728 | 1.0261 | 67.3 | 1450 | 21.5 |
-| ss | 2402 | 2518 | 250.6 | 1.0485 | 1.1044 | 1.0626 | 134.2 | 1408 | 10.5 |
-| ff | 3238 | 3391 | 195.2 | 1.0474 | 1.0603 | 1.0216 | 41.9 | 1519 | 36.1 |
-| sf | 2746 | 2879 | 234.5 | 1.0485 | 1.0854 | 1.0421 | 101.4 | 1454 | 14.3 |
-| fs | 2676 | 2803 | 174.5 | 1.0475 | 1.0652 | 1.0220 | 47.4 | 1445 | 30.4 |
+SKY130:
 
-| Corner | Q aligned, early, late (fC) | detect held, small-signal (mV) | offset (mV) | sigma I_os (uA) | quad, diode, cross share | samples | worst residue held, small-signal (mV) |
+| Load length (um) | k | highest k | k* rest spread | worst detect (mV) | worst residue (mV) | ratio | G by corner | tau (ns) |
+|---|---|---|---|---|---|---|---|---|
+| 0.15 | refused: k of the 0.15 um loads did not settle under the window's top in 3 passes |||||||
+| 0.25 | 1.0827 | 1.0844 | 0.0154 | 57.9 | 221.3 | 0.262 | 1.33, 1.28, 1.41, 1.37, 1.30 | 11.1 to 17.0 |
+| 0.35 | 1.0598 | 1.0618 | 0.0346 | 35.0 | 223.9 | 0.156 | 1.26, 1.20, 1.32, 1.29, 1.24 | 8.0 to 21.5 |
+| 0.5 | 1.0480 | 1.0501 | 0.0445 | 27.8 | 236.5 | 0.117 | 1.16, 1.09, 1.18, 1.17, 1.14 | 10.5 to 36.1 |
+| 0.75 | 1.0415 | 1.0434 | 0.0598 | 18.4 | 241.7 | 0.076 | 1.08, 1.02, 1.09, 1.08, 1.07 | 16.9 to 75.7 |
+| 1 | 1.0402 | 1.0421 | 0.0685 | 12.8 | 224.0 | 0.057 | 1.04, 1.01, 1.05, 1.04, 1.04 | 25.4 to 130.0 |
+
+SG13G2:
+
+| Load length (um) | k | highest k | k* rest spread | worst detect (mV) | worst residue (mV) | ratio | G by corner | tau (ns) |
+|---|---|---|---|---|---|---|---|---|
+| 0.13 | 1.2526 | 1.2555 | 0.1579 | 0.0 | 164.0 | 0.000 | 7.38, 3.60, 7.03, 6.56, 7.51 | 0.7 to 8.9 |
+| 0.2 | 1.1784 | 1.1806 | 0.1217 | 0.9 | 166.4 | 0.005 | 2.99, 2.29, 2.86, 2.79, 3.10 | 1.7 to 14.7 |
+| 0.3 | 1.1510 | 1.1538 | 0.1136 | 5.7 | 166.9 | 0.034 | 1.89, 1.67, 1.83, 1.81, 1.94 | 3.1 to 23.1 |
+| 0.5 | 1.1318 | 1.1334 | 0.1110 | 13.3 | 170.2 | 0.078 | 1.35, 1.29, 1.32, 1.32, 1.37 | 6.6 to 43.0 |
+| 0.75 | 1.1262 | 1.1284 | 0.1103 | 13.2 | 172.3 | 0.077 | 1.17, 1.14, 1.15, 1.16, 1.18 | 13.0 to 101.6 |
+| 1 | 1.1215 | 1.1239 | 0.1099 | 10.6 | 172.0 | 0.061 | 1.10, 1.09, 1.09, 1.09, 1.10 | 21.4 to 164.5 |
+
+| Kit | leaky bound | largest G at every corner | bound with G and spread | at loads of | best ratio of the map | best worst-corner detection (mV) |
+|---|---|---|---|---|---|---|
+| SKY130 | 0.570 | 1.276 (0.25 um) | 0.286, short of 4 by 14 | 0.25 um | 0.262 (0.25 um) | 57.9 (0.25 um) |
+| SG13G2 | 0.543 | 3.601 (0.13 um) | 0.116, short of 4 by 34 | 0.13 um | 0.078 (0.5 um) | 13.3 (0.5 um) |
+
+Without the spread, the largest G would lift the SG13G2 bound to 1.96 with loads of 0.13 um, and G of 3.6 to 7.5 at such short loads is the regeneration that the specification describes. It cannot be used, because the short loads spread k* over 0.16 and take tau at some corners down to 0.7 ns, where the echo's charge is gone 10 ns later. The corner spread of k* at rest is what limits the ratio on both kits, and the load's gm over C, which sets tau for a given spread, comes next. The compression of the held output is in the integration, and no design of the map holds more than 58 mV at its worst corner. Short loads narrow the SKY130 spread from 0.045 at 0.5 um to 0.015 at 0.25 um and double both the ratio and the worst detection. On SG13G2 the spread stays at 0.11 or more at every load length, because it comes from the 0.18 um quad, whose output conductance carries most of g_out.
+
+No design of either kit meets the detection, offset and mismatch rejection rows together, the best by a factor of 15 (SKY130) and 51 (SG13G2) against the ratio of 4 that they need. Detection alone falls short of 200 mV by a factor of 3.5 and 15 at the best load length, and the offset row with it. By the leaky integrator's equations the rejection rows under mismatch can be met alone: the worst SKY130 offset current of 22.9 uA at tt stays under 50 mV once g_diff exceeds 458 uS, a k about 0.17 under k*, at the cost of most of the detection. No such design was simulated. The rejection rows without mismatch, the reset, current and area rows are met.
+
+## Bias chosen per corner
+
+The next release's process sensor will pick a tail-bias code per die. `goorc codes KIT` predicts k* at rest at each corner from the equations of `doc/sizing.md` over reference current scales of 0.6 to 1.2, and over template common-mode steps of -0.1 to +0.1 V, the only other per-die setting among the block's ports that moves k*. It then chooses at each corner the setting that brings k* nearest a common value, and scales the drawn design's rows to the new highest k, with ln G in proportion to the quad's gds over C, the detection to G gm_in/C exp(-dt/tau) and the residue to gm_in tau/C. The tables are its printout on this machine at commit 0dd2426, from the `goorc window` run above. The signed-off benches keep one bias until the sensor exists.
+
+SKY130:
+
+| Setting per corner | k* spread, drawn setting | least k* spread | settings by corner | highest k | worst detect (mV) | worst residue (mV) | ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 119.4, 39.9, 39.9 | 51.0, 51.7 | 16.7 | 10.06 | 0.92, 0.04, 0.04 | 30 | 225.1, 337.1 |
-| ss | 96.7, 31.1, 31.1 | 32.3, 26.4 | 9.7 | 8.80 | 0.92, 0.04, 0.04 | 20 | 159.0, 139.0 |
-| ff | 171.7, 59.9, 59.9 | 66.3, 85.7 | 23.6 | 11.76 | 0.91, 0.04, 0.04 | 20 | 215.0, 557.3 |
-| sf | 123.3, 41.0, 41.0 | 42.2, 42.1 | 13.3 | 10.15 | 0.92, 0.04, 0.04 |  |  |
-| fs | 115.1, 38.5, 38.5 | 55.8, 57.3 | 18.6 | 9.95 | 0.92, 0.04, 0.04 |  |  |
+| drawn at every corner | 0.0441 | 0.0441 | tt 1, ss 1, ff 1, sf 1, fs 1 | 1.0503 | 28.7 | 288.0 | 0.100 |
+| reference current scale | 0.0441 | 0.0282 | tt 1.2, ss 0.6, ff 1.2, sf 0.6, fs 1.2 | 1.0516 | 31.1 | 303.9 | 0.102 |
+| template common-mode step (V) | 0.0441 | 0.0151 | tt 0, ss -0.1, ff 0.1, sf -0.1, fs 0.1 | 1.0561 | 39.4 | 323.7 | 0.122 |
 
-The worst detection is 32.3 mV at ss and the worst residue 225 mV at tt, a ratio of 0.144 against the 4 that the rows need together.
+| Corner | k* over the reference current scales 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2 | k* over the template common-mode steps -0.1, -0.05, +0, +0.05, +0.1 |
+|---|---|---|
+| tt | 1.0679, 1.0691, 1.0703, 1.0715, 1.0728, 1.0741, 1.0754 | 1.0644, 1.0678, 1.0728, 1.0793, 1.0877 |
+| ss | 1.0898, 1.0932, 1.0968, 1.1005, 1.1044, 1.1083, 1.1122 | 1.0812, 1.0899, 1.1044, 1.1305, 1.1843 |
+| ff | 1.0580, 1.0585, 1.0591, 1.0597, 1.0603, 1.0609, 1.0616 | 1.0563, 1.0580, 1.0603, 1.0630, 1.0661 |
+| sf | 1.0776, 1.0794, 1.0813, 1.0832, 1.0854, 1.0877, 1.0900 | 1.0716, 1.0781, 1.0854, 1.0989, 1.1230 |
+| fs | 1.0623, 1.0629, 1.0636, 1.0644, 1.0652, 1.0660, 1.0669 | 1.0598, 1.0620, 1.0652, 1.0686, 1.0741 |
 
-## SG13G2
+SG13G2:
 
-`goorc window sg13g2` on the drawn design, at schematic level, as printed on this machine at commit 668a8e0:
-
-| Corner | gm_diode (uS) | gm_cross (uS) | g_out (uS) | k | k* rest | k* peak | g_diff (uS) | C (fF) | tau (ns) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2522 | 2813 | 482.6 | 1.1151 | 1.1913 | 1.0493 | 192.3 | 1828 | 9.5 |
-| ss | 2193 | 2446 | 557.2 | 1.1155 | 1.2541 | 1.1051 | 303.9 | 1767 | 5.8 |
-| ff | 2988 | 3331 | 433.2 | 1.1145 | 1.1450 | 1.0390 | 91.1 | 1910 | 20.9 |
-| sf | 2469 | 2752 | 443.5 | 1.1148 | 1.1797 | 1.0447 | 160.1 | 1838 | 11.5 |
-| fs | 2579 | 2876 | 519.8 | 1.1153 | 1.2016 | 1.0588 | 222.6 | 1818 | 8.1 |
-
-| Corner | Q aligned, early, late (fC) | detect held, small-signal (mV) | offset (mV) | sigma I_os (uA) | quad, diode, cross share | samples | worst residue held, small-signal (mV) |
+| Setting per corner | k* spread, drawn setting | least k* spread | settings by corner | highest k | worst detect (mV) | worst residue (mV) | ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 108.7, 35.1, 35.1 | 21.3, 20.7 | 6.2 | 10.80 | 0.99, 0.01, 0.01 | 30 | 114.9, 127.9 |
-| ss | 89.3, 28.1, 28.1 | 9.6, 9.0 | 2.5 | 9.67 | 0.99, 0.01, 0.01 | 20 | 68.5, 67.4 |
-| ff | 131.0, 43.4, 43.5 | 42.1, 42.5 | 14.0 | 12.15 | 0.98, 0.01, 0.01 | 20 | 153.9, 280.0 |
-| sf | 106.2, 34.4, 34.4 | 24.6, 24.1 | 7.4 | 10.53 | 0.99, 0.01, 0.01 |  |  |
-| fs | 113.6, 36.6, 36.6 | 18.8, 18.3 | 5.4 | 11.17 | 0.99, 0.01, 0.01 |  |  |
+| drawn at every corner | 0.1091 | 0.1091 | tt 1, ss 1, ff 1, sf 1, fs 1 | 1.1350 | 13.9 | 374.6 | 0.037 |
+| reference current scale | 0.1091 | 0.1002 | tt 1.2, ss 0.6, ff 1.2, sf 0.6, fs 0.6 | 1.1355 | 14.9 | 393.7 | 0.038 |
+| template common-mode step (V) | 0.1091 | 0.0542 | tt -0.05, ss -0.1, ff 0.1, sf 0.05, fs -0.05 | 1.1485 | 24.1 | 376.0 | 0.064 |
 
-The worst detection is 9.6 mV at ss and the worst residue 154 mV at ff, a ratio of 0.062. The short quad of 0.18 um makes g_out large, so k* lies at 1.14 to 1.26, and the quad carries 98 to 99% of the offset.
+| Corner | k* over the reference current scales 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2 | k* over the template common-mode steps -0.1, -0.05, +0, +0.05, +0.1 |
+|---|---|---|
+| tt | 1.1915, 1.1914, 1.1913, 1.1913, 1.1913, 1.1914, 1.1916 | 1.1725, 1.1813, 1.1913, 1.2022, 1.2170 |
+| ss | 1.2457, 1.2472, 1.2491, 1.2514, 1.2541, 1.2570, 1.2602 | 1.2127, 1.2290, 1.2541, 1.2990, 1.3902 |
+| ff | refused, 1.1438, 1.1443, 1.1446, 1.1450, 1.1452, 1.1455 | 1.1332, 1.1388, 1.1450, 1.1514, 1.1585 |
+| sf | 1.1802, 1.1801, 1.1800, 1.1798, 1.1797, 1.1796, 1.1795 | 1.1633, 1.1711, 1.1797, 1.1893, 1.1996 |
+| fs | 1.2005, 1.2006, 1.2008, 1.2011, 1.2016, 1.2022, 1.2029 | 1.1800, 1.1902, 1.2016, 1.2168, 1.2431 |
+
+A tail current chosen per corner hardly moves k*, because the diode pair's gm and the quad's conductance scale together. It narrows the SKY130 spread from 0.044 to 0.028 and the SG13G2 spread from 0.109 to 0.100, raises the highest k by at most 0.0013 and leaves the ratio where it was. The template common mode moves the quad's drain-source voltage and with it the quad's conductance. Chosen per corner it halves the spread on both kits, raises the highest k by 0.006 (SKY130) and 0.014 (SG13G2), and raises the ratio by a fifth and by three quarters, to 0.122 and 0.064 by these equations. A per-corner template common mode is therefore the setting that the sensor should drive, and even so it leaves the ratio short by a factor of 30 or more.
 
 ## Regimes
 
-For each corner the floating-source sweep runs at 14 values of k from 0.9 to 1.2 times the drawn one, with the template at rest and at its peak. An equilibrium is a zero of i(V), stable where its slope is positive.
+For each corner the floating-source sweep runs at 14 values of k from 0.9 to 1.2 times the drawn one, with the template at rest and held at its peak, in the same `goorc window` run as above. An equilibrium is a zero of i(V), stable where its slope is positive.
 
 | Regime | Where | Equilibria |
 |---|---|---|
@@ -102,11 +221,11 @@ SKY130:
 
 | Corner | k* rest (DC) | k* peak (DC) | regime at the drawn k | regimes over k |
 |---|---|---|---|---|
-| tt | 1.0735 | 1.0213 | template regenerates | leaky integrator 0.943 to 0.996; template regenerates 1.027 to 1.069; latch 1.079 to 1.258 |
-| ss | 1.0936 | 1.0328 | template regenerates | leaky integrator 0.943 to 1.027; template regenerates 1.048 to 1.090; latch 1.111 to 1.258 |
-| ff | 1.0710 | 1.0272 | template regenerates | leaky integrator 0.943 to 1.027; template regenerates 1.048 to 1.069; latch 1.079 to 1.258 |
-| sf | 1.0867 | 1.0308 | template regenerates | leaky integrator 0.943 to 1.027; template regenerates 1.048 to 1.079; latch 1.090 to 1.258 |
-| fs | 1.0661 | 1.0187 | template regenerates | leaky integrator 0.943 to 0.996; template regenerates 1.027 to 1.058; latch 1.069 to 1.258 |
+| tt | 1.0724 | 1.0224 | template regenerates | leaky integrator 0.943 to 0.996; template regenerates 1.027 to 1.069; latch 1.079 to 1.258 |
+| ss | 1.1045 | 1.0449 | template regenerates | leaky integrator 0.943 to 1.027; template regenerates 1.048 to 1.090; latch 1.111 to 1.258 |
+| ff | 1.0606 | 1.0195 | template regenerates | leaky integrator 0.943 to 0.996; template regenerates 1.027 to 1.058; latch 1.069 to 1.258 |
+| sf | 1.0852 | 1.0315 | template regenerates | leaky integrator 0.943 to 1.027; template regenerates 1.048 to 1.079; latch 1.090 to 1.258 |
+| fs | 1.0653 | 1.0198 | template regenerates | leaky integrator 0.943 to 0.996; template regenerates 1.027 to 1.058; latch 1.069 to 1.258 |
 
 SG13G2:
 
@@ -118,26 +237,19 @@ SG13G2:
 | sf | 1.1824 | 1.0357 | template regenerates | leaky integrator 1.004 to 1.004; template regenerates 1.059 to 1.182; latch 1.204 to 1.338 |
 | fs | 1.2057 | 1.0457 | template regenerates | leaky integrator 1.004 to 1.004; template regenerates 1.059 to 1.204; latch 1.227 to 1.338 |
 
-The sweeps confirm the review's probe on SKY130. k* at rest runs from 1.066 (fs) to 1.094 (ss), the template at its peak lowers it by 0.04 to 0.06, and the transition at k* is a supercritical pitchfork, the latched states growing from zero, so no threshold latch exists with these devices. On SG13G2 the peak lowers k* by 0.11 to 0.18, as the short quad's conductance counts for more of g_out.
+k* at rest runs from 1.061 (ff) to 1.105 (ss) on SKY130, the template held at its peak lowers it by 0.04 to 0.06, and the transition at k* is a supercritical pitchfork, the latched states growing from zero, so no threshold latch exists with these devices. On SG13G2 the peak lowers k* by 0.11 to 0.18, as the short quad's conductance counts for more of g_out.
 
-A die with the worst sample's offset, in a window with the template alone, behaves by regime as follows. As a leaky integrator, or where only the template regenerates, it settles to the residue of the tables above, 225 mV at tt on SKY130 and 154 mV at ff on SG13G2, far above the 32 mV and 10 mV that the worst corner detects, so its comparator input would read as a detection. In the latch regime it latches High or Low at a level set by the bias, and reads as a detection on every window. Only the absent threshold latch would keep such a die quiet.
+A die with the worst sample's offset, in a window with the template alone, behaves by regime as follows. As a leaky integrator, or where only the template regenerates, it settles to the residue of the tables above, 237 mV at ff on SKY130 and 154 mV at ff on SG13G2, far above the 28 mV and 11 mV that the worst corner detects, so its comparator input would read as a detection. In the latch regime it latches High or Low at a level set by the bias, and reads as a detection on every window. Only the absent threshold latch would keep such a die quiet.
 
-`doc/figures/sky130-window.png` and `doc/figures/sg13g2-window.png` draw g_diff at zero output against k at every corner, at rest and at the template's peak, with k* of each corner dotted and the drawn k dashed. `goorc plot-window KIT` makes them from `build/KIT/window.json`.
+`doc/figures/sky130-window.png` and `doc/figures/sg13g2-window.png` draw g_diff at zero output against k at every corner, at rest and with the template held at its peak, with k* of each corner dotted and the drawn k dashed. `goorc plot-window KIT` made them from `build/KIT/window.json` of the same run.
 
-## Prediction against simulation
+## Candidates for the recorded attempts
 
-`tests/test_window.py` holds `goorc window` to `signoff sim` on the schematic at tt, and its k* to the floating-source sweep at every corner. The tolerances are written in the test. Detection and offset must lie within 20%. The residue, the worst of 30 samples, must lie within 35%, because the worst of 30 draws has a 10% to 90% spread from 0.79 to 1.28 times its median. k* must lie within 0.015. The tests write the compared figures to `build/KIT/window-figures.json`, and those below come from the `.ci/run` named in `doc/tables.md`.
+The three recorded attempts of each kit should follow the map and the bias study. For SKY130 they are the loads of 0.25 um with k = 1.083, predicted at 57.9 mV worst detection, 221 mV worst residue and a ratio of 0.262; the loads of 0.35 um with k = 1.060, at 35.0 mV, 224 mV and 0.156; and the drawn loads with k at the top of their window, 1.048, at 27.8 mV, 237 mV and 0.117. For SG13G2 the loads barely matter, so they are the drawn loads with k = 1.132 at the top of the window, predicted at 13.3 mV, 170 mV and 0.078; loads of 0.75 um with k = 1.126, at 13.2 mV, 172 mV and 0.077; and a longer quad, which the map has not covered and which would narrow the spread of k* that limits this kit. All figures are those of `goorc load-map` above.
 
-| Kit | detect predicted, simulated (mV) | offset predicted, simulated (mV) | worst residue of 30 predicted, simulated (mV) |
-|---|---|---|---|
-| SKY130 | 51.0, 51.0 | 16.7, 16.1 | 225, 182 |
-| SG13G2 | 21.3, 24.2 | 6.2, 7.2 | 115, 133 |
+### Earlier candidates
 
-The predicted k* lies within 0.011 of the sweep's at every corner on both kits. The window tests make, per kit, 5 sweep runs of 28 DC sweeps each, one detect run and 30 reject runs.
-
-## Candidates
-
-`goorc candidates KIT` sizes each intent in `design/KIT/candidates/` with the equations of `doc/sizing.md` and runs the study on it. The tables below are its printout on this machine at commit 668a8e0. The three candidates of each kit follow the analysis: a k lower by about 0.02 (SKY130) or 0.035 (SG13G2), which brings tau towards the 10 ns of the bound's optimum, a wider input pair at 17.5 /V with 16 fingers, which raises the charge, and both together. A template common mode 30 mV higher keeps the wider input pair in saturation.
+`goorc candidates KIT` sizes each intent in `design/KIT/candidates/` with the equations of `doc/sizing.md` and runs the study on it. The tables below are its printout on this machine at commit 668a8e0, with the held output at rest and the earlier width-scaled sweep, and were not run again. The three candidates of each kit follow the analysis: a k lower by about 0.02 (SKY130) or 0.035 (SG13G2), which brings tau towards the 10 ns of the bound's optimum, a wider input pair at 17.5 /V with 16 fingers, which raises the charge, and both together. A template common mode 30 mV higher keeps the wider input pair in saturation.
 
 SKY130:
 
