@@ -98,17 +98,20 @@ The open tail source is a layout fault, and goorc:layout_sg13g2 stands for it.
 
 ## Run times
 
-The `.ci/run` of both kits on a clean clone of commit 975b743 with an empty HOME, pinned to 2 cores, took 1207 s against the budget of 45 minutes on 2 cores. The spec tables and the prediction figures above are those of that run, and the same as in the run of commit d8f11c0 that first signed off this design.
+The `.ci/run` of both kits on a clean clone of commit b624da1 with an empty HOME, pinned to 2 cores with `taskset -c 0,1` while other work ran on the machine's other cores, took 1358 s against the budget of 45 minutes on 2 cores. The spec tables and the prediction figures above are those of that run, and the same as in the run of commit d8f11c0 that first signed off this design. The step times come from the files that each step wrote last.
 
 | Step | Time |
 |---|---|
-| SKY130 tables, 16 ngspice runs on 2 workers | 189 s |
-| SG13G2 tables, 16 ngspice runs on 2 workers | 110 s |
-| both builds, sizes, schematics, the SKY130 layout and LEF | about 20 s |
-| `make test`, 165 tests, the load-window study of both kits among them | 242 s |
-| SKY130 sign-off, spec rows | 440 s |
-| SKY130 sign-off, six faults | 146 s |
-| SG13G2 sign-off, spec rows on the schematic | 31 s |
+| SKY130 tables, 16 ngspice runs on 2 workers | 169 s |
+| SG13G2 tables, 16 ngspice runs on 2 workers | 98 s |
+| both builds, sizes, schematics, the SKY130 layout and LEF | 35 s |
+| `make test`, 274 tests, the load-window study of both kits among them | 422 s |
+| SKY130 sign-off, DRC, LVS, extraction and spec rows | 400 s |
+| SKY130 sign-off, six faults | 192 s |
+| SG13G2 sign-off, spec rows on the schematic | 26 s |
 | SG13G2 sign-off, three faults | 22 s |
+| checks on the sign-offs' figures, `make after-signoff` | 1 s |
+
+The regenerative load window added 180 s to `make test` against the run of commit 975b743 (242 s). Of these, 138 s are the 110 tests that it added, 52 s of them the swept k* check on the accepted and refused sizings and 86 s the window's own tests, and the rest is the longer window study that the earlier tests share, which now also runs the swing transients of the carrier-averaged load. The per-test times are in build/pytest.xml of that run.
 
 On the schematic one SG13G2 run at tt takes 1.6 s for the detect bench, 0.7 s for the reject bench and 0.5 s for the reset bench on one core, with the run folders of a local sign-off of the same design, so no bench comes near 15 s.

@@ -98,6 +98,6 @@ The bench runs are `ngspice -b run.sp` in the tt folders of a whole sign-off run
 | one extracted reject run at tt, both transients | 9.6 s |
 | one extracted detect run at tt, four transients | 16.9 s |
 | one extracted reset run at tt | 5.4 s |
-| whole `.ci/run` of both kits on a clean clone of commit 975b743 with an empty HOME, pinned to 2 cores | 1207 s, of which this sign-off's spec rows took 440 s and its faults 146 s |
+| whole `.ci/run` of both kits on a clean clone of commit b624da1 with an empty HOME, pinned to 2 cores | 1358 s, of which this sign-off's layout checks and spec rows took 400 s and its faults 192 s |
 
 The benches use a tight truncation tolerance (trtol = 0.02) with a 200 ps largest step. In a comparison on the extracted block at tt, made before the last placement change with six runs side by side, this matched fixed 5 ps steps within 0.4% on every figure and took a reject run from 148 s to 8 s. ngspice's KLU solver, set in the sign-off configuration, was three times faster than its default solver on the extracted netlist, which holds about 6600 resistors, most of them on vdd and vss.
