@@ -29,6 +29,9 @@ def size(kit_name, root=".", project=None):
         print(f"{name:11s} {group.nf:3d} x {group.w:g} / {group.l:g} um")
     worst = max(predictions.values(), key=lambda found: found["supply"])
     print(f"supply current at most {worst['supply'] * 1e6:.1f} uA at {worst['corner']}")
+    for node, found in predictions["tt"]["capacitance"].items():
+        print(f"node {node} at tt: {found['total'] * 1e15:.1f} fF, of which {found['junction'] * 1e15:.1f} fF of source and drain "
+              "junction as the layout draws it, without wiring")
     print("swept k* at rest " + ", ".join(f"{entry['k_star']:.4f} at {corner}" for corner, entry in swept.items()))
     closest = latching.worst(swept)
     print(f"drawn k {swept[closest]['k']:.4f} lies {swept[closest]['k_star'] - swept[closest]['k']:.4f} under it at {closest}")
@@ -91,11 +94,11 @@ def plot(kit_name, root="."):
         print(f"wrote {path}")
 
 
-def load_window(kit_name, root="."):
+def load_window(kit_name, root=".", extracted=False):
     from . import window
-    study, _ = window.run(kit_name, root)
+    study, _ = window.run(kit_name, root, extracted=extracted)
     text = window.lines(kit_name, study)
-    (Path(root) / "build" / kit_name / "window.md").write_text("\n".join(text) + "\n")
+    (Path(root) / "build" / kit_name / ("window-extracted.md" if extracted else "window.md")).write_text("\n".join(text) + "\n")
     print("\n".join(text))
 
 
@@ -205,10 +208,15 @@ def main(argv=None):
         step.add_argument("kit")
         if name == "tables":
             step.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side (default: every core)")
+        if name == "window":
+            step.add_argument("--extracted", action="store_true",
+                              help="predict the extracted block, with the wiring of build/KIT/wiring.json on its nodes")
     args = parser.parse_args(argv)
     try:
         if args.step == "tables":
             tables(args.kit, args.jobs)
+        elif args.step == "window":
+            load_window(args.kit, extracted=args.extracted)
         else:
             {"size": size, "schematic": draw_schematic, "op": operating_point, "plot": plot,
              "load-check": load_check, "window": load_window, "plot-window": plot_window,

@@ -3,7 +3,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import DesignError, kits
+from . import DesignError, diffusion, kits
 
 BIAS_KEYS = {"tail_current_ua": "tail current in uA", "reference_current_ua": "reference current in uA",
              "vcm_rf": "echo common mode in V", "vcm_lo": "template common mode in V"}
@@ -26,6 +26,7 @@ class Intent:
     kit: kits.Kit
     bias: dict
     groups: dict
+    rows: dict
 
 
 def read(path, kit_name):
@@ -39,11 +40,24 @@ def read(path, kit_name):
     kit = kits.kit(kit_name)
     if table.get("kit") != kit_name:
         raise DesignError(f"{path}: kit = {table.get('kit')!r}, but it was read for {kit_name}")
-    if unknown := set(table) - {"kit", "bias", "group"}:
+    if unknown := set(table) - {"kit", "bias", "group", "layout"}:
         raise DesignError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
     bias = _bias(path, table.get("bias"), kit)
     groups = _groups(path, table.get("group"), kit)
-    return Intent(path, kit, bias, groups)
+    return Intent(path, kit, bias, groups, _rows(path, table.get("layout", {})))
+
+
+def _rows(path, table):
+    """The rows that the layout generator folds each row group into, one where none is given."""
+    if not isinstance(table, dict) or set(table) - {"rows"} or not isinstance(table.get("rows", {}), dict):
+        raise DesignError(f"{path}: [layout] holds only a table of rows")
+    rows = table.get("rows", {})
+    if unknown := set(rows) - set(diffusion.FOLDED):
+        raise DesignError(f"{path}: unknown row groups in [layout] rows: {', '.join(sorted(unknown))}")
+    for name, count in rows.items():
+        if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= diffusion.MAX_ROWS:
+            raise DesignError(f"{path}: layout.rows.{name} must be a whole number of rows, 1 to {diffusion.MAX_ROWS}, not {count!r}")
+    return {name: rows.get(name, 1) for name in diffusion.FOLDED}
 
 
 def _number(path, where, value, what):

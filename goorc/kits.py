@@ -5,6 +5,34 @@ from . import DesignError
 
 
 @dataclasses.dataclass(frozen=True)
+class Diffusion:
+    """Source and drain columns of the kit's MOS generator, in um.
+
+    end and inner are the widths of a column at the end of a diffusion and between two gates; a finger
+    narrower than the square contact pad gets the narrow widths, or none where the generator has no such
+    finger. Gates of several fingers shorter than stretch_length are placed at the pitch of that length,
+    its half on the grid, which widens their columns."""
+    end: float
+    inner: float
+    pad: float
+    narrow_end: float | None
+    narrow_inner: float | None
+    width_grid: float
+    stretch_length: float
+    grid: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Layer:
+    """A wiring layer's capacitance: area and fringe to the substrate in aF/um2 and aF/um, and the
+    coupling of two facing edges, sidewall L/(spacing + offset) in aF with lengths in um."""
+    area: float
+    fringe: float
+    sidewall: float
+    offset: float
+
+
+@dataclasses.dataclass(frozen=True)
 class Kit:
     name: str
     pdk: str
@@ -33,6 +61,12 @@ class Kit:
     op_names: dict
     narrow_finger: tuple
     lvs_format: bool
+    diffusion: Diffusion
+    junction_format: tuple
+    zero_source_area: float
+    netlist_format: str
+    has_layout: bool
+    layers: dict
 
     def path(self, pattern):
         root = os.environ.get("PDK_ROOT")
@@ -91,9 +125,25 @@ KITS = {
         instance_format=(("L", "{l}"), ("W", "{w}"), ("nf", "{nf}"), ("mult", "1")),
         netlist_keys={"w": "w", "l": "l", "nf": "nf"},
         op_names={"id": "id", "gm": "gm", "gds": "gds", "vgs": "vgs", "vds": "vds", "vth": "vth", "vdsat": "vdsat",
-                  "cgg": "cgg", "capbd": "capbd"},
+                  "cgg": "cgg", "capbd": "capbd", "capbs": "capbs"},
         narrow_finger=(0.0, 0.005),
         lvs_format=True,
+
+        # the magic generator draws 0.29 um columns at the ends and between gates, and draws each half
+        # of a finger on the 5 nm grid
+        diffusion=Diffusion(end=0.29, inner=0.29, pad=0.29, narrow_end=None, narrow_inner=None, width_grid=0.01,
+                            stretch_length=0.185, grid=0.005),
+        junction_format=(("ad", "{ad:.6g}"), ("as", "{as:.6g}"), ("pd", "{pd:.6g}"), ("ps", "{ps:.6g}")),
+        zero_source_area=0.0,
+        netlist_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult",
+        has_layout=True,
+
+        # the nominal values of the kit's Magic technology file, extract section, each layer to the wells and its
+        # sidewall rule
+        layers={"li": Layer(area=36.99, fringe=40.70, sidewall=25.5, offset=0.14),
+                "m1": Layer(area=25.78, fringe=40.57, sidewall=44.0, offset=0.25),
+                "m2": Layer(area=17.5, fringe=37.76, sidewall=50.0, offset=0.3),
+                "m3": Layer(area=12.37, fringe=40.99, sidewall=74.0, offset=0.40)},
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -122,13 +172,25 @@ KITS = {
         instance_format=(("l", "{l}u"), ("w", "{w}u"), ("ng", "{nf}"), ("m", "1")),
         netlist_keys={"w": "w", "l": "l", "nf": "ng"},
         op_names={"id": "ids", "gm": "gm", "gds": "gds", "vgs": "vgs", "vds": "vds", "vth": "vth", "vdsat": "vdss",
-                  "cgg": "cgg", "capbd": "cjd"},
+                  "cgg": "cgg", "capbd": "cjd", "capbs": "cjs"},
 
         # the PCell draws no contacts on a finger under 0.3 um that is not a multiple of 10 nm
         narrow_finger=(0.3, 0.01),
 
         # the symbols' LVS format writes M lines, which ngspice can't simulate with the kit's subcircuit models
         lvs_format=False,
+
+        # the SG13_dev generator: 0.34 um end columns and 0.38 um between gates, and under its 0.30 um
+        # contact pad 0.37 and 0.44 um
+        diffusion=Diffusion(end=0.34, inner=0.38, pad=0.30, narrow_end=0.37, narrow_inner=0.44, width_grid=0.005,
+                            stretch_length=0.0, grid=0.005),
+        junction_format=(("ad", "{ad:.6g}p"), ("as", "{as:.6g}p"), ("pd", "{pd:.6g}u"), ("ps", "{ps:.6g}u")),
+
+        # the models draw end columns of their own where as is zero, so a vanishing source area stands for none
+        zero_source_area=1e-18,
+        netlist_format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m",
+        has_layout=False,
+        layers={},
     ),
 }
 

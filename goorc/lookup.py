@@ -279,3 +279,40 @@ def pelgrom(kit_name, device, length, root="."):
     vt = sum(weight * a_vt[index] for index, weight in picks)
     beta = None if any(a_beta[index] is None for index, _ in picks) else sum(weight * float(a_beta[index]) for index, weight in picks)
     return vt, beta
+
+
+class Junction:
+    """The source and drain junctions of one kit at one corner: capacitance per um2 of area and per um of
+    perimeter beyond the gate edges, against reverse bias."""
+
+    def __init__(self, path, kit, corner):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise DesignError(f"{self.path}: no junction table; run goorc tables {kit} first")
+        try:
+            record = json.loads(self.path.read_text())
+            if record["kit"] != kit:
+                raise DesignError(f"{self.path}: the junction table is of kit {record['kit']!r}, not {kit!r}")
+            entries = record["corners"][corner]
+            self.curves = {}
+            for polarity in ("nmos", "pmos"):
+                curve = {name: np.array(entries[polarity][name], dtype=float) for name in ("reverse_v", "area", "perimeter")}
+                if not (len(curve["reverse_v"]) > 1 and np.all(np.diff(curve["reverse_v"]) > 0)
+                        and all(len(values) == len(curve["reverse_v"]) and np.all(np.isfinite(values)) for values in curve.values())):
+                    raise ValueError(f"the {polarity} curves are not on one rising bias axis")
+                self.curves[polarity] = curve
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise DesignError(f"{self.path}: garbled junction table ({error})") from error
+
+    @classmethod
+    def open(cls, kit_name, corner, root="."):
+        kits.kit(kit_name)
+        return cls(Path(root) / "build" / "tables" / kit_name / "junction.json", kit_name, corner)
+
+    def capacitance(self, polarity, reverse, area, perimeter):
+        """Farads of a junction of area um2 and perimeter um beyond its gate edges at a reverse bias in V."""
+        curve = self.curves[polarity]
+        axis = curve["reverse_v"]
+        if not axis[0] - 1e-6 <= reverse <= axis[-1] + 1e-6:
+            raise DesignError(f"a reverse bias of {reverse:.3f} V is outside the junction table's {axis[0]:g} to {axis[-1]:g} V")
+        return float(np.interp(reverse, axis, curve["area"]) * area + np.interp(reverse, axis, curve["perimeter"]) * perimeter)

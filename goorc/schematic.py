@@ -32,6 +32,11 @@ def _placed(sizes, kit):
         pins = [(x + dx, y + dy, device[terminal]) for (dx, dy), terminal in zip(PIN_OFFSETS[polarity], "dgsb")]
         sizes_text = {"w": f"{group['w'] * group['nf']:.6g}", "l": f"{group['l']:.6g}", "nf": group["nf"]}
         parameters = [f"{key}={value.format(**sizes_text)}" for key, value in kit.instance_format]
+        parameters += [f"{key}={value.format(**device)}" for key, value in kit.junction_format]
+
+        # the SG13G2 symbols netlist no junction geometry and the SKY130 symbols' LVS format none, so each
+        # instance carries the symbol's own format with ad, as, pd and ps added
+        parameters.append(f'{"lvs_format" if kit.lvs_format else "format"}="{kit.netlist_format}"')
         devices.append({"name": device["name"], "symbol": symbol, "model": model, "x": x, "y": y,
                         "parameters": parameters, "pins": pins})
     return devices
@@ -125,6 +130,10 @@ def check(text, sizes):
         if name not in found:
             raise DesignError(f"the netlist has no device {name}")
         nodes, model, values = found[name]
+
+        # an instance that carries its own format is netlisted even where its symbol is missing, only without pins
+        if not nodes:
+            raise DesignError(f"{name} has no pins, so xschem found no symbol {model} for it (IS MISSING)")
         wanted = [device[terminal] for terminal in "dgsb"]
         if nodes != wanted or model != group["model"]:
             raise DesignError(f"{name} is {model} on {' '.join(nodes)}, not {group['model']} on {' '.join(wanted)}")
@@ -136,3 +145,12 @@ def check(text, sizes):
                 same = False
             if not same:
                 raise DesignError(f"{name} has {key} = {written}, not {value:g}")
+        for key, form in kit.junction_format:
+            written, unit = values.get(key, "nan"), form.rsplit("}", 1)[1]
+            try:
+                same = written.endswith(unit) and math.isclose(float(written.removesuffix(unit)), float(device[key]),
+                                                               rel_tol=1e-5, abs_tol=1e-9)
+            except ValueError:
+                same = False
+            if not same:
+                raise DesignError(f"{name} has {key} = {written}, not the {float(device[key]):g} that the layout draws")

@@ -1,11 +1,14 @@
 import json
 from pathlib import Path
 
-from . import DesignError, sizing, topology
+from . import DesignError, diffusion, sizing, topology
+
+JUNCTION_KEYS = ("ad", "as", "pd", "ps")
 
 
 def table(intent, groups, predictions):
     kit = intent.kit
+    geometry = diffusion.geometry(kit, groups, intent.rows)
     return {
         "kit": kit.name,
         "cell": "correlator",
@@ -17,7 +20,8 @@ def table(intent, groups, predictions):
         "choices": intent.groups,
         "groups": {name: {"model": kit.models[group.polarity], "w": group.w, "l": group.l, "nf": group.nf}
                    for name, group in groups.items()},
-        "devices": [{"name": name, "group": group, "d": d, "g": g, "s": s, "b": b}
+        "rows": intent.rows,
+        "devices": [{"name": name, "group": group, "d": d, "g": g, "s": s, "b": b, **geometry[name]}
                     for name, group, d, g, s, b in topology.DEVICES],
         "prediction": predictions,
     }
@@ -53,7 +57,9 @@ def load(path):
         for device in devices:
             group = sizes["groups"][device["group"]]
             float(group["w"]), float(group["l"]), int(group["nf"])
-        sizes["ports"], sizes["kit"]
+            for key in JUNCTION_KEYS:
+                float(device[key])
+        sizes["ports"], sizes["kit"], dict(sizes["rows"])
     except (ValueError, KeyError, TypeError) as error:
         raise DesignError(f"{path}: not a sizes file ({error!r})") from None
     return sizes
@@ -63,3 +69,8 @@ def groups_of(sizes):
     """The drawn groups of a sizes file."""
     return {name: sizing.Group(name, topology.GROUPS[name], float(group["w"]), float(group["l"]), int(group["nf"]))
             for name, group in sizes["groups"].items()}
+
+
+def junction_of(sizes):
+    """{device: {"ad", "as", "pd", "ps"}} of a sizes file."""
+    return {device["name"]: {key: float(device[key]) for key in JUNCTION_KEYS} for device in sizes["devices"]}

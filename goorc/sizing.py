@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, root
 
-from . import DesignError, lookup, sweeps
+from . import DesignError, diffusion, lookup, sweeps, topology
 from .stimulus import CARRIER_HZ, TEMPLATE_PEAK_V
 
 # design margins held at every corner, with 2/(gm/ID) standing for VDSAT
@@ -41,6 +41,7 @@ class Devices:
                        for polarity in ("nmos", "pmos")}
         self.top = self.tables["nmos"].axes["vds"][-1]
         self.bottom = self.tables["nmos"].axes["vds"][0]
+        self.junction = lookup.Junction.open(kit.name, corner["name"], root=root)
 
     def point(self, group, vgs, vds, vsb):
         """The device at a bias, with VDS held inside the table while a solver searches."""
@@ -261,18 +262,41 @@ def predict(intent, groups, devices):
                        "cgd": point.cgd_per_width * scale, "cdd": point.cdd_per_width * scale,
                        "vgs": vgs, "vds": vds, "vsb": vsb, "gm_id": point.gm_id, "vdsat": 2 / point.gm_id, "width": scale}
 
-    diode, cross, switch = found["MLDP"], found["MLXP"], found["MQ2"]
+    diode, cross, switch, quad = found["MLDP"], found["MLXP"], found["MQ2"], found["MQ1"]
     g_out = diode["gds"] + cross["gds"] + 2 * switch["gds"]
-    capacitance = (diode["cgg"] + diode["cdd"] - 2 * diode["cgd"] + cross["cdd"] + cross["cgd"]
-                   + found["MLXN"]["cgg"] + found["MLXN"]["cgd"] + 2 * switch["cdd"] + found["MR"]["cdd"])
+    junction = junctions(intent.kit, groups, intent.rows, devices, nodes | {"vdd": vdd, "vss": 0.0})
+    gates = {"out": (diode["cgg"] + diode["cdd"] - 2 * diode["cgd"] + cross["cdd"] + cross["cgd"]
+                     + found["MLXN"]["cgg"] + found["MLXN"]["cgd"] + 2 * switch["cdd"] + found["MR"]["cdd"]),
+             "x": found["MIP"]["cdd"] + 2 * (quad["cgg"] - quad["cgd"]) + 2 * (quad["cdd"] - quad["cgd"])}
+    nodes_c = {"out": {"devices": gates["out"], "junction": (junction["out_p"] + junction["out_n"]) / 2},
+               "x": {"devices": gates["x"], "junction": (junction["xp"] + junction["xn"]) / 2}}
+    capacitance = sum(nodes_c["out"].values())
     g_diff = diode["gm"] + g_out - cross["gm"]
     load_figures = {"g_out": g_out, "g_diff": g_diff, "k": cross["gm"] / diode["gm"], "k_star": 1 + g_out / diode["gm"],
                     "c_node": capacitance, "tau": capacitance / g_diff if g_diff > 0 else math.inf}
     return {"corner": corner["name"], "vdd": vdd, "nodes": nodes, "devices": found, "load": load_figures,
+            "capacitance": {name: {**parts, "total": sum(parts.values())} for name, parts in nodes_c.items()},
+            "junction": junction,
             "supply": found["MT"]["id"] + reference,
             "reset_on": on_conductance(devices, groups["reset"], vdd, out),
             "quad_switch": full_switch(devices, groups["quad"], found["MQ1"]["id"], out - x, x),
             "quad_ft": switch["gm"] / (2 * math.pi * switch["cgg"])}
+
+
+def junctions(kit, groups, rows, devices, voltages):
+    """{net: farads} of the source and drain junctions that the layout draws on each net, each at its reverse bias.
+
+    The tables hold the devices without junction area, so this is the whole of it but for the gate edges."""
+    geometry = diffusion.geometry(kit, groups, rows)
+    found = {}
+    for name, group_name, drain, _, source, body in topology.DEVICES:
+        group = groups[group_name]
+        sign = 1 if group.polarity == "nmos" else -1
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            reverse = sign * (voltages[net] - voltages[body])
+            beyond = max(geometry[name][perimeter] - group.width, 0.0)
+            found[net] = found.get(net, 0.0) + devices.junction.capacitance(group.polarity, reverse, geometry[name][area], beyond)
+    return found
 
 
 def full_switch(devices, group, current, vds, vsb):

@@ -56,9 +56,8 @@ def load_point(kit_name, length, root=".", workers=None):
                                ("group.load_cross", "nf"): fingers["load_cross"]})
 
     # first placement from the predicted k*, then from the swept one
-    shaped = intent.Intent(design.path, design.kit, design.bias,
-                           design.groups | {"load_diode": diode | {"l": length, "nf": fingers["load_diode"]},
-                                            "load_cross": cross | {"nf": fingers["load_cross"]}})
+    shaped = dataclasses.replace(design, groups=design.groups | {"load_diode": diode | {"l": length, "nf": fingers["load_diode"]},
+                                                                 "load_cross": cross | {"nf": fingers["load_cross"]}})
     try:
         _, predictions, _ = sizing.run(shaped, root / "signoff" / f"{kit_name}.limits.toml", root)
         k = min(found["load"]["k_star"] for found in predictions.values()) - sizing.K_MARGIN - 0.01

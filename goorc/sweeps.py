@@ -18,6 +18,13 @@ VDS_STEP = 0.05
 VDS_COARSE_ABOVE = 0.3
 VDS_COARSE_STEP = 0.1
 
+# the junction table: a 10 um device with 100 um2 of drain area, or 100 um of drain perimeter beyond
+# its gate edge, against one with none
+JUNCTION_WIDTH_UM = 10.0
+JUNCTION_AREA_UM2 = 100.0
+JUNCTION_PERIMETER_UM = 100.0
+JUNCTION_STEP_V = 0.05
+
 
 def corners(limits_path):
     """The corners of a limits file, each with its process, supply and temperature."""
@@ -56,6 +63,12 @@ def instance(i, j):
     return f"x{i}_{j}"
 
 
+def geometry(kit, ad=0.0, pd=0.0):
+    """Instance parameters of a drain of ad um2 and pd um, gate edges included, and no source junction."""
+    values = {"ad": ad, "as": kit.zero_source_area, "pd": pd, "ps": 0.0}
+    return " ".join(f"{key}={form.format(**values)}" for key, form in kit.junction_format)
+
+
 def deck(kit, corner, polarity, grid):
     """One ngspice deck that sweeps VGS and VDS of every length and width at each VSB."""
     sign = 1 if polarity == "nmos" else -1
@@ -66,7 +79,7 @@ def deck(kit, corner, polarity, grid):
              "vg g 0 0", "vd d 0 0", "vb b 0 0"]
     for i, length in enumerate(grid["length"]):
         for j, width in enumerate(grid["width"]):
-            lines.append(f"{instance(i, j)} d g 0 b {model} l={length:g}{unit} w={width:g}{unit}")
+            lines.append(f"{instance(i, j)} d g 0 b {model} l={length:g}{unit} w={width:g}{unit} {geometry(kit)}")
 
     lines.append(".control")
     names = sorted({name for sums in kit.op_sums.values() for _, name in sums})
@@ -126,6 +139,46 @@ def collect(kit, polarity, grid, folder):
     return table
 
 
+def junction_deck(kit, corner, polarity, top):
+    """The drain junction of an off device against reverse bias: none, an area, and a perimeter beyond the gate edge."""
+    sign = 1 if polarity == "nmos" else -1
+    model, unit = kit.models[polarity], kit.length_unit
+    width, length = JUNCTION_WIDTH_UM, kit.table_lengths[-1]
+    shapes = {"none": geometry(kit), "area": geometry(kit, JUNCTION_AREA_UM2, width),
+              "perimeter": geometry(kit, 0.0, width + JUNCTION_PERIMETER_UM)}
+    lines = [f"* {kit.name} {model} drain junction at {corner['name']}, written by goorc tables",
+             f".lib {kit.path(kit.library)} {kit.corner_section.format(process=corner['process'])}",
+             f".temp {corner['temp']:g}", "vg g 0 0", "vd d 0 0"]
+    lines += [f"x{name} d g 0 0 {model} l={length:g}{unit} w={width:g}{unit} {text}" for name, text in shapes.items()]
+    probes = [kit.op_vector.format(instance=f"x{name}", model=model, name=kit.op_names["capbd"]) for name in shapes]
+    lines += [".control", "save " + " ".join(probes), "set filetype=binary",
+              f"dc vd 0 {sign * top:g} {sign * JUNCTION_STEP_V:g}", "write junction.raw", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def build_junction(kit, corner, polarity, top, folder):
+    """{"reverse_v", "area", "perimeter"}: the junction capacitance per um2 and per um beyond the gate edge."""
+    run = folder / "run" / f"{corner['name']}-{polarity}-junction"
+    spice.run(run, kit, junction_deck(kit, corner, polarity, top), name="junction.spice")
+    vectors = spice.read_raw(run / "junction.raw")
+    model = kit.models[polarity]
+    found = {}
+    for name in ("none", "area", "perimeter"):
+        probe = kit.op_vector.format(instance=f"x{name}", model=model, name=kit.op_names["capbd"]).lower()
+        if probe not in vectors:
+            raise DesignError(f"{run}: junction.raw has no vector {probe}")
+        found[name] = np.array(vectors[probe])
+    sweep = vectors.get("v(v-sweep)")
+    if sweep is None or len(sweep) != len(found["none"]):
+        raise DesignError(f"{run}: junction.raw has no reverse bias sweep")
+    table = {"reverse_v": np.abs(sweep), "area": (found["area"] - found["none"]) / JUNCTION_AREA_UM2,
+             "perimeter": (found["perimeter"] - found["none"]) / JUNCTION_PERIMETER_UM}
+    if not all(np.all(np.isfinite(values)) and np.all(values > 0) for name, values in table.items() if name != "reverse_v"):
+        raise DesignError(f"{run}: the junction capacitance is not finite and positive at every bias")
+    (run / "junction.raw").unlink()
+    return {name: [float(value) for value in values] for name, values in table.items()}
+
+
 def table_name(corner_name, polarity):
     return f"{corner_name}-{polarity}.npz"
 
@@ -165,6 +218,8 @@ def build(kit_name, root=".", workers=None):
             for polarity in POLARITIES for length in kit.pelgrom_lengths]
     work += [(f"{corner['name']} {polarity}", build_one, (kit, corner, polarity, grid, folder, version))
              for corner in corner_list for polarity in POLARITIES]
+    work += [(f"{corner['name']} {polarity} junction", build_junction, (kit, corner, polarity, grid["top"], folder))
+             for corner in corner_list for polarity in POLARITIES]
 
     started = time.monotonic()
     done = []
@@ -186,6 +241,13 @@ def build(kit_name, root=".", workers=None):
         rows = [row for (label, _, _), result in zip(work, results) if label.startswith(f"mismatch {polarity}") for row in result]
         fits[polarity] = {"geometries": rows, "coefficients": pelgrom.coefficients(kit, rows)}
     pelgrom.write(folder / "pelgrom.json", kit, fits, version)
+    junctions = {corner["name"]: {} for corner in corner_list}
+    for (label, action, arguments), result in zip(work, results):
+        if action is build_junction:
+            junctions[arguments[1]["name"]][arguments[2]] = result
+    record = {"kit": kit.name, "ngspice": version, "made_by": f"goorc tables {kit.name}",
+              "units": {"reverse_v": "V", "area": "F/um2", "perimeter": "F/um"}, "corners": junctions}
+    (folder / "junction.json").write_text(json.dumps(record, indent=1) + "\n")
     seconds = time.monotonic() - started
     record = {"kit": kit.name, "workers": workers, "seconds": round(seconds, 1), "ngspice": version,
               "tables": sorted(path.name for path in folder.glob("*.npz")), "made_by": f"goorc tables {kit.name}"}

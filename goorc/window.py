@@ -11,6 +11,7 @@ from scipy.optimize import brentq
 from scipy.stats import norm
 
 from . import DesignError, kits, lookup, regeneration, sizes, sizing, spice, sweeps
+from . import wiring as wiring_module
 from .stimulus import (CARRIER_HZ, HALFWIDTH_S, INPUT_VPP, LOAD_CAPACITANCE, RELEASE_S, REJECT_S, SAMPLE_S, SHIFT_S,
                        TEMPLATE_CENTER_S, TEMPLATE_PEAK_V, TEMPLATE_VPP)
 
@@ -275,13 +276,15 @@ def peak_k_star(devices, groups, found, vcm_lo):
     return 1 + (diode["gds"] + cross["gds"] + cascode + off) / diode["gm"]
 
 
-def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces=None):
+def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces=None, wiring=None):
     """The load-window figures of the design built under root at every corner of the limits file of project
     (default: root), with the tables under tables (default: project).
 
     surfaces maps a corner to {"held": the load's Surfaces at the two scales of regeneration.LEVEL_SCALES,
     "averaged": its carrier-averaged slopes at those scales}; where given, the corner also gets the figures
-    of the load that follows the template."""
+    of the load that follows the template. wiring maps the nodes out and x to the drawn wiring's
+    capacitance in the half circuit, for the figures of the extracted block."""
+    wiring = wiring or {"out": 0.0, "x": 0.0}
     root = Path(root)
     project = Path(project or root)
     tables = tables or project
@@ -297,12 +300,12 @@ def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces
         name = corner["name"]
         found = table["prediction"][name]
         devices = sizing.Devices(kits.kit(kit_name), corner, tables)
-        load = found["load"]
-        capacitance = load["c_node"] + LOAD_CAPACITANCE
+        load = found["load"] | {"tau": (found["load"]["c_node"] + wiring["out"]) / found["load"]["g_diff"]}
+        capacitance = load["c_node"] + wiring["out"] + LOAD_CAPACITANCE
         switching = switching_curve(devices, groups["quad"], found["devices"]["MQ1"]["id"], vcm_lo, found["nodes"]["out_p"])
         gm_input = found["devices"]["MIP"]["gm"]
         quad = found["devices"]["MQ1"]
-        node = (found["devices"]["MIP"]["cdd"] + 2 * (quad["cgg"] - quad["cgd"]) + 2 * (quad["cdd"] - quad["cgd"]))
+        node = found["capacitance"]["x"]["total"] + wiring["x"]
         gain, lag = source_node(quad["gm"], node)
 
         if curves is None or name not in curves:
@@ -320,7 +323,9 @@ def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces
                               "small_signal": abs(charge) / capacitance * math.exp(-(SAMPLE_S - centroid) / load["tau"]),
                               "held": abs(held(abs(charge) / capacitance, centroid, SAMPLE_S, capacitance, load_current))}
         sigma, shares = offset_current(groups, found, coefficients)
-        entry = {"source_gain": gain, "source_lag": lag, "gm_diode": found["devices"]["MLDP"]["gm"],
+        entry = {"source_gain": gain, "source_lag": lag, "source_capacitance": node,
+                 "junction": {name: found["capacitance"][name]["junction"] for name in ("out", "x")},
+                 "wiring": dict(wiring), "gm_diode": found["devices"]["MLDP"]["gm"],
                  "gm_cross": found["devices"]["MLXP"]["gm"], "g_out": load["g_out"], "g_diff": load["g_diff"], "k": load["k"], "k_star": load["k_star"],
                  "k_star_peak": peak_k_star(devices, groups, found, vcm_lo), "capacitance": capacitance,
                  "tau": load["tau"], "charges": charges, "detect": charges["aligned"]["held"],
@@ -483,20 +488,24 @@ def best_gm_id(table, length, width, vds, vsb):
     return found
 
 
-def run(kit_name, root=".", workers=None, project=None):
-    """Every figure of the study for the design built under root, written to build/KIT/window.json."""
+def run(kit_name, root=".", workers=None, project=None, extracted=False):
+    """Every figure of the study for the design built under root, written to build/KIT/window.json, or with
+    extracted to build/KIT/window-extracted.json with the drawn wiring added to the node capacitances."""
     root = Path(root)
     table = sizes.load(root / "build" / kit_name / "sizes.json")
+    drawn, note = wiring_module.drawn(kit_name, root, table) if extracted else (None, "the schematic, without wiring")
     curves, surfaces = sweep_all(kit_name, root, workers, project)
     k_drawn = sizing.drawn_k(sizes.groups_of(table), table["prediction"]["tt"])
     study = analyse(kit_name, root, curves={corner: by_scale[1.0, "rest"] for corner, by_scale in curves.items()}, project=project,
-                    surfaces=surfaces)
+                    surfaces=surfaces, wiring=drawn)
+    study["wiring_note"] = note
     study["regimes"] = regime_map(curves, k_drawn)
     study["window"] = regeneration.window_edges({name: entry["regeneration"] for name, entry in study["corners"].items()},
                                                 sizing.K_MARGIN)
     study["bound"] = bound(kit_name, root, project=project)
     study["k_drawn"] = k_drawn
-    (root / "build" / kit_name / "window.json").write_text(json.dumps(plain(study), indent=2) + "\n")
+    name = "window-extracted.json" if extracted else "window.json"
+    (root / "build" / kit_name / name).write_text(json.dumps(plain(study), indent=2) + "\n")
     return study, curves
 
 
@@ -516,13 +525,20 @@ def plain(value):
 def lines(kit_name, study):
     """The study as the text that goorc window prints."""
     corners = study["corners"]
-    out = [f"Load window of the {kit_name} correlator, from goorc window {kit_name}", "",
+    out = [f"Load window of the {kit_name} correlator, from goorc window {kit_name}; node capacitances of "
+           f"{study.get('wiring_note', 'the schematic')}", "",
            "| Corner | gm_diode (uS) | gm_cross (uS) | g_out (uS) | k | k* rest | k* peak | g_diff (uS) | C (fF) | tau (ns) |",
            "|---" * 10 + "|"]
     for name, entry in corners.items():
         out.append(f"| {name} | {entry['gm_diode'] * 1e6:.0f} | {entry['gm_cross'] * 1e6:.0f} | {entry['g_out'] * 1e6:.1f} | "
                    f"{entry['k']:.4f} | {entry['k_star']:.4f} | {entry['k_star_peak']:.4f} | {entry['g_diff'] * 1e6:.1f} | "
                    f"{entry['capacitance'] * 1e15:.0f} | {entry['tau'] * 1e9:.1f} |")
+    out += ["", "| Corner | junction at out, x (fF) | wiring at out, x (fF) | C at x (fF) | lag at x (ps) | gain at x |",
+            "|---" * 6 + "|"]
+    for name, entry in corners.items():
+        out.append(f"| {name} | {entry['junction']['out'] * 1e15:.1f}, {entry['junction']['x'] * 1e15:.1f} | "
+                   f"{entry['wiring']['out'] * 1e15:.1f}, {entry['wiring']['x'] * 1e15:.1f} | {entry['source_capacitance'] * 1e15:.1f} | "
+                   f"{entry['source_lag'] / (2 * math.pi * CARRIER_HZ) * 1e12:.1f} | {entry['source_gain']:.3f} |")
     out += ["", "| Corner | Q aligned, early, late (fC) | detect held, small-signal (mV) | offset (mV) | sigma I_os (uA) | "
             "quad, diode, cross share | samples | worst residue held, small-signal (mV) |", "|---" * 8 + "|"]
     for name, entry in corners.items():

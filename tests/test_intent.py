@@ -73,6 +73,24 @@ def test_bad_entries_are_refused(tmp_path, key, value, message):
         intent.read(tmp_path / "correlator.toml", "sky130")
 
 
+def test_rows_default_to_one_and_are_read():
+    assert intent.read(CASES / "intent_sky130.toml", "sky130").rows == {"mirror": 1, "input": 1, "load_cross": 1, "load_diode": 1}
+    drawn = intent.read(ROOT / "design" / "sky130" / "correlator.toml", "sky130")
+    assert drawn.rows == {"mirror": 2, "input": 1, "load_cross": 2, "load_diode": 2}
+
+
+@pytest.mark.parametrize("rows, message", [
+    ("[layout.rows]\nquad = 2\n", "unknown row groups in \\[layout\\] rows: quad"),
+    ("[layout.rows]\ninput = 0\n", "layout.rows.input must be a whole number of rows, 1 to 4, not 0"),
+    ("[layout.rows]\ninput = 1.5\n", "layout.rows.input must be a whole number of rows"),
+    ("[layout]\nfold = 2\n", "\\[layout\\] holds only a table of rows"),
+])
+def test_bad_rows_are_refused(tmp_path, rows, message):
+    (tmp_path / "correlator.toml").write_text((CASES / "intent_sky130.toml").read_text() + "\n" + rows)
+    with pytest.raises(DesignError, match=message):
+        intent.read(tmp_path / "correlator.toml", "sky130")
+
+
 @pytest.fixture(scope="module")
 def sized():
     design = intent.read(CASES / "intent_sky130.toml", "sky130")

@@ -35,6 +35,18 @@ def test_netlist_holds_every_device_with_its_size(netlisted):
         assert int(values["nf"]) == group["nf"]
 
 
+def test_netlist_holds_the_junctions_that_the_layout_draws(netlisted):
+    table, text = netlisted
+    lines = {line.split()[0]: dict(word.split("=") for word in line.split()[6:]) for line in text.splitlines() if line.startswith("X")}
+    for device in table["devices"]:
+        for key in ("ad", "as", "pd", "ps"):
+            assert float(lines["X" + device["name"]][key]) == pytest.approx(device[key], rel=1e-5)
+    larger = re.sub(r"(?m)^(XMQ2 .* ad=)(\S+)", lambda match: f"{match[1]}{float(match[2]) * 2:g}", text)
+    assert larger != text
+    with pytest.raises(DesignError, match="XMQ2 has ad = .*, not the .* that the layout draws"):
+        schematic.check(larger, table)
+
+
 def test_netlist_ports_are_in_the_block_order(netlisted):
     table, text = netlisted
     assert re.search(r"(?m)^\.subckt correlator (.*)$", text)[1].split() == table["ports"]
@@ -89,3 +101,6 @@ def test_sg13g2_netlist_is_held_to_its_sizes():
     fingers = re.sub(r"(?m)^(XMR .* ng=)\d+", r"\g<1>7", text)
     with pytest.raises(DesignError, match="XMR has nf = 7"):
         schematic.check(fingers, table)
+    metres = re.sub(r"(?m)^(XMLDP .* as=\S+)p ", r"\g<1>u ", text)
+    with pytest.raises(DesignError, match="XMLDP has as = .*u, not the"):
+        schematic.check(metres, table)
