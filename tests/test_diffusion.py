@@ -50,6 +50,39 @@ def test_sg13g2_columns_by_hand():
     assert found["MR"]["pd"] == pytest.approx(2 * (0.37 + 0.2) + 2 * 0.1)
 
 
+PCELL = """import json, os, sys
+root = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [root, root + "/pycell4klayout-api/source/python/"]
+import pya
+import sg13g2_pycell_lib
+layout = pya.Layout()
+activ, gate = layout.layer(1, 0), layout.layer(5, 0)
+found = []
+for name, w, l, ng in json.loads(os.environ["SHAPES"]):
+    cell = layout.create_cell(name, "SG13_dev", {"w": w * ng * 1e-6, "l": l * 1e-6, "ng": ng})
+    columns = pya.Region(cell.begin_shapes_rec(activ)) - pya.Region(cell.begin_shapes_rec(gate))
+    found.append(sorted([p.bbox().left * layout.dbu, p.area() * layout.dbu ** 2, p.perimeter() * layout.dbu]
+                        for p in columns.each_merged()))
+print("COLUMNS " + json.dumps(found))
+"""
+
+
+def test_sg13g2_columns_against_the_kit_generator(tmp_path):
+    """One KLayout run of the kit's SG13_dev generator, its Activ less GatPoly measured column by column."""
+    shapes = [["nmos", 2.0, 0.5, 3], ["pmos", 9.295, 0.5, 2], ["nmos", 0.2, 0.13, 1]]
+    (tmp_path / "pcell.py").write_text(PCELL)
+    done = subprocess.run(["klayout", "-b", "-r", "pcell.py"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"HOME": str(tmp_path), "SHAPES": json.dumps(shapes)})
+    printed = [line for line in done.stdout.splitlines() if line.startswith("COLUMNS ")]
+    if not printed:
+        raise DesignError(f"KLayout printed no columns:\n{done.stdout[-1000:]}{done.stderr[-1000:]}")
+    diffusion_of = kits.kit("sg13g2").diffusion
+    for (_, w, l, ng), columns in zip(shapes, json.loads(printed[0].removeprefix("COLUMNS "))):
+        assert len(columns) == ng + 1
+        for j, (_, area, perimeter) in enumerate(columns):
+            assert (area, perimeter) == pytest.approx(diffusion.column(diffusion_of, w, l, ng, j in (0, ng)), abs=1e-6)
+
+
 @pytest.mark.parametrize("rows, words", [({"input": 2, "nowhere": 1}, "no row group nowhere"),
                                          ({"input": 6}, "input folds into 1 to 4 rows, not 6")])
 def test_impossible_rows_are_refused(rows, words):
