@@ -265,17 +265,17 @@ def predict(intent, groups, devices):
     diode, cross, switch, quad = found["MLDP"], found["MLXP"], found["MQ2"], found["MQ1"]
     g_out = diode["gds"] + cross["gds"] + 2 * switch["gds"]
     junction = junctions(intent.kit, groups, intent.rows, devices, nodes | {"vdd": vdd, "vss": 0.0})
-    gates = {"out": (diode["cgg"] + diode["cdd"] - 2 * diode["cgd"] + cross["cdd"] + cross["cgd"]
+    own = {"out": (diode["cgg"] + diode["cdd"] - 2 * diode["cgd"] + cross["cdd"] + cross["cgd"]
                      + found["MLXN"]["cgg"] + found["MLXN"]["cgd"] + 2 * switch["cdd"] + found["MR"]["cdd"]),
              "x": found["MIP"]["cdd"] + 2 * (quad["cgg"] - quad["cgd"]) + 2 * (quad["cdd"] - quad["cgd"])}
-    nodes_c = {"out": {"devices": gates["out"], "junction": (junction["out_p"] + junction["out_n"]) / 2},
-               "x": {"devices": gates["x"], "junction": (junction["xp"] + junction["xn"]) / 2}}
-    capacitance = sum(nodes_c["out"].values())
+    parts = {"out": {"devices": own["out"], "junction": (junction["out_p"] + junction["out_n"]) / 2},
+             "x": {"devices": own["x"], "junction": (junction["xp"] + junction["xn"]) / 2}}
+    capacitance = sum(parts["out"].values())
     g_diff = diode["gm"] + g_out - cross["gm"]
     load_figures = {"g_out": g_out, "g_diff": g_diff, "k": cross["gm"] / diode["gm"], "k_star": 1 + g_out / diode["gm"],
                     "c_node": capacitance, "tau": capacitance / g_diff if g_diff > 0 else math.inf}
     return {"corner": corner["name"], "vdd": vdd, "nodes": nodes, "devices": found, "load": load_figures,
-            "capacitance": {name: {**parts, "total": sum(parts.values())} for name, parts in nodes_c.items()},
+            "capacitance": {name: {**node, "total": sum(node.values())} for name, node in parts.items()},
             "junction": junction,
             "supply": found["MT"]["id"] + reference,
             "reset_on": on_conductance(devices, groups["reset"], vdd, out),

@@ -493,7 +493,7 @@ def run(kit_name, root=".", workers=None, project=None, extracted=False):
     extracted to build/KIT/window-extracted.json with the drawn wiring added to the node capacitances."""
     root = Path(root)
     table = sizes.load(root / "build" / kit_name / "sizes.json")
-    drawn, note = wiring_module.drawn(kit_name, root, table) if extracted else (None, "the schematic, without wiring")
+    drawn, note = wiring_module.drawn(kit_name, root, table) if extracted else (None, "none, the schematic's")
     curves, surfaces = sweep_all(kit_name, root, workers, project)
     k_drawn = sizing.drawn_k(sizes.groups_of(table), table["prediction"]["tt"])
     study = analyse(kit_name, root, curves={corner: by_scale[1.0, "rest"] for corner, by_scale in curves.items()}, project=project,
@@ -525,8 +525,8 @@ def plain(value):
 def lines(kit_name, study):
     """The study as the text that goorc window prints."""
     corners = study["corners"]
-    out = [f"Load window of the {kit_name} correlator, from goorc window {kit_name}; node capacitances of "
-           f"{study.get('wiring_note', 'the schematic')}", "",
+    out = [f"Load window of the {kit_name} correlator, from goorc window {kit_name}", "",
+           f"node capacitances with the source and drain junctions that the layout draws; wiring: {study.get('wiring_note', 'none')}", "",
            "| Corner | gm_diode (uS) | gm_cross (uS) | g_out (uS) | k | k* rest | k* peak | g_diff (uS) | C (fF) | tau (ns) |",
            "|---" * 10 + "|"]
     for name, entry in corners.items():

@@ -30,7 +30,7 @@ The design intent is `design/sky130/correlator.toml`. It holds a designer's choi
 
 ## Sizing
 
-`doc/sizing.md` gives the equations, the checks and the predicted operating point at every corner against ngspice's. In brief, at the balanced point at tt the tail carries 792 uA at VDS = 0.230 V, 0.105 V above 2/(gm/ID), so the mirror and not the input common mode sets the current. Each input device has gm = 6.35 mS. The load has k = 1.048 by gm against k* = 1.0728, g_diff = 67.3 uS and a node capacitance of 1445 fF, so tau = 21.5 ns at tt, from 10.5 ns at ss to 36.1 ns at ff. The reset switch has 696 uS with rst high.
+`doc/sizing.md` gives the equations, the checks and the predicted operating point at every corner against ngspice's. In brief, at the balanced point at tt the tail carries 792 uA at VDS = 0.230 V, 0.105 V above 2/(gm/ID), so the mirror and not the input common mode sets the current. Each input device has gm = 6.35 mS. The load has k = 1.048 by gm against k* = 1.0728, g_diff = 67.3 uS and a node capacitance of 1508 fF with the 63 fF of source and drain junction that the layout draws, so tau = 22.4 ns at tt, from 11.0 ns at ss to 37.4 ns at ff. The reset switch has 696 uS with rst high.
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Load window
 
-The load of the correlator, a diode-connected PMOS pair beside a cross-coupled pair, sets how long the outputs hold a charge and how much an offset current moves them. While the template stands near its peak the quad's output conductance falls, so the load regenerates and holds the echo's charge better than it would at rest. This document is the reference for `goorc window KIT`, which works out the load window of the drawn design at every corner of the kit's limits file with a load that follows the template, for `goorc load-map KIT` and `goorc bound KIT`, which bound the detection and rejection rows taken together over the load lengths, and for `goorc codes KIT`, which studies a bias setting chosen per corner.
+The load of the correlator, a diode-connected PMOS pair beside a cross-coupled pair, sets how long the outputs hold a charge and how much an offset current moves them. While the template stands near its peak the quad's output conductance falls, so the load regenerates and holds the echo's charge better than it would at rest. This document is the reference for `goorc window KIT`, which works out the load window of the drawn design at every corner of the kit's limits file with a load that follows the template, or with `--extracted` that of the drawn block with the layout's wiring on its nodes (`doc/sizing.md`), for `goorc load-map KIT` and `goorc bound KIT`, which bound the detection and rejection rows taken together over the load lengths, and for `goorc codes KIT`, which studies a bias setting chosen per corner.
 
 ## Equations
 
@@ -10,7 +10,7 @@ g_diff = gm_diode + g_out - gm_cross, k* = 1 + g_out/gm_diode.
 
 Below k* the balanced state is stable and the outputs leak with tau = C/g_diff, where C is the node capacitance of the differential half circuit (`doc/sizing.md`) plus the 5 fF load. With the template at its peak, one quad device of each pair carries both currents while its partner is off, so it stands as a cascode on the input device and an output sees its conductance divided by its gain, gds gds_in/(gm + gmb + gds + gds_in). That lowers g_out and with it k*.
 
-**Signal charge.** The input pair turns the echo into a differential current gm_in v_rf(t). The current reaches the quad through xp and xn, whose capacitance C_x against the two quad sources 2 gm_q is a pole near the carrier, with gain |H| = 1/sqrt(1 + (w C_x/2 gm_q)^2) and a phase lag atan(w C_x/2 gm_q) at 4 GHz. The pole costs its cosine twice, once in |H|, which equals the cosine of the lag, and once in the correlation of the delayed current with the template. The quad passes the share f(v_lo) = (I_A - I_B)/(I_A + I_B) of it to the outputs, where f is the quad pair's switching curve solved from the tables at each differential template voltage with its common source free. The charge of an echo shifted by d is Q(d) = integral of gm_in |H| v_rf(t - d - lag) f(v_lo(t)) dt. The aligned echo and the echoes 2 ns early and late each have their own centroid, and the output decays from Q/C at that centroid to the sampling instant at 25 ns.
+**Signal charge.** The input pair turns the echo into a differential current gm_in v_rf(t). The current reaches the quad through xp and xn, whose capacitance C_x, the devices' with the source and drain junctions that the layout draws on them (`doc/sizing.md`), against the two quad sources 2 gm_q is a pole near the carrier, with gain |H| = 1/sqrt(1 + (w C_x/2 gm_q)^2) and a phase lag atan(w C_x/2 gm_q) at 4 GHz. The pole costs its cosine twice, once in |H|, which equals the cosine of the lag, and once in the correlation of the delayed current with the template. The quad passes the share f(v_lo) = (I_A - I_B)/(I_A + I_B) of it to the outputs, where f is the quad pair's switching curve solved from the tables at each differential template voltage with its common source free. The charge of an echo shifted by d is Q(d) = integral of gm_in |H| v_rf(t - d - lag) f(v_lo(t)) dt. The aligned echo and the echoes 2 ns early and late each have their own centroid, and the output decays from Q/C at that centroid to the sampling instant at 25 ns.
 
 **Held output at rest.** The cross pair's negative conductance saturates above a few tens of mV, so the output is held by the load's large-signal differential current i(V), not by g_diff alone. `goorc window` sweeps a floating source between the outputs of the schematic at every corner, with both inputs at their common modes and the template at rest, and takes i(V) as twice the source current, so that its slope at zero is g_diff. The held output then follows C dV/dt = -i(V) from Q/C at the charge centroid. The offset row takes the smaller of the early and late outputs.
 
@@ -105,6 +105,24 @@ The figures below come from the `make test` of this machine at commit 680386f an
 | upper design, detect at tt and ss (mV) | | 29.7, 29.7 and 13.0, 12.8 |
 
 Every figure lies within its tolerance but the SKY130 offset at tt with the load following the template, 16.5% over the simulated one against 15%. That case stays in the tests and is listed in `signoff/pending`. The held-level load of the review's model gave ln G of 0.187 at SKY130's ss against the schematic's 0.089, and put the lower edge at ss about 0.03 too low on both kits. The carrier-averaged load replaced it for those two reasons.
+
+The schematic and the equations now carry the source and drain junctions that the layout draws. The figures below come from the same tests in `make pytest` on this machine at commit f3da2f2, on cores 5 and 6, and the simulated SG13G2 figures of the drawn design from `signoff sim signoff/sg13g2.toml detect --schematic` and `reject --samples 30` at the same commit.
+
+| Figure | SKY130 predicted, simulated | SG13G2 predicted, simulated |
+|---|---|---|
+| G at tt | 1.134, 1.134 | 1.364, 1.386 |
+| G at ss | 1.038, 1.040 | 1.306, 1.326 |
+| echo's lag at tt (ps) | 27.1, 29.5 | 22.6, 22.4 |
+| detect at tt, load following (mV) | 47.4, 43.1 | 26.5, 24.5 |
+| offset at tt, load following (mV) | 16.2, 13.9 | 8.7, 7.2 |
+| detect at ss, load following (mV) | 22.8, 22.0 | 11.8, 10.8 |
+| offset at ss, load following (mV) | 6.7, 6.4 | 3.4, 2.9 |
+| worst residue of 30 at tt (mV) | 225, 182 | 115, 123 |
+| growth at ss, 0.01 below and above k* swinging | 0.996, 1.026 | 0.990, 1.016 |
+| upper design, detect at tt and ss (mV) | | 32.1, 30.1 and 14.1, 13.0 |
+| upper design, offset at tt and ss (mV) | | 10.4, 8.7 and 4.2, 3.6 |
+
+The junctions add 32 fF to xp and xn on SKY130, which moves the echo's lag on the schematic from 25.3 to 29.5 ps and the source-node model's from 23.8 to 27.1 ps, 8% short of it against the 12% that the test allows. The schematic's aligned detection at tt falls from 51.0 to 43.1 mV. On SG13G2 the tables held the junctions of single fingers before, more than the drawn ones, so the equations' output capacitance falls and their lag moves from 24.7 to 22.6 ps, now within 1% of the schematic's. The offsets of the SKY130 design at tt, of the SG13G2 upper design at tt and ss and of the SG13G2 design at tt and ss lie 16%, 19%, 16%, 20% and 17% over the simulated ones against 15%, while the aligned detections lie within 10%. Those five cases stay in the tests, the last two in `tests/test_after_signoff.py`, and are listed in `signoff/pending`. The same seed gives other mismatch samples once the SG13G2 models are given the junction geometry, whose capacitance cannot move a residue read 88 ns after the pulse, so the worst of 30 at tt moves from 132.7 mV (sample 2) to 122.7 mV (sample 15). The tables above this one were not run again with the junctions.
 
 The study makes, per kit and corner, one ngspice run of 28 DC sweeps over k, one of 18 DC sweeps over the template levels and one of 18 transients of 3 ns for the averaged load. The tests add, per kit, two transients for G at each of tt and ss, two for the lag, two at the lower edge, one SKY130 detect run at ss, and for the SG13G2 upper design one sizing with its sweeps, one study and two detect runs.
 

@@ -15,6 +15,9 @@ The intent holds a designer's choices. Finger counts are given where the layout 
 | load diode pair | gm/ID, length, fingers | 14 /V, 0.5 um, 18 |
 | load cross pair | k, the cross pair's gm over the diode pair's at the balanced point, and fingers; the length is the diode pair's | 1.048, 18 |
 | reset switch | on-conductance with rst high, length, fingers | 700 uS, 0.15 um, 1 |
+| layout rows | rows of the mirror, the input pair, the cross pair and the diode pair | 2, 1, 2, 2 |
+
+The layout rows are those into which the SKY130 layout generator folds these sizes. They set which source and drain columns the fingers share, and with them the junction capacitance of each node (Source and drain junctions below).
 
 The reset switch has one finger because the SKY130 models scale the corner threshold shift by a device's total width while the tables hold one finger. Two fingers of 0.9 um read 13% more on-conductance at fs than the table gives for one such finger.
 
@@ -40,11 +43,74 @@ g_diff = gm_diode + g_out - gm_cross = 2713 + 197.5 - 2844 = 67.3 uS.
 
 In the differential half circuit, a capacitance between the outputs counts twice, so the node capacitance is
 
-C = (Cgg + Cdd - 2 Cgd)(MLDP) + (Cdd + Cgd)(MLXP) + (Cgg + Cgd)(MLXN) + 2 Cdd(MQ) + Cdd(MR) = 654.6 + 75.1 + 684.0 + 30.4 + 0.8 = 1445 fF,
+C = (Cgg + Cdd - 2 Cgd)(MLDP) + (Cdd + Cgd)(MLXP) + (Cgg + Cgd)(MLXN) + 2 Cdd(MQ) + Cdd(MR) + C_j(out) = 654.6 + 75.1 + 684.0 + 30.4 + 0.8 + 63.1 = 1508 fF,
 
-and tau = C/g_diff = 21.5 ns.
+where C_j(out) = 63.1 fF is the mean of the source and drain junctions that the layout draws on out_p and out_n (below). tau = C/g_diff = 22.4 ns.
+
+xp and xn carry the input device's drain, the gate and source of two quad devices and the junctions on them,
+
+C_x = Cdd(MIP) + 2 (Cgg - Cgd)(MQ) + 2 (Cdd - Cgd)(MQ) + C_j(x) = 172.4 + 32.2 = 204.6 fF,
+
+whose pole against the two quad sources, 2 gm(MQ) = 6.35 mS, lags the echo's current by atan(2 pi 4 GHz C_x / 2 gm) = 39.0 degrees, 27.1 ps at the carrier (`doc/load-window.md`).
 
 **Reset switch.** With rst at the supply and both outputs at their common mode, the switch has VGS = VDD - V(out) and VSB = V(out) at zero VDS. At the drawn operating point, 0.747 V, the table's channel conductance of a 1.905 um finger is 365.5 uS/um, so it conducts 696 uS against the 700 uS asked, which the sizing met at its own solution of the nodes before rounding.
+
+## Source and drain junctions
+
+The gm/ID tables hold each device without junction area or perimeter beyond its gate edges, so the junctions of the drawn fingers are added to each node apart. They depend on the finger plan, because the layout shares every source or drain column between the fingers on either side of it. `goorc/diffusion.py` repeats the SKY130 layout generator's plans.
+
+| Row group | Plan |
+|---|---|
+| input pair, cross pair, diode pair | the two devices alternate in pairs of fingers, drains at both ends of each row, the second device outermost in odd rows, a dummy at each end |
+| quad | one row, each source column between the two devices that share it, the sources of xp and xn in the order ABBA, a dummy at each end |
+| mirror | the tail with the bias diode where both have the same finger, the diode's pairs spread through the tail's, the odd fingers closing the last row, a dummy at each end of each row |
+| reset switch | one row, no dummies |
+
+A new diffusion starts wherever a finger's left net differs from its neighbour's right net, as beside each dummy of the pairs and the quad. Each column takes the width that the kit's generator draws and is shared equally by the fingers on either side, a dummy keeping its share. The sums per device go into `build/KIT/sizes.json` as ad and as in um2 and pd and ps in um, gate edges included as the kits' models count them. The schematic writes them on every instance, with the symbol's own netlist format and these four parameters added, since the SG13G2 symbols netlist no junction geometry and the SKY130 symbols' LVS format none. `goorc schematic` refuses a netlist whose figures differ from the sizes file.
+
+| Kit | Generator | End column | Column between gates | Drawn finger width |
+|---|---|---|---|---|
+| SKY130 | the kit's Magic generator, `magic::gencell_makecell` | 0.29 um | 0.29 um, and for gates under 0.185 um in a diffusion of several fingers, placed at the pitch of 0.19 um gates, 0.31 um at the ends and 0.33 um between | on the 0.01 um grid, halves rounded up, so that 9.505 um is drawn 9.51 um |
+| SG13G2 | the kit's SG13_dev KLayout generator, with no layout drawn yet | 0.34 um | 0.38 um, and under 0.30 um, 0.37 um at the ends and 0.44 um between, with the 0.30 um contact pad standing out of the finger | as sized |
+
+The design intent names the rows of each folded group in its `[layout.rows]` table, one where none is given. The SKY130 layout generator chooses them itself, as the fold of least area, so a test holds the intent's rows to the drawn layout. SG13G2 has no layout yet, and its intent takes the SKY130 plan and rows with the SG13_dev columns.
+
+`tests/test_diffusion.py` holds the rule to the layout in four ways. A flat Magic extraction of the built SKY130 layout, summed per device, gives the rule's figures for all 13 devices within 0.001 um2 and um. A committed fixture holds the same figures of the layout at commit b624da1, for a unit test without the build. The kit's SG13_dev generator, run in KLayout, draws columns of the rule's area and perimeter for three shapes, the narrow finger among them. The devices section of `build/sky130/wiring.json` must give the same figures once the layout generator writes that file. The extraction must be flat, because in a hierarchical extraction Magic gives a pfet that only the parent's well forms its node's whole diffusion area on top of the fingers' own shares, 42 um2 too much on each output.
+
+`goorc tables` sweeps, at every corner and for each polarity, the drain junction of an off 10 um device against reverse bias, from 0 V to the top of the tables in 50 mV steps. It runs the device without junction geometry, with 100 um2 of drain area and with 100 um of drain perimeter beyond the gate edge, and writes the differences per um2 and per um to `build/tables/KIT/junction.json`. The gm/ID tables are swept with no junction geometry on both kits. The SG13G2 devices take a source area of 1e-30 m2 there, because its models draw end columns of their own where as is zero. The ten junction runs add 45 to 51 s of ngspice time to the SKY130 tables, about 25 s of wall time on 2 workers, and 1 s to the SG13G2 tables. `make tables` took 176 s and 198 s for SKY130 in two builds on cores 5 and 6 of this machine, against the 156 s of the tables before, and 102 s for SG13G2 against 97 s.
+
+Each node then adds the junctions on it at their reverse bias, the area times the table's area figure and the perimeter beyond the gate edges times its perimeter figure. At the SKY130 typical corner MLDP's drain holds 40.83 um2 and 34.05 um beyond its 18 gate edges, at 1.053 V of reverse bias, where the pfet's junction gives 0.531 fF/um2 and 0.0763 fF/um, so it adds 24.3 fF to out_p. The half circuit takes the mean of the two nets of each node. `tests/test_junction.py` holds the table's figures to an ngspice operating point of MQ2, MLDP and MIP with and without their drawn junctions at tt on both kits, within 3%.
+
+| Net at tt | SKY130 junction (fF) | SG13G2 junction (fF) |
+|---|---|---|
+| out_p | 61.4 | 72.1 |
+| out_n | 64.8 | 69.8 |
+| xp | 34.1 | 22.9 |
+| xn | 30.3 | 20.7 |
+| tail | 101.3 | 81.4 |
+
+The nets of a pair differ because the quad's and the input pair's single rows end on drains of MQ1 and MIP. The figures are those of `goorc size` at commit f3da2f2.
+
+## Wiring
+
+The prediction of the extracted block adds the wiring that the layout draws. The layout generator writes `build/KIT/wiring.json` with each net's area and perimeter per layer, the facing length and spacing of each pair of nets that run side by side, and each device's junction geometry.
+
+| Key | Contents |
+|---|---|
+| nets | {NET: {LAYER: {"area": um2, "perimeter": um}}}, LAYER among li, m1, m2 and m3 |
+| couplings | [{"nets": [A, B], "layer": LAYER, "length": um, "spacing": um}] |
+| devices | {NAME: {"ad": um2, "as": um2, "pd": um, "ps": um}} |
+
+`goorc window KIT --extracted` adds to each net its area and fringe capacitance to the substrate, and to each pair of nets the sidewall coupling c L/(s + offset) of the layer, where L is the facing length and s the spacing. In the half circuit a coupling between out_p and out_n, or between xp and xn, counts twice, since the two nets swing apart, and any other coupling counts once. The SKY130 values are the nominal ones of the Magic technology file of the kit, section extract, each layer to the wells and its sidewall rule.
+
+| Layer | Area (aF/um2) | Fringe (aF/um) | Sidewall c (aF) | Offset (um) |
+|---|---|---|---|---|
+| li | 36.99 | 40.70 | 25.5 | 0.14 |
+| m1 | 25.78 | 40.57 | 44 | 0.25 |
+| m2 | 17.5 | 37.76 | 50 | 0.3 |
+| m3 | 12.37 | 40.99 | 74 | 0.40 |
+
+A wire over another metal couples to it more strongly than to the substrate, metal 2 over metal 1 at 133.9 aF/um2, and the file holds no overlaps, so this term is low where the layout stacks its wiring. On SKY130 a missing or garbled `wiring.json`, or one whose devices differ from the sizes file, fails the prediction, which then says why. The SKY130 layout generator does not write the file yet, so the extracted block is not predicted yet. SG13G2 has no layout, so its wiring term is zero, and `goorc window sg13g2 --extracted` says so. `tests/test_wiring.py` works out an area and a coupling term by hand from the fixture `tests/cases/wiring_sky130.json` and holds a missing and a garbled file to their refusals.
 
 ## Checks
 
@@ -63,13 +129,13 @@ The supply margin is wider than the 3% within which the prediction test holds th
 
 | Corner | supply (uA) | tail VDS - VDSAT (V) | input VDS - VDSAT (V) | quad VDS - VDSAT (V) | quad fT (GHz) | full switching (mV) | k* | g_diff (uS) | tau (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 816.8 | 0.105 | 0.019 | 0.250 | 7.59 | 232 | 1.0728 | 67.3 | 21.5 |
-| ss | 822.7 | 0.094 | 0.011 | 0.125 | 6.74 | 268 | 1.1044 | 134.2 | 10.5 |
-| ff | 804.6 | 0.112 | 0.041 | 0.369 | 8.58 | 195 | 1.0603 | 41.9 | 36.1 |
-| sf | 830.3 | 0.137 | 0.012 | 0.173 | 7.63 | 233 | 1.0854 | 101.4 | 14.3 |
-| fs | 802.3 | 0.073 | 0.025 | 0.327 | 7.52 | 231 | 1.0652 | 47.4 | 30.4 |
+| tt | 816.8 | 0.105 | 0.019 | 0.250 | 7.59 | 232 | 1.0728 | 67.3 | 22.4 |
+| ss | 822.7 | 0.094 | 0.011 | 0.125 | 6.74 | 268 | 1.1044 | 134.2 | 11.0 |
+| ff | 804.6 | 0.112 | 0.041 | 0.369 | 8.58 | 195 | 1.0603 | 41.9 | 37.4 |
+| sf | 830.3 | 0.137 | 0.012 | 0.173 | 7.63 | 233 | 1.0854 | 101.4 | 14.9 |
+| fs | 802.3 | 0.073 | 0.025 | 0.327 | 7.52 | 231 | 1.0652 | 47.4 | 31.6 |
 
-The load's switching ratio moves with the corner because the quad's output conductance does. At ss the outputs sit 0.1 V lower, the quad has less VDS, and g_diff doubles, which halves tau.
+The taus are those of `goorc size sky130` at commit f3da2f2, with the junctions. The load's switching ratio moves with the corner because the quad's output conductance does. At ss the outputs sit 0.1 V lower, the quad has less VDS, and g_diff doubles, which halves tau.
 
 The predicted k* can lie further from the simulated one than the k margin, so once the equation checks pass, `goorc size` repeats the k check against a swept k* before it writes the sizes file. It netlists the rounded sizes in `build/KIT/latching/` and runs the floating-source DC sweep of `doc/load-window.md` at every corner of the limits file, one ngspice process per corner side by side, with both inputs at their common modes and the template at rest. Each sweep takes the cross pair at 0.98, 1 and 1.02 times its drawn width. g_diff at zero output falls linearly with the cross width, so the width at which it reaches zero gives the swept k* as that scale times the corner's drawn k. The scale is read between the two widths around the zero, or on the line through the nearest two where the zero lies outside them. A g_diff that does not fall with the width, or a sweep file that is missing or garbled, fails the sizing. A load of 0.2 um at 12 /V with k = 1.125 (`tests/cases/latching_sky130_short_load.toml`) passes the predicted check, and `tests/test_latching.py` holds that this check refuses it at every corner and finds it latched at rest at tt, ff and fs. That test makes 20 ngspice runs, five for each of the four designs it sizes.
 
@@ -87,6 +153,6 @@ Each cell below gives the predicted figure, then the simulated one, from the tes
 | sf | 0.262, 0.261 | 0.399, 0.399 | 0.697, 0.699 | 830.3, 817.0 | 1058, 1050 | +1.7% (MLXN) | +1.3% (MLXN) |
 | fs | 0.197, 0.198 | 0.347, 0.347 | 0.797, 0.795 | 802.3, 815.9 | 353, 361 | -1.7% (MLXP) | -1.8% (MQ4) |
 
-At tt the prediction gives k* = 1.0728, g_diff = 67.3 uS and C = 1445 fF, against 1.0721 from `goorc op`, 64.9 uS and 1452 fF from its AC admittance.
+At tt the prediction gives k* = 1.0728, g_diff = 67.3 uS and C = 1508 fF, against 1.0721 from `goorc op`, 64.9 uS and 1516 fF from its AC admittance, in `make pytest` at commit f3da2f2. Both carry the drawn junctions, which add 63 fF. SG13G2 gives C = 1770 fF against 1673 fF, 5.8% high. Its tables held the junctions of single fingers before, which gave 1823 fF against 1667 fF.
 
 The planted fault `wrong_length` makes the lookup read the curves at the next longer table length, and the prediction test then fails at every corner.

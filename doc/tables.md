@@ -27,6 +27,8 @@ VGS and VDS run to the highest supply of the kit's corners, rounded up to 50 mV.
 
 Both models report the intrinsic capacitances apart from the overlap and junction parts, so each capacitance of the table is the sum in the last two columns. Without the overlap, the SKY130 cgg of a 2/0.15 um nfet reads 1.55 fF against 2.51 fF in an AC run. Each table also holds gds0, the channel conductance at zero VDS over the same lengths, widths, VSB and VGS, which gives the on-conductance of a switch.
 
+The devices are swept without source or drain junction geometry, so capbd and cjd hold only the junction along the gate edge. The SG13G2 devices take a source area of 1e-30 m2 for it, because the kit's models draw end columns of their own where as is zero. The junctions that the layout draws come from a separate table, `build/tables/KIT/junction.json`: for each corner and polarity, the drain junction capacitance per um2 of area and per um of perimeter beyond the gate edge, against reverse bias in 50 mV steps. `doc/sizing.md` gives its runs and its use.
+
 The SKY130 models scale their corner threshold shift by a device's total width, while the tables sweep one finger. A device of several narrow fingers therefore departs from the table at corners other than tt. Two fingers of 0.9 um conduct 13% more than one table finger of 0.9 um at fs, while fingers of several um differ by under 1%.
 
 ## Runs
