@@ -32,7 +32,7 @@ sizes: $(BUILD)/sizes.json
 schematic: $(BUILD)/correlator.spice
 
 # SG13G2 has no layout generator yet, so its build stops at the schematic
-LAYOUT_sky130 = $(BUILD)/correlator.gds $(BUILD)/correlator.lef
+LAYOUT_sky130 = $(BUILD)/correlator.gds $(BUILD)/correlator.lef $(BUILD)/wiring.json
 
 layout: $(LAYOUT_$(KIT))
 
@@ -55,6 +55,10 @@ build/%/correlator.spice build/%/correlator.sch build/%/correlator.sym: build/%/
 
 $(BUILD)/correlator.gds: $(BUILD)/sizes.json design/$(KIT)/layout.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) design/$(KIT)/layout.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
+	test -s $@
+
+# the layout generator writes the wiring report beside the GDS
+$(BUILD)/wiring.json: $(BUILD)/correlator.gds
 	test -s $@
 
 $(BUILD)/correlator.lef: $(BUILD)/correlator.gds design/$(KIT)/lef.tcl

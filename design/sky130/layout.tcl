@@ -2,6 +2,7 @@ package require json
 
 set sizes_file build/sky130/sizes.json
 set gds_file build/sky130/correlator.gds
+set wiring_file build/sky130/wiring.json
 
 # placement table
 array set place {
@@ -18,21 +19,53 @@ array set place {
     rail_reach      0.17
     route_margin    0.20
     channel_width   0.40
-    channel_pitch   0.70
+    channel_gap     0.30
+    wide_gap        0.80
+    via_pitch       0.60
     tap_half        0.205
     row_gap         0.30
     well_gap        0.40
     well_enclosure  0.18
     pin_stub        1.00
+    head_size       0.33
+    head_gap        0.21
+    poly_overlap    0.08
+    cover_margin    0.30
+    side_halo       8.00
     max_rows        4
     edge_margin     0.50
 }
 
-# vertical channels, left to right
-set channels {vss ibias rf_p lo_p xp out_p tail out_n xn lo_n rf_n rst vdd}
+# vertical channels, left to right; nets that share a channel never overlap in height
+set channels {vss rf_p lo_p xp out_p {tail vdd} out_n xn lo_n rf_n {ibias rst}}
 
-# track order inside an array, lowest first
-set track_order {xp out_p out_n xn tail ibias vdd vss}
+# the supply's channel is wide, so that the load rows see one supply
+array set wide_channels {vdd 2.00}
+
+# tracks inside each array, from its top and from its bottom edge inward, where
+# a dash leaves a track empty
+array set track_plan {
+    mirror      {top {tail} bottom {vss ibias}}
+    input       {top {xp - xn} bottom {tail vss}}
+    quad        {top {out_p - out_n} bottom {xp - xn vss}}
+    reset       {top {} bottom {out_p - out_n}}
+    load_cross  {top {} bottom {out_p vdd out_n}}
+    load_diode  {top {} bottom {out_p vdd out_n}}
+}
+
+# gate rails, nearest first
+set rail_order {out_p out_n ibias vss}
+
+# nets whose contact columns carry metal 1 only out to their tracks, so that
+# the long columns couple to their neighbours through local interconnect
+# alone; never a source, where the local interconnect would degenerate
+array set short_columns {
+    input   {xp xn}
+    quad    {xp xn}
+}
+
+# groups whose fingers get a gate contact at both ends
+set both_ends {input quad}
 
 # nets routed as matched pairs, with equal spans in every array
 set matched_pairs {{out_p out_n} {xp xn} {rf_p rf_n} {lo_p lo_n}}
@@ -49,23 +82,62 @@ proc um {value} {
     return [format %.3fum [on_grid $value]]
 }
 
-proc paint_box {layer x0 y0 x1 y1} {
+# a box given a net is kept for the wiring report
+proc paint_box {layer x0 y0 x1 y1 {net {}}} {
+    global wiring
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
+    if {$net ne ""} {
+        lappend wiring [list $layer $net [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]]
+    }
 }
 
-proc paint_centered {layer x y width height} {
+proc paint_centered {layer x y width height {net {}}} {
     paint_box $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}] $net
+}
+
+proc channel_width {net} {
+    global wide_channels place
+    if {[info exists wide_channels($net)]} {
+        return $wide_channels($net)
+    }
+    return $place(channel_width)
 }
 
 proc channel_x {net} {
     global channels place
-    set index [lsearch -exact $channels $net]
-    if {$index < 0} {
+    set x 0.0
+    set found {}
+    set previous 0.0
+    foreach slot $channels {
+        set width [tcl::mathfunc::max {*}[lmap n $slot {channel_width $n}]]
+        if {$x > 0.0} {
+            set wide [expr {max($width, $previous) > $place(channel_width)}]
+            set x [expr {$x + ($wide ? $place(wide_gap) : $place(channel_gap))}]
+        }
+        if {$net in $slot} {
+            set found [expr {$x + $width / 2}]
+        }
+        set x [expr {$x + $width}]
+        set previous $width
+    }
+    if {$found eq ""} {
         error "net $net has no channel"
     }
-    return [expr {($index - ([llength $channels] - 1) / 2.0) * $place(channel_pitch)}]
+    return [expr {$found - $x / 2}]
+}
+
+# via positions across a channel, one for a narrow one
+proc channel_vias {net} {
+    global place
+    set x [channel_x $net]
+    set count [expr {max(1, int(([channel_width $net] - $place(channel_width)) / $place(via_pitch)) + 1)}]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [expr {$x + ($i - ($count - 1) / 2.0) * $place(via_pitch)}]
+    }
+    return $result
 }
 
 # vias
@@ -79,17 +151,17 @@ proc draw_via1 {x y} {
 }
 
 # m1 below, m3 channel above
-proc draw_stack {x y} {
+proc draw_stack {x y net} {
     draw_via1 $x $y
-    paint_centered m2 $x $y 0.38 0.28
+    paint_centered m2 $x $y 0.38 0.28 $net
     paint_centered via2 $x $y 0.28 0.28
-    paint_centered m3 $x $y 0.40 0.34
+    paint_centered m3 $x $y 0.40 0.34 $net
 }
 
 # m2 track below, m3 channel above
-proc draw_via2 {x y} {
+proc draw_via2 {x y net} {
     paint_centered via2 $x $y 0.28 0.28
-    paint_centered m3 $x $y 0.40 0.34
+    paint_centered m3 $x $y 0.40 0.34 $net
 }
 
 # sizes
@@ -122,14 +194,15 @@ proc finger_count {name} {
 
 # device segments
 
-proc segment_cell {model w l nf} {
+proc segment_cell {model w l nf {drain_cover 100} {source_cover 100}} {
     global segment_cache
-    set key [list $model $w $l $nf]
+    set key [list $model $w $l $nf $drain_cover $source_cover]
     if {[info exists segment_cache($key)]} {
         return $segment_cache($key)
     }
     set cell [magic::gencell_makecell sky130::$model \
-        w $w l $l nf $nf guard 0 viagate 0 topc 1 botc 0]
+        w $w l $l nf $nf guard 0 viagate 0 topc 1 botc 0 \
+        viadrn $drain_cover viasrc $source_cover]
     set segment_cache($key) [measure_segment $cell $model $nf]
     return $segment_cache($key)
 }
@@ -145,6 +218,40 @@ proc layer_bbox {layer} {
     select clear
     units default
     return $bbox
+}
+
+# the box of one layer's paint inside an area, relative to a point, or an
+# empty list
+proc paint_within {layer x0 y0 x1 y1 x y} {
+    units microns
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    select clear
+    select area $layer
+    set bbox [select bbox]
+    select clear
+    units default
+    if {[llength $bbox] != 4} {
+        return {}
+    }
+    lassign $bbox left bottom right top
+    if {$right <= $left || $top <= $bottom} {
+        return {}
+    }
+    return [list [expr {$left - $x}] [expr {$bottom - $y}] [expr {$right - $x}] [expr {$top - $y}]]
+}
+
+# a strip along a column or a pad around a contact, found by a thin probe in
+# each direction
+proc strip_at {layer x y height width} {
+    set vertical [paint_within $layer [expr {$x - 0.01}] [expr {$y - $height}] \
+        [expr {$x + 0.01}] [expr {$y + $height}] $x $y]
+    if {$vertical eq ""} {
+        return {}
+    }
+    set middle [expr {$y + ([lindex $vertical 1] + [lindex $vertical 3]) / 2.0}]
+    set horizontal [paint_within $layer [expr {$x - $width}] [expr {$middle - 0.01}] \
+        [expr {$x + $width}] [expr {$middle + 0.01}] $x $y]
+    return [list [lindex $horizontal 0] [lindex $vertical 1] [lindex $horizontal 2] [lindex $vertical 3]]
 }
 
 proc has_layer_at {layer x y} {
@@ -193,13 +300,56 @@ proc measure_segment {cell model nf} {
             lappend sides bottom
         }
     }
+    if {"top" in $sides} {
+        set reach [expr {$top_contact - $diff_top}]
+    } else {
+        set reach [expr {$diff_bottom - $bottom_contact}]
+    }
+
+    # the generator's wiring, for the wiring report; a contact counts as
+    # the layers it joins
+    set types {li li,ndiffc,pdiffc,polycont,mcon m1 m1,mcon,via1}
+    set strips {}
+    foreach j {0 1} {
+        set x [lindex $columns $j]
+        foreach {layer paint} $types {
+            set box [strip_at $paint $x $middle [expr {$diff_top - $middle + 0.5}] 0.2]
+            dict set strips $j $layer $box
+        }
+    }
+    set paint [dict get $types li]
+    set k [lsearch -exact $sides top]
+    if {$k >= 0} {
+        set pad [strip_at $paint [lindex $gates $k] $top_contact 0.2 0.3]
+    } else {
+        set k [lsearch -exact $sides bottom]
+        set pad [strip_at $paint [lindex $gates $k] $bottom_contact 0.2 0.3]
+        lassign $pad a b c d
+        set pad [list $a [expr {-$d}] $c [expr {-$b}]]
+    }
     load $parent
     return [dict create cell $cell columns $columns gates $gates sides $sides \
-        middle $middle half_width [expr {$diff_top - $middle}] \
-        diff_left $diff_left diff_right $diff_right \
+        middle $middle half_width [expr {$diff_top - $middle}] reach $reach \
+        diff_left $diff_left diff_right $diff_right strips $strips pad $pad \
         poly_bottom [expr {$poly_bottom - $middle}] poly_top [expr {$poly_top - $middle}] \
         top_contact [expr {$top_contact - $middle}] \
         bottom_contact [expr {$bottom_contact - $middle}]]
+}
+
+# a box of a net's wiring, moved by dx and dy
+proc shifted {layer net box dx dy} {
+    lassign $box x0 y0 x1 y1
+    return [list $layer $net [on_grid [expr {$x0 + $dx}]] [on_grid [expr {$y0 + $dy}]] \
+        [on_grid [expr {$x1 + $dx}]] [on_grid [expr {$y1 + $dy}]]]
+}
+
+# a box above its contact, turned over for a contact below
+proc mirrored {box sign} {
+    lassign $box x0 y0 x1 y1
+    if {$sign > 0} {
+        return $box
+    }
+    return [list $x0 [expr {-$y1}] $x1 [expr {-$y0}]]
 }
 
 # finger plans
@@ -331,12 +481,25 @@ proc same_size {first second} {
     return 1
 }
 
+proc swap_pairs {nets} {
+    global matched_pairs
+    foreach pair $matched_pairs {
+        set i [lsearch -exact $nets [lindex $pair 0]]
+        set j [lsearch -exact $nets [lindex $pair 1]]
+        if {$i >= 0 && $j >= 0} {
+            lset nets $i [lindex $pair 1]
+            lset nets $j [lindex $pair 0]
+        }
+    }
+    return $nets
+}
+
 # flip swaps each matched pair, so that alternate rows give the first and
-# the second net of a pair the lower track and the nearer rail
+# the second net of a pair the nearer rail
 proc ordered {nets flip} {
-    global track_order matched_pairs
+    global rail_order
     set result {}
-    foreach net $track_order {
+    foreach net $rail_order {
         if {$net in $nets} {
             lappend result $net
         }
@@ -347,16 +510,48 @@ proc ordered {nets flip} {
         }
     }
     if {$flip} {
-        foreach pair $matched_pairs {
-            set i [lsearch -exact $result [lindex $pair 0]]
-            set j [lsearch -exact $result [lindex $pair 1]]
-            if {$i >= 0 && $j >= 0} {
-                lset result $i [lindex $pair 1]
-                lset result $j [lindex $pair 0]
+        set result [swap_pairs $result]
+    }
+    return $result
+}
+
+# track heights from the array's middle, with the plan's matched pairs
+# swapped in flipped rows
+proc place_tracks {name nets half flip} {
+    global track_plan place
+    set plan $track_plan($name)
+    set tracks {}
+    foreach side {top bottom} {
+        set order [dict get $plan $side]
+        if {$flip} {
+            set order [swap_pairs $order]
+        }
+        set y [expr {$side eq "top" ? $half - $place(track_start) : -$half + $place(track_start)}]
+        set step [expr {$side eq "top" ? -$place(track_pitch) : $place(track_pitch)}]
+        foreach net $order {
+            if {$net in $nets} {
+                dict set tracks $net $y
+            }
+            if {$net in $nets || $net eq "-"} {
+                set y [expr {$y + $step}]
             }
         }
     }
-    return $result
+    foreach net $nets {
+        if {![dict exists $tracks $net]} {
+            error "the track plan of $name has no track for $net"
+        }
+    }
+    return $tracks
+}
+
+# the outputs' rails keep an empty rail between them
+proc rail_gap {previous net} {
+    global place
+    if {[lsort [list $previous $net]] eq {out_n out_p}} {
+        return $place(rail_pitch)
+    }
+    return 0.0
 }
 
 proc add_span {spans_name net x} {
@@ -388,8 +583,35 @@ proc match_spans {spans} {
     return $spans
 }
 
+# the generator's via coverage for one kind of column, from the edge that
+# holds the tracks of its nets, in percent of the finger width
+proc column_cover {name nets w} {
+    global short_columns track_plan place
+    if {![info exists short_columns($name)]} {
+        return 100
+    }
+    foreach net $nets {
+        if {$net ni $short_columns($name)} {
+            return 100
+        }
+    }
+    foreach side {top bottom} {
+        set order [dict get $track_plan($name) $side]
+        if {[lsearch -exact $order [lindex $nets 0]] >= 0} {
+            set depth [expr {$place(track_start) + [llength $order] * $place(track_pitch) + $place(cover_margin)}]
+            set percent [expr {int(ceil(100.0 * $depth / $w))}]
+            # the sign anchors the metal at the top or the bottom end
+            if {$side eq "top"} {
+                return -$percent
+            }
+            return +$percent
+        }
+    }
+    return 100
+}
+
 proc plan_array {name fingers model w l flip} {
-    global place
+    global place both_ends
 
     # diffusion breaks
     set segments {}
@@ -407,50 +629,114 @@ proc plan_array {name fingers model w l flip} {
     set placed {}
     set columns {}
     set gates {}
+    set heads {}
+    set wiring {}
+    set junctions {}
     set edge 0.0
     set top_pad {}
     set bottom_pad {}
     set poly_top 0.0
     set poly_bottom 0.0
     foreach segment $segments {
-        set shape [segment_cell $model $w $l [llength $segment]]
-        if {"top" in [dict get $shape sides]} {
-            set top_pad [dict get $shape top_contact]
+        set nets [list [lindex $segment 0 2]]
+        foreach f $segment {
+            lappend nets [lindex $f 3]
         }
-        if {"bottom" in [dict get $shape sides]} {
-            set bottom_pad [dict get $shape bottom_contact]
+        # the generator puts a drain in the first column and alternates
+        set drain_nets {}
+        set source_nets {}
+        foreach net $nets {
+            if {[llength $drain_nets] == [llength $source_nets]} {
+                lappend drain_nets $net
+            } else {
+                lappend source_nets $net
+            }
         }
+        set drain_nets [lsort -unique $drain_nets]
+        set source_nets [lsort -unique $source_nets]
+        set shape [segment_cell $model $w $l [llength $segment] \
+            [column_cover $name $drain_nets $w] [column_cover $name $source_nets $w]]
+        set half [dict get $shape half_width]
+        set near [expr {$half + [dict get $shape reach]}]
+        set far [expr {$near + $place(head_size) + $place(head_gap)}]
+        set pads [dict create top $near bottom -$near]
         set poly_top [expr {max($poly_top, [dict get $shape poly_top])}]
         set poly_bottom [expr {min($poly_bottom, [dict get $shape poly_bottom])}]
         set x [expr {$edge - [dict get $shape diff_left]}]
         set edge [expr {$x + [dict get $shape diff_right] + $place(segment_gap)}]
         lappend placed [list [dict get $shape cell] $x [dict get $shape middle]]
-        set nets [list [lindex $segment 0 2]]
-        foreach f $segment {
-            lappend nets [lindex $f 3]
-        }
+        set j 0
         foreach cx [dict get $shape columns] net $nets {
             lappend columns [list [expr {$x + $cx}] $net]
+            foreach layer {li m1} {
+                set box [dict get $shape strips [expr {$j % 2}] $layer]
+                if {$box ne ""} {
+                    lappend wiring [concat [expr {[llength $placed] - 1}] [shifted $layer $net $box $cx [dict get $shape middle]]]
+                }
+            }
+            incr j
         }
+
+        # junctions, each inner column shared by the two fingers beside it
+        set height [expr {2 * $half}]
+        set edges [list [dict get $shape diff_left]]
+        foreach gx [dict get $shape gates] {
+            lappend edges [expr {$gx - $l / 2}] [expr {$gx + $l / 2}]
+        }
+        lappend edges [dict get $shape diff_right]
+        set shares {}
+        foreach {left right} $edges cx [dict get $shape columns] {
+            set width [expr {$right - $left}]
+            set count [expr {($cx == [lindex [dict get $shape columns] 0] || $cx == [lindex [dict get $shape columns] end]) ? 1 : 2}]
+            lappend shares [list [expr {$width * $height / $count}] [expr {2 * ($width + $height) / $count}]]
+        }
+        foreach f $segment left_share [lrange $shares 0 end-1] right_share [lrange $shares 1 end] {
+            lassign $f device - left_net right_net
+            if {$device eq "dummy"} {
+                continue
+            }
+            set drain [dict get [device $device] d]
+            foreach net [list $left_net $right_net] share [list $left_share $right_share] {
+                lappend junctions [concat $device [expr {$net eq $drain ? "drain" : "source"}] $share]
+            }
+        }
+
         foreach gx [dict get $shape gates] side [dict get $shape sides] f $segment {
-            lappend gates [list [expr {$x + $gx}] $side [lindex $f 1]]
+            lassign $f device net
+            set sign [expr {$side eq "top" ? 1 : -1}]
+            lappend wiring [concat [expr {[llength $placed] - 1}] [shifted li $net [mirrored [dict get $shape pad] $sign] \
+                $gx [expr {[dict get $shape middle] + [dict get $pads $side]}]]]
+            lappend gates [list [expr {$x + $gx}] $side $net [dict get $pads $side]]
+            if {$name in $both_ends && $device ne "dummy"} {
+                # the generator contacts short fingers at alternate ends, so the
+                # other end gets its own contact beyond the generator's row of them
+                set other [expr {$side eq "top" ? "bottom" : "top"}]
+                set sign [expr {$other eq "top" ? 1 : -1}]
+                lappend gates [list [expr {$x + $gx}] $other $net [expr {$sign * $far}]]
+                lappend heads [list [expr {$x + $gx}] $sign $half $far $l $net]
+            }
         }
     }
     set shift [expr {-($edge - $place(segment_gap)) / 2.0}]
     set placed [lmap p $placed {lreplace $p 1 1 [expr {[lindex $p 1] + $shift}]}]
     set columns [lmap c $columns {list [expr {[lindex $c 0] + $shift}] [lindex $c 1]}]
     set gates [lmap g $gates {lreplace $g 0 0 [expr {[lindex $g 0] + $shift}]}]
+    set heads [lmap h $heads {lreplace $h 0 0 [expr {[lindex $h 0] + $shift}]}]
+    foreach g $gates {
+        lassign $g - side - pad
+        if {$side eq "top"} {
+            set top_pad [expr {$top_pad eq "" ? $pad : max($top_pad, $pad)}]
+            set poly_top [expr {max($poly_top, $pad + $place(head_size) / 2)}]
+        } else {
+            set bottom_pad [expr {$bottom_pad eq "" ? $pad : min($bottom_pad, $pad)}]
+            set poly_bottom [expr {min($poly_bottom, $pad - $place(head_size) / 2)}]
+        }
+    }
 
     # tracks over the diffusion
-    set half [dict get $shape half_width]
-    set terminal_nets [ordered [lsort -unique [lmap c $columns {lindex $c 1}]] $flip]
-    set tracks {}
-    set y [expr {-$half + $place(track_start)}]
-    foreach net $terminal_nets {
-        dict set tracks $net $y
-        set last_track $y
-        set y [expr {$y + $place(track_pitch)}]
-    }
+    set terminal_nets [lsort -unique [lmap c $columns {lindex $c 1}]]
+    set tracks [place_tracks $name $terminal_nets $half $flip]
+    set last_track [tcl::mathfunc::max {*}[dict values $tracks]]
     set strip_top [expr {max($half, $last_track + $place(strip_reach))}]
 
     # gate rails
@@ -463,22 +749,31 @@ proc plan_array {name fingers model w l flip} {
         lindex $g 2
     }]] $flip]
     set rails {}
+    if {$top_pad eq ""} {
+        set top_pad $half
+    }
     set y [expr {max($last_track + $place(rail_above_track), $half + $place(rail_beyond_diff), $top_pad)}]
     set top $strip_top
+    set previous {}
     foreach net $top_nets {
+        set y [expr {$y + [rail_gap $previous $net]}]
         dict set rails top $net $y
         set top [expr {$y + $place(rail_reach)}]
         set y [expr {$y + $place(rail_pitch)}]
+        set previous $net
     }
     set y -$half
     if {$bottom_pad ne ""} {
         set y [expr {min(-$half - $place(rail_beyond_diff), $bottom_pad)}]
     }
     set bottom [expr {min(-$half, $poly_bottom)}]
+    set previous {}
     foreach net $bottom_nets {
+        set y [expr {$y - [rail_gap $previous $net]}]
         dict set rails bottom $net $y
         set bottom [expr {$y - $place(rail_reach)}]
         set y [expr {$y - $place(rail_pitch)}]
+        set previous $net
     }
     set top [expr {max($top, $poly_top)}]
 
@@ -503,13 +798,18 @@ proc plan_array {name fingers model w l flip} {
 
     return [dict create name $name model $model placed $placed columns $columns \
         span [expr {[lindex $columns end 0] - [lindex $columns 0 0]}] \
-        gates $gates half $half tracks $tracks rails $rails spans $spans \
-        top_pad $top_pad bottom_pad $bottom_pad \
+        gates $gates heads $heads half $half tracks $tracks rails $rails spans $spans \
+        wiring $wiring junctions $junctions \
         strip_top $strip_top top $top bottom $bottom left $left right $right]
 }
 
 proc draw_array {plan y0} {
-    global place connections
+    global place connections wiring junctions
+    foreach r [dict get $plan wiring] {
+        lassign [lindex [dict get $plan placed] [lindex $r 0]] - x middle
+        lappend wiring [shifted {*}[lrange $r 1 2] [lrange $r 3 6] [on_grid $x] [on_grid [expr {$y0 - $middle}]]]
+    }
+    lappend junctions {*}[dict get $plan junctions]
 
     # segments
     foreach p [dict get $plan placed] {
@@ -528,9 +828,9 @@ proc draw_array {plan y0} {
         set track_y [dict get $tracks $net]
         if {$track_y + $place(strip_reach) > $half} {
             paint_box m1 [expr {$x - 0.115}] [expr {$y0 + $half - 0.05}] \
-                [expr {$x + 0.115}] [expr {$y0 + $track_y + $place(strip_reach)}]
+                [expr {$x + 0.115}] [expr {$y0 + $track_y + $place(strip_reach)}] $net
         }
-        paint_centered m1 $x [expr {$y0 + $track_y}] 0.26 0.36
+        paint_centered m1 $x [expr {$y0 + $track_y}] 0.26 0.36 $net
         draw_via1 $x [expr {$y0 + $track_y}]
     }
 
@@ -538,22 +838,31 @@ proc draw_array {plan y0} {
     dict for {net track_y} $tracks {
         lassign [dict get $spans [list track $net]] x0 x1
         paint_box m2 [expr {$x0 - $place(route_margin)}] [expr {$y0 + $track_y - $place(track_width) / 2}] \
-            [expr {$x1 + $place(route_margin)}] [expr {$y0 + $track_y + $place(track_width) / 2}]
-        draw_via2 [channel_x $net] [expr {$y0 + $track_y}]
+            [expr {$x1 + $place(route_margin)}] [expr {$y0 + $track_y + $place(track_width) / 2}] $net
+        foreach x [channel_vias $net] {
+            draw_via2 $x [expr {$y0 + $track_y}] $net
+        }
         lappend connections($net) [expr {$y0 + $track_y}]
+    }
+
+    # far gate contacts
+    foreach h [dict get $plan heads] {
+        lassign $h x sign half far length net
+        set poly_start [expr {$y0 + $sign * ($half + $place(poly_overlap))}]
+        set center [expr {$y0 + $sign * $far}]
+        paint_box poly [expr {$x - $length / 2}] [expr {min($poly_start, $center)}] \
+            [expr {$x + $length / 2}] [expr {max($poly_start, $center)}]
+        paint_centered poly $x $center $place(head_size) $place(head_size)
+        paint_centered pc $x $center 0.17 0.17
+        paint_centered li $x $center $place(head_size) 0.17 $net
     }
 
     # gate columns
     foreach g [dict get $plan gates] {
-        lassign $g x side net
+        lassign $g x side net pad
         set rail_y [dict get $rails $side $net]
-        if {$side eq "top"} {
-            set pad [dict get $plan top_pad]
-        } else {
-            set pad [dict get $plan bottom_pad]
-        }
         paint_box li [expr {$x - 0.085}] [expr {$y0 + min($pad, $rail_y) - 0.085}] \
-            [expr {$x + 0.085}] [expr {$y0 + max($pad, $rail_y) + 0.085}]
+            [expr {$x + 0.085}] [expr {$y0 + max($pad, $rail_y) + 0.085}] $net
         draw_mcon $x [expr {$y0 + $rail_y}]
     }
 
@@ -562,8 +871,10 @@ proc draw_array {plan y0} {
         dict for {net rail_y} $nets {
             lassign [dict get $spans [list $side $net]] x0 x1
             paint_box m1 [expr {$x0 - $place(route_margin)}] [expr {$y0 + $rail_y - $place(rail_width) / 2}] \
-                [expr {$x1 + $place(route_margin)}] [expr {$y0 + $rail_y + $place(rail_width) / 2}]
-            draw_stack [channel_x $net] [expr {$y0 + $rail_y}]
+                [expr {$x1 + $place(route_margin)}] [expr {$y0 + $rail_y + $place(rail_width) / 2}] $net
+            foreach x [channel_vias $net] {
+                draw_stack $x [expr {$y0 + $rail_y}] $net
+            }
             lappend connections($net) [expr {$y0 + $rail_y}]
         }
     }
@@ -576,12 +887,13 @@ proc plan_group {name fingers device flip} {
     return [plan_array $name $fingers [dict get $group model] [dict get $group w] [dict get $group l] $flip]
 }
 
-# a group drawn in one row, in two rows and so on up to max_rows
-proc fold_options {fingers_command name device flip} {
+# a group drawn in one row, in two rows and so on up to max_rows, or in
+# multiples of step rows
+proc fold_options {fingers_command name device flip {step 1}} {
     global place
-    set limit [expr {min($place(max_rows), max(1, [finger_count $device] / 2))}]
+    set limit [expr {min($place(max_rows), max($step, [finger_count $device] / 2))}]
     set options {}
-    for {set rows 1} {$rows <= $limit} {incr rows} {
+    for {set rows $step} {$rows <= $limit} {incr rows $step} {
         # alternate rows swap the matched tracks
         set row_plans {}
         set row_flip $flip
@@ -610,8 +922,8 @@ proc fold {width options} {
 
 proc stack_area {groups} {
     global place channels
-    set left [channel_x [lindex $channels 0]]
-    set right [channel_x [lindex $channels end]]
+    set left [channel_x [lindex $channels 0 0]]
+    set right [channel_x [lindex $channels end 0]]
     set height 0.0
     dict for {name row_plans} $groups {
         foreach plan $row_plans {
@@ -625,7 +937,9 @@ proc stack_area {groups} {
 }
 
 # the quad and the reset switch are never folded; the other groups fold to
-# the width, among those their folds give, that makes the least area
+# the width, among those their folds give, that makes the least area, and
+# the loads fold to an even number of rows so that the cross rows can
+# enclose the diode rows
 proc plan_correlator {} {
     global plans channels place
 
@@ -635,8 +949,8 @@ proc plan_correlator {} {
         reset [list [plan_group reset [reset_fingers] MR 1]]]
     set folding [dict create \
         input [fold_options {pair_fingers MIP MIN} input MIP 0] \
-        load_cross [fold_options {pair_fingers MLXP MLXN} load_cross MLXP 0] \
-        load_diode [fold_options {pair_fingers MLDP MLDN} load_diode MLDP 1]]
+        load_cross [fold_options {pair_fingers MLXP MLXN} load_cross MLXP 0 2] \
+        load_diode [fold_options {pair_fingers MLDP MLDN} load_diode MLDP 1 2]]
     if {[same_size MB MT]} {
         dict set folding mirror [fold_options {mirror_fingers {MT MB}} mirror MT 0]
     } else {
@@ -645,7 +959,7 @@ proc plan_correlator {} {
     }
 
     # candidate widths
-    set least [expr {([llength $channels] - 1) * $place(channel_pitch)}]
+    set least [expr {[channel_x [lindex $channels end 0]] - [channel_x [lindex $channels 0 0]]}]
     dict for {name row_plans} $fixed {
         set least [expr {max($least, [widest $row_plans])}]
     }
@@ -721,13 +1035,18 @@ proc draw_reset {} {
     stack_rows $plans(reset) ptap
 }
 
+# the diode rows lie between the halves of the cross rows, so that both
+# pairs have one centroid along the supply's drop
 proc draw_load {} {
     global place cursor well plans
     set well(bottom) [expr {$cursor + $place(well_gap)}]
     set cursor [expr {$well(bottom) + $place(well_enclosure)}]
     stack_tap ntap
-    stack_rows $plans(load_cross) ntap
+    set cross $plans(load_cross)
+    set split [expr {([llength $cross] + 1) / 2}]
+    stack_rows [lrange $cross 0 [expr {$split - 1}]] ntap
     stack_rows $plans(load_diode) ntap
+    stack_rows [lrange $cross $split end] ntap
     set well(top) [expr {$cursor + $place(well_enclosure)}]
 }
 
@@ -740,10 +1059,12 @@ proc draw_tap_row {kind y x0 x1} {
     }
     paint_box $diff $x0 [expr {$y - $place(tap_half)}] $x1 [expr {$y + $place(tap_half)}]
     paint_box $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
-    paint_box li [expr {$x0 + 0.04}] [expr {$y - 0.085}] [expr {$x1 - 0.04}] [expr {$y + 0.085}]
+    paint_box li [expr {$x0 + 0.04}] [expr {$y - 0.085}] [expr {$x1 - 0.04}] [expr {$y + 0.085}] $net
     paint_box mcon [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
-    paint_box m1 [expr {$x0 + 0.06}] [expr {$y - 0.145}] [expr {$x1 - 0.06}] [expr {$y + 0.145}]
-    draw_stack [channel_x $net] $y
+    paint_box m1 [expr {$x0 + 0.06}] [expr {$y - 0.145}] [expr {$x1 - 0.06}] [expr {$y + 0.145}] $net
+    foreach x [channel_vias $net] {
+        draw_stack $x $y $net
+    }
     lappend connections($net) $y
 }
 
@@ -796,10 +1117,10 @@ proc channel_extent {net} {
 }
 
 proc draw_channel {net} {
-    global place
     set x [channel_x $net]
+    set half [expr {[channel_width $net] / 2}]
     lassign [channel_extent $net] y0 y1
-    paint_box m3 [expr {$x - $place(channel_width) / 2}] $y0 [expr {$x + $place(channel_width) / 2}] $y1
+    paint_box m3 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1 $net
 }
 
 proc route_outputs {} {
@@ -821,19 +1142,204 @@ proc label_ports {} {
     global sizes place
     foreach net [dict get $sizes ports] {
         set x [channel_x $net]
+        set half [expr {[channel_width $net] / 2}]
         lassign [channel_extent $net] y0 y1
-        box values [um [expr {$x - $place(channel_width) / 2}]] [um $y0] \
-            [um [expr {$x + $place(channel_width) / 2}]] [um $y1]
+        box values [um [expr {$x - $half}]] [um $y0] [um [expr {$x + $half}]] [um $y1]
         label $net c m3
     }
+}
+
+# wiring report
+
+# merged intervals of each net along one band, from boxes given as
+# {net low high}
+proc merged {spans} {
+    set result {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net low high
+        if {[dict exists $result $net]} {
+            set last [lindex [dict get $result $net] end]
+            if {$low <= [lindex $last 1]} {
+                set intervals [dict get $result $net]
+                lset intervals end 1 [expr {max([lindex $last 1], $high)}]
+                dict set result $net $intervals
+                continue
+            }
+        }
+        dict lappend result $net [list $low $high]
+    }
+    return $result
+}
+
+proc covered {intervals} {
+    set total 0.0
+    foreach interval $intervals {
+        set total [expr {$total + [lindex $interval 1] - [lindex $interval 0]}]
+    }
+    return $total
+}
+
+proc overlap {first second} {
+    set total 0.0
+    foreach a $first {
+        foreach b $second {
+            set low [expr {max([lindex $a 0], [lindex $b 0])}]
+            set high [expr {min([lindex $a 1], [lindex $b 1])}]
+            if {$high > $low} {
+                set total [expr {$total + $high - $low}]
+            }
+        }
+    }
+    return $total
+}
+
+# cuts one layer's boxes {net x0 y0 x1 y1} into bands between successive
+# heights, each with the merged intervals of every net across it
+proc bands {boxes} {
+    set heights [lsort -real -unique [concat [lmap b $boxes {lindex $b 2}] [lmap b $boxes {lindex $b 4}]]]
+    set result {}
+    foreach low [lrange $heights 0 end-1] high [lrange $heights 1 end] {
+        set spans {}
+        foreach b $boxes {
+            lassign $b net x0 y0 x1 y1
+            if {$y0 <= $low && $y1 >= $high} {
+                lappend spans [list $net $x0 $x1]
+            }
+        }
+        lappend result [list $low $high [merged $spans]]
+    }
+    return $result
+}
+
+# area and perimeter of each net on one layer, and the facing lengths of
+# different nets across one direction, from the same bands
+proc measure_layer {boxes layer measures_name couplings_name} {
+    global place
+    upvar $measures_name measures $couplings_name couplings
+    set previous {}
+    set nets [lsort -unique [lmap b $boxes {lindex $b 0}]]
+    foreach band [concat [bands $boxes] [list {0 0 {}}]] {
+        lassign $band low high intervals
+        set height [expr {$high - $low}]
+        foreach net $nets {
+            set here [expr {[dict exists $intervals $net] ? [dict get $intervals $net] : {}}]
+            set before [expr {[dict exists $previous $net] ? [dict get $previous $net] : {}}]
+            if {![dict exists $measures $net $layer]} {
+                dict set measures $net $layer [dict create area 0.0 perimeter 0.0]
+            }
+            set area [expr {[covered $here] * $height}]
+            set edges [expr {2 * [llength $here] * $height + [covered $here] + [covered $before] - 2 * [overlap $here $before]}]
+            dict set measures $net $layer area [expr {[dict get $measures $net $layer area] + $area}]
+            dict set measures $net $layer perimeter [expr {[dict get $measures $net $layer perimeter] + $edges}]
+        }
+        set previous $intervals
+        if {$height <= 0} {
+            continue
+        }
+        set spans {}
+        dict for {net list} $intervals {
+            foreach interval $list {
+                lappend spans [concat $net $interval]
+            }
+        }
+        set spans [lsort -real -index 1 $spans]
+        foreach a [lrange $spans 0 end-1] b [lrange $spans 1 end] {
+            set spacing [on_grid [expr {[lindex $b 1] - [lindex $a 2]}]]
+            if {[lindex $a 0] ne [lindex $b 0] && $spacing > 0 && $spacing <= $place(side_halo)} {
+                set key [list [lsort [list [lindex $a 0] [lindex $b 0]]] $layer $spacing]
+                if {![dict exists $couplings $key]} {
+                    dict set couplings $key 0.0
+                }
+                dict set couplings $key [expr {[dict get $couplings $key] + $height}]
+            }
+        }
+    }
+}
+
+proc number {value} {
+    set text [format %.6f $value]
+    set text [string trimright [string trimright $text 0] .]
+    return [expr {$text eq "" || $text eq "-" ? 0 : $text}]
+}
+
+# nets' area and perimeter by layer, the facing lengths of different nets
+# within the extraction's side halo, and each device's junctions as Magic
+# splits a column between the fingers beside it
+proc write_wiring {path} {
+    global wiring junctions
+    set layers {li m1 m2 m3}
+    set measures {}
+    set couplings {}
+    foreach layer $layers {
+        set boxes {}
+        set turned {}
+        foreach r $wiring {
+            lassign $r l net x0 y0 x1 y1
+            if {$l eq $layer} {
+                lappend boxes [list $net $x0 $y0 $x1 $y1]
+                lappend turned [list $net $y0 $x0 $y1 $x1]
+            }
+        }
+        measure_layer $boxes $layer measures couplings
+
+        # the boxes turned over give the couplings across the other direction
+        set repeated {}
+        measure_layer $turned $layer repeated couplings
+    }
+
+    set devices {}
+    foreach j $junctions {
+        lassign $j device kind area perimeter
+        if {![dict exists $devices $device]} {
+            dict set devices $device [dict create ad 0.0 as 0.0 pd 0.0 ps 0.0]
+        }
+        set keys [expr {$kind eq "drain" ? {ad pd} : {as ps}}]
+        foreach key $keys value [list $area $perimeter] {
+            dict set devices $device $key [expr {[dict get $devices $device $key] + $value}]
+        }
+    }
+
+    set lines {}
+    foreach net [lsort [dict keys $measures]] {
+        set entries {}
+        foreach layer $layers {
+            if {![dict exists $measures $net $layer]} {
+                continue
+            }
+            set m [dict get $measures $net $layer]
+            if {[dict get $m area] > 0} {
+                lappend entries [format {"%s": {"area": %s, "perimeter": %s}} $layer \
+                    [number [dict get $m area]] [number [dict get $m perimeter]]]
+            }
+        }
+        lappend lines [format {    "%s": {%s}} $net [join $entries {, }]]
+    }
+    set text "{\n  \"nets\": {\n[join $lines ",\n"]\n  },\n  \"couplings\": \[\n"
+    set lines {}
+    foreach key [lsort [dict keys $couplings]] {
+        lassign $key pair layer spacing
+        lappend lines [format {    {"nets": ["%s", "%s"], "layer": "%s", "length": %s, "spacing": %s}} \
+            {*}$pair $layer [number [dict get $couplings $key]] [number $spacing]]
+    }
+    append text "[join $lines ",\n"]\n  \],\n  \"devices\": {\n"
+    set lines {}
+    foreach device [lsort [dict keys $devices]] {
+        set d [dict get $devices $device]
+        lappend lines [format {    "%s": {"ad": %s, "as": %s, "pd": %s, "ps": %s}} $device \
+            [number [dict get $d ad]] [number [dict get $d as]] [number [dict get $d pd]] [number [dict get $d ps]]]
+    }
+    append text "[join $lines ",\n"]\n  }\n}\n"
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
 }
 
 proc draw_correlator {} {
     global cursor extent tap_rows channels place
     set cursor 0.0
     set tap_rows {}
-    set extent(left) [expr {[channel_x [lindex $channels 0]] - $place(edge_margin)}]
-    set extent(right) [expr {[channel_x [lindex $channels end]] + $place(edge_margin)}]
+    set extent(left) [expr {[channel_x [lindex $channels 0 0]] - $place(edge_margin)}]
+    set extent(right) [expr {[channel_x [lindex $channels end 0]] + $place(edge_margin)}]
     plan_correlator
     cellname create correlator
     load correlator
@@ -851,7 +1357,9 @@ proc draw_correlator {} {
     label_ports
 }
 
-file delete -force $gds_file
+file delete -force $gds_file $wiring_file
+set wiring {}
+set junctions {}
 if {[catch {
     set sizes [read_sizes $sizes_file]
 
@@ -859,6 +1367,7 @@ if {[catch {
     box values 0 0 0 0
     draw_correlator
     gds write $gds_file
+    write_wiring $wiring_file
 } message]} {
     puts stderr "layout: $message"
     exit 1
