@@ -143,8 +143,8 @@ finding's test or run comes with it.
      - The bound takes the smaller of the early and late charges from the quad's simulated
        switching curve.
      - ``goorc window`` takes the smaller held output of the early and late echoes
-       (``tests/test_window.py``). The extracted detect bench at tt gives 4.6 and 5.0 mV early
-       and late against 18.0 mV aligned (``doc/correlator-sky130.md``).
+       (``tests/test_window.py``). The extracted detect bench at tt gives 7.2 and 7.1 mV early
+       and late against 25.0 mV aligned (``doc/correlator-sky130.md``).
    * - T1
      - The bound is the leaky integrator's, not the topology's: it leaves out the gain that the
        cross pair adds while the template stands near its peak.

@@ -34,45 +34,114 @@ The design intent is `design/sky130/correlator.toml`. It holds a designer's choi
 
 ## Layout
 
-`design/sky130/layout.tcl` draws the block with Magic's device generators from `build/sky130/sizes.json`. From the bottom, the rows hold the bias mirror, the input pair, the quad, the reset switch, and the load in one n-well. Each matched pair is interdigitated with dummies at the row ends, and every source column lies between one finger of each device that it feeds, so that the source wiring cannot tilt the split of the current. An earlier placement with two quad fingers on one source column gave 7 to 43 mV of template-alone residue after extraction with no mismatch at all. Matched nets alternate their tracks row by row. Substrate taps to vss and n-well taps to vdd run along every row. Every port is labelled on a metal 3 channel that reaches the edge. The block is 17.7 um by 121.97 um, 2159 um². `design/sky130/lef.tcl` writes the LEF from the GDS.
+`design/sky130/layout.tcl` draws the block with Magic's device generators from `build/sky130/sizes.json`, and writes `build/sky130/wiring.json` beside the GDS. From the bottom, the rows hold the bias mirror, the input pair, the quad, the reset switch, and the load in one n-well. Each matched pair is interdigitated with dummies at the row ends, and every source column lies between one finger of each device that it feeds, so that the source wiring cannot tilt the split of the current. An earlier placement with two quad fingers on one source column gave 7 to 43 mV of template-alone residue after extraction with no mismatch at all. Matched nets alternate their tracks row by row. Substrate taps to vss and n-well taps to vdd run along every row. Every port is labelled on a metal 3 channel that reaches the edge. The block is 17.7 um by 125.7 um, 2225 um². `design/sky130/lef.tcl` writes the LEF from the GDS.
+
+The rest of the drawing keeps the extracted block's timing and output node near the schematic's. The detection follows A cos(2π 4 GHz (d − d0)) in the echo's delay d, so a lag of the echo behind the template costs its cosine, and a pole at xp and xn costs it through the phase and the magnitude together.
+
+**Gate contacts.** The input pair's and the quad's gates are shorter than 0.26 um, and the generator contacts such fingers at alternate ends. Each of these fingers gets a second contact at its other end, 0.54 um beyond the generator's, with its own rail, so that both the echo's and the template's gates are fed from both ends. Magic's extraction lumps each gate at its middle, so the second contact halves the gate resistance in the netlist that signoff simulates, from 1.81 to 0.96 kΩ per input finger and from 1.18 to 0.63 kΩ per quad finger. The mirror and the loads keep one contact per finger.
+
+**xp and xn.** Their tracks run along the input pair's top edge and the quad's bottom edge with an empty track between them, so that their channels are 6.6 um long, and the tail's track runs along the input pair's bottom edge. Their contact columns carry metal 1 only over the fifth of the finger nearest the tracks, and local interconnect over the rest, which couples less to the tail's and the outputs' columns beside them. The wiring capacitance of xp falls from 39.5 fF to 24.2 fF, of which 9.0 fF is to the tail.
+
+**Outputs.** In every load row the vdd track lies between the tracks of out_p and out_n, in the quad and reset rows an empty track does, and the load rows keep an empty rail between the two gate rails. The output channels lie 3.6 um apart with the vdd channel between them. The coupling between the outputs falls from 47.1 fF to 35.9 fF. The adjacent metal 2 tracks carried only 12 fF of the 47 fF. Most of the rest lies between the cross pair's drain columns and the gates beside them, which belong to the other output, and no placement removes it.
+
+**Supply.** The vdd channel is 2 um wide in the middle of the block, with three vias at every load track and n-well tap row. The cross pair's rows enclose the diode pair's, so that the two pairs have one centroid along the drop down the channel, and the loads fold into an even number of rows for this. In the extracted operating point at tt with rst low, the cross pair's sources sit 0.10 mV below the diode pair's, where they sat 0.56 mV below before.
+
+### Extraction loss
+
+The figures below are the detect bench's, from `signoff sim signoff/sky130.toml detect` on the extracted block and with `--schematic` on the schematic, at commit b624da1 for the earlier layout and at commit 4af7fd7 for this one. The column with drawn junctions runs the same deck on copies of the schematic netlist that carry each device's ad, as, pd and ps from `build/sky130/wiring.json`, which estimates the schematic once it carries the drawn junctions. That column and the edited netlists further down come from a study script that is not kept in the repository, so no command here reproduces them.
+
+| Corner | Schematic (mV) | With drawn junctions (mV) | Extracted, earlier layout (mV) | Extracted, this layout (mV) | Against the schematic | Against drawn junctions |
+|---|---|---|---|---|---|---|
+| tt | 51.0 | 43.1 | 18.0 | 25.0 | 0.49 | 0.58 |
+| ss | 27.2 | 22.0 | 8.0 | 11.7 | 0.43 | 0.53 |
+| ff | 75.8 | 68.5 | 33.1 | 43.6 | 0.58 | 0.64 |
+| sf | 42.0 | 37.1 | 16.3 | 22.4 | 0.53 | 0.60 |
+| fs | 55.9 | 45.5 | 17.5 | 24.7 | 0.44 | 0.54 |
+
+The offset figure, the smaller of the early and late echoes, moves alike.
+
+| Corner | Schematic (mV) | With drawn junctions (mV) | Extracted, earlier layout (mV) | Extracted, this layout (mV) |
+|---|---|---|---|---|
+| tt | 16.1 | 13.9 | 4.6 | 7.1 |
+| ss | 7.9 | 6.4 | 0.9 | 2.0 |
+| ff | 26.2 | 23.6 | 10.3 | 13.8 |
+| sf | 13.3 | 12.0 | 3.7 | 5.9 |
+| fs | 17.7 | 14.7 | 4.6 | 7.2 |
+
+The extracted detection does not come within 15% of the schematic's at any corner, with or without the drawn junctions. Fitted over echo delays from −50 to 50 ps at tt, the schematic gives A = 62.8 mV and a lag of 25.0 ps, the schematic with drawn junctions 58.1 mV and 29.5 ps, the earlier layout 38.3 mV and 43.7 ps, and this layout 45.0 mV and 39.8 ps.
+
+Each row of the next table shorts resistors or removes capacitors of one kind in a copy of signoff's extracted netlist and runs the same deck.
+
+| Edit of the extracted netlist | Earlier layout, tt | Earlier layout, ss | This layout, tt | This layout, ss |
+|---|---|---|---|---|
+| none | 18.0 | 8.0 | 25.0 | 11.7 |
+| input pair's gate resistance shorted | 40.9 | 20.6 | 38.6 | 19.4 |
+| quad's gate resistance shorted | 3.4 | 0.0 | 15.0 | 6.0 |
+| both gate resistances shorted | 28.4 | 13.1 | 29.9 | 14.2 |
+| wiring capacitance at xp and xn halved | 21.7 | 10.1 | | |
+| wiring capacitance at xp and xn removed | 25.4 | 12.2 | 30.5 | 14.9 |
+| resistance at xp and xn shorted | 19.3 | | 27.1 | 12.9 |
+| coupling between out_p and out_n removed | 18.7 | 8.1 | | |
+| wiring capacitance at the outputs removed | 21.3 | | 28.1 | 12.5 |
+| vdd resistance shorted | 20.4 | 9.0 | 25.6 | 12.0 |
+| gate resistances quartered, xp and xn wiring and output coupling halved, vdd shorted | 35.4 | 16.5 | | |
+| all wiring resistance and capacitance removed but the gate resistances | | | 37.0 | 18.9 |
+| all wiring resistance and capacitance removed | 42.7 | 21.8 | 42.7 | 21.8 |
+| all wiring and the junctions removed | 50.5 | 27.1 | | |
+
+On the earlier layout, the input pair's gate resistance delayed the echo by 22 ps and the quad's delayed the template by 16 ps, and the wiring at xp and xn added 7 ps. The template's own gate delay hid part of the echo's, which is why shorting the quad's alone loses almost all of the detection. On this layout, with all other wiring removed, the gate resistances still cost 13% of the detection, because the extraction's lumped gate halves rather than quarters with two contacts. The wiring capacitance at xp and xn, which is now mostly the contact columns of the input pair and the quad beside the tail's and the outputs' columns, is the largest wiring loss left, and the output node still carries 164 fF of wiring, against 170 fF before.
+
+### Wiring report
+
+`build/sky130/wiring.json` is a build product. `layout.tcl` records every box of local interconnect and metal 1 to 3 that it draws, and the generator's contact columns and gate pads as it measures them, and writes three parts.
+
+| Part | Content |
+|---|---|
+| `nets` | for each net and each of `li`, `m1`, `m2` and `m3`, the area (um²) and perimeter (um) of the union of its boxes |
+| `couplings` | for each pair of different nets facing each other across a gap of one layer with nothing between them, within Magic's side halo of 8 um, the facing length (um) at each spacing (um) |
+| `devices` | for each schematic device, ad, as, pd and ps summed over its fingers as drawn, each column's diffusion shared equally by the fingers beside it, and its perimeter including the gate edges |
+
+At commit 4af7fd7 its areas, perimeters and couplings equal a KLayout computation on the GDS to the last digit written, made with a study script that is not kept in the repository, and its junctions equal the ad, as, pd and ps of signoff's extracted netlist summed per device, within the netlist's own rounding. One row holds the input pair, so MIP takes both end columns, 18.51 um² of drain against MIN's 15.74 um², and MQ1 likewise takes 8.27 um² against 5.52 um² for the other quad devices.
 
 ## Results
 
-The table is `spec/table.md` of the sign-off in the `.ci/run` named in Run times. Every row is simulated on Magic's extraction with R and C.
+The table is `spec/table.md` of `signoff run signoff/sky130.toml` at commit 4af7fd7, pinned to three cores. Every row is simulated on Magic's extraction with R and C.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| aligned 50 mVpp input, differential output at the sampling instant | at least 200 | 8.0466 | mV | ss | 8.0466 | 33.051 | missed |
-| 50 mVpp input 2 ns early or late, differential output at the sampling instant | at least 200 | 0.90661 | mV | ss | 0.90661 | 10.538 | missed |
-| template alone, residue 100 ns after reset release | at most 50 | 4.0773 | mV | ff | 1.5254 | 4.0773 | met |
-| input alone, residue 100 ns after reset release | at most 50 | 3.973 | mV | ff | 1.5243 | 3.973 | met |
-| template alone under mismatch, residue after 100 ns | at most 50 | 215.45 | mV | tt sample 14 | 4.081 | 215.45 | missed |
-| input alone under mismatch, residue after 100 ns | at most 50 | 215.46 | mV | tt sample 14 | 4.125 | 215.46 | missed |
-| template alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 236.09 | mV | ff sample 14 | 2.0363 | 236.09 | missed |
-| input alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 236.09 | mV | ff sample 14 | 2.0365 | 236.09 | missed |
-| residue 20 ns after the reset edge, from a strong detection | at most 20 | 0.21088 | mV | ss | 0.045434 | 0.21088 | met |
-| supply current while on, bias reference included | at most 900 | 825.96 | uA | sf | 797.07 | 825.96 | met |
-| core bounding box | at most 5000 | 2158.7 | um2 | the bounding box of correlator | 2158.7 | 2158.7 | met |
-| aligned 20 mVpp input, differential output at the sampling instant | at least 200 | 2.1874 | mV | ss | 2.1874 | 12.305 | missed (stretch) |
-| template alone, residue at the sampling instant | at most 50 | 1.9049 | mV | ff | 1.7356 | 1.9049 | met (stretch) |
+| aligned 50 mVpp input, differential output at the sampling instant | at least 200 | 11.707 | mV | ss | 11.707 | 43.613 | missed |
+| 50 mVpp input 2 ns early or late, differential output at the sampling instant | at least 200 | 2.0319 | mV | ss | 2.0319 | 15.102 | missed |
+| template alone, residue 100 ns after reset release | at most 50 | 4.2756 | mV | ff | 1.6918 | 4.2756 | met |
+| input alone, residue 100 ns after reset release | at most 50 | 4.1808 | mV | ff | 1.6907 | 4.1808 | met |
+| template alone under mismatch, residue after 100 ns | at most 50 | 208.09 | mV | tt sample 24 | 1.9741 | 208.09 | missed |
+| input alone under mismatch, residue after 100 ns | at most 50 | 208.09 | mV | tt sample 24 | 1.9794 | 208.09 | missed |
+| template alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 158.38 | mV | ff sample 19 | 0.69518 | 158.38 | missed |
+| input alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 158.39 | mV | ff sample 19 | 0.69551 | 158.39 | missed |
+| residue 20 ns after the reset edge, from a strong detection | at most 20 | 0.26138 | mV | ss | 0.10582 | 0.26138 | met |
+| supply current while on, bias reference included | at most 900 | 826 | uA | sf | 797.14 | 826 | met |
+| core bounding box | at most 5000 | 2225.2 | um2 | the bounding box of correlator | 2225.2 | 2225.2 | met |
+| aligned 20 mVpp input, differential output at the sampling instant | at least 200 | 3.5839 | mV | ss | 3.5839 | 16.795 | missed (stretch) |
+| template alone, residue at the sampling instant | at most 50 | 1.8841 | mV | fs | 1.8531 | 1.8841 | met (stretch) |
 | dynamic latched comparator input offset | at most 30 |  | mV |  |  |  | not measured (stretch) |
 | process sensor corner resolution, NMOS-to-PMOS speed ratio per code step | no limit |  | % |  |  |  | not measured (stretch) |
 
-DRC (KLayout's deck and Magic's full rules), LVS, extraction, the LEF check and the committed LEF pass in the same run. Antenna rules were not checked. signoff's DRC leaves them aside and says so, and `goorc:antenna` stands in `signoff/pending` until the project runs each kit's own antenna check on its layout. The detection and offset rows miss by a factor of 25 at ss, and the four mismatch rows miss by a factor of 4 to 5. They stand in `signoff/pending` with these figures.
+DRC (KLayout's deck and Magic's full rules), LVS, extraction, the LEF check and the committed LEF pass in the same run. Antenna rules were not checked. signoff's DRC leaves them aside and says so, and `goorc:antenna` stands in `signoff/pending` until the project runs each kit's own antenna check on its layout. The detection row misses by a factor of 17 at ss and the offset row by a factor of 98, and the four mismatch rows miss by a factor of 3 to 4. They stand in `signoff/pending` with these figures.
 
-The supply current of the detect bench lies within 0.7% of the predicted one at every corner, 812.6, 818.6, 800.2, 826.0 and 797.1 uA at tt, ss, ff, sf and fs against 816.8, 822.7, 804.6, 830.3 and 802.3 uA predicted.
+The supply current of the detect bench lies within 0.7% of the predicted one at every corner, 812.7, 818.6, 800.3, 826.0 and 797.1 uA at tt, ss, ff, sf and fs against 816.8, 822.7, 804.6, 830.3 and 802.3 uA predicted.
 
-Against the first design, whose tail ran in triode at 701 uA, this one detects less at every corner, 18.0 mV at tt against 54.2 mV and 8.0 mV at ss against 23.5 mV. Its tail now saturates, which takes about 0.12 V from the stack, and its loads are wider to keep the quad out of triode at ss, which raises the node capacitance from 875 fF to 1445 fF. Without mismatch the rejection residue is under 4.1 mV at every corner, so k = 1.048 sits below k* everywhere. With mismatch it reaches 236 mV. The offset row keeps 0.25 to 0.28 of the aligned detection at tt (4.6 and 5.0 mV against 18.0 mV), about the quarter of a linear multiplier.
+Against the first design, whose tail ran in triode at 701 uA, this one detects less at every corner, 25.0 mV at tt against 54.2 mV and 11.7 mV at ss against 23.5 mV. Its tail now saturates, which takes about 0.12 V from the stack, and its loads are wider to keep the quad out of triode at ss, which raises the node capacitance from 875 fF to 1445 fF. Without mismatch the rejection residue is under 4.3 mV at every corner, so k = 1.048 sits below k* everywhere. With mismatch it reaches 208 mV. The offset row keeps 0.28 to 0.29 of the aligned detection at tt (7.1 and 7.2 mV against 25.0 mV), about the quarter of a linear multiplier.
 
 ### Planted faults
 
+The figures come from `signoff run signoff/sky130.toml --only faults` at commit 4af7fd7.
+
 | Fault | Patch | Caught by | Figure in the same run |
 |---|---|---|---|
-| wide cross-coupled load drawn with 24 fingers against 18, k about 1.40 | `tests/faults/wide_load.patch` | spec:reject_template | 801 to 858 mV over the corners |
+| wide cross-coupled load drawn with 24 fingers against 18, k about 1.40 | `tests/faults/wide_load.patch` | spec:reject_template | 762 to 831 mV over the corners |
 | the same wide load | `tests/faults/wide_load.patch` | `goorc load-check sky130` | drawn k of about 1.40 against k* of 1.06 to 1.10 |
 | gm/ID curves read at the next longer table length | `tests/faults/wrong_length.patch` | `tests/test_prediction.py` | fails at all five corners |
-| reset switch at 0.42 um with one finger | `tests/faults/narrow_reset.patch` | spec:reset | 95 mV at fs and one other corner over 20 mV |
-| reset switch with its gate on vss | `tests/faults/dead_reset.patch` | spec:reset | 68 to 131 mV over the corners |
+| reset switch at 0.42 um with one finger | `tests/faults/narrow_reset.patch` | spec:reset | 93 mV at fs and one other corner over 20 mV |
+| reset switch with its gate on vss | `tests/faults/dead_reset.patch` | spec:reset | 66 to 128 mV over the corners |
 | tail source opened in the layout | `tests/faults/open_tail_source.patch` | lvs | source nets of MT unmatched |
 
 ## Sizing study
