@@ -7,7 +7,13 @@ TESTS ?= tests
 # the packages that goorc imports, installed once for each interpreter that PYTHON names
 PYTHON_STAMP = build/python/$(subst /,-,$(shell command -v $(PYTHON) || echo missing)).stamp
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# ATTEMPT=N builds the recorded attempt design/KIT/attempts/N.toml in a folder of its own
+ifdef ATTEMPT
+BUILD = build/$(KIT)/attempts/$(ATTEMPT)
+else
 BUILD = build/$(KIT)
+endif
 
 # the tables depend on the sweep code and the corners alone, so a change elsewhere in goorc does not rebuild them
 TABLE_SOURCES = goorc/sweeps.py goorc/pelgrom.py goorc/spice.py goorc/kits.py
@@ -16,7 +22,8 @@ TABLE_SOURCES = goorc/sweeps.py goorc/pelgrom.py goorc/spice.py goorc/kits.py
 TEST_INPUTS = build/tables/sky130/build.json build/tables/sg13g2/build.json build/sky130/sizes.json build/sg13g2/sizes.json \
 	build/sky130/correlator.spice build/sg13g2/correlator.spice
 
-.PHONY: all build sizes schematic layout tables plots load-check signoff test after-signoff pytest views clean
+.PHONY: all build attempt sizes schematic layout tables plots load-check window predict signoff signoff-attempt record test after-signoff \
+	pytest views clean
 
 all: signoff
 
@@ -31,12 +38,24 @@ sizes: $(BUILD)/sizes.json
 
 schematic: $(BUILD)/correlator.spice
 
-# SG13G2 has no layout generator yet, so its build stops at the schematic
+# SG13G2 has no layout generator yet, so its build stops at the schematic, and an attempt needs no LEF
+ifdef ATTEMPT
+LAYOUT_sky130 = $(BUILD)/correlator.gds
+else
 LAYOUT_sky130 = $(BUILD)/correlator.gds $(BUILD)/correlator.lef
+endif
 
 layout: $(LAYOUT_$(KIT))
 
 build: sizes schematic layout
+
+ifneq ($(filter attempt signoff-attempt record,$(MAKECMDGOALS)),)
+ifndef ATTEMPT
+$(error make $(MAKECMDGOALS) needs ATTEMPT=N, for design/$(KIT)/attempts/N.toml)
+endif
+endif
+
+attempt: build
 
 tables: build/tables/$(KIT)/build.json
 
@@ -53,8 +72,17 @@ build/%/sizes.json build/%/bias.spice: design/%/correlator.toml $(wildcard goorc
 build/%/correlator.spice build/%/correlator.sch build/%/correlator.sym: build/%/sizes.json $(wildcard templates/*.j2) | $(PYTHON_STAMP)
 	$(PYTHON) -m goorc schematic $*
 
+# make takes these rules over the two above for an attempt's folder, as their stem is the shorter
+build/$(KIT)/attempts/%/sizes.json build/$(KIT)/attempts/%/bias.spice: design/$(KIT)/attempts/%.toml $(wildcard goorc/*.py) \
+		| $(PYTHON_STAMP) build/tables/$(KIT)/build.json
+	$(PYTHON) -m goorc size $(KIT) --intent $< --build $(@D)
+
+build/$(KIT)/attempts/%/correlator.spice build/$(KIT)/attempts/%/correlator.sch build/$(KIT)/attempts/%/correlator.sym: \
+		build/$(KIT)/attempts/%/sizes.json $(wildcard templates/*.j2) | $(PYTHON_STAMP)
+	$(PYTHON) -m goorc schematic $(KIT) --build $(@D)
+
 $(BUILD)/correlator.gds: $(BUILD)/sizes.json design/$(KIT)/layout.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) design/$(KIT)/layout.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
+	SIZES_FILE=$(BUILD)/sizes.json GDS_FILE=$@ magic -dnull -noconsole -rcfile $(MAGICRC) design/$(KIT)/layout.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
 	test -s $@
 
 $(BUILD)/correlator.lef: $(BUILD)/correlator.gds design/$(KIT)/lef.tcl
@@ -62,7 +90,28 @@ $(BUILD)/correlator.lef: $(BUILD)/correlator.gds design/$(KIT)/lef.tcl
 	test -s $@
 
 load-check: $(BUILD)/sizes.json | $(PYTHON_STAMP)
-	$(PYTHON) -m goorc load-check $(KIT)
+	$(PYTHON) -m goorc load-check $(KIT) --build $(BUILD)
+
+window: $(BUILD)/correlator.spice | $(PYTHON_STAMP)
+	$(PYTHON) -m goorc window $(KIT) --build $(BUILD)
+
+# the operating point and k* of the built design against their prediction at every corner, before it is
+# signed off; the window's test writes the study to $(BUILD)/window.json
+PREDICTION_TESTS = tests/test_prediction.py::test_prediction_matches_the_operating_point tests/test_prediction.py::test_load_figures_at_tt \
+	tests/test_window.py::test_switching_ratio_against_the_dc_sweep
+
+$(BUILD)/predicted: $(BUILD)/correlator.spice | $(PYTHON_STAMP)
+	GOORC_BUILD=$(BUILD) $(PYTHON) -m pytest -q -rf $(PREDICTION_TESTS)
+	touch $@
+
+predict: $(BUILD)/predicted
+
+# an attempt is signed off only once its prediction holds; the run's time, cores and verdict go beside its build
+signoff-attempt: attempt $(BUILD)/predicted
+	$(PYTHON) -m goorc signoff-attempt $(KIT) $(ATTEMPT)
+
+record: | $(PYTHON_STAMP)
+	$(PYTHON) -m goorc record $(KIT) $(ATTEMPT)
 
 # a planted fault runs tests in a copy of the project, which builds nothing for them
 signoff: build $(TEST_INPUTS)

@@ -5,12 +5,14 @@ from pathlib import Path
 from . import DesignError, intent, operating, schematic, sizes, sizing, sweeps
 
 
-def size(kit_name, root=".", project=None):
-    """Size the intent under root with the limits file and tables of project (default: root)."""
+def size(kit_name, root=".", project=None, design_path=None, build=None):
+    """Size the intent at design_path (default: design/KIT/correlator.toml under root) into build (default:
+    build/KIT under root) with the limits file and tables of project (default: root)."""
     from . import latching
     root = Path(root)
     project = Path(project or root)
-    design = intent.read(root / "design" / kit_name / "correlator.toml", kit_name)
+    build = Path(build or root / "build" / kit_name)
+    design = intent.read(design_path or root / "design" / kit_name / "correlator.toml", kit_name)
     limits = project / "signoff" / f"{kit_name}.limits.toml"
     groups, predictions, limit = sizing.run(design, limits, project)
     problems = sizing.check(design, groups, predictions, limit)
@@ -19,12 +21,12 @@ def size(kit_name, root=".", project=None):
 
     # the predicted k* may lie further from the simulated one than the margin, so the sweep has the last word
     swept = latching.sweep(kit_name, sizes.table(design, groups, predictions), sizes.bias_deck(design), limits,
-                           root / "build" / kit_name / "latching")
+                           build / "latching")
     problems = latching.refusals(swept)
     if problems:
         raise DesignError("the sized design is refused:\n  " + "\n  ".join(problems))
 
-    written = sizes.write(design, groups, predictions, root / "build" / kit_name)
+    written = sizes.write(design, groups, predictions, build)
     for name, group in groups.items():
         print(f"{name:11s} {group.nf:3d} x {group.w:g} / {group.l:g} um")
     worst = max(predictions.values(), key=lambda found: found["supply"])
@@ -35,9 +37,9 @@ def size(kit_name, root=".", project=None):
     print(f"wrote {written} and {written.with_name('bias.spice')}")
 
 
-def load_check(kit_name, root="."):
+def load_check(kit_name, root=".", build=None):
     """The drawn load ratio of the sizes file against the predicted k* at every corner."""
-    folder = Path(root) / "build" / kit_name
+    folder = Path(build or Path(root) / "build" / kit_name)
     table = sizes.load(folder / "sizes.json")
     groups = sizes.groups_of(table)
     for corner, found in table["prediction"].items():
@@ -47,8 +49,8 @@ def load_check(kit_name, root="."):
         raise DesignError("\n".join(problems))
 
 
-def draw_schematic(kit_name, root="."):
-    folder = Path(root) / "build" / kit_name
+def draw_schematic(kit_name, root=".", build=None):
+    folder = Path(build or Path(root) / "build" / kit_name)
     table = sizes.load(folder / "sizes.json")
     if table["kit"] != kit_name:
         raise DesignError(f"{folder / 'sizes.json'} is of kit {table['kit']}, not {kit_name}")
@@ -56,8 +58,8 @@ def draw_schematic(kit_name, root="."):
     print(f"wrote {folder / 'correlator.sch'}, {folder / 'correlator.sym'} and {target}, {len(table['devices'])} devices")
 
 
-def operating_point(kit_name, root="."):
-    folder = Path(root) / "build" / kit_name
+def operating_point(kit_name, root=".", build=None):
+    folder = Path(build or Path(root) / "build" / kit_name)
     devices, nodes = operating.run(folder, kit_name)
     lines = [f"Balanced operating point at tt, 27 C, written by goorc op {kit_name} from the schematic.", "",
              "| Device | ID (uA) | gm (uS) | gds (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VDSAT (V) | VTH (V) | intrinsic Cgg (fF) |", "|---" * 10 + "|"]
@@ -91,11 +93,12 @@ def plot(kit_name, root="."):
         print(f"wrote {path}")
 
 
-def load_window(kit_name, root="."):
+def load_window(kit_name, root=".", build=None):
     from . import window
-    study, _ = window.run(kit_name, root)
+    build = Path(build or Path(root) / "build" / kit_name)
+    study, _ = window.run(kit_name, root, build=build)
     text = window.lines(kit_name, study)
-    (Path(root) / "build" / kit_name / "window.md").write_text("\n".join(text) + "\n")
+    (build / "window.md").write_text("\n".join(text) + "\n")
     print("\n".join(text))
 
 
@@ -181,9 +184,25 @@ def codes(kit_name, root="."):
     print("\n".join(rows))
 
 
+def signoff_attempt(kit_name, number, root="."):
+    from . import record
+    run, code = record.sign_off(kit_name, number, root)
+    print(f"{run['command']}: {run['verdict']} in {run['wall_s'] / 60:.1f} min on {run['cores']} cores at {run['commit']}")
+    return code
+
+
+def write_record(kit_name, number, root="."):
+    from . import record
+    print(f"wrote {record.write(kit_name, number, root)}")
+
+
 def plot_window(kit_name, root="."):
     from . import plots
     print(f"wrote {plots.draw_window(kit_name, root)}")
+
+
+# the steps that read or write one built design, which may lie outside build/KIT
+BUILT_STEPS = {"size": size, "schematic": draw_schematic, "op": operating_point, "load-check": load_check, "window": load_window}
 
 
 def main(argv=None):
@@ -200,19 +219,34 @@ def main(argv=None):
                        ("bound", "the bound with G from the load map of goorc load-map"),
                        ("codes", "k* at rest over a per-corner reference current or template common mode, from the equations"),
                        ("tables", "gm/ID tables of every corner and the Pelgrom coefficients, into build/tables"),
-                       ("plot", "curves of the typical-corner tables, into doc/figures")):
+                       ("plot", "curves of the typical-corner tables, into doc/figures"),
+                       ("signoff-attempt", "the sign-off of design/KIT/attempts/N.toml, timed, with its verdict kept beside its build"),
+                       ("record", "doc/attempts/KIT-N.md from an attempt's study and sign-off")):
         step = steps.add_parser(name, help=text)
         step.add_argument("kit")
         if name == "tables":
             step.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side (default: every core)")
+        if name == "size":
+            step.add_argument("--intent", type=Path, default=None, help="design intent (default: design/KIT/correlator.toml)")
+        if name in ("signoff-attempt", "record"):
+            step.add_argument("attempt", type=int)
+        if name in BUILT_STEPS:
+            step.add_argument("--build", type=Path, default=None, help="folder of the built design (default: build/KIT)")
     args = parser.parse_args(argv)
     try:
         if args.step == "tables":
             tables(args.kit, args.jobs)
+        elif args.step == "size":
+            size(args.kit, design_path=args.intent, build=args.build)
+        elif args.step in BUILT_STEPS:
+            BUILT_STEPS[args.step](args.kit, build=args.build)
+        elif args.step == "signoff-attempt":
+            return signoff_attempt(args.kit, args.attempt)
+        elif args.step == "record":
+            write_record(args.kit, args.attempt)
         else:
-            {"size": size, "schematic": draw_schematic, "op": operating_point, "plot": plot,
-             "load-check": load_check, "window": load_window, "plot-window": plot_window,
-             "candidates": candidate_study, "load-map": load_map, "bound": bound, "codes": codes}[args.step](args.kit)
+            {"plot": plot, "plot-window": plot_window, "candidates": candidate_study, "load-map": load_map, "bound": bound,
+             "codes": codes}[args.step](args.kit)
     except DesignError as error:
         print(f"goorc {args.step}: {error}", file=sys.stderr)
         return 1

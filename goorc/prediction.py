@@ -5,12 +5,15 @@ from . import DesignError, intent, sizes, sizing, sweeps
 NODES = ("ibias", "tail", "xp", "xn", "out_p", "out_n")
 
 
-def drawn(kit_name, root=".", tables=None):
-    """The predicted operating point of the drawn sizes at every corner, made afresh from the tables under
-    tables (default: root)."""
+def drawn(kit_name, root=".", tables=None, build=None):
+    """The predicted operating point of the sizes in build (default: build/KIT under root) at every corner,
+    made afresh from the intent that they were sized from and the tables under tables (default: root)."""
     root = Path(root)
-    design = intent.read(root / "design" / kit_name / "correlator.toml", kit_name)
-    groups = sizes.groups_of(sizes.load(root / "build" / kit_name / "sizes.json"))
+    table = sizes.load(Path(build or root / "build" / kit_name) / "sizes.json")
+    if "intent" not in table:
+        raise DesignError(f"{build or root / 'build' / kit_name}: the sizes file does not name its intent; run goorc size again")
+    design = intent.read(root / table["intent"], kit_name)
+    groups = sizes.groups_of(table)
     corners = sweeps.corners(root / "signoff" / f"{kit_name}.limits.toml")
     return {corner["name"]: sizing.predict(design, groups, sizing.Devices(design.kit, corner, tables or root))
             for corner in corners}

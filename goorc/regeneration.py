@@ -395,12 +395,13 @@ def swing_deck(kit, table, netlist, bias, corner, scales):
     return "\n".join(deck)
 
 
-def swing_slopes(kit_name, root, corner, folder, scales=LEVEL_SCALES):
-    """{scale: g_diff at zero output averaged over the carrier, at each template amplitude of LEVELS}.
+def swing_slopes(kit_name, root, corner, folder, scales=LEVEL_SCALES, build=None):
+    """{scale: g_diff at zero output averaged over the carrier, at each template amplitude of LEVELS}, of the
+    design built in build (default: build/KIT under root).
 
     By symmetry the averaged current is zero at zero output, so one output voltage gives the slope."""
     kit = kits.kit(kit_name)
-    build = Path(root) / "build" / kit_name
+    build = Path(build or Path(root) / "build" / kit_name)
     table = sizes.load(build / "sizes.json")
     text = spice.run(folder, kit, swing_deck(kit, table, build / "correlator.spice", build / "bias.spice", corner, scales),
                      name="swing.spice")

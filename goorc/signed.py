@@ -1,5 +1,6 @@
 import csv
 import json
+import math
 from pathlib import Path
 
 from . import DesignError
@@ -13,6 +14,14 @@ def values(kit_name, root="."):
     path = Path(root) / "build" / "signoff" / kit_name / "spec" / "values.csv"
     if not path.is_file():
         raise DesignError(f"{path}: no sign-off figures; run signoff run signoff/{kit_name}.toml first")
+    return read(path)
+
+
+def read(path):
+    """The rows of a spec/values.csv, each with its value in SI units (um2 for areas)."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: no sign-off figures")
     with path.open(newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
@@ -29,6 +38,8 @@ def values(kit_name, root="."):
                 row["value"] = float(row["value"]) * UNITS[row["unit"]]
             except ValueError:
                 raise DesignError(f"{path}: line {number} holds no number") from None
+            if not math.isfinite(row["value"]):
+                raise DesignError(f"{path}: line {number} holds no finite number")
             rows.append(row)
     return rows
 

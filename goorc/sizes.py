@@ -10,6 +10,7 @@ def table(intent, groups, predictions):
         "kit": kit.name,
         "cell": "correlator",
         "made_by": f"goorc size {kit.name}, from {intent.path.as_posix()}",
+        "intent": intent.path.as_posix(),
         "vdd": kit.vdd,
         "ports": list(topology.PORTS),
         "bias": {"itail_ua": intent.bias["tail_current_ua"], "ibias_ua": intent.bias["reference_current_ua"],

@@ -191,14 +191,14 @@ def sweep_deck(kit, table, netlist, bias, corner, scales, states=STATES):
     return "\n".join(deck)
 
 
-def load_curves(kit_name, root, corner, scales=K_SCALES, folder=None, states=STATES):
-    """{(scale, state): (V, i)} of the load current against the differential output, i = 2 i(source).
+def load_curves(kit_name, root, corner, scales=K_SCALES, folder=None, states=STATES, build=None):
+    """{(scale, state): (V, i)} of the load current against the differential output, i = 2 i(source), of the
+    design built in build (default: build/KIT under root).
 
     The source carries the current of one output node, while the differential equation of the half
     circuit takes twice that, so that its slope at zero is g_diff."""
     kit = kits.kit(kit_name)
-    root = Path(root)
-    build = root / "build" / kit_name
+    build = Path(build or Path(root) / "build" / kit_name)
     table = sizes.load(build / "sizes.json")
     folder = Path(folder or build / "window" / corner["name"])
     deck = sweep_deck(kit, table, build / "correlator.spice", build / "bias.spice", corner, scales, states)
@@ -275,9 +275,9 @@ def peak_k_star(devices, groups, found, vcm_lo):
     return 1 + (diode["gds"] + cross["gds"] + cascode + off) / diode["gm"]
 
 
-def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces=None):
-    """The load-window figures of the design built under root at every corner of the limits file of project
-    (default: root), with the tables under tables (default: project).
+def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces=None, build=None):
+    """The load-window figures of the design built in build (default: build/KIT under root) at every corner of
+    the limits file of project (default: root), with the tables under tables (default: project).
 
     surfaces maps a corner to {"held": the load's Surfaces at the two scales of regeneration.LEVEL_SCALES,
     "averaged": its carrier-averaged slopes at those scales}; where given, the corner also gets the figures
@@ -286,7 +286,7 @@ def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces
     project = Path(project or root)
     tables = tables or project
     limits = project / "signoff" / f"{kit_name}.limits.toml"
-    table = sizes.load(root / "build" / kit_name / "sizes.json")
+    table = sizes.load(Path(build or root / "build" / kit_name) / "sizes.json")
     groups = sizes.groups_of(table)
     samples = mismatch_samples(limits)
     coefficients = {name: lookup.pelgrom(kit_name, groups[name].polarity, groups[name].l, root=tables)
@@ -349,17 +349,18 @@ def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces
     return study
 
 
-def sweep_all(kit_name, root=".", workers=None, project=None):
-    """Load current sweeps of every corner, one ngspice process each, side by side: over k at rest and at the
-    template's peak, over the template levels at the scales of regeneration.LEVEL_SCALES, and the
-    carrier-averaged slopes at those scales."""
+def sweep_all(kit_name, root=".", workers=None, project=None, build=None):
+    """Load current sweeps of every corner of the design built in build (default: build/KIT under root), one
+    ngspice process each, side by side: over k at rest and at the template's peak, over the template levels
+    at the scales of regeneration.LEVEL_SCALES, and the carrier-averaged slopes at those scales."""
     corners = sweeps.corners(Path(project or root) / "signoff" / f"{kit_name}.limits.toml")
-    build = Path(root) / "build" / kit_name / "window"
-    jobs = [lambda corner=corner: regeneration.swing_slopes(kit_name, root, corner, build / f"{corner['name']}-swing")
+    build = Path(build or Path(root) / "build" / kit_name)
+    runs = build / "window"
+    jobs = [lambda corner=corner: regeneration.swing_slopes(kit_name, root, corner, runs / f"{corner['name']}-swing", build=build)
             for corner in corners]
-    jobs += [lambda corner=corner: load_curves(kit_name, root, corner) for corner in corners]
-    jobs += [lambda corner=corner: load_curves(kit_name, root, corner, regeneration.LEVEL_SCALES,
-                                               build / f"{corner['name']}-levels", regeneration.LEVEL_STATES) for corner in corners]
+    jobs += [lambda corner=corner: load_curves(kit_name, root, corner, build=build) for corner in corners]
+    jobs += [lambda corner=corner: load_curves(kit_name, root, corner, regeneration.LEVEL_SCALES, runs / f"{corner['name']}-levels",
+                                               regeneration.LEVEL_STATES, build=build) for corner in corners]
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         results = list(pool.map(lambda job: job(), jobs))
     count = len(corners)
@@ -381,6 +382,19 @@ def crossing(scales, values):
     return None
 
 
+def line_zero(scales, values):
+    """The scale at which values change sign, read on the extended end segment where the sweep does not reach it.
+
+    g_diff at zero output is linear in the cross pair's scale, so a design far under k* still has its k*."""
+    found = crossing(scales, values)
+    if found is not None:
+        return found
+    j = 0 if values[0] < 0 else len(scales) - 2
+    if values[j + 1] == values[j]:
+        return None
+    return scales[j] - values[j] * (scales[j + 1] - scales[j]) / (values[j + 1] - values[j])
+
+
 def regime_map(curves, k_drawn):
     """Per corner, the regime at each k and the switching ratios k* at rest and at the template's peak."""
     found = {}
@@ -397,7 +411,7 @@ def regime_map(curves, k_drawn):
             rows.append({"k": scale * k_drawn, "regime": regime(points["rest"], points["peak"]),
                          "g_diff_rest": slopes["rest"][-1], "g_diff_peak": slopes["peak"][-1],
                          "latched_v": max(latched) if latched else None})
-        rest, peak = crossing(scales, slopes["rest"]), crossing(scales, slopes["peak"])
+        rest, peak = line_zero(scales, slopes["rest"]), line_zero(scales, slopes["peak"])
         found[corner] = {"rows": rows, "k_star": rest * k_drawn if rest else None, "k_star_peak": peak * k_drawn if peak else None}
     return found
 
@@ -420,7 +434,7 @@ def ratio_bound(gm_id_input, gm_id_quad, id_per_width_quad, length_quad, a_vt, q
     return charge / (math.e * delay * worst_of(samples) * sigma), area
 
 
-def bound(kit_name, root=".", tables=None, project=None):
+def bound(kit_name, root=".", tables=None, project=None, build=None):
     """The ratio bound at the typical corner over the quad's gm/ID and length, within the current and area
     limits and a quad fT of sizing.FT_RATIO times the carrier."""
     root = Path(root)
@@ -431,7 +445,7 @@ def bound(kit_name, root=".", tables=None, project=None):
     limits = tomllib.loads(limits_path.read_text())
     area_limit = next(float(spec["max"]) for spec in limits["spec"] if spec["name"] == "area")
     current_limit = sizing.supply_limit(limits_path)
-    table = sizes.load(root / "build" / kit_name / "sizes.json")
+    table = sizes.load(Path(build or root / "build" / kit_name) / "sizes.json")
     quad_current = (current_limit * (1 - sizing.SUPPLY_MARGIN) - table["bias"]["ibias_ua"] * 1e-6) / 4
     samples = max(mismatch_samples(limits_path).values())
     typical = next(corner for corner in sweeps.corners(limits_path) if corner["name"] == "tt")
@@ -483,20 +497,22 @@ def best_gm_id(table, length, width, vds, vsb):
     return found
 
 
-def run(kit_name, root=".", workers=None, project=None):
-    """Every figure of the study for the design built under root, written to build/KIT/window.json."""
+def run(kit_name, root=".", workers=None, project=None, build=None):
+    """Every figure of the study for the design built in build (default: build/KIT under root), written to
+    window.json there."""
     root = Path(root)
-    table = sizes.load(root / "build" / kit_name / "sizes.json")
-    curves, surfaces = sweep_all(kit_name, root, workers, project)
+    build = Path(build or root / "build" / kit_name)
+    table = sizes.load(build / "sizes.json")
+    curves, surfaces = sweep_all(kit_name, root, workers, project, build)
     k_drawn = sizing.drawn_k(sizes.groups_of(table), table["prediction"]["tt"])
     study = analyse(kit_name, root, curves={corner: by_scale[1.0, "rest"] for corner, by_scale in curves.items()}, project=project,
-                    surfaces=surfaces)
+                    surfaces=surfaces, build=build)
     study["regimes"] = regime_map(curves, k_drawn)
     study["window"] = regeneration.window_edges({name: entry["regeneration"] for name, entry in study["corners"].items()},
                                                 sizing.K_MARGIN)
-    study["bound"] = bound(kit_name, root, project=project)
+    study["bound"] = bound(kit_name, root, project=project, build=build)
     study["k_drawn"] = k_drawn
-    (root / "build" / kit_name / "window.json").write_text(json.dumps(plain(study), indent=2) + "\n")
+    (build / "window.json").write_text(json.dumps(plain(study), indent=2) + "\n")
     return study, curves
 
 

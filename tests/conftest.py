@@ -1,3 +1,5 @@
+import json
+import os
 import shutil
 from pathlib import Path
 
@@ -6,6 +8,25 @@ import pytest
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 PENDING = Path(__file__).parent.parent / "signoff" / "pending"
+
+# GOORC_BUILD names one built design, such as build/sky130/attempts/1, for the tests that predict it; by
+# default they take the drawn design of each kit
+BUILT = os.environ.get("GOORC_BUILD")
+
+
+def predicted_kits(kits):
+    """The kits whose built design the prediction tests take: the kit of GOORC_BUILD, or else every kit."""
+    if not BUILT:
+        return tuple(kits)
+    path = ROOT / BUILT / "sizes.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: GOORC_BUILD names no sized design")
+    return (json.loads(path.read_text())["kit"],)
+
+
+def built(kit):
+    """The folder of the built design that the prediction tests take for a kit."""
+    return ROOT / BUILT if BUILT else ROOT / "build" / kit
 
 
 def listed_misses():

@@ -6,9 +6,11 @@ import pytest
 
 from goorc import DesignError, operating, prediction, sizing, sweeps
 
+from conftest import built, predicted_kits
+
 ROOT = Path(__file__).parents[1]
-KITS = ("sky130", "sg13g2")
-CORNERS = {kit: [corner["name"] for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml")] for kit in KITS}
+CORNERS = {kit: [corner["name"] for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml")] for kit in ("sky130", "sg13g2")}
+KITS = predicted_kits(CORNERS)
 
 TOLERANCES = {"current": 0.10, "gm": 0.10, "node_v": 0.050, "reset_on": 0.10, "supply": 0.03}
 
@@ -24,11 +26,11 @@ def runs(kit, folder_factory):
     """The predicted and the simulated balanced point of a kit at every corner, one ngspice run each."""
     if kit in RUNS:
         return RUNS[kit]
-    predicted = prediction.drawn(kit, ROOT)
+    predicted = prediction.drawn(kit, ROOT, build=built(kit))
     simulated = {}
     for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml"):
         place = folder_factory.mktemp(f"op-{kit}-{corner['name']}")
-        simulated[corner["name"]] = operating.run(ROOT / "build" / kit, kit, corner, place)
+        simulated[corner["name"]] = operating.run(built(kit), kit, corner, place)
     figures = {name: {"predicted": {"nodes": predicted[name]["nodes"], "supply": predicted[name]["supply"],
                                     "reset_on": predicted[name]["reset_on"], "load": predicted[name]["load"],
                                     "devices": {device: {"id": values["id"], "gm": values["gm"]}
@@ -37,7 +39,7 @@ def runs(kit, folder_factory):
                                     "devices": {device: {"id": values["id"], "gm": values["gm"], "gds": values["gds"]}
                                                 for device, values in simulated[name][0].items()}}}
                for name in predicted}
-    (ROOT / "build" / kit / "prediction-figures.json").write_text(json.dumps(figures, indent=2) + "\n")
+    (built(kit) / "prediction-figures.json").write_text(json.dumps(figures, indent=2) + "\n")
     RUNS[kit] = predicted, simulated
     return RUNS[kit]
 

@@ -9,8 +9,11 @@ import pytest
 
 from goorc import DesignError, cli, regeneration, schematic, sizes, sizing, stimulus, study as design_study, sweeps, window
 
+from conftest import built, predicted_kits
+
 ROOT = Path(__file__).parents[1]
 KITS = ("sky130", "sg13g2")
+PREDICTED_KITS = predicted_kits(KITS)
 
 # the SG13G2 sign-off runs on the schematic, so its detect and reject figures are compared after it, in
 # tests/test_after_signoff.py, instead of being simulated again here
@@ -62,6 +65,12 @@ def test_regimes():
                                               ([4.0, 1.0, -3.0, -5.0], 1.25), ([1.0, 2.0, 3.0, 4.0], None)])
 def test_crossing_between_unequal_neighbours_in_both_orders(values, expected):
     assert window.crossing([0.0, 1.0, 2.0, 3.0], values) == (pytest.approx(expected) if expected is not None else None)
+
+
+@pytest.mark.parametrize("values, expected", [([5.0, 4.0, 3.0], 5.0), ([-3.0, -4.0, -5.0], -3.0), ([3.0, 1.0, -1.0], 1.5),
+                                              ([1.0, 1.0, 1.0], None)])
+def test_zero_beyond_the_sweep_on_the_end_segment(values, expected):
+    assert window.line_zero([0.0, 1.0, 2.0], values) == (pytest.approx(expected) if expected is not None else None)
 
 
 def test_worst_of_samples_by_hand():
@@ -138,10 +147,12 @@ def test_missing_sweep_or_coefficient_fails(tmp_path):
 STUDIES = {}
 
 
-def study(kit):
-    if kit not in STUDIES:
-        STUDIES[kit] = window.run(kit, ROOT)[0]
-    return STUDIES[kit]
+def study(kit, build=None):
+    """The study of the design built in build (default: the drawn design of the kit)."""
+    build = build or ROOT / "build" / kit
+    if build not in STUDIES:
+        STUDIES[build] = window.run(kit, ROOT, build=build)[0]
+    return STUDIES[build]
 
 
 def record(kit, figures):
@@ -232,10 +243,10 @@ def test_offset_takes_the_smaller_echo_in_either_order(early, late):
     assert window.offset_of({"early": {"held": early}, "late": {"held": late}}) == 0.01
 
 
-@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("kit", PREDICTED_KITS)
 def test_switching_ratio_against_the_dc_sweep(kit):
-    found = study(kit)
-    table = sizes.load(ROOT / "build" / kit / "sizes.json")
+    found = study(kit, built(kit))
+    table = sizes.load(built(kit) / "sizes.json")
     for corner, entry in found["regimes"].items():
         assert table["prediction"][corner]["load"]["k_star"] == pytest.approx(entry["k_star"], abs=K_STAR_TOLERANCE)
 

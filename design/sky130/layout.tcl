@@ -1,7 +1,7 @@
 package require json
 
-set sizes_file build/sky130/sizes.json
-set gds_file build/sky130/correlator.gds
+set sizes_file [expr {[info exists env(SIZES_FILE)] ? $env(SIZES_FILE) : "build/sky130/sizes.json"}]
+set gds_file [expr {[info exists env(GDS_FILE)] ? $env(GDS_FILE) : "build/sky130/correlator.gds"}]
 
 # placement table
 array set place {

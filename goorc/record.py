@@ -1,0 +1,273 @@
+import json
+import math
+import os
+import subprocess
+import time
+import tomllib
+from pathlib import Path
+
+from . import DesignError, signed, sizing, study, window
+
+# the rows that the bound of the load-window reference takes together, the detection against the residue
+DETECTION_ROWS = ("detect", "offset")
+RESIDUE_ROWS = ("reject_template_mc", "reject_input_mc", "reject_template_mc_extremes", "reject_input_mc_extremes")
+RATIO_NEEDED = 4.0
+
+
+def name(kit_name, number):
+    return f"{kit_name}-attempt-{number}"
+
+
+def places(kit_name, number, root="."):
+    root = Path(root)
+    return {"intent": root / "design" / kit_name / "attempts" / f"{number}.toml",
+            "build": root / "build" / kit_name / "attempts" / str(number),
+            "signoff": root / "build" / "signoff" / name(kit_name, number),
+            "limits": root / "signoff" / f"{kit_name}.limits.toml",
+            "record": root / "doc" / "attempts" / f"{kit_name}-{number}.md"}
+
+
+def sign_off(kit_name, number, root="."):
+    """Run the sign-off of an attempt and keep its command, commit, cores, wall time and verdict beside its build."""
+    root = Path(root)
+    where = places(kit_name, number, root)
+    command = ["signoff", "run", f"signoff/attempts/{kit_name}.toml", "-D", f"attempt={number}"]
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True).stdout
+    start = time.monotonic()
+    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    wall = time.monotonic() - start
+    print(done.stdout, end="")
+    print(done.stderr, end="")
+    lines = [line for line in done.stdout.splitlines() if line.startswith("SIGNOFF ")]
+    run = {"command": " ".join(command), "commit": commit + ("+" if changed.strip() else ""),
+           "cores": len(os.sched_getaffinity(0)), "wall_s": round(wall, 1),
+           "verdict": lines[-1].split()[1] if lines else f"none (exit {done.returncode})"}
+    (where["build"] / "signoff-run.json").write_text(json.dumps(run, indent=2) + "\n")
+    return run, done.returncode
+
+
+def binding(limits_path):
+    """The rows of a limits file that gate a release."""
+    limits = tomllib.loads(Path(limits_path).read_text())
+    rows = []
+    for spec in limits["spec"]:
+        if spec.get("stretch") or ("min" not in spec and "max" not in spec):
+            continue
+        rows.append({"name": spec["name"], "about": spec.get("about", ""), "unit": spec.get("unit", ""),
+                     "min": spec.get("min"), "max": spec.get("max")})
+    return rows
+
+
+def corner_of(where):
+    return where.split(" sample ")[0]
+
+
+def worst(rows, row):
+    """The worst value of a row over its corners and samples, with where it stood, or None without a figure.
+
+    A max row is judged by magnitude, since a figure that meets a lone max only by being negative fails;
+    a min row by the value itself."""
+    found = [entry for entry in rows if entry["row"] == row["name"]]
+    if not found:
+        return None
+    if row["max"] is not None:
+        pick = max(found, key=lambda entry: abs(entry["value"]))
+        return {"value": abs(pick["value"]), "where": pick["where"], "netlist": pick["netlist"]}
+    pick = min(found, key=lambda entry: entry["value"])
+    return {"value": pick["value"], "where": pick["where"], "netlist": pick["netlist"]}
+
+
+def at_corner(rows, name, corner, pick):
+    """The least or greatest figure of a row at one corner, samples included, or None."""
+    found = [entry["value"] for entry in rows if entry["row"] == name and corner_of(entry["where"]) == corner]
+    return pick(found) if found else None
+
+
+def judged(row, found, scale):
+    """Met, the margin or shortfall as a factor, and the worst value in the row's unit."""
+    if found is None:
+        return {"met": False, "factor": None, "shown": None}
+    value = found["value"] / scale
+    if row["max"] is not None:
+        met = value <= row["max"] and (row["min"] is None or value >= row["min"])
+        factor = value / row["max"] if row["max"] else math.inf
+    else:
+        met = value >= row["min"]
+        factor = row["min"] / value if value > 0 else math.inf
+    return {"met": met, "factor": factor, "shown": value}
+
+
+def scale_of(unit):
+    return signed.UNITS.get(unit, 1.0)
+
+
+def limiting(row, corner, window_study, sizes_table):
+    """What sets a row's worst figure, from the study and the sizes."""
+    entry = window_study["corners"].get(corner) if corner else None
+    name = row["name"]
+    if entry is None:
+        if name == "area":
+            return "the drawn block's bounding box" if corner else "no layout, so no bounding box"
+        return "no figure of the study at this corner"
+    regeneration = entry["regeneration"]
+    if name in DETECTION_ROWS:
+        aligned = entry["charges"]["aligned"]
+        return (f"tau {entry['tau'] * 1e9:.1f} ns against the 10 ns to the sampling instant; the charge gives "
+                f"{abs(aligned['charge']) / entry['capacitance'] * 1e3:.0f} mV over {entry['capacitance'] * 1e15:.0f} fF, "
+                f"G {regeneration['gain']:.2f}")
+    if name in RESIDUE_ROWS:
+        samples = entry.get("samples") or 0
+        current = window.worst_of(samples) * entry["offset_sigma"] if samples else entry["offset_sigma"]
+        return (f"offset current {current * 1e6:.1f} uA, the worst of {samples} ({entry['shares']['quad']:.0%} from the quad), "
+                f"over g_diff {entry['g_diff'] * 1e6:.0f} uS")
+    if name in ("reject_template", "reject_input"):
+        return "no mismatch, so only the balanced circuit's own asymmetry"
+    if name == "reset":
+        return f"the reset switch of {sizes_table['choices']['reset']['on_conductance_us']:g} uS on {entry['capacitance'] * 1e15:.0f} fF"
+    if name == "current":
+        return f"the tail's {sizes_table['bias']['itail_ua']:g} uA and the {sizes_table['bias']['ibias_ua']:g} uA reference"
+    if name == "area":
+        return "the drawn block's bounding box"
+    return ""
+
+
+def bound_of(window_study):
+    """The leaky integrator's bound and the bound with this attempt's own G and corner spread of k*."""
+    leaky = window_study["bound"]
+    summary = study.summary(window_study)
+    found = study.topology_bound(leaky, {"attempt": summary}, sizing.K_MARGIN)
+    return {"leaky": leaky["ratio"], "closed": found["closed"], "gain": found["closed_gain"], "spread": found["spread"]}
+
+
+def read_json(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: no {what}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DesignError(f"{path}: garbled {what} ({error})") from None
+
+
+def reason(intent_path):
+    """The intent's first comment line, which says what the analysis chose it for."""
+    for line in Path(intent_path).read_text().splitlines():
+        if line.startswith("#"):
+            return line.lstrip("# ").strip()
+    raise DesignError(f"{intent_path}: no comment line says what the analysis chose the attempt for")
+
+
+def number_text(value, digits=1):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def lines(kit_name, number, root="."):
+    """The record of an attempt as markdown lines."""
+    where = places(kit_name, number, root)
+    window_study = read_json(where["build"] / "window.json", "load-window study; run make predict first")
+    sizes_table = read_json(where["build"] / "sizes.json", "sizes file")
+    run = read_json(where["build"] / "signoff-run.json", "record of the sign-off run; run make signoff-attempt first")
+    rows = signed.read(where["signoff"] / "spec" / "values.csv")
+    label = {"sky130": "SKY130", "sg13g2": "SG13G2"}.get(kit_name, kit_name)
+    bound = bound_of(window_study)
+    corners = list(window_study["corners"])
+
+    out = [f"# {label} attempt {number}", "",
+           f"This record is written by `python3 -m goorc record {kit_name} {number}` from the design intent, the goorc window "
+           f"study that `make predict KIT={kit_name} ATTEMPT={number}` ran and the figures of the sign-off below. "
+           "Edit the generator, not the record.", "",
+           "## Design intent", "",
+           f"`{where['intent'].relative_to(root).as_posix()}`: {reason(where['intent'])}.", "",
+           "| Group | Choices | Fingers x width / length (um) |", "|---|---|---|"]
+    for group, choice in sizes_table["choices"].items():
+        drawn = sizes_table["groups"].get(group)
+        shown = ", ".join(f"{key} {value:g}" for key, value in choice.items())
+        size = f"{drawn['nf']} x {drawn['w']:g} / {drawn['l']:g}" if drawn else ""
+        out.append(f"| {group.replace('_', ' ')} | {shown} | {size} |")
+    bias = sizes_table["bias"]
+    tail = sizes_table["groups"]["tail"]
+    out += [f"| tail | | {tail['nf']} x {tail['w']:g} / {tail['l']:g} |", "",
+            f"The tail carries {bias['itail_ua']:g} uA from a {bias['ibias_ua']:g} uA reference, the echo's common mode is "
+            f"{bias['vcm_rf']:g} V and the template's {bias['vcm_lo']:g} V.", "",
+            "## Sign-off run", "",
+            "| Command | Commit | Cores | Wall time | Verdict |", "|---|---|---|---|---|",
+            f"| `{run['command']}` | {run['commit']} | {run['cores']} | {run['wall_s'] / 60:.1f} min | {run['verdict']} |", "",
+            "## Predicted and signed-off figures", "",
+            "The predictions are goorc window's with the load that follows the template. The offset is the smaller of the "
+            "early and late echoes, and the residue the worst mismatch sample, predicted as the median worst of the samples.", "",
+            "| Corner | k | k* at rest, DC sweep | tau (ns) | G | detect predicted, signed (mV) | offset predicted, signed (mV) | "
+            "worst residue predicted, signed (mV) |", "|---" * 8 + "|"]
+    for corner in corners:
+        entry = window_study["corners"][corner]
+        regeneration = entry["regeneration"]
+        detect = at_corner(rows, "detect", corner, min)
+        offset = at_corner(rows, "offset", corner, lambda found: min(abs(value) for value in found))
+        residues = [value for name in RESIDUE_ROWS if (value := at_corner(rows, name, corner, lambda found: max(abs(v) for v in found))) is not None]
+        residue_predicted = number_text(regeneration["residue"] * 1e3) if "residue" in regeneration else ""
+        k_star = window_study["regimes"][corner]["k_star"]
+        out.append(f"| {corner} | {entry['k']:.4f} | {number_text(k_star, 4)} | {entry['tau'] * 1e9:.1f} | {regeneration['gain']:.3f} | "
+                   f"{regeneration['detect'] * 1e3:.1f}, {number_text(detect and detect * 1e3)} | "
+                   f"{regeneration['offset'] * 1e3:.1f}, {number_text(offset and offset * 1e3)} | "
+                   f"{residue_predicted}{', ' if residue_predicted or residues else ''}{number_text(max(residues) * 1e3) if residues else ''} |")
+    regenerative = window_study["regenerative"]
+    out += ["", f"Predicted: worst detection {regenerative['worst_detect'] * 1e3:.1f} mV, worst residue "
+                f"{regenerative['worst_residue'] * 1e3:.1f} mV, ratio {regenerative['ratio']:.3f}. The window's highest k is "
+                f"{window_study['window']['k_max']:.4f}, set at {window_study['window']['k_max_corner']}, and k* at rest spreads by "
+                f"{window_study['window']['k_star_rest_spread']:.4f} over the corners.", "",
+            "## Binding rows", "",
+            "| Row | Limit | Worst | Where | Netlist | Met | Limited by |", "|---|---|---|---|---|---|---|"]
+    results = {}
+    for row in binding(where["limits"]):
+        found = worst(rows, row)
+        verdict = judged(row, found, scale_of(row["unit"]))
+        results[row["name"]] = row | verdict | {"found": found}
+        limit = f"{'at least' if row['min'] is not None else 'at most'} {row['min'] if row['min'] is not None else row['max']:g} {row['unit']}"
+        corner = corner_of(found["where"]) if found else None
+        if found is None:
+            out.append(f"| {row['name']} | {limit} | no figure | | | no | {limiting(row, None, window_study, sizes_table)} |")
+            continue
+        out.append(f"| {row['name']} | {limit} | {verdict['shown']:.4g} {row['unit']} | {found['where']} | {found['netlist']} | "
+                   f"{'yes' if verdict['met'] else 'no'} | {limiting(row, corner, window_study, sizes_table)} |")
+
+    detect = [results[name]["shown"] for name in ("detect",) if results.get(name, {}).get("shown") is not None]
+    residue = [results[name]["shown"] for name in RESIDUE_ROWS if results.get(name, {}).get("shown") is not None]
+    unmet = [result for result in results.values() if not result["met"]]
+    out += ["", "## Out of reach", ""]
+    if not unmet:
+        out += ["The attempt meets every binding row."]
+        return out
+    out += [f"The bound of the load-window reference allows at most {bound['leaky']:.3f} of detection over worst residue "
+            f"for the leaky integrator, and {bound['closed']:.3f} with this attempt's weakest G of {bound['gain']:.3f} and its "
+            f"corner spread of k* of {bound['spread']:.4f}, against the {RATIO_NEEDED:g} that the detection and mismatch rows "
+            "need together.", "",
+            "| Row | Worst | Limit | Short by | Against the bound |", "|---|---|---|---|---|"]
+    for result in unmet:
+        if result["found"] is None:
+            out.append(f"| {result['name']} | no figure | | | not measured, so not shown out of reach |")
+            continue
+        limit = result["min"] if result["min"] is not None else result["max"]
+        if result["name"] in DETECTION_ROWS:
+            reach = (f"with the residue at 50 mV the bound allows at most {bound['closed'] * 50:.1f} mV, short by "
+                     f"{limit / (bound['closed'] * 50):.1f}")
+        elif result["name"] in RESIDUE_ROWS:
+            reach = (f"with the detection at 200 mV the bound needs a residue of at least {200 / bound['closed']:.0f} mV, "
+                     f"{200 / bound['closed'] / limit:.1f} times the limit")
+        else:
+            reach = "not a row of the bound, so not shown out of reach"
+        out.append(f"| {result['name']} | {result['shown']:.4g} {result['unit']} at {result['found']['where']} | {limit:g} {result['unit']} | "
+                   f"{result['factor']:.1f} | {reach} |")
+    if detect and residue and max(residue) > 0:
+        ratio = min(detect) / max(residue)
+        side = "under" if ratio <= bound["closed"] else "over"
+        out += ["", f"The signed-off ratio of worst detection to worst residue is {ratio:.3f}, {side} the bound of {bound['closed']:.3f}"
+                + ("." if side == "under" else ", which the bound does not allow, so the bound is in doubt.")]
+    return out
+
+
+def write(kit_name, number, root="."):
+    where = places(kit_name, number, root)
+    text = lines(kit_name, number, root)
+    where["record"].parent.mkdir(parents=True, exist_ok=True)
+    where["record"].write_text("\n".join(text) + "\n")
+    return where["record"]

@@ -15,6 +15,8 @@ On a fresh machine, from the repository's root:
 
 `make KIT=sky130 build` stops before the sign-off. `make tables KIT=sg13g2` builds the gm/ID tables and Pelgrom coefficients of a kit into `build/tables/`, and `make plots KIT=...` draws their typical-corner curves into `doc/figures/`. `doc/tables.md` describes the tables and the lookup. `make views` copies a rebuilt LEF over the committed one after a layout change. From the repository's root, `python3 -m goorc size sky130` sizes the design intent from the tables and predicts its operating point at every corner (`doc/sizing.md`), `python3 -m goorc load-check sky130` holds the drawn load ratio against the predicted switching ratio, `python3 -m goorc window sky130` works out the load window with the load that follows the template, its regimes and the bound of `doc/load-window.md`, `python3 -m goorc load-map sky130` runs that study over the load lengths with k under each design's window and bounds the ratio with the regenerative gain, `python3 -m goorc codes sky130` works out how far a reference current or template common mode chosen per corner would re-centre the switching ratio, `python3 -m goorc candidates sky130` runs the same study on the candidate intents in `design/sky130/candidates/`, and `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
 
+`make attempt KIT=sky130 ATTEMPT=1` sizes, netlists and, on SKY130, draws the recorded attempt `design/sky130/attempts/1.toml` into `build/sky130/attempts/1/` and leaves `build/sky130/` alone. `make predict KIT=sky130 ATTEMPT=1` holds the attempt's operating point and switching ratio to their prediction at every corner, `make signoff-attempt KIT=sky130 ATTEMPT=1` signs it off once that holds, and `make record KIT=sky130 ATTEMPT=1` writes its record, as `doc/load-window.md` describes under Recorded attempts. Without ATTEMPT, `make predict` takes the drawn design. The goorc steps that read one built design take `--build FOLDER`, and `goorc size` takes `--intent FILE`.
+
 `make load-check KIT=sky130` sizes the design if it is stale and runs the load check, and `make pytest TESTS=tests/test_prediction.py` runs the named tests without building anything first. `make after-signoff` compares the figures of both sign-offs with the load-window study that `make test` wrote, and `.ci/run` runs it after both sign-offs. Both use the interpreter that `PYTHON` names, and the planted faults of the sign-off run their commands through them. Since such a fault runs the tests in a copy of the project that builds nothing for them, `make` builds the tables, sizes and schematics of both kits before it signs off either.
 
 ## Required tools
@@ -29,12 +31,12 @@ The machine must provide Python 3.11 or later with pip, GNU make, ngspice, xsche
 |---|---|
 | `goorc/` | the package: kits, device sweeps and lookup, design intent, sizes, schematic writer, command line |
 | `templates/` | jinja2 templates of the xschem schematic and symbol |
-| `design/sky130/` | design intent, candidate intents, Magic layout generator, committed LEF |
-| `design/sg13g2/` | design intent and candidate intents |
+| `design/sky130/` | design intent, candidate and attempt intents, Magic layout generator, committed LEF |
+| `design/sg13g2/` | design intent, candidate and attempt intents |
 | `benches/` | the locked stimulus and the detect, reject and reset benches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the design and of its attempts, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
-| `doc/` | the block's report, the device tables' description and curves (`doc/figures/`), and the design review table |
+| `doc/` | the block's report, the device tables' description and curves (`doc/figures/`), the records of the attempts (`doc/attempts/`) and the design review table |
 
 ## Open items
 
