@@ -112,10 +112,12 @@ def limiting(row, corner, window_study, sizes_table):
         return "no figure of the study at this corner"
     regeneration = entry["regeneration"]
     if name in DETECTION_ROWS:
-        aligned = entry["charges"]["aligned"]
-        return (f"tau {entry['tau'] * 1e9:.1f} ns against the 10 ns to the sampling instant; the charge gives "
-                f"{abs(aligned['charge']) / entry['capacitance'] * 1e3:.0f} mV over {entry['capacitance'] * 1e15:.0f} fF, "
-                f"G {regeneration['gain']:.2f}")
+        charges = entry["charges"]
+        aligned = abs(charges["aligned"]["charge"])
+        kept = "" if name == "detect" or not aligned else (
+            f"an echo 2 ns off keeps {min(abs(charges['early']['charge']), abs(charges['late']['charge'])) / aligned:.0%} of the charge; ")
+        return (f"{kept}tau {entry['tau'] * 1e9:.1f} ns against the 10 ns to the sampling instant; the aligned charge gives "
+                f"{aligned / entry['capacitance'] * 1e3:.0f} mV over {entry['capacitance'] * 1e15:.0f} fF, G {regeneration['gain']:.2f}")
     if name in RESIDUE_ROWS:
         samples = entry.get("samples") or 0
         current = window.worst_of(samples) * entry["offset_sigma"] if samples else entry["offset_sigma"]
@@ -133,11 +135,18 @@ def limiting(row, corner, window_study, sizes_table):
 
 
 def bound_of(window_study):
-    """The leaky integrator's bound and the bound with this attempt's own G and corner spread of k*."""
+    """The leaky integrator's bound, the ceiling that this attempt's weakest G lifts it to, and the closed form that
+    its corner spread of k* brings it down to."""
     leaky = window_study["bound"]
-    summary = study.summary(window_study)
-    found = study.topology_bound(leaky, {"attempt": summary}, sizing.K_MARGIN)
-    return {"leaky": leaky["ratio"], "closed": found["closed"], "gain": found["closed_gain"], "spread": found["spread"]}
+    found = study.topology_bound(leaky, {"attempt": study.summary(window_study)}, sizing.K_MARGIN)
+    return {"leaky": leaky["ratio"], "ceiling": leaky["ratio"] * found["closed_gain"], "closed": found["closed"],
+            "gain": found["closed_gain"], "spread": found["spread"]}
+
+
+def open_items(report):
+    """The failed items of a sign-off's report that no pending row covers, as check:item."""
+    return [f"{check}:{item['name']}" for check, found in report.get("checks", {}).items()
+            for item in found.get("items", []) if item.get("status") == "fail" and "pending" not in item]
 
 
 def read_json(path, what):
@@ -169,6 +178,7 @@ def lines(kit_name, number, root="."):
     sizes_table = read_json(where["build"] / "sizes.json", "sizes file")
     run = read_json(where["build"] / "signoff-run.json", "record of the sign-off run; run make signoff-attempt first")
     rows = signed.read(where["signoff"] / "spec" / "values.csv")
+    report = read_json(where["signoff"] / "report.json", "sign-off report")
     label = {"sky130": "SKY130", "sg13g2": "SG13G2"}.get(kit_name, kit_name)
     bound = bound_of(window_study)
     corners = list(window_study["corners"])
@@ -192,7 +202,15 @@ def lines(kit_name, number, root="."):
             f"{bias['vcm_rf']:g} V and the template's {bias['vcm_lo']:g} V.", "",
             "## Sign-off run", "",
             "| Command | Commit | Cores | Wall time | Verdict |", "|---|---|---|---|---|",
-            f"| `{run['command']}` | {run['commit']} | {run['cores']} | {run['wall_s'] / 60:.1f} min | {run['verdict']} |", "",
+            f"| `{run['command']}` | {run['commit']} | {run['cores']} | {run['wall_s'] / 60:.1f} min | {run['verdict']} |", ""]
+    uncovered = open_items(report)
+    if run["verdict"] == "OPEN":
+        out += ["Every item that failed is covered by a row of `signoff/pending`, whose keys of the kit's name cover the attempt's run.", ""]
+    elif uncovered:
+        out += ["The items that failed with no pending row to cover them are " + ", ".join(f"`{item}`" for item in uncovered) + ".", ""]
+    if any(entry["netlist"] == "schematic" for entry in rows):
+        out += ["The figures come from the schematic, where no layout exists, and each row below stands for its item ROW/schematic.", ""]
+    out += [
             "## Predicted and signed-off figures", "",
             "The predictions are goorc window's with the load that follows the template. The offset is the smaller of the "
             "early and late echoes, and the residue the worst mismatch sample, predicted as the median worst of the samples.", "",
@@ -237,10 +255,10 @@ def lines(kit_name, number, root="."):
     if not unmet:
         out += ["The attempt meets every binding row."]
         return out
-    out += [f"The bound of the load-window reference allows at most {bound['leaky']:.3f} of detection over worst residue "
-            f"for the leaky integrator, and {bound['closed']:.3f} with this attempt's weakest G of {bound['gain']:.3f} and its "
-            f"corner spread of k* of {bound['spread']:.4f}, against the {RATIO_NEEDED:g} that the detection and mismatch rows "
-            "need together.", "",
+    out += [f"The bound of the load-window reference allows the leaky integrator a ratio of worst detection to worst residue of at "
+            f"most {bound['leaky']:.3f}. This attempt's weakest G of {bound['gain']:.3f} lifts that ceiling to {bound['ceiling']:.3f}, "
+            f"and its corner spread of k* of {bound['spread']:.4f} brings the closed form down to {bound['closed']:.3f}, against the "
+            f"{RATIO_NEEDED:g} that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.", "",
             "| Row | Worst | Limit | Short by | Against the bound |", "|---|---|---|---|---|"]
     for result in unmet:
         if result["found"] is None:
@@ -248,20 +266,21 @@ def lines(kit_name, number, root="."):
             continue
         limit = result["min"] if result["min"] is not None else result["max"]
         if result["name"] in DETECTION_ROWS:
-            reach = (f"with the residue at 50 mV the bound allows at most {bound['closed'] * 50:.1f} mV, short by "
-                     f"{limit / (bound['closed'] * 50):.1f}")
+            reach = (f"with the residue at 50 mV the ceiling allows at most {bound['ceiling'] * 50:.1f} mV, short by "
+                     f"{limit / (bound['ceiling'] * 50):.1f}")
         elif result["name"] in RESIDUE_ROWS:
-            reach = (f"with the detection at 200 mV the bound needs a residue of at least {200 / bound['closed']:.0f} mV, "
-                     f"{200 / bound['closed'] / limit:.1f} times the limit")
+            reach = (f"with the detection at 200 mV the ceiling needs a residue of at least {200 / bound['ceiling']:.0f} mV, "
+                     f"{200 / bound['ceiling'] / limit:.1f} times the limit")
         else:
             reach = "not a row of the bound, so not shown out of reach"
         out.append(f"| {result['name']} | {result['shown']:.4g} {result['unit']} at {result['found']['where']} | {limit:g} {result['unit']} | "
                    f"{result['factor']:.1f} | {reach} |")
     if detect and residue and max(residue) > 0:
         ratio = min(detect) / max(residue)
-        side = "under" if ratio <= bound["closed"] else "over"
-        out += ["", f"The signed-off ratio of worst detection to worst residue is {ratio:.3f}, {side} the bound of {bound['closed']:.3f}"
-                + ("." if side == "under" else ", which the bound does not allow, so the bound is in doubt.")]
+        closed = "under" if ratio <= bound["closed"] else "over"
+        out += ["", f"The signed-off ratio of worst detection to worst residue is {ratio:.3f}, {closed} the closed form of {bound['closed']:.3f}"
+                + (f" and under the ceiling of {bound['ceiling']:.3f}." if ratio <= bound["ceiling"] else
+                   f" and over the ceiling of {bound['ceiling']:.3f}, which the bound does not allow, so the bound is in doubt.")]
     return out
 
 

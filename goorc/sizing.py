@@ -227,12 +227,16 @@ def predict(intent, groups, devices):
     tail, x, out = max(0.1, vcm_rf - 0.7), max(0.3, vcm_lo - 0.6), vdd - 0.85
     for _ in range(100):
         before = (tail, x, out)
-        tail = brentq(lambda v: devices.current(groups["input"], vcm_rf - v, x - v, v)
-                      - devices.current(groups["tail"], gate, v, 0.0) / 2, 0.0, vcm_rf, xtol=1e-9)
-        tail_current = devices.current(groups["tail"], gate, tail, 0.0)
-        x = brentq(lambda v: devices.current(groups["quad"], vcm_lo - v, out - v, v) - tail_current / 4, tail, vcm_lo, xtol=1e-9)
-        out = brentq(lambda v: devices.current(groups["load_diode"], vdd - v, vdd - v, 0.0)
-                     + devices.current(groups["load_cross"], vdd - v, vdd - v, 0.0) - tail_current / 2, 0.0, vdd, xtol=1e-9)
+        try:
+            tail = brentq(lambda v: devices.current(groups["input"], vcm_rf - v, x - v, v)
+                          - devices.current(groups["tail"], gate, v, 0.0) / 2, 0.0, vcm_rf, xtol=1e-9)
+            tail_current = devices.current(groups["tail"], gate, tail, 0.0)
+            x = brentq(lambda v: devices.current(groups["quad"], vcm_lo - v, out - v, v) - tail_current / 4, tail, vcm_lo, xtol=1e-9)
+            out = brentq(lambda v: devices.current(groups["load_diode"], vdd - v, vdd - v, 0.0)
+                         + devices.current(groups["load_cross"], vdd - v, vdd - v, 0.0) - tail_current / 2, 0.0, vdd, xtol=1e-9)
+        except ValueError:
+            raise DesignError(f"no balanced operating point at {corner['name']}: a group can't carry its current between "
+                              "its neighbouring nodes") from None
         if max(abs(a - b) for a, b in zip(before, (tail, x, out))) < 1e-7:
             break
     else:

@@ -60,7 +60,8 @@ def corner(k_star, tau, residue=None):
         regeneration["residue"] = residue
     return {"k": 1.05, "tau": tau, "capacitance": 1.5e-12, "g_diff": 1.5e-12 / tau, "offset_sigma": 10e-6,
             "samples": 30 if residue is not None else None, "shares": {"quad": 0.9},
-            "charges": {"aligned": {"charge": 100e-15}}, "regeneration": regeneration}
+            "charges": {"aligned": {"charge": 100e-15}, "early": {"charge": 30e-15}, "late": {"charge": 40e-15}},
+            "regeneration": regeneration}
 
 
 @pytest.fixture
@@ -92,6 +93,10 @@ def attempt(tmp_path):
              "reject_input_mc_extremes,ss sample 1,90.0,mV,rc", "reset,tt,1.0,mV,rc", "current,tt,830.0,uA,rc",
              "area,tt,2000.0,um2,rc"]
     (folder / "values.csv").write_text("\n".join(lines) + "\n")
+    items = [{"name": "detect", "status": "fail", "text": "10 mV", "pending": "listed"},
+             {"name": "pending/reject_input_mc", "status": "fail", "text": "nothing fails under the pending row"},
+             {"name": "current", "status": "pass", "text": "830 uA"}]
+    (folder.parent / "report.json").write_text(json.dumps({"verdict": "FAIL", "checks": {"spec": {"items": items}}}))
     return root
 
 
@@ -102,6 +107,8 @@ def test_record_keeps_a_missing_row_unmet(attempt):
     assert "| reject_template_mc | at most 50 mV | 180 mV | tt sample 1 | rc | no |" in text
     assert "| detect | at least 200 mV | 10 mV | ss | rc | no |" in text
     assert "| current | at most 900 uA | 830 uA | tt | rc | yes |" in text
+    assert "no pending row to cover them are `spec:pending/reject_input_mc`." in text
+    assert "an echo 2 ns off keeps 30% of the charge" in text
 
 
 def test_record_without_a_study_or_reason_fails(attempt):

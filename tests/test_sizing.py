@@ -1,8 +1,9 @@
 import copy
+from pathlib import Path
 
 import pytest
 
-from goorc import kits, sizing
+from goorc import DesignError, intent, kits, sizing, study
 
 LIMIT = 900e-6
 
@@ -81,3 +82,15 @@ def test_the_worst_corner_is_named_in_either_order():
         both = {name: values[name] for name in order}
         problems = sizing.check_k(groups, both)
         assert len(problems) == 1 and " at ff " in problems[0]
+
+
+
+def test_a_quad_that_cannot_carry_its_current_is_refused(tmp_path):
+    root = Path(__file__).parents[1]
+    text = study.with_choices((root / "design" / "sg13g2" / "correlator.toml").read_text(),
+                              {("group.quad", "l"): 0.35, ("group.quad", "gm_id"): 10, ("bias", "vcm_rf"): 0.72, ("bias", "vcm_lo"): 0.85,
+                               ("group.input", "gm_id"): 18, ("group.input", "nf"): 30})
+    (tmp_path / "intent.toml").write_text(text)
+    design = intent.read(tmp_path / "intent.toml", "sg13g2")
+    with pytest.raises(DesignError, match="no balanced operating point at ss"):
+        sizing.run(design, root / "signoff" / "sg13g2.limits.toml", root)
