@@ -35,14 +35,16 @@ def sign_off(kit_name, number, root="."):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True).stdout
     start = time.monotonic()
-    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    verdict = None
+    with subprocess.Popen(command, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as done:
+        for line in done.stdout:
+            print(line, end="", flush=True)
+            if line.startswith("SIGNOFF "):
+                verdict = line.split()[1]
     wall = time.monotonic() - start
-    print(done.stdout, end="")
-    print(done.stderr, end="")
-    lines = [line for line in done.stdout.splitlines() if line.startswith("SIGNOFF ")]
     run = {"command": " ".join(command), "commit": commit + ("+" if changed.strip() else ""),
            "cores": len(os.sched_getaffinity(0)), "wall_s": round(wall, 1),
-           "verdict": lines[-1].split()[1] if lines else f"none (exit {done.returncode})"}
+           "verdict": verdict or f"none (exit {done.returncode})"}
     (where["build"] / "signoff-run.json").write_text(json.dumps(run, indent=2) + "\n")
     return run, done.returncode
 

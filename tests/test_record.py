@@ -1,5 +1,7 @@
 import json
+import os
 import shutil
+import subprocess
 
 import pytest
 
@@ -118,3 +120,19 @@ def test_record_without_a_study_or_reason_fails(attempt):
     (attempt / "build" / "sky130" / "attempts" / "1" / "window.json").write_text("{garbled")
     with pytest.raises(DesignError, match="garbled load-window study"):
         record.lines("sky130", 1, attempt)
+
+
+def test_sign_off_keeps_its_command_commit_cores_and_verdict(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "signoff").write_text("#!/bin/sh\necho \"checks of $*\"\necho 'SIGNOFF OPEN sg13g2-attempt-2 (not signed off)'\n")
+    (tools / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    root = tmp_path / "project"
+    (root / "build" / "sg13g2" / "attempts" / "2").mkdir(parents=True)
+    for command in (["init", "-q"], ["-c", "user.name=goorc", "-c", "user.email=goorc@localhost", "commit", "-q", "--allow-empty", "-m", "start"]):
+        subprocess.run(["git", *command], cwd=root, check=True)
+    run, code = record.sign_off("sg13g2", 2, root)
+    assert code == 0 and run["verdict"] == "OPEN" and run["cores"] == len(os.sched_getaffinity(0))
+    assert run["command"] == "signoff run signoff/attempts/sg13g2.toml -D attempt=2" and not run["commit"].endswith("+")
+    assert json.loads((root / "build" / "sg13g2" / "attempts" / "2" / "signoff-run.json").read_text()) == run

@@ -268,3 +268,39 @@ SG13G2:
 | wide_input_lower_k | 4.5 | 1.1 | 113.1 | 0.039 | 4.1 to 9.4 | template regenerates |
 
 No candidate improves the ratio. A lower k shortens tau at the slow corner and costs more detection than residue, and the wider input pair loads xp and xn, so its source node loses the charge that its gm adds. The design intent of each kit therefore stays as drawn, and the three recorded attempts come in a later issue.
+
+## Recorded attempts
+
+Each kit has three attempts, design intents of the design's own form in `design/KIT/attempts/N.toml`, whose first comment says what the analysis chose each for. They are built, predicted, signed off and recorded apart from the drawn design, which they leave as it is.
+
+| Step | Command | Result |
+|---|---|---|
+| build | `make attempt KIT=sky130 ATTEMPT=1` | sizes, bias deck and schematic in `build/sky130/attempts/1/`, and on SKY130 the GDS |
+| prediction | `make predict KIT=sky130 ATTEMPT=1` | the operating point against ngspice's at every corner, k* at tt against goorc op's and at every corner against the window's DC sweep, and the window study `window.json` of the attempt |
+| sign-off | `make signoff-attempt KIT=sky130 ATTEMPT=1` | `signoff run signoff/attempts/sky130.toml -D attempt=1` once the prediction has passed, into `build/signoff/sky130-attempt-1/`, with the run's commit, cores, wall time and verdict in `signoff-run.json` beside the build |
+| record | `make record KIT=sky130 ATTEMPT=1` | `doc/attempts/sky130-1.md`, written by `goorc record` from the intent, the study and the sign-off |
+
+The sign-off configuration of the attempts includes the kit's locked limits and names each run KIT-attempt-N. It holds no faults, which follow the chosen intent, and no rebuilt views. SKY130 attempts are signed off after extraction and SG13G2 attempts on the schematic. signoff keys the variants of a configuration by the file's name, so a pending row of the kit covers the attempts too. An attempt whose unmet rows are all listed ends OPEN, and one that meets a row that is listed for the drawn design ends FAIL on that row, which has nothing failing under it.
+
+A record gives the intent and its sizes, the sign-off run, the predictions beside the signed-off figures at every corner, every binding row with its worst value, where it stood and what limits it, and the unmet rows held to the bound. The ceiling there is the leaky integrator's bound times the attempt's weakest G, which the corner spread of k* can only lower. With the residue at its 50 mV limit, no detection row can exceed 50 mV times the ceiling, and with the detection at 200 mV no residue row can fall under 200 mV over it.
+
+### The attempts
+
+Attempt 1 is the bound's optimum of the load map, the 0.25 um loads on SKY130 and the drawn 0.5 um loads on SG13G2, each with k 0.002 under the top of its window. The SKY130 attempt takes its reset switch at 0.18 um, because the 4 um finger that 0.15 um needs beside the short loads predicts its on-conductance 10.4% off at ff, outside the prediction test's 10%.
+
+Attempt 2 is the leaky integrator at its own optimum. The bound's quad, 0.35 um at 12.5 /V on SKY130 and at 10 /V on SG13G2, is refused by `goorc size` at ss. The SKY130 quad's fT there is 5.5 GHz against the 6 GHz of 1.5 times the carrier, and the SG13G2 quad finds no balanced operating point at ss under a 0.85 V template. The bound checks the fT at tt only. Attempt 2 therefore takes the longest quad that meets its fT and its full switching at every corner, 0.32 um at 13 /V on SKY130 and 0.27 um at 12 /V on SG13G2, with the input pair at the bound's 19 and 18 /V, common modes that keep the input pair and the tail in saturation, and k for tau near 10 ns at ss. On SKY130 the window's top holds tau at ss to 9.1 ns.
+
+Attempt 2 shows two things. The wide input pair loads xp and xn, whose pole lags the current by 48 degrees at ss and passes 0.66 of it on SKY130, and 54 degrees and 0.59 on SG13G2, so the charge that the bound counts from the input pair's gm/ID does not arrive. The longer quad lowers the offset current by a fifth, sigma 8.2 against 10.1 uA at tt on SKY130 and 8.3 against 10.8 uA on SG13G2, and narrows the SG13G2 spread of k* from 0.111 to 0.067. Attempt 3 therefore keeps that quad, returns to the drawn input pair, and meets the mismatch rows alone with k about 0.18 under k*, where g_diff is 490 to 620 uS at every corner, at the cost of almost all the detection.
+
+The predictions are goorc window's from `make predict` at commit 748b4d7, and the sign-offs are those of `make signoff-attempt` at the commits that the records name, each on one core of this machine.
+
+| Kit | Attempt | k | Predicted worst detect, worst residue (mV), ratio | Signed-off worst detect, worst residue (mV), ratio | Binding rows met | Verdict | Sign-off time |
+|---|---|---|---|---|---|---|---|
+| SKY130 | 1 | 1.0827 | 57.9, 221.3, 0.262 | 24.0, 248.1, 0.097 | 5 of 11 | OPEN | 18.5 min |
+| SKY130 | 2 | 1.0359 | 17.1, 240.7, 0.071 | not signed off yet | | | |
+| SKY130 | 3 | 0.8699 | 0.9, 34.4, 0.026 | not signed off yet | | | |
+| SG13G2 | 1 | 1.1318 | 13.3, 170.2, 0.078 | 13.2, 188.0, 0.070 | 4 of 11 | OPEN | 1.0 min |
+| SG13G2 | 2 | 1.1002 | 12.3, 165.1, 0.074 | 14.5, 171.0, 0.085 | 4 of 11 | OPEN | 1.0 min |
+| SG13G2 | 3 | 0.9200 | 1.2, 33.7, 0.034 | 1.0, 36.2, 0.026 | 8 of 11 | FAIL | 1.2 min |
+
+The SKY130 figures are those of the extracted layout, and the SG13G2 figures the schematic's, whose area row has no figure until a layout exists. SKY130 attempt 1 passes DRC and LVS, and its extracted detection is 24.0 mV at ss against the 57.9 mV predicted for the schematic, the extraction loss of the drawn design on the shorter loads. Its run shows its commit with a +, as the record generator and a refusal message of the sizing were edited while it ran; the sizes and benches were those of 748b4d7. SG13G2 attempt 3 meets the four mismatch rows at 31.8 mV (tt) and 36.2 mV (ff), and its verdict is FAIL only on the four pending rows of those rows, which list the drawn design's misses. These are first passes. The junction areas of the schematic and the SKY130 layout are being changed, and the records are to be run again once those changes land.

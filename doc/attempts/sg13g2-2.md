@@ -1,0 +1,75 @@
+# SG13G2 attempt 2
+
+This record is written by `python3 -m goorc record sg13g2 2` from the design intent, the goorc window study that `make predict KIT=sg13g2 ATTEMPT=2` ran and the figures of the sign-off below. Edit the generator, not the record.
+
+## Design intent
+
+`design/sg13g2/attempts/2.toml`: the leaky integrator's optimum: the input pair at 18 /V, the longest quad that meets its fT and switching at ss, tau near 10 ns at ss.
+
+| Group | Choices | Fingers x width / length (um) |
+|---|---|---|
+| bias diode | gm_id 16, l 0.5, nf 2 | 2 x 4.71 / 0.5 |
+| input | gm_id 18, l 0.13, nf 30 | 30 x 4.035 / 0.13 |
+| quad | gm_id 12, l 0.27, nf 4 | 4 x 5.035 / 0.27 |
+| load diode | gm_id 14, l 0.5, nf 18 | 18 x 9.36 / 0.5 |
+| load cross | k 1.1, nf 18 | 18 x 10.345 / 0.5 |
+| reset | on_conductance_us 600, l 0.13, nf 2 | 2 x 14.62 / 0.13 |
+| tail | | 68 x 4.71 / 0.5 |
+
+The tail carries 760 uA from a 25 uA reference, the echo's common mode is 0.72 V and the template's 0.85 V.
+
+## Sign-off run
+
+| Command | Commit | Cores | Wall time | Verdict |
+|---|---|---|---|---|
+| `signoff run signoff/attempts/sg13g2.toml -D attempt=2` | 748b4d7 | 1 | 1.0 min | OPEN |
+
+Every item that failed is covered by a row of `signoff/pending`, whose keys of the kit's name cover the attempt's run.
+
+The figures come from the schematic, where no layout exists, and each row below stands for its item ROW/schematic.
+
+## Predicted and signed-off figures
+
+The predictions are goorc window's with the load that follows the template. The offset is the smaller of the early and late echoes, and the residue the worst mismatch sample, predicted as the median worst of the samples.
+
+| Corner | k | k* at rest, DC sweep | tau (ns) | G | detect predicted, signed (mV) | offset predicted, signed (mV) | worst residue predicted, signed (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.1002 | 1.1395 | 17.7 | 1.158 | 26.5, 30.2 | 8.3, 8.4 | 139.0, 140.9 |
+| ss | 1.1006 | 1.1805 | 9.8 | 1.067 | 12.3, 14.5 | 3.4, 3.7 | 84.2, 91.2 |
+| ff | 1.0997 | 1.1133 | 42.9 | 1.184 | 47.1, 51.5 | 15.1, 14.8 | 165.1, 171.0 |
+| sf | 1.1000 | 1.1329 | 21.9 | 1.151 | 28.0, 32.4 | 8.7, 9.1 |  |
+| fs | 1.1004 | 1.1469 | 14.6 | 1.159 | 25.1, 28.0 | 7.7, 7.8 |  |
+
+Predicted: worst detection 12.3 mV, worst residue 165.1 mV, ratio 0.074. The window's highest k is 1.1029, set at ff, and k* at rest spreads by 0.0671 over the corners.
+
+## Binding rows
+
+| Row | Limit | Worst | Where | Netlist | Met | Limited by |
+|---|---|---|---|---|---|---|
+| detect | at least 200 mV | 14.53 mV | ss | schematic | no | tau 9.8 ns against the 10 ns to the sampling instant; the aligned charge gives 31 mV over 1753 fF, G 1.07 |
+| offset | at least 200 mV | 3.727 mV | ss | schematic | no | an echo 2 ns off keeps 30% of the charge; tau 9.8 ns against the 10 ns to the sampling instant; the aligned charge gives 31 mV over 1753 fF, G 1.07 |
+| reject_template | at most 50 mV | 2.241e-05 mV | ff | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
+| reject_input | at most 50 mV | 9.547e-06 mV | ff | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
+| reject_template_mc | at most 50 mV | 140.9 mV | tt sample 2 | schematic | no | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 102 uS |
+| reject_input_mc | at most 50 mV | 140.9 mV | tt sample 2 | schematic | no | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 102 uS |
+| reject_template_mc_extremes | at most 50 mV | 171 mV | ff sample 2 | schematic | no | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
+| reject_input_mc_extremes | at most 50 mV | 171 mV | ff sample 2 | schematic | no | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
+| reset | at most 20 mV | 2.844 mV | sf | schematic | yes | the reset switch of 600 uS on 1824 fF |
+| current | at most 900 uA | 820.3 uA | fs | schematic | yes | the tail's 760 uA and the 25 uA reference |
+| area | at most 2500 um2 | no figure | | | no | no layout, so no bounding box |
+
+## Out of reach
+
+The bound of the load-window reference allows the leaky integrator a ratio of worst detection to worst residue of at most 0.543. This attempt's weakest G of 1.067 lifts that ceiling to 0.580, and its corner spread of k* of 0.0671 brings the closed form down to 0.075, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
+
+| Row | Worst | Limit | Short by | Against the bound |
+|---|---|---|---|---|
+| detect | 14.53 mV at ss | 200 mV | 13.8 | with the residue at 50 mV the ceiling allows at most 29.0 mV, short by 6.9 |
+| offset | 3.727 mV at ss | 200 mV | 53.7 | with the residue at 50 mV the ceiling allows at most 29.0 mV, short by 6.9 |
+| reject_template_mc | 140.9 mV at tt sample 2 | 50 mV | 2.8 | with the detection at 200 mV the ceiling needs a residue of at least 345 mV, 6.9 times the limit |
+| reject_input_mc | 140.9 mV at tt sample 2 | 50 mV | 2.8 | with the detection at 200 mV the ceiling needs a residue of at least 345 mV, 6.9 times the limit |
+| reject_template_mc_extremes | 171 mV at ff sample 2 | 50 mV | 3.4 | with the detection at 200 mV the ceiling needs a residue of at least 345 mV, 6.9 times the limit |
+| reject_input_mc_extremes | 171 mV at ff sample 2 | 50 mV | 3.4 | with the detection at 200 mV the ceiling needs a residue of at least 345 mV, 6.9 times the limit |
+| area | no figure | | | not measured, so not shown out of reach |
+
+The signed-off ratio of worst detection to worst residue is 0.085, over the closed form of 0.075 and under the ceiling of 0.580.
