@@ -87,12 +87,12 @@ def half_circuit(kit, record):
     return found
 
 
-def drawn(kit_name, root, table):
+def drawn(kit_name, build, table):
     """({node: farads} of the drawn wiring in the half circuit, a line that says where it comes from).
 
     A kit with a layout must have the wiring file of the layout of these sizes; a kit without one has none."""
     kit = kits.kit(kit_name)
-    path = Path(root) / "build" / kit_name / "wiring.json"
+    path = Path(build) / "wiring.json"
     if not kit.has_layout:
         return {node: 0.0 for node in NODES}, f"{kit_name} has no layout yet, so the wiring term is zero"
     if not path.is_file():

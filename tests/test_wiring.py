@@ -58,11 +58,11 @@ def test_wiring_of_another_layout_is_refused(tmp_path):
     shutil.copy(CASES / "wiring_sky130.json", folder / "wiring.json")
     devices = json.loads((CASES / "wiring_sky130.json").read_text())["devices"]
     table = {"devices": [{"name": name, **values} for name, values in devices.items()]}
-    found, _ = wiring.drawn("sky130", tmp_path, table)
+    found, _ = wiring.drawn("sky130", folder, table)
     assert found == wiring.half_circuit(SKY130, wiring.load(folder / "wiring.json", SKY130))
     table["devices"][4]["ad"] += 1.0
     with pytest.raises(DesignError, match="is of another layout than the sizes: MQ1 ad"):
-        wiring.drawn("sky130", tmp_path, table)
+        wiring.drawn("sky130", folder, table)
 
 
 def test_kit_without_layout_has_no_wiring(tmp_path):

@@ -1,8 +1,8 @@
 package require json
 
-set sizes_file build/sky130/sizes.json
-set gds_file build/sky130/correlator.gds
-set wiring_file build/sky130/wiring.json
+set sizes_file [expr {[info exists env(SIZES_FILE)] ? $env(SIZES_FILE) : "build/sky130/sizes.json"}]
+set gds_file [expr {[info exists env(GDS_FILE)] ? $env(GDS_FILE) : "build/sky130/correlator.gds"}]
+set wiring_file [file join [file dirname $gds_file] wiring.json]
 
 # placement table
 array set place {
