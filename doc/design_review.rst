@@ -175,6 +175,36 @@ finding's test or run comes with it.
        held to the schematic's, measured from the detection at two echo delays.
      - ``test_lag_against_the_schematic_at_tt`` in ``tests/test_window.py``. No template delay
        is drawn.
+   * - T3 (layout)
+     - The extracted block delays the echo behind the template through the input pair's gate
+       resistance and the wiring at xp and xn, and a pole there costs its cosine twice.
+     - high
+     - The input pair's and the quad's gates are contacted at both ends, the xp and xn tracks
+       are short and away from the tail, and no delay is added to the template path.
+     - The layout's attribution study on copies of the extracted netlist and the fitted lag of
+       39.8 ps against 43.7 ps before (``doc/correlator-sky130.md``, Extraction loss). The
+       extracted detection is still not within 15% of the schematic's, listed as
+       goorc:extraction_loss in ``signoff/pending``.
+   * - T4
+     - Extraction takes 65% of the SKY130 detection.
+     - high
+     - Gates contacted at both ends, xp and xn short and away from the tail, a supply track
+       between the outputs in every load row, one wide vdd channel in the middle with the cross
+       pair's rows around the diode pair's, and the drawn wiring in the extracted prediction.
+     - ``signoff sim`` of the detect bench on the extracted block and the schematic at five
+       corners, 0.43 to 0.58 of the schematic's detection against 0.30 to 0.44 before, and
+       ``goorc window sky130 --extracted``. Both targets, 15% and 20%, are missed and listed as
+       goorc:extraction_loss and goorc:extracted_prediction in ``signoff/pending``.
+   * - T5
+     - The schematic leaves out the junction capacitance.
+     - high
+     - The sizing and the schematic carry each finger's drain and source area and perimeter as
+       the layout draws them, and the tables hold the junction capacitance per area and per
+       perimeter against reverse bias.
+     - ``tests/test_diffusion.py``, which holds the rule to the layout's wiring report and to a
+       flat Magic extraction, ``tests/test_junction.py``, which holds the junction table to a
+       direct ngspice run with and without the drawn geometry, and the schematic check in
+       ``tests/test_schematic.py``.
    * - T6
      - The lookup lands on a non-physical branch of a gm/ID curve that is not monotonic.
      - medium

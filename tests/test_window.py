@@ -31,8 +31,8 @@ FOLLOWING_TOLERANCE = 0.15
 LOG_GAIN_TOLERANCE = 0.25
 LAG_TOLERANCE = 0.12
 
-# a design with k in the upper half of the span from the drawn k to the highest; on SKY130 that span is 0.003
-UPPER_K = {"sg13g2": 1.130}
+# a design with k in the upper half of the span from the drawn k to the highest
+UPPER_K = {"sg13g2": 1.06}
 
 
 def cubic(g, a):

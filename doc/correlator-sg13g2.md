@@ -11,28 +11,30 @@ The block exists as a schematic only. Its layout, and with it DRC, LVS, extracti
 | vdd | supply | 1.2 V |
 | vss | supply | ground and substrate |
 | rf_p, rf_n | input | echo, at vcm_rf = 0.75 V |
-| lo_p, lo_n | input | template, at vcm_lo = 0.9 V |
+| lo_p, lo_n | input | template, at vcm_lo = 0.87 V |
 | rst | input | reset, active high |
 | ibias | input | reference current, 25 uA into the block |
 | out_p, out_n | output | correlation result, out_p rises on positive correlation |
 
 ## Devices
 
-The design intent is `design/sg13g2/correlator.toml`, in the form that `doc/sizing.md` describes. `goorc size sg13g2` sizes it with the SG13G2 tables, and `goorc schematic sg13g2` writes the xschem schematic and symbol with the kit's sg13g2_pr symbols and has xschem netlist it. The netlist is xschem's simulation format, because the symbols' LVS format writes M lines that ngspice can't simulate with the kit's subcircuit models.
+The design intent is `design/sg13g2/correlator.toml`, in the form that `doc/sizing.md` describes. It is the third of the recorded attempts (`doc/load-window.md`, Recorded attempts), which meets the most binding rows. `goorc size sg13g2` sizes it with the SG13G2 tables, and `goorc schematic sg13g2` writes the xschem schematic and symbol with the kit's sg13g2_pr symbols and has xschem netlist it. The netlist is xschem's simulation format, because the symbols' LVS format writes M lines that ngspice can't simulate with the kit's subcircuit models.
 
 | Group | Devices | gm/ID (1/V) | Finger width (um) | Length (um) | Fingers | Total width (um) |
 |---|---|---|---|---|---|---|
 | bias diode | MB | 16 | 4.71 | 0.5 | 2 | 9.42 |
 | tail | MT | | 4.71 | 0.5 | 67 | 315.57 |
-| input pair | MIP, MIN | 16 | 7.38 | 0.13 | 10 | 73.8 |
-| quad | MQ1 to MQ4 | 14 | 6.47 | 0.18 | 4 | 25.88 |
-| diode load | MLDP, MLDN | 14 | 9.295 | 0.5 | 18 | 167.31 |
-| cross load | MLXP, MLXN | k = 1.115 | 10.42 | 0.5 | 18 | 187.56 |
+| input pair | MIP, MIN | 16 | 7.48 | 0.13 | 10 | 74.8 |
+| quad | MQ1 to MQ4 | 12 | 5.04 | 0.27 | 4 | 20.16 |
+| diode load | MLDP, MLDN | 14 | 9.21 | 0.5 | 20 | 184.2 |
+| cross load | MLXP, MLXN | k = 0.92 | 9.42 | 0.5 | 18 | 169.56 |
 | reset switch | MR | 600 uS | 14.62 | 0.13 | 2 | 29.24 |
+
+At tt the sizing predicts k* = 1.131 at rest, so g_diff = 587 uS on 1721 fF of output node with 69 fF of drawn junction, and tau is 2.7 to 3.1 ns over the corners (`build/sg13g2/sizes.json` at commit 3c5c915). The longer quad at 12 /V lowers the offset current, and the load forgets an output within a few nanoseconds, which holds the mismatch residue under its limit and leaves little of the echo's charge at the sampling instant.
 
 ## Sizing
 
-The equations are those of `doc/sizing.md`. The hand calculations below repeat them at tt with the lookup's figures.
+The equations are those of `doc/sizing.md`. The hand calculations and the table below are those of the design drawn before the recorded attempts, with k = 1.115, a quad of 0.18 um at 14 /V and 18 diode fingers, from the tables as they were before the drawn junctions. They were not redone for the chosen intent, whose prediction test runs in `make test` all the same.
 
 **Bias mirror.** At 16 /V and 0.5 um with VDS = VGS = 0.341 V the table gives 2.653 uA/um, so the 25 uA reference takes 9.42 um, two fingers of 4.71 um. One such finger at the tail node's 0.231 V carries 11.38 uA, so the 760 uA tail takes 67 fingers, which carry 763 uA. The tail's VDS stands 0.110 V above 2/(gm/ID).
 
@@ -64,35 +66,35 @@ The prediction test holds this operating point to ngspice's at every corner, wit
 
 ## Results
 
-The table is `spec/table.md` of the sign-off named in Run times, `signoff run signoff/sg13g2.toml`, simulated on the schematic netlist. DRC, LVS, extraction and the LEF check were not run, as there is no layout. signoff marks them N/A and holds every row to the schematic as the item ROW/schematic.
+The table is `spec/table.md` of `signoff run signoff/sg13g2.toml` on this machine at the commit that follows 3c5c915 with the chosen intent, simulated on the schematic netlist, and the `.ci/run` named in Run times signs off the same design. DRC, LVS, extraction and the LEF check were not run, as there is no layout. signoff marks them N/A and holds every row to the schematic as the item ROW/schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| aligned 50 mVpp input, differential output at the sampling instant | at least 200 | 10.562 | mV | ss | 10.562 | 47.94 | missed on the schematic |
-| 50 mVpp input 2 ns early or late, differential output at the sampling instant | at least 200 | 2.8903 | mV | ss | 2.8903 | 17.108 | missed on the schematic |
-| template alone, residue 100 ns after reset release | at most 50 | 5.3368e-06 | mV | ff | 3.868e-09 | 5.3368e-06 | met on the schematic |
-| input alone, residue 100 ns after reset release | at most 50 | 1.9399e-06 | mV | ff | 1.3596e-08 | 1.9399e-06 | met on the schematic |
-| template alone under mismatch, residue after 100 ns | at most 50 | 132.66 | mV | tt sample 2 | 4.168 | 132.66 | missed on the schematic |
-| input alone under mismatch, residue after 100 ns | at most 50 | 132.66 | mV | tt sample 2 | 4.168 | 132.66 | missed on the schematic |
-| template alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 173.54 | mV | ff sample 2 | 1.9522 | 173.54 | missed on the schematic |
-| input alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 173.54 | mV | ff sample 2 | 1.9522 | 173.54 | missed on the schematic |
-| residue 20 ns after the reset edge, from a strong detection | at most 20 | 1.2261 | mV | sf | 1.1172e-07 | 1.2261 | met on the schematic |
-| supply current while on, bias reference included | at most 900 | 819.62 | uA | fs | 758.39 | 819.62 | met on the schematic |
+| aligned 50 mVpp input, differential output at the sampling instant | at least 200 | 0.97652 | mV | ss | 0.97652 | 2.057 | missed on the schematic |
+| 50 mVpp input 2 ns early or late, differential output at the sampling instant | at least 200 | 0.18105 | mV | ss | 0.18105 | 0.77046 | missed on the schematic |
+| template alone, residue 100 ns after reset release | at most 50 | 1.8162e-07 | mV | ss | 1.1682e-09 | 1.8162e-07 | met on the schematic |
+| input alone, residue 100 ns after reset release | at most 50 | 1.8564e-07 | mV | ss | 5.107e-10 | 1.8564e-07 | met on the schematic |
+| template alone under mismatch, residue after 100 ns | at most 50 | 31.178 | mV | tt sample 24 | 2.4562 | 31.178 | met on the schematic |
+| input alone under mismatch, residue after 100 ns | at most 50 | 31.178 | mV | tt sample 24 | 2.4562 | 31.178 | met on the schematic |
+| template alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 32.556 | mV | ff sample 15 | 1.4977 | 32.556 | met on the schematic |
+| input alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 32.556 | mV | ff sample 15 | 1.4977 | 32.556 | met on the schematic |
+| residue 20 ns after the reset edge, from a strong detection | at most 20 | 0.01019 | mV | sf | 9.2549e-08 | 0.01019 | met on the schematic |
+| supply current while on, bias reference included | at most 900 | 818.93 | uA | fs | 757.88 | 818.93 | met on the schematic |
 | core bounding box | at most 2500 |  | um2 |  |  |  | not measured |
-| aligned 20 mVpp input, differential output at the sampling instant | at least 200 | 4.2748 | mV | ss | 4.2748 | 20.472 | missed on the schematic (stretch) |
-| template alone, residue at the sampling instant | at most 50 | 0.00020785 | mV | ff | 1.2171e-05 | 0.00020785 | met on the schematic (stretch) |
+| aligned 20 mVpp input, differential output at the sampling instant | at least 200 | 0.39128 | mV | ss | 0.39128 | 0.82113 | missed on the schematic (stretch) |
+| template alone, residue at the sampling instant | at most 50 | 2.5857e-05 | mV | sf | 1.5255e-06 | 2.5857e-05 | met on the schematic (stretch) |
 | dynamic latched comparator input offset | at most 30 |  | mV |  |  |  | not measured (stretch) |
 | process sensor corner resolution, NMOS-to-PMOS speed ratio per code step | no limit |  | % |  |  |  | not measured (stretch) |
 
-The detection and offset rows miss by factors of 19 and 69 at ss, and the four mismatch rows by factors of 2.7 to 3.5. Each stands in `signoff/pending` as sg13g2:spec:ROW/schematic with its figure, beside the row sg13g2:spec:ROW that waits for the layout. The rows met on the schematic, the residues without mismatch, the reset and the supply current, still stand as sg13g2:spec:ROW until the layout exists, and the area row has no figure without a layout.
+The chosen intent meets the four mismatch rows on the schematic, at 31.2 mV (tt) and 32.6 mV (ff) against 50 mV. The detection and offset rows miss by factors of 200 and 1100 at ss, out of reach by the bound and the three recorded attempts (`doc/load-window.md`, Summary), and stand in `signoff/pending` as sg13g2:spec:ROW/schematic with their figures, beside the row sg13g2:spec:ROW that waits for the layout. The rows met on the schematic still stand as sg13g2:spec:ROW until the layout exists, and the area row has no figure without a layout.
 
 ### Planted faults
 
 | Fault | Patch | Caught by | Figure in the same run |
 |---|---|---|---|
-| wide cross-coupled load drawn with 24 fingers against 18, k about 1.49 | `tests/faults/wide_load.patch` | spec:reject_template on the schematic | 285 to 334 mV over the corners |
+| wide cross-coupled load drawn with 24 fingers against 18, k about 1.23 | `tests/faults/wide_load.patch` | spec:reject_template on the schematic | 224 mV at ff |
 | the same wide load | `tests/faults/wide_load.patch` | `goorc load-check sg13g2` | drawn k against k* at every corner |
-| reset switch at 0.15 um with one finger | `tests/faults/narrow_reset.patch` | spec:reset on the schematic | 48.5 mV at ff and one other corner over 20 mV |
+| reset switch at 0.15 um with one finger | `tests/faults/narrow_reset.patch` | not caught | the reset row holds at 0.32 mV at sf on the schematic, listed as sg13g2:faults:narrow_reset |
 
 The open tail source is a layout fault, and goorc:layout_sg13g2 stands for it.
 

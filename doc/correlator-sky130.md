@@ -9,32 +9,32 @@ The correlator multiplies the amplified echo by the template pulse and integrate
 | vdd | supply | 1.8 V |
 | vss | supply | ground and substrate |
 | rf_p, rf_n | input | echo, at vcm_rf = 1.0 V |
-| lo_p, lo_n | input | template, at vcm_lo = 1.2 V |
+| lo_p, lo_n | input | template, at vcm_lo = 1.22 V |
 | rst | input | reset, active high |
 | ibias | input | reference current, 25 uA into the block |
 | out_p, out_n | output | correlation result, out_p rises on positive correlation |
 
 ## Devices
 
-The design intent is `design/sky130/correlator.toml`. It holds a designer's choices, gm/ID and length per group, the load ratio k, the reset switch's on-conductance and the bias. `goorc size sky130` turns them into the sizes below with the device tables, as `doc/sizing.md` describes with a hand calculation of each group.
+The design intent is `design/sky130/correlator.toml`, the third of the recorded attempts (`doc/load-window.md`, Recorded attempts), which meets the most binding rows. It holds a designer's choices, gm/ID and length per group, the load ratio k, the reset switch's on-conductance and the bias. `goorc size sky130` turns them into the sizes below with the device tables, as `doc/sizing.md` describes with a hand calculation of each group.
 
 | Group | Devices | Finger width (um) | Length (um) | Fingers | Total width (um) |
 |---|---|---|---|---|---|
 | bias diode | MB | 10.045 | 0.5 | 1 | 10.045 |
 | tail | MT | 10.045 | 0.5 | 35 | 351.575 |
-| input pair | MIP, MIN | 9.54 | 0.15 | 10 | 95.4 |
-| quad | MQ1 to MQ4 | 9.505 | 0.25 | 4 | 38.02 |
-| diode load | MLDP, MLDN | 14.075 | 0.5 | 18 | 253.35 |
-| cross load | MLXP, MLXN | 14.78 | 0.5 | 18 | 266.04 |
-| reset switch | MR | 1.905 | 0.15 | 1 | 1.905 |
+| input pair | MIP, MIN | 9.485 | 0.15 | 10 | 94.85 |
+| quad | MQ1 to MQ4 | 6.77 | 0.32 | 4 | 27.08 |
+| diode load | MLDP, MLDN | 13.87 | 0.5 | 20 | 277.4 |
+| cross load | MLXP, MLXN | 13.385 | 0.5 | 18 | 240.93 |
+| reset switch | MR | 1.91 | 0.15 | 1 | 1.91 |
 
 ## Sizing
 
-`doc/sizing.md` gives the equations, the checks and the predicted operating point at every corner against ngspice's. In brief, at the balanced point at tt the tail carries 792 uA at VDS = 0.230 V, 0.105 V above 2/(gm/ID), so the mirror and not the input common mode sets the current. Each input device has gm = 6.35 mS. The load has k = 1.048 by gm against k* = 1.0728, g_diff = 67.3 uS and a node capacitance of 1508 fF with the 63 fF of source and drain junction that the layout draws, so tau = 22.4 ns at tt, from 11.0 ns at ss to 37.4 ns at ff. The reset switch has 696 uS with rst high.
+`doc/sizing.md` gives the equations and the checks. In brief, at the balanced point at tt the tail carries 792 uA at VDS = 0.230 V, so the mirror and not the input common mode sets the current. Each input device has gm = 6.35 mS. The quad runs at 13 /V and 0.32 um, the longest that keeps its fT and its full switching at ss, which lowers the offset current. The load has k = 0.870 by gm against k* = 1.057, so g_diff = 557 uS on a node capacitance of 1486 fF with the 59 fF of source and drain junction that the layout draws, and tau is 2.5 to 2.8 ns over the corners. The load forgets an output within a few nanoseconds, which holds the mismatch residue under its limit and leaves little of the echo's charge at the sampling instant. The reset switch has 698 uS with rst high. The figures are the sizing's prediction in `build/sky130/sizes.json` at commit 3c5c915.
 
 ## Layout
 
-`design/sky130/layout.tcl` draws the block with Magic's device generators from `build/sky130/sizes.json`, and writes `build/sky130/wiring.json` beside the GDS. From the bottom, the rows hold the bias mirror, the input pair, the quad, the reset switch, and the load in one n-well. Each matched pair is interdigitated with dummies at the row ends, and every source column lies between one finger of each device that it feeds, so that the source wiring cannot tilt the split of the current. An earlier placement with two quad fingers on one source column gave 7 to 43 mV of template-alone residue after extraction with no mismatch at all. Matched nets alternate their tracks row by row. Substrate taps to vss and n-well taps to vdd run along every row. Every port is labelled on a metal 3 channel that reaches the edge. The block is 17.7 um by 125.7 um, 2225 um². `design/sky130/lef.tcl` writes the LEF from the GDS.
+`design/sky130/layout.tcl` draws the block with Magic's device generators from `build/sky130/sizes.json`, and writes `build/sky130/wiring.json` beside the GDS. From the bottom, the rows hold the bias mirror, the input pair, the quad, the reset switch, and the load in one n-well. Each matched pair is interdigitated with dummies at the row ends, and every source column lies between one finger of each device that it feeds, so that the source wiring cannot tilt the split of the current. An earlier placement with two quad fingers on one source column gave 7 to 43 mV of template-alone residue after extraction with no mismatch at all. Matched nets alternate their tracks row by row. Substrate taps to vss and n-well taps to vdd run along every row. Every port is labelled on a metal 3 channel that reaches the edge. The block is 2298 um² (the area row of the sign-off in Results); the design drawn before the recorded attempts, to which the figures of this section refer, was 17.7 um by 125.7 um, 2225 um². `design/sky130/lef.tcl` writes the LEF from the GDS.
 
 The rest of the drawing keeps the extracted block's timing and output node near the schematic's. The detection follows A cos(2π 4 GHz (d − d0)) in the echo's delay d, so a lag of the echo behind the template costs its cosine, and a pole at xp and xn costs it through the phase and the magnitude together.
 
@@ -105,44 +105,46 @@ At commit 4af7fd7 its areas, perimeters and couplings equal a KLayout computatio
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/sky130.toml` at commit 4af7fd7, pinned to three cores. Every row is simulated on Magic's extraction with R and C.
+The table is `spec/table.md` of `signoff run signoff/sky130.toml` on this machine at the commit that follows 3c5c915 with the chosen intent, pinned to six cores, and the `.ci/run` named in Run times signs off the same design. Every row is simulated on Magic's extraction with R and C.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| aligned 50 mVpp input, differential output at the sampling instant | at least 200 | 11.707 | mV | ss | 11.707 | 43.613 | missed |
-| 50 mVpp input 2 ns early or late, differential output at the sampling instant | at least 200 | 2.0319 | mV | ss | 2.0319 | 15.102 | missed |
-| template alone, residue 100 ns after reset release | at most 50 | 4.2756 | mV | ff | 1.6918 | 4.2756 | met |
-| input alone, residue 100 ns after reset release | at most 50 | 4.1808 | mV | ff | 1.6907 | 4.1808 | met |
-| template alone under mismatch, residue after 100 ns | at most 50 | 208.09 | mV | tt sample 24 | 1.9741 | 208.09 | missed |
-| input alone under mismatch, residue after 100 ns | at most 50 | 208.09 | mV | tt sample 24 | 1.9794 | 208.09 | missed |
-| template alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 158.38 | mV | ff sample 19 | 0.69518 | 158.38 | missed |
-| input alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 158.39 | mV | ff sample 19 | 0.69551 | 158.39 | missed |
-| residue 20 ns after the reset edge, from a strong detection | at most 20 | 0.26138 | mV | ss | 0.10582 | 0.26138 | met |
-| supply current while on, bias reference included | at most 900 | 826 | uA | sf | 797.14 | 826 | met |
-| core bounding box | at most 5000 | 2225.2 | um2 | the bounding box of correlator | 2225.2 | 2225.2 | met |
-| aligned 20 mVpp input, differential output at the sampling instant | at least 200 | 3.5839 | mV | ss | 3.5839 | 16.795 | missed (stretch) |
-| template alone, residue at the sampling instant | at most 50 | 1.8841 | mV | fs | 1.8531 | 1.8841 | met (stretch) |
+| aligned 50 mVpp input, differential output at the sampling instant | at least 200 | 0.21183 | mV | ss | 0.21183 | 1.243 | missed |
+| 50 mVpp input 2 ns early or late, differential output at the sampling instant | at least 200 | -0.29093 | mV | ss | -0.29093 | 0.38909 | missed |
+| template alone, residue 100 ns after reset release | at most 50 | 0.36198 | mV | ss | 0.24245 | 0.36198 | met |
+| input alone, residue 100 ns after reset release | at most 50 | 0.36197 | mV | ss | 0.24246 | 0.36197 | met |
+| template alone under mismatch, residue after 100 ns | at most 50 | 33.673 | mV | tt sample 12 | 1.0283 | 33.673 | met |
+| input alone under mismatch, residue after 100 ns | at most 50 | 33.673 | mV | tt sample 12 | 1.0283 | 33.673 | met |
+| template alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 35.698 | mV | ff sample 12 | 0.73295 | 35.698 | met |
+| input alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 35.698 | mV | ff sample 12 | 0.73296 | 35.698 | met |
+| residue 20 ns after the reset edge, from a strong detection | at most 20 | 0.18851 | mV | ss | 0.078459 | 0.18851 | met |
+| supply current while on, bias reference included | at most 900 | 826.05 | uA | sf | 797.3 | 826.05 | met |
+| core bounding box | at most 5000 | 2298 | um2 | the bounding box of correlator | 2298 | 2298 | met |
+| aligned 20 mVpp input, differential output at the sampling instant | at least 200 | -0.15581 | mV | ss | -0.15581 | 0.33672 | missed (stretch) |
+| template alone, residue at the sampling instant | at most 50 | 0.40194 | mV | ss | 0.26456 | 0.40194 | met (stretch) |
 | dynamic latched comparator input offset | at most 30 |  | mV |  |  |  | not measured (stretch) |
 | process sensor corner resolution, NMOS-to-PMOS speed ratio per code step | no limit |  | % |  |  |  | not measured (stretch) |
 
-DRC (KLayout's deck and Magic's full rules), LVS, extraction, the LEF check and the committed LEF pass in the same run. Antenna rules were not checked. signoff's DRC leaves them aside and says so, and `goorc:antenna` stands in `signoff/pending` until the project runs each kit's own antenna check on its layout. The detection row misses by a factor of 17 at ss and the offset row by a factor of 98, and the four mismatch rows miss by a factor of 3 to 4. They stand in `signoff/pending` with these figures.
+DRC (KLayout's deck and Magic's full rules), LVS, extraction, the LEF check and the committed LEF pass in the same run. Antenna rules were not checked. signoff's DRC leaves them aside and says so, and `goorc:antenna` stands in `signoff/pending` until the project runs each kit's own antenna check on its layout.
 
-The supply current of the detect bench lies within 0.7% of the predicted one at every corner, 812.7, 818.6, 800.3, 826.0 and 797.1 uA at tt, ss, ff, sf and fs against 816.8, 822.7, 804.6, 830.3 and 802.3 uA predicted.
+The chosen intent meets 9 of the 11 binding rows. The four mismatch rows hold at 33.7 mV (tt) and 35.7 mV (ff) against 50 mV, because g_diff of 530 to 620 uS takes the worst offset current to a few tens of millivolts. The detection row misses by a factor of 940 at ss, and the offset row's worst figure is negative, since the layout's own asymmetry, 0.24 to 0.36 mV of template-alone residue without mismatch, is as large as the echo's charge that the load keeps 10 ns after the pulse. Both stand in `signoff/pending`, out of reach by the bound and the three recorded attempts (`doc/load-window.md`, Summary). The best extracted detection of the attempts is 31.4 mV at ss, from attempt 1 with loads of 0.25 um, which misses every mismatch row by a factor of 5.6 to 5.8.
 
-Against the first design, whose tail ran in triode at 701 uA, this one detects less at every corner, 25.0 mV at tt against 54.2 mV and 11.7 mV at ss against 23.5 mV. Its tail now saturates, which takes about 0.12 V from the stack, and its loads are wider to keep the quad out of triode at ss, which raises the node capacitance from 875 fF to 1445 fF. Without mismatch the rejection residue is under 4.3 mV at every corner, so k = 1.048 sits below k* everywhere. With mismatch it reaches 208 mV. The offset row keeps 0.28 to 0.29 of the aligned detection at tt (7.1 and 7.2 mV against 25.0 mV), about the quarter of a linear multiplier.
+The extracted detection keeps 0.60, 0.28, 0.73, 0.52 and 0.62 of the schematic's at tt, ss, ff, sf and fs (0.85, 0.21, 1.24, 0.61 and 0.93 mV against 1.40, 0.76, 1.70, 1.15 and 1.50 mV from `signoff sim signoff/sky130.toml detect --schematic` at the same commit). The loss is listed as goorc:extraction_loss.
 
 ### Planted faults
 
-The figures come from `signoff run signoff/sky130.toml --only faults` at commit 4af7fd7.
+The figures come from the faults of the sign-off named in Results.
 
 | Fault | Patch | Caught by | Figure in the same run |
 |---|---|---|---|
-| wide cross-coupled load drawn with 24 fingers against 18, k about 1.40 | `tests/faults/wide_load.patch` | spec:reject_template | 762 to 831 mV over the corners |
-| the same wide load | `tests/faults/wide_load.patch` | `goorc load-check sky130` | drawn k of about 1.40 against k* of 1.06 to 1.10 |
+| wide cross-coupled load drawn with 24 fingers against 18, k about 1.16 | `tests/faults/wide_load.patch` | spec:reject_template | 320 to 478 mV over the corners |
+| the same wide load | `tests/faults/wide_load.patch` | `goorc load-check sky130` | drawn k of about 1.16 against k* of 1.05 to 1.09 |
 | gm/ID curves read at the next longer table length | `tests/faults/wrong_length.patch` | `tests/test_prediction.py` | fails at all five corners |
-| reset switch at 0.42 um with one finger | `tests/faults/narrow_reset.patch` | spec:reset | 93 mV at fs and one other corner over 20 mV |
-| reset switch with its gate on vss | `tests/faults/dead_reset.patch` | spec:reset | 66 to 128 mV over the corners |
+| reset switch at 0.42 um with one finger | `tests/faults/narrow_reset.patch` | not caught | the reset row holds at 0.52 mV at fs, listed as sky130:faults:narrow_reset |
+| reset switch with its gate on vss | `tests/faults/dead_reset.patch` | `tests/test_prediction.py` | reset on-conductance simulated near zero against 698 uS predicted, at all five corners |
 | tail source opened in the layout | `tests/faults/open_tail_source.patch` | lvs | source nets of MT unmatched |
+
+The chosen load forgets an output within its tau of 2.5 to 2.8 ns, so the reset row's residue 20 ns after the reset edge holds with a narrowed switch and even with none. The dead switch is caught by the prediction test instead, whose operating point reads the switch's on-conductance with rst high. The narrowed switch is listed, as the specification's review of this fault foresaw, and the design is not changed to catch it.
 
 ## Sizing study
 

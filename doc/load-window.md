@@ -40,7 +40,7 @@ The cross pair adds the same conductance at rest and during the pulse, so k canc
 
 ## Drawn designs
 
-The tables below are printed by `goorc window` on this machine at commit 0dd2426. G is the integration with the load that follows the template, its closed form beside it, and G at 1.04 k shows that k cancels out. The held-level columns give G of the quasi-static load integrated through every carrier cycle and of the same load averaged over each cycle, whose agreement states the error of averaging over the carrier at every corner. The detection columns give the sample at 25 ns with the load following the template, with the load at rest and with the held-level load.
+The tables below are of the designs drawn before the recorded attempts, with k = 1.048 on SKY130 and 1.115 on SG13G2, and without the drawn junctions. They are printed by `goorc window` on this machine at commit 0dd2426. The chosen intent's figures are in its record (Recorded attempts). G is the integration with the load that follows the template, its closed form beside it, and G at 1.04 k shows that k cancels out. The held-level columns give G of the quasi-static load integrated through every carrier cycle and of the same load averaged over each cycle, whose agreement states the error of averaging over the carrier at every corner. The detection columns give the sample at 25 ns with the load following the template, with the load at rest and with the held-level load.
 
 SKY130:
 
@@ -261,11 +261,8 @@ A die with the worst sample's offset, in a window with the template alone, behav
 
 `doc/figures/sky130-window.png` and `doc/figures/sg13g2-window.png` draw g_diff at zero output against k at every corner, at rest and with the template held at its peak, with k* of each corner dotted and the drawn k dashed. `goorc plot-window KIT` made them from `build/KIT/window.json` of the same run.
 
-## Candidates for the recorded attempts
+## Earlier candidates
 
-The three recorded attempts of each kit should follow the map and the bias study. For SKY130 they are the loads of 0.25 um with k = 1.083, predicted at 57.9 mV worst detection, 221 mV worst residue and a ratio of 0.262; the loads of 0.35 um with k = 1.060, at 35.0 mV, 224 mV and 0.156; and the drawn loads with k at the top of their window, 1.048, at 27.8 mV, 237 mV and 0.117. For SG13G2 the loads barely matter, so they are the drawn loads with k = 1.132 at the top of the window, predicted at 13.3 mV, 170 mV and 0.078; loads of 0.75 um with k = 1.126, at 13.2 mV, 172 mV and 0.077; and a longer quad, which the map has not covered and which would narrow the spread of k* that limits this kit. All figures are those of `goorc load-map` above.
-
-### Earlier candidates
 
 `goorc candidates KIT` sizes each intent in `design/KIT/candidates/` with the equations of `doc/sizing.md` and runs the study on it. The tables below are its printout on this machine at commit 668a8e0, with the held output at rest and the earlier width-scaled sweep, and were not run again. The three candidates of each kit follow the analysis: a k lower by about 0.02 (SKY130) or 0.035 (SG13G2), which brings tau towards the 10 ns of the bound's optimum, a wider input pair at 17.5 /V with 16 fingers, which raises the charge, and both together. A template common mode 30 mV higher keeps the wider input pair in saturation.
 
@@ -285,11 +282,11 @@ SG13G2:
 | wide_input | 6.9 | 1.8 | 149.1 | 0.046 | 5.0 to 18.7 | template regenerates |
 | wide_input_lower_k | 4.5 | 1.1 | 113.1 | 0.039 | 4.1 to 9.4 | template regenerates |
 
-No candidate improves the ratio. A lower k shortens tau at the slow corner and costs more detection than residue, and the wider input pair loads xp and xn, so its source node loses the charge that its gm adds. The design intent of each kit therefore stays as drawn, and the three recorded attempts come in a later issue.
+No candidate improves the ratio. A lower k shortens tau at the slow corner and costs more detection than residue, and the wider input pair loads xp and xn, so its source node loses the charge that its gm adds. The design intent of each kit therefore stayed as drawn until the recorded attempts below.
 
 ## Recorded attempts
 
-Each kit has three attempts, design intents of the design's own form in `design/KIT/attempts/N.toml`, whose first comment says what the analysis chose each for. They are built, predicted, signed off and recorded apart from the drawn design, which they leave as it is.
+Each kit has three attempts, design intents of the design's own form in `design/KIT/attempts/N.toml`, whose first comment says what the analysis chose each for. They are built, predicted, signed off and recorded apart from the drawn design.
 
 | Step | Command | Result |
 |---|---|---|
@@ -310,15 +307,34 @@ Attempt 2 is the leaky integrator at its own optimum. The bound's quad, 0.35 um 
 
 Attempt 2 shows two things. The wide input pair loads xp and xn, whose pole lags the current by 48 degrees at ss and passes 0.66 of it on SKY130, and 54 degrees and 0.59 on SG13G2, so the charge that the bound counts from the input pair's gm/ID does not arrive. The longer quad lowers the offset current by a fifth, sigma 8.2 against 10.1 uA at tt on SKY130 and 8.3 against 10.8 uA on SG13G2, and narrows the SG13G2 spread of k* from 0.111 to 0.067. Attempt 3 therefore keeps that quad, returns to the drawn input pair, and meets the mismatch rows alone with k about 0.18 under k*, where g_diff is 490 to 620 uS at every corner, at the cost of almost all the detection.
 
-The predictions are goorc window's from `make predict` at commit 748b4d7, and the sign-offs are those of `make signoff-attempt` at the commits that the records name, each on one core of this machine.
+The predictions are goorc window's from `make predict` at commit 3c5c915, on the schematic with the drawn junctions. The sign-offs are those of `make signoff-attempt` at the same commit, three SKY130 runs side by side on 2 cores each and the SG13G2 runs one after another on one core.
 
 | Kit | Attempt | k | Predicted worst detect, worst residue (mV), ratio | Signed-off worst detect, worst residue (mV), ratio | Binding rows met | Verdict | Sign-off time |
 |---|---|---|---|---|---|---|---|
-| SKY130 | 1 | 1.0827 | 57.9, 221.3, 0.262 | 24.0, 248.1, 0.097 | 5 of 11 | OPEN | 18.5 min |
-| SKY130 | 2 | 1.0359 | 17.1, 240.7, 0.071 | not signed off yet | | | |
-| SKY130 | 3 | 0.8699 | 0.9, 34.4, 0.026 | not signed off yet | | | |
-| SG13G2 | 1 | 1.1318 | 13.3, 170.2, 0.078 | 13.2, 188.0, 0.070 | 4 of 11 | OPEN | 1.0 min |
-| SG13G2 | 2 | 1.1002 | 12.3, 165.1, 0.074 | 14.5, 171.0, 0.085 | 4 of 11 | OPEN | 1.0 min |
-| SG13G2 | 3 | 0.9200 | 1.2, 33.7, 0.034 | 1.0, 36.2, 0.026 | 8 of 11 | FAIL | 1.2 min |
+| SKY130 | 1 | 1.0827 | 50.7, 221.3, 0.229 | 31.4, 287.6, 0.109 | 5 of 11 | OPEN | 8.7 min on 2 cores |
+| SKY130 | 2 | 1.0359 | 12.7, 240.6, 0.053 | 4.4, 294.0, 0.015 | 5 of 11 | OPEN | 11.3 min on 2 cores |
+| SKY130 | 3 | 0.8699 | 0.8, 34.4, 0.024 | 0.2, 35.7, 0.006 | 9 of 11 | FAIL | 9.5 min on 2 cores |
+| SG13G2 | 1 | 1.1318 | 14.5, 170.2, 0.085 | 13.4, 185.1, 0.072 | 4 of 11 | OPEN | 1.2 min on 1 core |
+| SG13G2 | 2 | 1.1002 | 14.5, 165.1, 0.088 | 14.8, 169.4, 0.087 | 4 of 11 | OPEN | 1.1 min on 1 core |
+| SG13G2 | 3 | 0.9200 | 1.2, 33.7, 0.035 | 1.0, 32.6, 0.030 | 8 of 11 | FAIL | 1.0 min on 1 core |
 
-The SKY130 figures are those of the extracted layout, and the SG13G2 figures the schematic's, whose area row has no figure until a layout exists. SKY130 attempt 1 passes DRC and LVS, and its extracted detection is 24.0 mV at ss against the 57.9 mV predicted for the schematic, the extraction loss of the drawn design on the shorter loads. Its run shows its commit with a +, as the record generator and a refusal message of the sizing were edited while it ran; the sizes and benches were those of 748b4d7. SG13G2 attempt 3 meets the four mismatch rows at 31.8 mV (tt) and 36.2 mV (ff), and its verdict is FAIL only on the four pending rows of those rows, which list the drawn design's misses. These are first passes. The junction areas of the schematic and the SKY130 layout are being changed, and the records are to be run again once those changes land.
+The SKY130 figures are those of the extracted layout, and the SG13G2 figures the schematic's, whose area row has no figure until a layout exists. Every SKY130 attempt passes DRC and LVS. Attempt 1 keeps 0.62 of its predicted schematic detection after extraction at ss, the same extraction loss as the drawn design (`doc/correlator-sky130.md`, Layout). Attempt 3 meets the four mismatch rows on both kits, 33.7 mV at tt and 35.7 mV at ff on SKY130, 31.2 mV at tt and 32.6 mV at ff on SG13G2, and its verdict is FAIL only on the pending rows of those rows, which listed the misses of the design drawn before it.
+
+### Chosen intent
+
+The design intent of each kit takes the attempt that meets the most binding rows with margin. Attempt 3 meets 9 of the 11 binding rows on SKY130 and 8 on SG13G2, where the area row waits for the layout, against 5 and 4 for the other attempts, so `design/KIT/correlator.toml` is attempt 3 on both kits. It gives up the detection and offset rows, which no attempt meets, for the four mismatch rows, which only a load well under its switching ratio meets.
+
+## Summary
+
+The table gives, per kit and binding row, whether the chosen intent meets it, and for each row that it misses the best figure of the kit's three attempts against the bound of this document. The bound of the leaky integrator allows a ratio of worst detection to worst residue of at most 0.570 on SKY130 and 0.543 on SG13G2, and the regenerative gain and the corner spread of k* bring it to 0.286 and 0.116 (With the regenerative gain and the corner spread). With the residue at its 50 mV limit, the detection can then reach 14 mV on SKY130 and 6 mV on SG13G2 at most, against the 200 mV that the rows need.
+
+| Row | SKY130 | SG13G2 |
+|---|---|---|
+| detect | out of reach; best 31.4 mV at ss (attempt 1), short by 6.4, with a residue of 287.6 mV | out of reach; best 14.8 mV at ss on the schematic (attempt 2), short by 13.5, with a residue of 169.4 mV |
+| offset | out of reach; best 10.7 mV at ss (attempt 1), short by 18.7 | out of reach; best 3.8 mV at ss on the schematic (attempt 2), short by 53 |
+| reject_template, reject_input | met by every attempt | met by every attempt on the schematic |
+| the four mismatch rows | met by attempt 3 at 33.7 mV (tt) and 35.7 mV (ff) | met by attempt 3 on the schematic at 31.2 mV (tt) and 32.6 mV (ff) |
+| reset, current | met by every attempt | met by every attempt on the schematic |
+| area | met by every attempt, 1705 to 2380 um2 against 5000 | no layout yet |
+
+The detection and offset rows are out of reach on both kits by this bound and the three records of each kit (`doc/attempts/`). No attempt meets them even alone, and the bound shows that none can while the mismatch rows hold. The records hold each unmet row to the ceiling of the leaky bound times the attempt's weakest G, which the corner spread can only lower.

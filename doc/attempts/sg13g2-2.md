@@ -22,7 +22,7 @@ The tail carries 760 uA from a 25 uA reference, the echo's common mode is 0.72 V
 
 | Command | Commit | Cores | Wall time | Verdict |
 |---|---|---|---|---|
-| `signoff run signoff/attempts/sg13g2.toml -D attempt=2` | 748b4d7 | 1 | 1.0 min | OPEN |
+| `signoff run signoff/attempts/sg13g2.toml -D attempt=2` | 3c5c915 | 1 | 1.1 min | OPEN |
 
 Every item that failed is covered by a row of `signoff/pending`, whose keys of the kit's name cover the attempt's run.
 
@@ -34,42 +34,42 @@ The predictions are goorc window's with the load that follows the template. The 
 
 | Corner | k | k* at rest, DC sweep | tau (ns) | G | detect predicted, signed (mV) | offset predicted, signed (mV) | worst residue predicted, signed (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.1002 | 1.1395 | 17.7 | 1.158 | 26.5, 30.2 | 8.3, 8.4 | 139.0, 140.9 |
-| ss | 1.1006 | 1.1805 | 9.8 | 1.067 | 12.3, 14.5 | 3.4, 3.7 | 84.2, 91.2 |
-| ff | 1.0997 | 1.1133 | 42.9 | 1.184 | 47.1, 51.5 | 15.1, 14.8 | 165.1, 171.0 |
-| sf | 1.1000 | 1.1329 | 21.9 | 1.151 | 28.0, 32.4 | 8.7, 9.1 |  |
-| fs | 1.1004 | 1.1469 | 14.6 | 1.159 | 25.1, 28.0 | 7.7, 7.8 |  |
+| tt | 1.1002 | 1.1395 | 17.2 | 1.164 | 30.5, 30.6 | 9.6, 8.5 | 139.0, 137.5 |
+| ss | 1.1006 | 1.1805 | 9.5 | 1.072 | 14.5, 14.8 | 4.0, 3.8 | 84.2, 83.5 |
+| ff | 1.0997 | 1.1133 | 41.8 | 1.191 | 52.4, 52.0 | 16.9, 15.0 | 165.1, 169.4 |
+| sf | 1.1000 | 1.1329 | 21.3 | 1.157 | 32.6, 32.9 | 10.2, 9.2 |  |
+| fs | 1.1004 | 1.1469 | 14.1 | 1.165 | 28.5, 28.4 | 8.8, 7.9 |  |
 
-Predicted: worst detection 12.3 mV, worst residue 165.1 mV, ratio 0.074. The window's highest k is 1.1029, set at ff, and k* at rest spreads by 0.0671 over the corners.
+Predicted: worst detection 14.5 mV, worst residue 165.1 mV, ratio 0.088. The window's highest k is 1.1029, set at ff, and k* at rest spreads by 0.0671 over the corners.
 
 ## Binding rows
 
 | Row | Limit | Worst | Where | Netlist | Met | Limited by |
 |---|---|---|---|---|---|---|
-| detect | at least 200 mV | 14.53 mV | ss | schematic | no | tau 9.8 ns against the 10 ns to the sampling instant; the aligned charge gives 31 mV over 1753 fF, G 1.07 |
-| offset | at least 200 mV | 3.727 mV | ss | schematic | no | an echo 2 ns off keeps 30% of the charge; tau 9.8 ns against the 10 ns to the sampling instant; the aligned charge gives 31 mV over 1753 fF, G 1.07 |
-| reject_template | at most 50 mV | 2.241e-05 mV | ff | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
-| reject_input | at most 50 mV | 9.547e-06 mV | ff | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
-| reject_template_mc | at most 50 mV | 140.9 mV | tt sample 2 | schematic | no | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 102 uS |
-| reject_input_mc | at most 50 mV | 140.9 mV | tt sample 2 | schematic | no | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 102 uS |
-| reject_template_mc_extremes | at most 50 mV | 171 mV | ff sample 2 | schematic | no | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
-| reject_input_mc_extremes | at most 50 mV | 171 mV | ff sample 2 | schematic | no | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
-| reset | at most 20 mV | 2.844 mV | sf | schematic | yes | the reset switch of 600 uS on 1824 fF |
+| detect | at least 200 mV | 14.81 mV | ss | schematic | no | tau 9.5 ns against the 10 ns to the sampling instant; the aligned charge gives 38 mV over 1693 fF, G 1.07 |
+| offset | at least 200 mV | 3.801 mV | ss | schematic | no | an echo 2 ns off keeps 30% of the charge; tau 9.5 ns against the 10 ns to the sampling instant; the aligned charge gives 38 mV over 1693 fF, G 1.07 |
+| reject_template | at most 50 mV | 6.06e-05 mV | ff | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
+| reject_input | at most 50 mV | 2.016e-05 mV | ff | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
+| reject_template_mc | at most 50 mV | 137.5 mV | tt sample 24 | schematic | no | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 102 uS |
+| reject_input_mc | at most 50 mV | 137.5 mV | tt sample 24 | schematic | no | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 102 uS |
+| reject_template_mc_extremes | at most 50 mV | 169.4 mV | ff sample 15 | schematic | no | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
+| reject_input_mc_extremes | at most 50 mV | 169.4 mV | ff sample 15 | schematic | no | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
+| reset | at most 20 mV | 2.889 mV | sf | schematic | yes | the reset switch of 600 uS on 1771 fF |
 | current | at most 900 uA | 820.3 uA | fs | schematic | yes | the tail's 760 uA and the 25 uA reference |
 | area | at most 2500 um2 | no figure | | | no | no layout, so no bounding box |
 
 ## Out of reach
 
-The bound of the load-window reference allows the leaky integrator a ratio of worst detection to worst residue of at most 0.543. This attempt's weakest G of 1.067 lifts that ceiling to 0.580, and its corner spread of k* of 0.0671 brings the closed form down to 0.075, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
+The bound of the load-window reference allows the leaky integrator a ratio of worst detection to worst residue of at most 0.543. This attempt's weakest G of 1.072 lifts that ceiling to 0.582, and its corner spread of k* of 0.0671 brings the closed form down to 0.076, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
 
 | Row | Worst | Limit | Short by | Against the bound |
 |---|---|---|---|---|
-| detect | 14.53 mV at ss | 200 mV | 13.8 | with the residue at 50 mV the ceiling allows at most 29.0 mV, short by 6.9 |
-| offset | 3.727 mV at ss | 200 mV | 53.7 | with the residue at 50 mV the ceiling allows at most 29.0 mV, short by 6.9 |
-| reject_template_mc | 140.9 mV at tt sample 2 | 50 mV | 2.8 | with the detection at 200 mV the ceiling needs a residue of at least 345 mV, 6.9 times the limit |
-| reject_input_mc | 140.9 mV at tt sample 2 | 50 mV | 2.8 | with the detection at 200 mV the ceiling needs a residue of at least 345 mV, 6.9 times the limit |
-| reject_template_mc_extremes | 171 mV at ff sample 2 | 50 mV | 3.4 | with the detection at 200 mV the ceiling needs a residue of at least 345 mV, 6.9 times the limit |
-| reject_input_mc_extremes | 171 mV at ff sample 2 | 50 mV | 3.4 | with the detection at 200 mV the ceiling needs a residue of at least 345 mV, 6.9 times the limit |
+| detect | 14.81 mV at ss | 200 mV | 13.5 | with the residue at 50 mV the ceiling allows at most 29.1 mV, short by 6.9 |
+| offset | 3.801 mV at ss | 200 mV | 52.6 | with the residue at 50 mV the ceiling allows at most 29.1 mV, short by 6.9 |
+| reject_template_mc | 137.5 mV at tt sample 24 | 50 mV | 2.8 | with the detection at 200 mV the ceiling needs a residue of at least 343 mV, 6.9 times the limit |
+| reject_input_mc | 137.5 mV at tt sample 24 | 50 mV | 2.8 | with the detection at 200 mV the ceiling needs a residue of at least 343 mV, 6.9 times the limit |
+| reject_template_mc_extremes | 169.4 mV at ff sample 15 | 50 mV | 3.4 | with the detection at 200 mV the ceiling needs a residue of at least 343 mV, 6.9 times the limit |
+| reject_input_mc_extremes | 169.4 mV at ff sample 15 | 50 mV | 3.4 | with the detection at 200 mV the ceiling needs a residue of at least 343 mV, 6.9 times the limit |
 | area | no figure | | | not measured, so not shown out of reach |
 
-The signed-off ratio of worst detection to worst residue is 0.085, over the closed form of 0.075 and under the ceiling of 0.580.
+The signed-off ratio of worst detection to worst residue is 0.087, over the closed form of 0.076 and under the ceiling of 0.582.

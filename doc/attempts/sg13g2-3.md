@@ -22,7 +22,7 @@ The tail carries 760 uA from a 25 uA reference, the echo's common mode is 0.75 V
 
 | Command | Commit | Cores | Wall time | Verdict |
 |---|---|---|---|---|
-| `signoff run signoff/attempts/sg13g2.toml -D attempt=3` | 748b4d7 | 1 | 1.2 min | FAIL |
+| `signoff run signoff/attempts/sg13g2.toml -D attempt=3` | 3c5c915 | 1 | 1.0 min | FAIL |
 
 The items that failed with no pending row to cover them are `spec:pending/reject_template_mc/schematic`, `spec:pending/reject_input_mc/schematic`, `spec:pending/reject_template_mc_extremes/schematic`, `spec:pending/reject_input_mc_extremes/schematic`.
 
@@ -34,38 +34,38 @@ The predictions are goorc window's with the load that follows the template. The 
 
 | Corner | k | k* at rest, DC sweep | tau (ns) | G | detect predicted, signed (mV) | offset predicted, signed (mV) | worst residue predicted, signed (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.9200 | 1.1387 | 3.0 | 1.178 | 2.0, 1.6 | 0.5, 0.3 | 32.3, 31.8 |
-| ss | 0.9200 | 1.1804 | 2.8 | 1.083 | 1.2, 1.0 | 0.2, 0.2 | 24.7, 25.9 |
-| ff | 0.9199 | 1.1128 | 3.0 | 1.204 | 2.5, 2.0 | 0.6, 0.4 | 33.7, 36.2 |
-| sf | 0.9199 | 1.1320 | 3.2 | 1.170 | 2.3, 2.0 | 0.5, 0.4 |  |
-| fs | 0.9200 | 1.1461 | 2.8 | 1.180 | 1.7, 1.4 | 0.4, 0.3 |  |
+| tt | 0.9200 | 1.1387 | 2.9 | 1.185 | 2.1, 1.7 | 0.5, 0.3 | 32.3, 31.2 |
+| ss | 0.9200 | 1.1804 | 2.7 | 1.088 | 1.2, 1.0 | 0.2, 0.2 | 24.7, 23.7 |
+| ff | 0.9199 | 1.1128 | 2.9 | 1.211 | 2.5, 2.1 | 0.6, 0.4 | 33.7, 32.6 |
+| sf | 0.9199 | 1.1320 | 3.1 | 1.177 | 2.4, 2.0 | 0.6, 0.4 |  |
+| fs | 0.9200 | 1.1461 | 2.8 | 1.187 | 1.7, 1.4 | 0.4, 0.3 |  |
 
-Predicted: worst detection 1.2 mV, worst residue 33.7 mV, ratio 0.034. The window's highest k is 1.0938, set at ff, and k* at rest spreads by 0.0608 over the corners.
+Predicted: worst detection 1.2 mV, worst residue 33.7 mV, ratio 0.035. The window's highest k is 1.0938, set at ff, and k* at rest spreads by 0.0608 over the corners.
 
 ## Binding rows
 
 | Row | Limit | Worst | Where | Netlist | Met | Limited by |
 |---|---|---|---|---|---|---|
-| detect | at least 200 mV | 0.9514 mV | ss | schematic | no | tau 2.8 ns against the 10 ns to the sampling instant; the aligned charge gives 38 mV over 1718 fF, G 1.08 |
-| offset | at least 200 mV | 0.176 mV | ss | schematic | no | an echo 2 ns off keeps 30% of the charge; tau 2.8 ns against the 10 ns to the sampling instant; the aligned charge gives 38 mV over 1718 fF, G 1.08 |
-| reject_template | at most 50 mV | 2.954e-07 mV | ss | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
-| reject_input | at most 50 mV | 2.824e-07 mV | ss | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
-| reject_template_mc | at most 50 mV | 31.79 mV | tt sample 2 | schematic | yes | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 587 uS |
-| reject_input_mc | at most 50 mV | 31.79 mV | tt sample 2 | schematic | yes | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 587 uS |
-| reject_template_mc_extremes | at most 50 mV | 36.17 mV | ff sample 2 | schematic | yes | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 613 uS |
-| reject_input_mc_extremes | at most 50 mV | 36.17 mV | ff sample 2 | schematic | yes | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 613 uS |
-| reset | at most 20 mV | 0.009739 mV | sf | schematic | yes | the reset switch of 600 uS on 1787 fF |
+| detect | at least 200 mV | 0.9715 mV | ss | schematic | no | tau 2.7 ns against the 10 ns to the sampling instant; the aligned charge gives 44 mV over 1658 fF, G 1.09 |
+| offset | at least 200 mV | 0.18 mV | ss | schematic | no | an echo 2 ns off keeps 30% of the charge; tau 2.7 ns against the 10 ns to the sampling instant; the aligned charge gives 44 mV over 1658 fF, G 1.09 |
+| reject_template | at most 50 mV | 1.809e-07 mV | ss | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
+| reject_input | at most 50 mV | 1.47e-07 mV | ss | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
+| reject_template_mc | at most 50 mV | 31.18 mV | tt sample 24 | schematic | yes | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 587 uS |
+| reject_input_mc | at most 50 mV | 31.18 mV | tt sample 24 | schematic | yes | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 587 uS |
+| reject_template_mc_extremes | at most 50 mV | 32.56 mV | ff sample 15 | schematic | yes | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 613 uS |
+| reject_input_mc_extremes | at most 50 mV | 32.56 mV | ff sample 15 | schematic | yes | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 613 uS |
+| reset | at most 20 mV | 0.01005 mV | sf | schematic | yes | the reset switch of 600 uS on 1734 fF |
 | current | at most 900 uA | 818.9 uA | fs | schematic | yes | the tail's 760 uA and the 25 uA reference |
 | area | at most 2500 um2 | no figure | | | no | no layout, so no bounding box |
 
 ## Out of reach
 
-The bound of the load-window reference allows the leaky integrator a ratio of worst detection to worst residue of at most 0.543. This attempt's weakest G of 1.083 lifts that ceiling to 0.588, and its corner spread of k* of 0.0608 brings the closed form down to 0.083, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
+The bound of the load-window reference allows the leaky integrator a ratio of worst detection to worst residue of at most 0.543. This attempt's weakest G of 1.088 lifts that ceiling to 0.591, and its corner spread of k* of 0.0608 brings the closed form down to 0.083, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
 
 | Row | Worst | Limit | Short by | Against the bound |
 |---|---|---|---|---|
-| detect | 0.9514 mV at ss | 200 mV | 210.2 | with the residue at 50 mV the ceiling allows at most 29.4 mV, short by 6.8 |
-| offset | 0.176 mV at ss | 200 mV | 1136.5 | with the residue at 50 mV the ceiling allows at most 29.4 mV, short by 6.8 |
+| detect | 0.9715 mV at ss | 200 mV | 205.9 | with the residue at 50 mV the ceiling allows at most 29.6 mV, short by 6.8 |
+| offset | 0.18 mV at ss | 200 mV | 1111.1 | with the residue at 50 mV the ceiling allows at most 29.6 mV, short by 6.8 |
 | area | no figure | | | not measured, so not shown out of reach |
 
-The signed-off ratio of worst detection to worst residue is 0.026, under the closed form of 0.083 and under the ceiling of 0.588.
+The signed-off ratio of worst detection to worst residue is 0.030, under the closed form of 0.083 and under the ceiling of 0.591.
