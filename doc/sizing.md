@@ -4,9 +4,9 @@
 
 ## Design intent
 
-The intent holds a designer's choices. Finger counts are given where the layout needs them, and the finger width follows.
+The intent holds a designer's choices. Finger counts are given where the layout needs them, and the finger width follows. The worked figures of this document are those of the SKY130 design drawn before the recorded attempts, whose choices the table gives. The chosen intent of each kit, its third recorded attempt, is in the kit's document under Devices.
 
-| Group | Choices | SKY130 |
+| Group | Choices | SKY130 worked example |
 |---|---|---|
 | bias | tail current, reference current, echo and template common modes | 800 uA, 25 uA, 1.0 V, 1.2 V |
 | bias diode | gm/ID, length, fingers | 16 /V, 0.5 um, 1 |
