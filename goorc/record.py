@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import DesignError, signed, sizing, study, window
 
-# the rows that the bound of the load-window reference takes together, the detection against the residue
+# the rows that the bound of the load window takes together, the detection against the residue
 DETECTION_ROWS = ("detect", "offset")
 RESIDUE_ROWS = ("reject_template_mc", "reject_input_mc", "reject_template_mc_extremes", "reject_input_mc_extremes")
 RATIO_NEEDED = 4.0
@@ -190,7 +190,7 @@ def lines(kit_name, number, root="."):
            f"study that `make predict KIT={kit_name} ATTEMPT={number}` ran and the figures of the sign-off below. "
            "Edit the generator, not the record.", "",
            "## Design intent", "",
-           f"`{where['intent'].relative_to(root).as_posix()}`: {reason(where['intent'])}.", "",
+           f"The intent is `{where['intent'].relative_to(root).as_posix()}`. The analysis chose it as {reason(where['intent'])}.", "",
            "| Group | Choices | Fingers x width / length (um) |", "|---|---|---|"]
     for group, choice in sizes_table["choices"].items():
         drawn = sizes_table["groups"].get(group)
@@ -257,8 +257,9 @@ def lines(kit_name, number, root="."):
     if not unmet:
         out += ["The attempt meets every binding row."]
         return out
-    out += [f"The bound of the load-window reference allows the leaky integrator a ratio of worst detection to worst residue of at "
-            f"most {bound['leaky']:.3f}. This attempt's weakest G of {bound['gain']:.3f} lifts that ceiling to {bound['ceiling']:.3f}, "
+    out += [f"The bound of the load window (Load window, The bound) allows the leaky integrator a ratio of worst detection to worst residue of at "
+            f"most {bound['leaky']:.3f}. This attempt's weakest G of {bound['gain']:.3f} {'lifts' if bound['gain'] >= 1 else 'lowers'} "
+            f"that ceiling to {bound['ceiling']:.3f}, "
             f"and its corner spread of k* of {bound['spread']:.4f} brings the closed form down to {bound['closed']:.3f}, against the "
             f"{RATIO_NEEDED:g} that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.", "",
             "| Row | Worst | Limit | Short by | Against the bound |", "|---|---|---|---|---|"]
@@ -275,8 +276,9 @@ def lines(kit_name, number, root="."):
                      f"{200 / bound['ceiling'] / limit:.1f} times the limit")
         else:
             reach = "not a row of the bound, so not shown out of reach"
+        short = f"{result['factor']:.1f}" if math.isfinite(result["factor"]) else "wrong sign"
         out.append(f"| {result['name']} | {result['shown']:.4g} {result['unit']} at {result['found']['where']} | {limit:g} {result['unit']} | "
-                   f"{result['factor']:.1f} | {reach} |")
+                   f"{short} | {reach} |")
     if detect and residue and max(residue) > 0:
         ratio = min(detect) / max(residue)
         closed = "under" if ratio <= bound["closed"] else "over"

@@ -90,7 +90,7 @@ def attempt(tmp_path):
     folder = root / "build" / "signoff" / "sky130-attempt-1" / "spec"
     folder.mkdir(parents=True)
     lines = ["row,where,value,unit,netlist", "detect,tt,20.0,mV,rc", "detect,ss,10.0,mV,rc", "offset,tt,6.0,mV,rc",
-             "offset,ss,3.0,mV,rc", "reject_template,tt,1.0,mV,rc", "reject_input,tt,1.0,mV,rc",
+             "offset,ss,-3.0,mV,rc", "reject_template,tt,1.0,mV,rc", "reject_input,tt,1.0,mV,rc",
              "reject_template_mc,tt sample 1,180.0,mV,rc", "reject_template_mc_extremes,ss sample 1,90.0,mV,rc",
              "reject_input_mc_extremes,ss sample 1,90.0,mV,rc", "reset,tt,1.0,mV,rc", "current,tt,830.0,uA,rc",
              "area,tt,2000.0,um2,rc"]
@@ -111,6 +111,7 @@ def test_record_keeps_a_missing_row_unmet(attempt):
     assert "| current | at most 900 uA | 830 uA | tt | rc | yes |" in text
     assert "no pending row to cover them are `spec:pending/reject_input_mc`." in text
     assert "an echo 2 ns off keeps 30% of the charge" in text
+    assert "| offset | -3 mV at ss | 200 mV | wrong sign |" in text
 
 
 def test_record_without_a_study_or_reason_fails(attempt):

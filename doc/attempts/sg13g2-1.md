@@ -4,7 +4,7 @@ This record is written by `python3 -m goorc record sg13g2 1` from the design int
 
 ## Design intent
 
-`design/sg13g2/attempts/1.toml`: the bound's optimum as simulated: the drawn 0.5 um loads, best in ratio and detection over the load map, with k 0.002 under the top of their window.
+The intent is `design/sg13g2/attempts/1.toml`. The analysis chose it as the bound's optimum as simulated, the drawn 0.5 um loads with the best ratio and detection of the load map, with k 0.002 under the top of their window.
 
 | Group | Choices | Fingers x width / length (um) |
 |---|---|---|
@@ -60,7 +60,7 @@ Predicted: worst detection 14.5 mV, worst residue 170.2 mV, ratio 0.085. The win
 
 ## Out of reach
 
-The bound of the load-window reference allows the leaky integrator a ratio of worst detection to worst residue of at most 0.543. This attempt's weakest G of 1.306 lifts that ceiling to 0.710, and its corner spread of k* of 0.1110 brings the closed form down to 0.059, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
+The bound of the load window (Load window, The bound) allows the leaky integrator a ratio of worst detection to worst residue of at most 0.543. This attempt's weakest G of 1.306 lifts that ceiling to 0.710, and its corner spread of k* of 0.1110 brings the closed form down to 0.059, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
 
 | Row | Worst | Limit | Short by | Against the bound |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ This record is written by `python3 -m goorc record sg13g2 2` from the design int
 
 ## Design intent
 
-`design/sg13g2/attempts/2.toml`: the leaky integrator's optimum: the input pair at 18 /V, the longest quad that meets its fT and switching at ss, tau near 10 ns at ss.
+The intent is `design/sg13g2/attempts/2.toml`. The analysis chose it as the leaky integrator at its own optimum, with the input pair at 18 /V, the longest quad that meets its fT and full switching at ss, and tau near 10 ns at ss.
 
 | Group | Choices | Fingers x width / length (um) |
 |---|---|---|
@@ -60,7 +60,7 @@ Predicted: worst detection 14.5 mV, worst residue 165.1 mV, ratio 0.088. The win
 
 ## Out of reach
 
-The bound of the load-window reference allows the leaky integrator a ratio of worst detection to worst residue of at most 0.543. This attempt's weakest G of 1.072 lifts that ceiling to 0.582, and its corner spread of k* of 0.0671 brings the closed form down to 0.076, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
+The bound of the load window (Load window, The bound) allows the leaky integrator a ratio of worst detection to worst residue of at most 0.543. This attempt's weakest G of 1.072 lifts that ceiling to 0.582, and its corner spread of k* of 0.0671 brings the closed form down to 0.076, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
 
 | Row | Worst | Limit | Short by | Against the bound |
 |---|---|---|---|---|

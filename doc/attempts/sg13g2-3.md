@@ -4,7 +4,7 @@ This record is written by `python3 -m goorc record sg13g2 3` from the design int
 
 ## Design intent
 
-`design/sg13g2/attempts/3.toml`: the mismatch rows alone: attempt 2's quad with its smaller offset current, the drawn input pair without the wide pair's pole, and k low enough for a predicted worst residue near 35 mV.
+The intent is `design/sg13g2/attempts/3.toml`. The analysis chose it as the mismatch rows alone, with the quad of attempt 2 for its smaller offset current, the drawn input pair without the wide pair's pole, and k for a predicted worst residue near 35 mV.
 
 | Group | Choices | Fingers x width / length (um) |
 |---|---|---|
@@ -60,7 +60,7 @@ Predicted: worst detection 1.2 mV, worst residue 33.7 mV, ratio 0.035. The windo
 
 ## Out of reach
 
-The bound of the load-window reference allows the leaky integrator a ratio of worst detection to worst residue of at most 0.543. This attempt's weakest G of 1.088 lifts that ceiling to 0.591, and its corner spread of k* of 0.0608 brings the closed form down to 0.083, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
+The bound of the load window (Load window, The bound) allows the leaky integrator a ratio of worst detection to worst residue of at most 0.543. This attempt's weakest G of 1.088 lifts that ceiling to 0.591, and its corner spread of k* of 0.0608 brings the closed form down to 0.083, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
 
 | Row | Worst | Limit | Short by | Against the bound |
 |---|---|---|---|---|

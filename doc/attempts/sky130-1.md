@@ -4,7 +4,7 @@ This record is written by `python3 -m goorc record sky130 1` from the design int
 
 ## Design intent
 
-`design/sky130/attempts/1.toml`: the bound's optimum: loads of 0.25 um, whose gm/C raises G most, with k 0.002 under the top of their window.
+The intent is `design/sky130/attempts/1.toml`. The analysis chose it as the bound's optimum, the loads of 0.25 um whose gm/C raises G most, with k 0.002 under the top of their window.
 
 | Group | Choices | Fingers x width / length (um) |
 |---|---|---|
@@ -58,7 +58,7 @@ Predicted: worst detection 50.7 mV, worst residue 221.3 mV, ratio 0.229. The win
 
 ## Out of reach
 
-The bound of the load-window reference allows the leaky integrator a ratio of worst detection to worst residue of at most 0.570. This attempt's weakest G of 1.203 lifts that ceiling to 0.686, and its corner spread of k* of 0.0154 brings the closed form down to 0.270, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
+The bound of the load window (Load window, The bound) allows the leaky integrator a ratio of worst detection to worst residue of at most 0.570. This attempt's weakest G of 1.203 lifts that ceiling to 0.686, and its corner spread of k* of 0.0154 brings the closed form down to 0.270, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
 
 | Row | Worst | Limit | Short by | Against the bound |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ This record is written by `python3 -m goorc record sky130 2` from the design int
 
 ## Design intent
 
-`design/sky130/attempts/2.toml`: the leaky integrator's optimum: the input pair at 19 /V, the longest quad that meets its fT and switching at ss, tau near 10 ns at ss.
+The intent is `design/sky130/attempts/2.toml`. The analysis chose it as the leaky integrator at its own optimum, with the input pair at 19 /V, the longest quad that meets its fT and full switching at ss, and tau near 10 ns at ss.
 
 | Group | Choices | Fingers x width / length (um) |
 |---|---|---|
@@ -58,12 +58,12 @@ Predicted: worst detection 12.7 mV, worst residue 240.6 mV, ratio 0.053. The win
 
 ## Out of reach
 
-The bound of the load-window reference allows the leaky integrator a ratio of worst detection to worst residue of at most 0.570. This attempt's weakest G of 0.887 lifts that ceiling to 0.506, and its corner spread of k* of 0.0526 brings the closed form down to 0.081, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
+The bound of the load window (Load window, The bound) allows the leaky integrator a ratio of worst detection to worst residue of at most 0.570. This attempt's weakest G of 0.887 lowers that ceiling to 0.506, and its corner spread of k* of 0.0526 brings the closed form down to 0.081, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
 
 | Row | Worst | Limit | Short by | Against the bound |
 |---|---|---|---|---|
 | detect | 4.42 mV at ss | 200 mV | 45.3 | with the residue at 50 mV the ceiling allows at most 25.3 mV, short by 7.9 |
-| offset | -0.2137 mV at ss | 200 mV | inf | with the residue at 50 mV the ceiling allows at most 25.3 mV, short by 7.9 |
+| offset | -0.2137 mV at ss | 200 mV | wrong sign | with the residue at 50 mV the ceiling allows at most 25.3 mV, short by 7.9 |
 | reject_template_mc | 244.1 mV at tt sample 15 | 50 mV | 4.9 | with the detection at 200 mV the ceiling needs a residue of at least 395 mV, 7.9 times the limit |
 | reject_input_mc | 244.1 mV at tt sample 15 | 50 mV | 4.9 | with the detection at 200 mV the ceiling needs a residue of at least 395 mV, 7.9 times the limit |
 | reject_template_mc_extremes | 294 mV at ff sample 15 | 50 mV | 5.9 | with the detection at 200 mV the ceiling needs a residue of at least 395 mV, 7.9 times the limit |

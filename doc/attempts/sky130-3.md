@@ -4,7 +4,7 @@ This record is written by `python3 -m goorc record sky130 3` from the design int
 
 ## Design intent
 
-`design/sky130/attempts/3.toml`: the mismatch rows alone: attempt 2's quad with its smaller offset current, the drawn input pair without the wide pair's pole, and k low enough for a predicted worst residue near 35 mV.
+The intent is `design/sky130/attempts/3.toml`. The analysis chose it as the mismatch rows alone, with the quad of attempt 2 for its smaller offset current, the drawn input pair without the wide pair's pole, and k for a predicted worst residue near 35 mV.
 
 | Group | Choices | Fingers x width / length (um) |
 |---|---|---|
@@ -58,11 +58,11 @@ Predicted: worst detection 0.8 mV, worst residue 34.4 mV, ratio 0.024. The windo
 
 ## Out of reach
 
-The bound of the load-window reference allows the leaky integrator a ratio of worst detection to worst residue of at most 0.570. This attempt's weakest G of 0.940 lifts that ceiling to 0.536, and its corner spread of k* of 0.0416 brings the closed form down to 0.104, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
+The bound of the load window (Load window, The bound) allows the leaky integrator a ratio of worst detection to worst residue of at most 0.570. This attempt's weakest G of 0.940 lowers that ceiling to 0.536, and its corner spread of k* of 0.0416 brings the closed form down to 0.104, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
 
 | Row | Worst | Limit | Short by | Against the bound |
 |---|---|---|---|---|
 | detect | 0.2093 mV at ss | 200 mV | 955.8 | with the residue at 50 mV the ceiling allows at most 26.8 mV, short by 7.5 |
-| offset | -0.2916 mV at ss | 200 mV | inf | with the residue at 50 mV the ceiling allows at most 26.8 mV, short by 7.5 |
+| offset | -0.2916 mV at ss | 200 mV | wrong sign | with the residue at 50 mV the ceiling allows at most 26.8 mV, short by 7.5 |
 
 The signed-off ratio of worst detection to worst residue is 0.006, under the closed form of 0.104 and under the ceiling of 0.536.
