@@ -66,7 +66,7 @@ The prediction test holds this operating point to ngspice's at every corner, wit
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/sg13g2.toml` on this machine at the commit that follows 3c5c915 with the chosen intent, simulated on the schematic netlist, and the `.ci/run` named in Run times signs off the same design. DRC, LVS, extraction and the LEF check were not run, as there is no layout. signoff marks them N/A and holds every row to the schematic as the item ROW/schematic.
+The table is `spec/table.md` of the sign-off in the `.ci/run` of commit 7efd220 named in Run times, simulated on the schematic netlist. DRC, LVS, extraction and the LEF check were not run, as there is no layout. signoff marks them N/A and holds every row to the schematic as the item ROW/schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -100,20 +100,20 @@ The open tail source is a layout fault, and goorc:layout_sg13g2 stands for it.
 
 ## Run times
 
-The `.ci/run` of both kits on a clean clone of commit b624da1 with an empty HOME, pinned to 2 cores with `taskset -c 0,1` while other work ran on the machine's other cores, took 1358 s against the budget of 45 minutes on 2 cores. The spec tables and the prediction figures above are those of that run, and the same as in the run of commit d8f11c0 that first signed off this design. The step times come from the files that each step wrote last.
+The `.ci/run` of both kits on a clean clone of commit 7efd220 with an empty HOME, pinned to 2 cores with `taskset -c 0,1` while other work ran on the machine's other cores, took 1550 s against the budget of 45 minutes on 2 cores. The spec tables above are those of that run. The step times come from the files that each step wrote last.
 
 | Step | Time |
 |---|---|
-| SKY130 tables, 16 ngspice runs on 2 workers | 169 s |
-| SG13G2 tables, 16 ngspice runs on 2 workers | 98 s |
-| both builds, sizes, schematics, the SKY130 layout and LEF | 35 s |
-| `make test`, 274 tests, the load-window study of both kits among them | 422 s |
-| SKY130 sign-off, DRC, LVS, extraction and spec rows | 400 s |
-| SKY130 sign-off, six faults | 192 s |
-| SG13G2 sign-off, spec rows on the schematic | 26 s |
-| SG13G2 sign-off, three faults | 22 s |
+| SKY130 tables, 26 ngspice runs on 2 workers, the ten junction runs among them | 177 s |
+| SG13G2 tables, 26 ngspice runs on 2 workers, the ten junction runs among them | 98 s |
+| both builds, sizes, schematics, the SKY130 layout, wiring report and LEF | 37 s |
+| `make test`, 324 tests, the load-window study of both kits among them | 518 s |
+| SKY130 sign-off, DRC, LVS, extraction and spec rows | 490 s |
+| SKY130 sign-off, six faults | 197 s |
+| SG13G2 sign-off, spec rows on the schematic | 25 s |
+| SG13G2 sign-off, three faults | 24 s |
 | checks on the sign-offs' figures, `make after-signoff` | 1 s |
 
-The regenerative load window added 180 s to `make test` against the run of commit 975b743 (242 s). Of these, 138 s are the 110 tests that it added, 52 s of them the swept k* check on the accepted and refused sizings and 86 s the window's own tests, and the rest is the longer window study that the earlier tests share, which now also runs the swing transients of the carrier-averaged load. The per-test times are in build/pytest.xml of that run.
+The drawn junctions, the wiring report and the recorded attempts added 96 s to `make test` against the run of commit b624da1 (422 s), most of it in the window study, whose load now forgets its charge within 3 ns and is swept and integrated over a wider span, and 16 s in the junction table's own check. The attempts are signed off outside CI, each in its record (`doc/load-window.md`, Recorded attempts), and CI signs off the chosen intent alone. The per-test times are in build/pytest.xml of that run.
 
 On the schematic one SG13G2 run at tt takes 1.6 s for the detect bench, 0.7 s for the reject bench and 0.5 s for the reset bench on one core, with the run folders of a local sign-off of the same design, so no bench comes near 15 s.

@@ -105,23 +105,23 @@ At commit 4af7fd7 its areas, perimeters and couplings equal a KLayout computatio
 
 ## Results
 
-The table is `spec/table.md` of `signoff run signoff/sky130.toml` on this machine at the commit that follows 3c5c915 with the chosen intent, pinned to six cores, and the `.ci/run` named in Run times signs off the same design. Every row is simulated on Magic's extraction with R and C.
+The table is `spec/table.md` of the sign-off in the `.ci/run` of commit 7efd220 named in Run times. Every row is simulated on Magic's extraction with R and C.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| aligned 50 mVpp input, differential output at the sampling instant | at least 200 | 0.21183 | mV | ss | 0.21183 | 1.243 | missed |
-| 50 mVpp input 2 ns early or late, differential output at the sampling instant | at least 200 | -0.29093 | mV | ss | -0.29093 | 0.38909 | missed |
-| template alone, residue 100 ns after reset release | at most 50 | 0.36198 | mV | ss | 0.24245 | 0.36198 | met |
-| input alone, residue 100 ns after reset release | at most 50 | 0.36197 | mV | ss | 0.24246 | 0.36197 | met |
+| aligned 50 mVpp input, differential output at the sampling instant | at least 200 | 0.21155 | mV | ss | 0.21155 | 1.2427 | missed |
+| 50 mVpp input 2 ns early or late, differential output at the sampling instant | at least 200 | -0.29083 | mV | ss | -0.29083 | 0.38906 | missed |
+| template alone, residue 100 ns after reset release | at most 50 | 0.36197 | mV | ss | 0.24245 | 0.36197 | met |
+| input alone, residue 100 ns after reset release | at most 50 | 0.36198 | mV | ss | 0.24246 | 0.36198 | met |
 | template alone under mismatch, residue after 100 ns | at most 50 | 33.673 | mV | tt sample 12 | 1.0283 | 33.673 | met |
 | input alone under mismatch, residue after 100 ns | at most 50 | 33.673 | mV | tt sample 12 | 1.0283 | 33.673 | met |
 | template alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 35.698 | mV | ff sample 12 | 0.73295 | 35.698 | met |
-| input alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 35.698 | mV | ff sample 12 | 0.73296 | 35.698 | met |
-| residue 20 ns after the reset edge, from a strong detection | at most 20 | 0.18851 | mV | ss | 0.078459 | 0.18851 | met |
+| input alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 35.698 | mV | ff sample 12 | 0.73295 | 35.698 | met |
+| residue 20 ns after the reset edge, from a strong detection | at most 20 | 0.18852 | mV | ss | 0.078455 | 0.18852 | met |
 | supply current while on, bias reference included | at most 900 | 826.05 | uA | sf | 797.3 | 826.05 | met |
 | core bounding box | at most 5000 | 2298 | um2 | the bounding box of correlator | 2298 | 2298 | met |
-| aligned 20 mVpp input, differential output at the sampling instant | at least 200 | -0.15581 | mV | ss | -0.15581 | 0.33672 | missed (stretch) |
-| template alone, residue at the sampling instant | at most 50 | 0.40194 | mV | ss | 0.26456 | 0.40194 | met (stretch) |
+| aligned 20 mVpp input, differential output at the sampling instant | at least 200 | -0.1559 | mV | ss | -0.1559 | 0.33671 | missed (stretch) |
+| template alone, residue at the sampling instant | at most 50 | 0.40189 | mV | ss | 0.26453 | 0.40189 | met (stretch) |
 | dynamic latched comparator input offset | at most 30 |  | mV |  |  |  | not measured (stretch) |
 | process sensor corner resolution, NMOS-to-PMOS speed ratio per code step | no limit |  | % |  |  |  | not measured (stretch) |
 
@@ -133,7 +133,7 @@ The extracted detection keeps 0.60, 0.28, 0.73, 0.52 and 0.62 of the schematic's
 
 ### Planted faults
 
-The figures come from the faults of the sign-off named in Results.
+The figures come from the faults of the sign-off named in Results, read from their run folders.
 
 | Fault | Patch | Caught by | Figure in the same run |
 |---|---|---|---|
@@ -169,6 +169,6 @@ The bench runs are `ngspice -b run.sp` in the tt folders of a whole sign-off run
 | one extracted reject run at tt, both transients | 9.6 s |
 | one extracted detect run at tt, four transients | 16.9 s |
 | one extracted reset run at tt | 5.4 s |
-| whole `.ci/run` of both kits on a clean clone of commit b624da1 with an empty HOME, pinned to 2 cores | 1358 s, of which this sign-off's layout checks and spec rows took 400 s and its faults 192 s |
+| whole `.ci/run` of both kits on a clean clone of commit 7efd220 with an empty HOME, pinned to 2 cores | 1550 s, of which this sign-off's layout checks and spec rows took 490 s and its faults 197 s |
 
 The benches use a tight truncation tolerance (trtol = 0.02) with a 200 ps largest step. In a comparison on the extracted block at tt, made before the last placement change with six runs side by side, this matched fixed 5 ps steps within 0.4% on every figure and took a reject run from 148 s to 8 s. ngspice's KLU solver, set in the sign-off configuration, was three times faster than its default solver on the extracted netlist, which holds about 6600 resistors, most of them on vdd and vss.
