@@ -151,16 +151,6 @@ def open_items(report):
             for item in found.get("items", []) if item.get("status") == "fail" and "pending" not in item]
 
 
-def read_json(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"{path}: no {what}")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DesignError(f"{path}: garbled {what} ({error})") from None
-
-
 def reason(intent_path):
     """The intent's first comment line, which says what the analysis chose it for."""
     for line in Path(intent_path).read_text().splitlines():
@@ -176,11 +166,11 @@ def number_text(value, digits=1):
 def lines(kit_name, number, root="."):
     """The record of an attempt as markdown lines."""
     where = places(kit_name, number, root)
-    window_study = read_json(where["build"] / "window.json", "load-window study; run make predict first")
-    sizes_table = read_json(where["build"] / "sizes.json", "sizes file")
-    run = read_json(where["build"] / "signoff-run.json", "record of the sign-off run; run make signoff-attempt first")
+    window_study = signed.read_json(where["build"] / "window.json", "load-window study; run make predict first")
+    sizes_table = signed.read_json(where["build"] / "sizes.json", "sizes file")
+    run = signed.read_json(where["build"] / "signoff-run.json", "record of the sign-off run; run make signoff-attempt first")
     rows = signed.read(where["signoff"] / "spec" / "values.csv")
-    report = read_json(where["signoff"] / "report.json", "sign-off report")
+    report = signed.read_json(where["signoff"] / "report.json", "sign-off report")
     label = {"sky130": "SKY130", "sg13g2": "SG13G2"}.get(kit_name, kit_name)
     bound = bound_of(window_study)
     corners = list(window_study["corners"])

@@ -55,10 +55,14 @@ def picked(rows, name, corner, pick):
 
 def prediction(kit_name, root="."):
     """The load-window study that make test wrote, build/KIT/window.json."""
-    path = Path(root) / "build" / kit_name / "window.json"
+    return read_json(Path(root) / "build" / kit_name / "window.json", "load-window study; make test writes it")
+
+
+def read_json(path, what):
+    path = Path(path)
     if not path.is_file():
-        raise DesignError(f"{path}: no load-window study; make test writes it")
+        raise DesignError(f"{path}: no {what}")
     try:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
-        raise DesignError(f"{path}: garbled study ({error})") from None
+        raise DesignError(f"{path}: garbled {what} ({error})") from None
