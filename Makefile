@@ -23,7 +23,7 @@ TEST_INPUTS = build/tables/sky130/build.json build/tables/sg13g2/build.json buil
 	build/sky130/correlator.spice build/sg13g2/correlator.spice
 
 .PHONY: all build attempt sizes schematic layout tables plots load-check window predict signoff signoff-attempt record test after-signoff \
-	pytest views clean
+	pytest views benches cace clean
 
 all: signoff
 
@@ -131,6 +131,18 @@ after-signoff: | $(PYTHON_STAMP)
 # runs the tests without building anything first
 pytest: | $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q -rf $(TESTS)
+
+# renders the sign-off's bench decks, the CACE testbenches and the CACE datasheet from templates/benches
+benches: $(BUILD)/sizes.json $(BUILD)/correlator.sym | $(PYTHON_STAMP)
+	$(PYTHON) -m goorc benches $(KIT)
+
+# CACE on the schematic and, where the kit has a layout, on CACE's own extraction of it; outside CI, whose
+# sign-off is signoff's
+CACE_SOURCES_sky130 = schematic rcx
+CACE_SOURCES_sg13g2 = schematic
+
+cace: build | $(PYTHON_STAMP)
+	$(foreach source,$(CACE_SOURCES_$(KIT)),$(PYTHON) -m goorc cace $(KIT) --source $(source) --jobs $(JOBS) &&) true
 
 # copies the built LEF over the committed one after a layout change
 views: $(BUILD)/correlator.lef

@@ -1,4 +1,4 @@
-correlator detection
+correlator detection, rendered by goorc benches from templates/benches/detect.spice.j2
 
 .include stimulus.spice
 
@@ -32,8 +32,8 @@ let vdiff = v(out_p) - v(out_n)
 meas tran aligned_v find vdiff at=$&t_sample
 meas tran supply_a avg i(vvdd) from=$&reset_release to=$&t_sample
 let idd_ua = -1e6*supply_a
-let aligned_mv = 1000*aligned_v
 print idd_ua
+let aligned_mv = 1000*aligned_v
 print aligned_mv
 
 * early and late

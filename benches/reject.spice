@@ -1,4 +1,4 @@
-correlator rejection
+correlator rejection, rendered by goorc benches from templates/benches/reject.spice.j2
 
 .include stimulus.spice
 
@@ -31,8 +31,8 @@ let vdiff = v(out_p) - v(out_n)
 meas tran template_sample_v find vdiff at=$&t_sample
 meas tran template_v find vdiff at=$&t_reject
 let template_sample_mv = 1000*abs(template_sample_v)
-let template_mv = 1000*abs(template_v)
 print template_sample_mv
+let template_mv = 1000*abs(template_v)
 print template_mv
 
 * input alone

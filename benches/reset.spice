@@ -1,4 +1,4 @@
-correlator reset
+correlator reset, rendered by goorc benches from templates/benches/reset.spice.j2
 
 .include stimulus.spice
 

@@ -199,6 +199,20 @@ def write_record(kit_name, number, root="."):
     print(f"wrote {record.write(kit_name, number, root)}")
 
 
+def render_benches(kit_name, root="."):
+    from . import benches
+    for path in benches.write(kit_name, root):
+        print(f"wrote {path}")
+
+
+def run_cace(kit_name, source, jobs, root="."):
+    from . import cace
+    found = cace.run(Path(root) / "cace" / f"correlator-{kit_name}.yaml", kit_name, source, jobs)
+    target = cace.write_report(found, Path(found["folder"]).parent)
+    print(target.read_text(), end="")
+    print(f"wrote {target}")
+
+
 def plot_window(kit_name, root="."):
     from . import plots
     print(f"wrote {plots.draw_window(kit_name, root)}")
@@ -224,10 +238,16 @@ def main(argv=None):
                        ("tables", "gm/ID tables of every corner and the Pelgrom coefficients, into build/tables"),
                        ("plot", "curves of the typical-corner tables, into doc/figures"),
                        ("signoff-attempt", "the sign-off of design/KIT/attempts/N.toml, timed, with its verdict kept beside its build"),
-                       ("record", "doc/attempts/KIT-N.md from an attempt's study and sign-off")):
+                       ("record", "doc/attempts/KIT-N.md from an attempt's study and sign-off"),
+                       ("benches", "the sign-off's bench decks, the CACE testbenches and the CACE datasheet, from templates/benches"),
+                       ("cace", "CACE on the datasheet cace/correlator-KIT.yaml, with its report under build/cace/KIT")):
         step = steps.add_parser(name, help=text)
         step.add_argument("kit")
         if name == "tables":
+            step.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side (default: every core)")
+        if name == "cace":
+            step.add_argument("--source", choices=("schematic", "rcx"), default="schematic",
+                              help="the netlist that CACE simulates: the schematic's, or its own extraction of the layout")
             step.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side (default: every core)")
         if name == "window":
             step.add_argument("--extracted", action="store_true",
@@ -242,6 +262,8 @@ def main(argv=None):
     try:
         if args.step == "tables":
             tables(args.kit, args.jobs)
+        elif args.step == "cace":
+            run_cace(args.kit, args.source, args.jobs)
         elif args.step == "size":
             size(args.kit, design_path=args.intent, build=args.build)
         elif args.step == "window":
@@ -254,7 +276,7 @@ def main(argv=None):
             write_record(args.kit, args.attempt)
         else:
             {"plot": plot, "plot-window": plot_window, "candidates": candidate_study, "load-map": load_map, "bound": bound,
-             "codes": codes}[args.step](args.kit)
+             "codes": codes, "benches": render_benches}[args.step](args.kit)
     except DesignError as error:
         print(f"goorc {args.step}: {error}", file=sys.stderr)
         return 1

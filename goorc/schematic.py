@@ -35,8 +35,11 @@ def _placed(sizes, kit):
         parameters += [f"{key}={value.format(**device)}" for key, value in kit.junction_format]
 
         # the SG13G2 symbols netlist no junction geometry and the SKY130 symbols' LVS format none, so each
-        # instance carries the symbol's own format with ad, as, pd and ps added
-        parameters.append(f'{"lvs_format" if kit.lvs_format else "format"}="{kit.netlist_format}"')
+        # instance carries the symbol's own format with ad, as, pd and ps added; the simulation format is
+        # the same, so that a simulation netlist of the schematic, as CACE makes, is its LVS netlist
+        parameters.append(f'format="{kit.netlist_format}"')
+        if kit.lvs_format:
+            parameters.append(f'lvs_format="{kit.netlist_format}"')
         devices.append({"name": device["name"], "symbol": symbol, "model": model, "x": x, "y": y,
                         "parameters": parameters, "pins": pins})
     return devices

@@ -12,6 +12,7 @@ On a fresh machine, from the repository's root:
 |---|---|
 | `make` | builds the SKY130 correlator from source and signs it off; `make KIT=sg13g2` does the same for the SG13G2 schematic |
 | `make test` | builds the device tables of both kits if they are missing or stale, then runs the tests |
+| `make cace KIT=sky130` | runs CACE on the kit's datasheet `cace/correlator-KIT.yaml`, on the schematic and, where the kit has a layout, on CACE's own extraction of it, and writes its report under `build/cace/` (`doc/cace.md`) |
 
 `make KIT=sky130 build` stops before the sign-off. `make tables KIT=sg13g2` builds the gm/ID tables and Pelgrom coefficients of a kit into `build/tables/`, and `make plots KIT=...` draws their typical-corner curves into `doc/figures/`. `doc/tables.md` describes the tables and the lookup. `make views` copies a rebuilt LEF over the committed one after a layout change. From the repository's root, `python3 -m goorc size sky130` sizes the design intent from the tables and predicts its operating point at every corner (`doc/sizing.md`), `python3 -m goorc load-check sky130` holds the drawn load ratio against the predicted switching ratio, `python3 -m goorc window sky130` works out the load window with the load that follows the template, its regimes and the bound of `doc/load-window.md`, `python3 -m goorc load-map sky130` runs that study over the load lengths with k under each design's window and bounds the ratio with the regenerative gain, `python3 -m goorc codes sky130` works out how far a reference current or template common mode chosen per corner would re-centre the switching ratio, `python3 -m goorc candidates sky130` runs the same study on the candidate intents in `design/sky130/candidates/`, and `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
 
@@ -21,19 +22,22 @@ On a fresh machine, from the repository's root:
 
 ## Required tools
 
-The machine must provide Python 3.11 or later with pip, GNU make, ngspice, xschem, Magic, netgen, KLayout, the SKY130 and SG13G2 kits under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. The first time `make` or `make test` runs with an interpreter, it installs the packages that `pyproject.toml` lists (numpy, scipy, jinja2, matplotlib and pytest) from PyPI into the interpreter that `PYTHON` names, `python3` by default. Goorc itself is not installed. Each clone runs its own code from its root, where `python3 -m goorc` finds the package in the working directory, so clones side by side share the packages but not the code. Run from another folder, `python3 -m goorc` finds no package and stops. The tests import the package of the clone that holds them, from whatever folder pytest starts.
+The machine must provide Python 3.11 or later with pip, GNU make, ngspice, xschem, Magic, netgen, KLayout, the SKY130 and SG13G2 kits under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. The first time `make` or `make test` runs with an interpreter, it installs the packages that `pyproject.toml` lists (numpy, scipy, jinja2, matplotlib, PyYAML, CACE 2.13.0 and pytest) from PyPI into the interpreter that `PYTHON` names, `python3` by default. Goorc itself is not installed. Each clone runs its own code from its root, where `python3 -m goorc` finds the package in the working directory, so clones side by side share the packages but not the code. Run from another folder, `python3 -m goorc` finds no package and stops. The tests import the package of the clone that holds them, from whatever folder pytest starts.
 
 `signoff run signoff/sky130.toml` runs DRC, LVS, extraction, the LEF check and every specification row on the extracted block. `signoff run signoff/sg13g2.toml` holds every row to the SG13G2 schematic until its layout exists. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+The benches are written once, as jinja2 templates in `templates/benches/`. `make benches KIT=...` renders them as the plain ngspice decks in `benches/` that signoff runs and as the xschem testbenches in `cace/KIT/` that CACE runs, with the datasheet `cace/correlator-KIT.yaml`. `make cace` runs CACE outside CI, whose sign-off is signoff's. Where CACE cannot run a bench, `signoff sim signoff/KIT.toml BENCH --schematic` is the batch-ngspice fallback, which prints every figure of the bench on the schematic. `doc/cace.md` names the rows that CACE cannot run and the fallback of each.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `goorc/` | the package: kits, device sweeps and lookup, design intent, sizes, schematic writer, command line |
-| `templates/` | jinja2 templates of the xschem schematic and symbol |
+| `templates/` | jinja2 templates of the xschem schematic and symbol, and of the benches (`templates/benches/`) |
 | `design/sky130/` | design intent, candidate and attempt intents, Magic layout generator, committed LEF |
 | `design/sg13g2/` | design intent, candidate and attempt intents |
-| `benches/` | the locked stimulus and the detect, reject and reset benches |
+| `benches/` | the locked stimulus and the detect, reject and reset decks that signoff runs, rendered from `templates/benches/` |
+| `cace/` | the CACE datasheet of each kit, and its testbenches, corner sections and ngspice settings in `cace/KIT/`, rendered from the same templates |
 | `signoff/` | the sign-off configurations of the design and of its attempts, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `doc/` | the block's report, the device tables' description and curves (`doc/figures/`), the records of the attempts (`doc/attempts/`) and the design review table |
