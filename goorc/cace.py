@@ -165,9 +165,10 @@ def where(conditions):
 
 def report(path, sheet, run_folder, skipped):
     """The rows of a finished CACE run: CACE's status and the worst figure of each result, in the row's unit."""
-    statuses = summary_statuses((Path(run_folder) / "summary.md").read_text()) if (Path(run_folder) / "summary.md").is_file() else None
-    if statuses is None:
+    summary = Path(run_folder) / "summary.md"
+    if not summary.is_file():
         raise DesignError(f"{run_folder}: CACE wrote no summary.md")
+    statuses = summary_statuses(summary.read_text())
     rows = []
     for name, parameter in sheet["parameters"].items():
         if name in skipped:
@@ -177,7 +178,6 @@ def report(path, sheet, run_folder, skipped):
         display = parameter.get("display", name)
         tool = parameter["tool"]
         folder = Path(run_folder) / "parameters" / name
-        runs = None
         if isinstance(tool, dict):
             settings = tool["ngspice"]
             runs = run_values(folder, Path(settings["template"]).stem, settings["variables"])
@@ -195,12 +195,11 @@ def report(path, sheet, run_folder, skipped):
             for limit in ("minimum", "maximum"):
                 if limit in spec:
                     entry["limit"] = f"{'at least' if limit == 'minimum' else 'at most'} {spec[limit]['value']} {entry['unit']}"
-                    if runs is not None:
-                        value, conditions = worst(runs, result, limit)
-                        scale = float(SCALES[entry["unit"]]) if entry["unit"] in SCALES else 1.0
-                        entry["worst"] = value * scale
-                        entry["where"] = where(conditions)
-                        entry["runs"] = len(runs)
+                    value, conditions = worst(runs, result, limit)
+                    scale = float(SCALES[entry["unit"]]) if entry["unit"] in SCALES else 1.0
+                    entry["worst"] = value * scale
+                    entry["where"] = where(conditions)
+                    entry["runs"] = len(runs)
             rows.append(entry)
     return rows
 

@@ -192,3 +192,29 @@ def test_area_is_read_from_magics_printout(tmp_path):
     (tmp_path / "magic_stdout.out").unlink()
     with pytest.raises(DesignError, match="missing"):
         cace.magic_area(tmp_path)
+
+
+def test_report_gives_the_worst_run_and_fails_on_a_row_that_the_summary_lacks(tmp_path):
+    sheet = {"parameters": {
+        "detect": {"display": "detect", "spec": {"aligned": {"unit": "mV", "minimum": {"value": 200}}},
+                   "tool": {"ngspice": {"template": "detect.sch", "variables": ["idd", "aligned"]}}},
+        "reset": {"display": "reset", "spec": {"after": {"unit": "mV", "maximum": {"value": 20}}},
+                  "tool": {"ngspice": {"template": "reset.sch", "variables": ["edge", "after"]}}}}}
+    for row, bench, lines in (("detect", "detect", ("0.0008 0.0014", "0.0008 0.0008")), ("reset", "reset", ("0.43 1e-08", "0.44 3e-08"))):
+        for index, line in enumerate(lines):
+            run = tmp_path / "parameters" / row / f"run_{index}"
+            run.mkdir(parents=True)
+            (run / "conditions.yaml").write_text(f"corner: {('tt', 'ss')[index]}\n")
+            (run / f"{bench}_{index}.data").write_text(line + "\n")
+    (tmp_path / "summary.md").write_text(SUMMARY)
+    rows = cace.report("datasheet.yaml", sheet, tmp_path, {})
+    assert rows[0] | {"worst": round(rows[0]["worst"], 6)} == {
+        "row": "detect", "result": "aligned", "status": "missed", "unit": "mV", "limit": "at least 200 mV",
+        "worst": 0.8, "where": "ss", "runs": 2}
+    assert rows[1]["worst"] == pytest.approx(3e-05) and rows[1]["where"] == "ss"
+    (tmp_path / "summary.md").write_text("\n".join(line for line in SUMMARY.splitlines() if "reset" not in line))
+    with pytest.raises(DesignError, match="no line for row reset"):
+        cace.report("datasheet.yaml", sheet, tmp_path, {})
+    (tmp_path / "summary.md").unlink()
+    with pytest.raises(DesignError, match="no summary.md"):
+        cace.report("datasheet.yaml", sheet, tmp_path, {})
