@@ -57,6 +57,7 @@ def test_cace_agrees_with_signoff_at_tt(cace_at_tt, bench):
     compared = cace.agreement(runs[0][1], cace.signoff_figures(done.stdout, bench), figures)
     assert {name for name, *_ in compared} == {f"{figure['name']}_{figure['unit'].lower()}" for figure in figures}
     for name, ours, theirs, agrees in compared:
+        print(f"{kit} {bench} {name}: CACE {ours}, signoff {theirs}")
         assert agrees, f"{kit} {bench} {name}: CACE {ours} against signoff {theirs}"
 
 
