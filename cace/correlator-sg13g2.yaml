@@ -52,7 +52,7 @@ pins:
     direction: input
   ibias:
     display: ibias
-    description: reference current input, sinks the reference current
+    description: reference current, into the block
     type: signal
     direction: input
   out_p:

@@ -24,7 +24,7 @@ PORTS = {
     "lo_p": ("signal", "input", "template pulse, positive side"),
     "lo_n": ("signal", "input", "template pulse, negative side"),
     "rst": ("digital", "input", "reset, high clears the outputs"),
-    "ibias": ("signal", "input", "reference current input, sinks the reference current"),
+    "ibias": ("signal", "input", "reference current, into the block"),
     "out_p": ("signal", "output", "integrated product, positive side"),
     "out_n": ("signal", "output", "integrated product, negative side"),
 }
@@ -102,11 +102,16 @@ def _escaped(text):
     return text.replace('"', '\\\\"').replace("{", "\\{").replace("}", "\\}")
 
 
-def testbench(bench, deck, symbol):
+def testbench(bench, deck, symbol, ports):
     """An xschem testbench: the cell's symbol with a label on each pin, and the deck in a code block."""
     pins = re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=\S+\}", symbol, re.M)
     if not pins:
         raise DesignError("the cell's symbol has no pins")
+
+    # xschem lists a primitive symbol's nets in the order of its pins, and CACE includes the subcircuit
+    # with the ports of the schematic, so another order would wire the block wrongly without a word
+    if [pin[4] for pin in pins] != list(ports):
+        raise DesignError(f"the symbol's pins {' '.join(pin[4] for pin in pins)} are not the ports {' '.join(ports)} in order")
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
              f"T {{{bench} bench of the correlator, rendered by goorc benches from templates/benches/{bench}.spice.j2}} "
              "-600 -520 0 0 0.4 0.4 {}",
@@ -264,7 +269,7 @@ def rendered(kit_name, root=ROOT):
         if cace_figures != figures:
             raise DesignError(f"the {bench} template reports other figures in its two forms")
         bench_figures[bench] = figures
-        files[f"cace/{kit_name}/{bench}.sch"] = testbench(bench, deck, symbol_path.read_text())
+        files[f"cace/{kit_name}/{bench}.sch"] = testbench(bench, deck, symbol_path.read_text(), table["ports"])
 
     files[f"cace/{kit_name}/corners.lib"] = corner_library(kit, corners)
     files[f"cace/{kit_name}/spiceinit"] = spiceinit(kit)

@@ -39,14 +39,14 @@ def test_signoff_deck_scales_each_figure_into_its_unit():
 
 def test_testbench_escapes_the_deck_for_xschem():
     symbol = "B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout}\n"
-    text = benches.testbench("detect", 'vvdd vdd 0 {vdd}\necho "$x" > CACE{simpath}/f.data\n', symbol)
+    text = benches.testbench("detect", 'vvdd vdd 0 {vdd}\necho "$x" > CACE{simpath}/f.data\n', symbol, ["vdd"])
     assert 'vvdd vdd 0 \\{vdd\\}' in text
     assert 'echo \\\\"$x\\\\" > CACE\\{simpath\\}/f.data' in text
     assert "C {lab_pin.sym} 0 -160 0 0 {name=p1 sig_type=std_logic lab=vdd}" in text
     with pytest.raises(DesignError, match="backslash"):
-        benches.testbench("detect", "a \\ b", symbol)
+        benches.testbench("detect", "a \\ b", symbol, ["vdd"])
     with pytest.raises(DesignError, match="no pins"):
-        benches.testbench("detect", "deck", "")
+        benches.testbench("detect", "deck", "", ["vdd"])
 
 
 def test_unknown_form_and_unit_fail():
@@ -97,3 +97,11 @@ def test_datasheet_holds_every_row_of_the_limits_file(kit):
             assert conditions["models"]["enumerate"] == ["mismatch"]
         else:
             assert "sample" not in conditions
+
+
+def test_testbench_of_a_symbol_whose_pins_are_out_of_order_fails():
+    symbol = ("B 5 137.5 -22.5 142.5 -17.5 {name=out_p dir=out}\n"
+              "B 5 137.5 17.5 142.5 22.5 {name=out_n dir=out}\n")
+    assert "lab=out_n" in benches.testbench("detect", "deck", symbol, ["out_p", "out_n"])
+    with pytest.raises(DesignError, match="not the ports out_n out_p in order"):
+        benches.testbench("detect", "deck", symbol, ["out_n", "out_p"])
