@@ -72,10 +72,10 @@ def plan(path, sheet, source, kit):
     for name, parameter in sheet["parameters"].items():
         tool = parameter["tool"]
         if tool == "magic_area":
-            if source == "schematic":
+            if not kit.has_layout:
+                skipped[name] = f"CACE measures the area on a layout only, and there is no {kit.name} layout yet (goorc:layout_{kit.name})"
+            elif source == "schematic":
                 skipped[name] = "CACE measures the area on a layout only; signoff's area row measures the drawn block"
-            elif not kit.has_layout:
-                skipped[name] = f"no {kit.name} layout yet (goorc:layout_sg13g2); a schematic has no bounding box"
             continue
         if not isinstance(tool, dict) or "ngspice" not in tool:
             raise DesignError(f"{path}: parameter {name} uses a tool that goorc cace does not run ({tool})")
