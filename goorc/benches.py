@@ -13,7 +13,8 @@ BENCHES = ("detect", "reject", "reset")
 SCALES = {"mV": "1000", "uA": "1e6"}
 CACE_FORMAT = 5.2
 
-# the reset deck prints its figure only from a detection this strong at the reset edge
+# the reset deck prints its figure only from a detection this strong at the reset edge, and the datasheet
+# holds the edge to it
 RESET_EDGE_MV = 400
 
 PORTS = {
@@ -72,7 +73,7 @@ def render(bench, form, ports, design=()):
         raise DesignError(f"{path.relative_to(ROOT)}: no such bench template")
     figures = Figures()
     text = _environment().get_template(f"benches/{bench}.spice.j2").render(
-        form=form, ports=ports, design=list(design), figures=figures, scales=SCALES)
+        form=form, ports=ports, design=list(design), figures=figures, scales=SCALES, reset_edge_mv=RESET_EDGE_MV)
     text = re.sub(r"\n{3,}", "\n\n", text)
     return text, figures.found
 

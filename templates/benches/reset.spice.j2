@@ -38,13 +38,13 @@ meas tran edge_v find vdiff at=$&reset_again
 meas tran after_v find vdiff at=$&t_reset_check
 {{ forms.figure("edge", "edge_v", "mV") }}
 {% if form == "signoff" %}
-if edge_mv ge 400
+if edge_mv ge {{ reset_edge_mv }}
   {{ forms.figure("after", "abs(after_v)", "mV") | indent(2) }}
 else
-  echo "no reset figure: the output was under 400 mV at the reset edge"
+  echo "no reset figure: the output was under {{ reset_edge_mv }} mV at the reset edge"
 end
 {% else %}
-* the datasheet holds the edge to the 400 mV that the sign-off's deck asks before it prints a figure
+* the datasheet holds the edge to the {{ reset_edge_mv }} mV that the sign-off's deck asks before it prints a figure
 {{ forms.figure("after", "abs(after_v)", "mV") }}
 {% endif %}
 {{ forms.results() }}.endc
