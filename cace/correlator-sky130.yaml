@@ -485,7 +485,7 @@ parameters:
     description: core bounding box
     spec:
       area:
-        unit: um2
+        unit: µm²
         maximum:
           value: 5000
     tool: magic_area

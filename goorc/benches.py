@@ -13,6 +13,10 @@ BENCHES = ("detect", "reject", "reset")
 SCALES = {"mV": "1000", "uA": "1e6"}
 CACE_FORMAT = 5.2
 
+# CACE keeps Magic's area in m2 and converts a limit to SI only for the units it knows, of which um2 is not
+# one, so a limit in um2 would be compared with a figure in m2 and pass any area
+CACE_UNITS = {"um2": "µm²"}
+
 # the reset deck prints its figure only from a detection this strong at the reset edge, and the datasheet
 # holds the edge to it
 RESET_EDGE_MV = 400
@@ -183,7 +187,7 @@ def parameter(row, bench_figures, corner_names, kit_name):
     corners = list(row.get("corners", ["tt"] if "samples" in row else corner_names))
     conditions = {"corner": {"enumerate": corners}}
     if bench == "correlator" and figure == "area_um2":
-        entry["spec"] = {"area": _spec(row, "um2")}
+        entry["spec"] = {"area": _spec(row, CACE_UNITS["um2"])}
         entry["tool"] = "magic_area"
         return entry
     if bench not in bench_figures:
@@ -276,7 +280,7 @@ def rendered(kit_name, root=ROOT):
     files[f"cace/{kit_name}/spiceinit"] = spiceinit(kit)
     sheet = datasheet(kit, table, design, bench_figures, limit_rows(limits), corners)
     header = f"# CACE datasheet of the {kit_name} correlator, rendered by goorc benches from signoff/{kit_name}.limits.toml\n"
-    files[f"cace/correlator-{kit_name}.yaml"] = header + yaml.safe_dump(sheet, sort_keys=False, width=120)
+    files[f"cace/correlator-{kit_name}.yaml"] = header + yaml.safe_dump(sheet, sort_keys=False, width=120, allow_unicode=True)
     return files
 
 

@@ -205,9 +205,9 @@ def render_benches(kit_name, root="."):
         print(f"wrote {path}")
 
 
-def run_cace(kit_name, source, jobs, root="."):
+def run_cace(kit_name, source, jobs, rows=None, root="."):
     from . import cace
-    found = cace.run(Path(root) / "cace" / f"correlator-{kit_name}.yaml", kit_name, source, jobs)
+    found = cace.run(Path(root) / "cace" / f"correlator-{kit_name}.yaml", kit_name, source, jobs, only=rows)
     target = cace.write_report(found, Path(found["folder"]).parent)
     print(target.read_text(), end="")
     print(f"wrote {target}")
@@ -249,6 +249,7 @@ def main(argv=None):
             step.add_argument("--source", choices=("schematic", "rcx"), default="schematic",
                               help="the netlist that CACE simulates: the schematic's, or its own extraction of the layout")
             step.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side (default: every core)")
+            step.add_argument("--rows", nargs="+", default=None, help="run these rows of the datasheet only")
         if name == "window":
             step.add_argument("--extracted", action="store_true",
                               help="predict the extracted block, with the wiring of wiring.json in the build folder on its nodes")
@@ -263,7 +264,7 @@ def main(argv=None):
         if args.step == "tables":
             tables(args.kit, args.jobs)
         elif args.step == "cace":
-            run_cace(args.kit, args.source, args.jobs)
+            run_cace(args.kit, args.source, args.jobs, args.rows)
         elif args.step == "size":
             size(args.kit, design_path=args.intent, build=args.build)
         elif args.step == "window":

@@ -2,6 +2,7 @@ import tomllib
 
 import pytest
 import yaml
+from cace.common.spiceunits import spice_unit_convert
 
 from conftest import ROOT
 from goorc import DesignError, benches
@@ -86,7 +87,7 @@ def test_datasheet_holds_every_row_of_the_limits_file(kit):
                 if key in row:
                     assert spec[limit]["value"] == row[key]
                     assert spec[limit].get("fail", True) == (not row.get("stretch", False))
-            assert spec["unit"] == row.get("unit", "")
+            assert spec["unit"] == benches.CACE_UNITS.get(row.get("unit", ""), row.get("unit", ""))
         if parameter["tool"] == "magic_area":
             continue
         conditions = parameter["conditions"]
@@ -105,3 +106,17 @@ def test_testbench_of_a_symbol_whose_pins_are_out_of_order_fails():
     assert "lab=out_n" in benches.testbench("detect", "deck", symbol, ["out_p", "out_n"])
     with pytest.raises(DesignError, match="not the ports out_n out_p in order"):
         benches.testbench("detect", "deck", symbol, ["out_n", "out_p"])
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_cace_converts_each_limit_into_the_si_unit_of_its_figure(kit):
+    sheet = yaml.safe_load((ROOT / "cace" / f"correlator-{kit}.yaml").read_text())
+    limits = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / f"{kit}.limits.toml").read_text())["spec"]}
+    si = {"mV": 1e-3, "uA": 1e-6, "um2": 1e-12}
+    for name, parameter in sheet["parameters"].items():
+        row = limits[name]
+        for result, spec in parameter["spec"].items():
+            for limit in ("minimum", "maximum"):
+                if limit in spec and result != "edge" and row.get("unit") in si:
+                    converted = float(spice_unit_convert((spec["unit"], str(spec[limit]["value"]))))
+                    assert converted == pytest.approx(spec[limit]["value"] * si[row["unit"]]), f"{name} {result}"

@@ -55,11 +55,13 @@ CACE is run outside CI, whose sign-off is signoff's. CI runs only the agreement 
 | comparator_offset | both | no comparator bench, the comparator is not built (goorc:comparator) | none until the comparator exists |
 | sensor_resolution | both | no sensor bench, the sensor is not built (goorc:sensor) | none until the sensor exists |
 
-CACE's summary prints the area row's value as 0.000 um2, since it converts a figure in um2 as if it were in m2. Its judgement uses the right figure, and goorc cace reports the area from Magic's own printout.
+CACE keeps the area that Magic measures in m2, and converts a limit into SI units only where it knows the unit, which it does for µm² and not for um2. The datasheet therefore writes the area row's unit as µm². With um2, CACE would compare 5000 with a figure of the order of 1e-9 and pass any area, and its summary would print the area as 0.000 um2. `tests/test_benches.py` holds CACE's conversion of every limit to the SI value of the limits file's figure. goorc cace reports the area from Magic's own printout.
 
 ## Agreement with signoff
 
-`tests/test_cace.py::test_cace_agrees_with_signoff_at_tt`, in `make test`, runs CACE at tt on the schematic, once for each bench and kit, from a copy of the datasheet narrowed to one row of each bench. It holds every figure of each bench to `signoff sim signoff/KIT.toml BENCH --schematic --corner tt` within 0.5%, or 0.001 in the figure's unit (1 uV, 1 nA), whichever is larger. Both print about six digits. A second test holds CACE's netlist of the schematic to `build/KIT/correlator.spice`, device by device, since the schematic's instances carry the same format for simulation and for LVS.
+`tests/test_cace.py::test_cace_agrees_with_signoff_at_tt`, in `make test`, runs CACE at tt on the schematic, once for each bench and kit, from a copy of the datasheet narrowed to one row of each bench. It holds every figure of each bench to `signoff sim signoff/KIT.toml BENCH --schematic --corner tt` within 0.5%, or 0.001 in the figure's unit (1 uV, 1 nA), whichever is larger. CACE's result files carry six significant digits and signoff's printout five. A second test holds CACE's netlist of the schematic to `build/KIT/correlator.spice`, device by device, since the schematic's instances carry the same format for simulation and for LVS.
+
+The figures are those of a run of the tests at commit eb95293, with pytest -s.
 
 | Kit | Bench | Figure | CACE | signoff |
 |---|---|---|---|---|
@@ -86,33 +88,37 @@ The residues at tt are far under a microvolt, so the floor, not the 0.5%, holds 
 
 ## Results
 
-The whole runs are the `make cace` runs named in Run times. On the schematic, every row's worst value agrees with `signoff sim signoff/KIT.toml BENCH --schematic`, over all corners and samples of the same tree, to the four digits of the report, at the same corner and sample.
+The whole runs are the `make cace` runs named in Run times. On the schematic, every row's worst value agrees with `signoff sim signoff/KIT.toml BENCH --schematic` of the same tree, over all corners and samples, to the four digits of the report and at the same corner and sample. The column of signoff's extraction is `spec/table.md` of the sign-off in the pinned `.ci/run` of commit d8053d8, which passed in 1687 s.
 
-| Row | Limit | SKY130 schematic | SKY130 CACE extraction | SG13G2 schematic |
-|---|---|---|---|---|
-| detect | at least 200 mV | 0.7616 mV at ss | 0.4361 mV at ss | 0.9765 mV at ss |
-| offset, early | at least 200 mV | 0.1328 mV at ss | -0.2283 mV at ss | 0.181 mV at ss |
-| offset, late | at least 200 mV | 0.3114 mV at ss | -0.05227 mV at ss | 0.3569 mV at ss |
-| reject_template | at most 50 mV | 6.977e-06 mV at ss | 0.3353 mV at ss | 1.816e-07 mV at ss |
-| reject_input | at most 50 mV | 7.255e-06 mV at ss | 0.3353 mV at ss | 1.856e-07 mV at ss |
-| reject_template_mc | at most 50 mV | 26.37 mV at tt sample 5 | 34.1 mV at tt sample 12 | 31.18 mV at tt sample 24 |
-| reject_input_mc | at most 50 mV | 26.37 mV at tt sample 5 | 34.1 mV at tt sample 12 | 31.18 mV at tt sample 24 |
-| reject_template_mc_extremes | at most 50 mV | 28.27 mV at ff sample 5 | 36.32 mV at ff sample 12 | 32.56 mV at ff sample 15 |
-| reject_input_mc_extremes | at most 50 mV | 28.27 mV at ff sample 5 | 36.32 mV at ff sample 12 | 32.56 mV at ff sample 15 |
-| reset | at most 20 mV | 2.881e-05 mV at fs | 0.1553 mV at ss | 0.01019 mV at sf |
-| reset, edge | at least 400 mV | 438 mV at ss | 437.9 mV at ss | 426.4 mV at ff |
-| current | at most 900 uA | 830.2 uA at ss | 836.8 uA at sf | 818.9 uA at fs |
-| area | at most 5000 um2, 2500 um2 on SG13G2 | not run | 2298 um2 | not run |
-| detect_20mv (stretch) | at least 200 mV | 0.3048 mV at ss | -0.05471 mV at ss | 0.3913 mV at ss |
-| reject_template_sample (stretch) | at most 50 mV | 7.617e-05 mV at ss | 0.3833 mV at ss | 2.586e-05 mV at sf |
+| Row | Result | Limit | SKY130 schematic | SKY130 CACE extraction | SKY130 signoff extraction | SG13G2 schematic |
+|---|---|---|---|---|---|---|
+| detect | aligned | at least 200 mV | 0.7616 mV at ss | 0.4361 mV at ss | 0.2116 mV at ss | 0.9765 mV at ss |
+| offset | offset_early | at least 200 mV | 0.1328 mV at ss | -0.2283 mV at ss | -0.2908 mV at ss, early or late | 0.181 mV at ss |
+| offset | offset_late | at least 200 mV | 0.3114 mV at ss | -0.05227 mV at ss | | 0.3569 mV at ss |
+| reject_template | template | at most 50 mV | 6.977e-06 mV at ss | 0.3353 mV at ss | 0.362 mV at ss | 1.816e-07 mV at ss |
+| reject_input | input | at most 50 mV | 7.255e-06 mV at ss | 0.3353 mV at ss | 0.362 mV at ss | 1.856e-07 mV at ss |
+| reject_template_mc | template | at most 50 mV | 26.37 mV at tt sample 5 | 34.1 mV at tt sample 12 | 33.67 mV at tt sample 12 | 31.18 mV at tt sample 24 |
+| reject_input_mc | input | at most 50 mV | 26.37 mV at tt sample 5 | 34.1 mV at tt sample 12 | 33.67 mV at tt sample 12 | 31.18 mV at tt sample 24 |
+| reject_template_mc_extremes | template | at most 50 mV | 28.27 mV at ff sample 5 | 36.32 mV at ff sample 12 | 35.7 mV at ff sample 12 | 32.56 mV at ff sample 15 |
+| reject_input_mc_extremes | input | at most 50 mV | 28.27 mV at ff sample 5 | 36.32 mV at ff sample 12 | 35.7 mV at ff sample 12 | 32.56 mV at ff sample 15 |
+| reset | after | at most 20 mV | 2.881e-05 mV at fs | 0.1553 mV at ss | 0.1885 mV at ss | 0.01019 mV at sf |
+| reset | edge | at least 400 mV | 438 mV at ss | 437.9 mV at ss | | 426.4 mV at ff |
+| current | idd | at most 900 uA | 830.2 uA at ss | 836.8 uA at sf | 826.1 uA at sf | 818.9 uA at fs |
+| area | area | at most 5000 µm², 2500 µm² on SG13G2 | not run | 2298 µm², in the rerun of this row | 2298 um2 | not run |
+| detect_20mv (stretch) | aligned20 | at least 200 mV | 0.3048 mV at ss | -0.05471 mV at ss | -0.1559 mV at ss | 0.3913 mV at ss |
+| reject_template_sample (stretch) | template_sample | at most 50 mV | 7.617e-05 mV at fs | 0.3833 mV at ss | 0.4019 mV at ss | 2.586e-05 mV at sf |
+| comparator_offset (stretch) | offset_mv | at most 30 mV | not run | not run | not measured | not run |
+| sensor_resolution (stretch) | resolution_pct | no limit | not run | not run | not measured | not run |
 
-CACE's extraction is its own: Magic's flat R and C extraction with `extresist`, which is not signoff's. It keeps 0.57 of the schematic's detection at ss and 0.72 at tt, where signoff's extraction keeps 0.28 at ss (`doc/correlator-sky130.md`, Extraction loss). The two extractions agree on the mismatch rows within a few millivolts and on the area. The sign-off of the block is signoff's, and CACE's extracted figures are a second view, not a substitute.
+CACE's extraction is its own, Magic's flat R and C extraction with `extresist`, and not signoff's. It keeps 0.57 of the schematic's detection at ss and 0.87 at tt, where signoff's extraction keeps 0.28 at ss and 0.61 at tt (`doc/correlator-sky130.md`, Extraction loss). The two extractions agree on the mismatch rows within 0.7 mV, at the same sample, and on the area. The block is signed off by signoff, and CACE's extracted figures are a second view of it, not a substitute.
 
 ## Run times
 
 | Run | Cores | Time |
 |---|---|---|
-| `tests/test_cace.py` and `tests/test_benches.py`, in `make test` | 2, pinned | 36 s |
-| `goorc cace sky130`, schematic, 180 simulations | 2, pinned, `--jobs 2` | 347 s |
-| `goorc cace sky130 --source rcx`, 180 simulations | 4 jobs on 8 cores shared with other runs | 776 s |
-| `goorc cace sg13g2`, schematic, 180 simulations | 2, pinned, `--jobs 2` | 71 s |
+| `tests/test_cace.py` and `tests/test_benches.py` at commit eb95293, in `make test` | 2, pinned | 38 s |
+| `make cace KIT=sky130 JOBS=2` at commit cd41361, whole | 2, pinned | 2213 s |
+| its schematic run, 180 simulations | | 362 s |
+| its run on CACE's extraction, 180 simulations and the extraction | | 1849 s |
+| `make cace KIT=sg13g2 JOBS=2` at commit ccd2bd6, 180 simulations on the schematic | 2, pinned | 63 s |
+| `goorc cace sky130 --source rcx --rows area`, the area row again after its unit was corrected | 2, pinned | 6 s |
