@@ -40,7 +40,7 @@ The reset row adds a second result, the output at the reset edge, at least 400 m
 
 ## Running CACE
 
-`make cace KIT=sky130` builds the design if it is stale, runs CACE on the schematic, then on CACE's own R and C extraction of the layout. `make cace KIT=sg13g2` runs the schematic only, as SG13G2 has no layout yet. Each run is `python3 -m goorc cace KIT --source schematic|rcx`, which checks the datasheet and its testbenches, runs CACE one row at a time with `JOBS` simulations side by side, and writes `report.md` and `report.json` beside CACE's run folder in `build/cace/KIT/SOURCE/`.
+`make cace KIT=sky130` builds the design if it is stale, runs CACE on the schematic, then on CACE's own R and C extraction of the layout. `make cace KIT=sg13g2` runs the schematic only, as SG13G2 has no layout yet. Each run is `python3 -m goorc cace KIT --source schematic|rcx`, which checks the datasheet and its testbenches, runs CACE one row at a time with `JOBS` simulations side by side, and writes `report.md` and `report.json` beside CACE's run folder in `build/cace/KIT/SOURCE/`. `--rows ROW ...` runs the named rows only.
 
 The report gives, for each result of each row, the limit, the worst value over the row's runs in the row's unit, the corner and sample where it lies, the number of runs and CACE's status. goorc cace reads the values from CACE's result files, and the status from the table of CACE's `summary.md`. A garbled datasheet, a missing testbench, a CACE error, a missing result file, an unparsed value or a summary without a row's line stops it with a message. A row that misses its limit is reported, not stopped on, since `signoff/pending` lists it.
 
@@ -121,4 +121,4 @@ CACE's extraction is its own, Magic's flat R and C extraction with `extresist`, 
 | its schematic run, 180 simulations | | 362 s |
 | its run on CACE's extraction, 180 simulations and the extraction | | 1849 s |
 | `make cace KIT=sg13g2 JOBS=2` at commit ccd2bd6, 180 simulations on the schematic | 2, pinned | 63 s |
-| `goorc cace sky130 --source rcx --rows area`, the area row again after its unit was corrected | 2, pinned | 6 s |
+| `goorc cace sky130 --source rcx --rows area` at commit dc11352, the area row again after its unit was corrected | 2, pinned | 6 s |
