@@ -1,5 +1,4 @@
 import re
-import tomllib
 from pathlib import Path
 
 import jinja2
@@ -154,13 +153,7 @@ def spiceinit(kit):
 
 def limit_rows(path):
     """The specification rows of a limits file."""
-    try:
-        limits = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise DesignError(f"{path}: the limits file can't be read ({error.strerror})") from error
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: garbled limits file ({error})") from error
-    rows = limits.get("spec", [])
+    rows = sweeps.read_limits(path).get("spec", [])
     for row in rows:
         if "name" not in row or "." not in str(row.get("figure", "")):
             raise DesignError(f"{path}: a spec row lacks a name or a BENCH.FIGURE figure")

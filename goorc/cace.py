@@ -13,9 +13,8 @@ import yaml
 from . import DesignError, kits
 from .benches import SCALES
 
-ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("schematic", "rcx")
-STATUSES = {"Pass": "met", "Fail": "missed", "Skip": "skipped", "Error": "error", "Unknown": "error", "Canceled": "error"}
+STATUSES = {"Pass": "met", "Fail": "missed", "Skip": "skipped", "Error": "error", "Unknown": "error", "Cancel": "error"}
 
 # a whole CACE run of the extracted block takes tens of minutes on two cores, so only a hang reaches this
 TIMEOUT_S = 4 * 3600
@@ -35,6 +34,8 @@ def read(path):
     for key in ("name", "description", "PDK", "paths", "pins", "default_conditions", "parameters"):
         if key not in sheet:
             raise DesignError(f"{path}: garbled datasheet (no {key})")
+    if not isinstance(sheet["paths"], dict):
+        raise DesignError(f"{path}: garbled datasheet (paths is not a mapping)")
     if not isinstance(sheet["parameters"], dict) or not sheet["parameters"]:
         raise DesignError(f"{path}: garbled datasheet (no parameters)")
     for key in ("root", "schematic", "templates", "netlist", "runs"):
@@ -176,6 +177,14 @@ def report(path, sheet, run_folder, skipped):
                 rows.append({"row": name, "result": result, "status": "not run", "reason": skipped[name]})
             continue
         display = parameter.get("display", name)
+        for result in parameter["spec"]:
+            status = statuses.get((display, result))
+            if status is None:
+                raise DesignError(f"CACE's summary has no line for row {name}, result {result}")
+
+            # CACE exits 2 for a missed row even where another row had an error, so the summary has the last word
+            if status in ("error", "skipped"):
+                raise DesignError(f"CACE gives row {name} the status {status}; see its flow.log in {run_folder}")
         tool = parameter["tool"]
         folder = Path(run_folder) / "parameters" / name
         if isinstance(tool, dict):
@@ -184,10 +193,7 @@ def report(path, sheet, run_folder, skipped):
         else:
             runs = [({"corner": "layout"}, {"area": magic_area(folder)})]
         for result, spec in parameter["spec"].items():
-            status = statuses.get((display, result))
-            if status is None:
-                raise DesignError(f"CACE's summary has no line for row {name}, result {result}")
-            entry = {"row": name, "result": result, "status": status, "unit": spec.get("unit", "")}
+            entry = {"row": name, "result": result, "status": statuses[(display, result)], "unit": spec.get("unit", "")}
 
             # a stretch row's limits carry fail: false, which CACE reports as a pass whatever the figure
             if any(isinstance(spec.get(limit), dict) and spec[limit].get("fail") is False for limit in ("minimum", "maximum")):

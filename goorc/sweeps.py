@@ -26,14 +26,18 @@ JUNCTION_PERIMETER_UM = 100.0
 JUNCTION_STEP_V = 0.05
 
 
-def corners(limits_path):
-    """The corners of a limits file, each with its process, supply and temperature."""
+def read_limits(limits_path):
     try:
-        limits = tomllib.loads(Path(limits_path).read_text())
+        return tomllib.loads(Path(limits_path).read_text())
     except OSError as error:
         raise DesignError(f"{limits_path}: the limits file can't be read ({error.strerror})") from error
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{limits_path}: garbled limits file ({error})") from error
+
+
+def corners(limits_path):
+    """The corners of a limits file, each with its process, supply and temperature."""
+    limits = read_limits(limits_path)
     found = []
     for entry in limits.get("corner", []):
         try:

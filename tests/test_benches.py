@@ -120,3 +120,16 @@ def test_cace_converts_each_limit_into_the_si_unit_of_its_figure(kit):
                 if limit in spec and result != "edge" and row.get("unit") in si:
                     converted = float(spice_unit_convert((spec["unit"], str(spec[limit]["value"]))))
                     assert converted == pytest.approx(spec[limit]["value"] * si[row["unit"]]), f"{name} {result}"
+
+
+def test_limits_file_without_rows_or_with_a_garbled_row_fails(tmp_path):
+    path = tmp_path / "nokit.limits.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(DesignError, match="no spec rows"):
+        benches.limit_rows(path)
+    path.write_text('[[spec]]\nname = "detect"\nfigure = "aligned_mv"\n')
+    with pytest.raises(DesignError, match="BENCH.FIGURE"):
+        benches.limit_rows(path)
+    path.write_text('[[spec]\n')
+    with pytest.raises(DesignError, match="garbled limits file"):
+        benches.limit_rows(path)

@@ -213,6 +213,9 @@ def test_report_gives_the_worst_run_and_fails_on_a_row_that_the_summary_lacks(tm
         "row": "detect", "result": "aligned", "status": "missed", "unit": "mV", "limit": "at least 200 mV",
         "worst": 0.8, "where": "ss", "runs": 2}
     assert rows[1]["worst"] == pytest.approx(3e-05) and rows[1]["where"] == "ss"
+    (tmp_path / "summary.md").write_text(SUMMARY.replace("Pass ✅", "Error ❗"))
+    with pytest.raises(DesignError, match="row reset the status error"):
+        cace.report("datasheet.yaml", sheet, tmp_path, {})
     (tmp_path / "summary.md").write_text("\n".join(line for line in SUMMARY.splitlines() if "reset" not in line))
     with pytest.raises(DesignError, match="no line for row reset"):
         cace.report("datasheet.yaml", sheet, tmp_path, {})
