@@ -100,20 +100,21 @@ The open tail source is a layout fault, and goorc:layout_sg13g2 stands for it.
 
 ## Run times
 
-The `.ci/run` of both kits on a clean clone of commit 7efd220 with an empty HOME, pinned to 2 cores with `taskset -c 0,1` while other work ran on the machine's other cores, took 1550 s against the budget of 45 minutes on 2 cores. The spec tables above are those of that run. The step times come from the files that each step wrote last.
+The `.ci/run` of both kits on a clean clone of commit ce7c210 with an empty HOME, pinned to 2 cores with `taskset -c 0,1` while other work ran on the machine's other cores, took 1888 s against the budget of 45 minutes on 2 cores. The step times come from the files that each step wrote last. The spec tables above are those of the run of commit 7efd220, which signed off the same design and took 1550 s.
 
 | Step | Time |
 |---|---|
-| SKY130 tables, 26 ngspice runs on 2 workers, the ten junction runs among them | 177 s |
-| SG13G2 tables, 26 ngspice runs on 2 workers, the ten junction runs among them | 98 s |
-| both builds, sizes, schematics, the SKY130 layout, wiring report and LEF | 37 s |
-| `make test`, 324 tests, the load-window study of both kits among them | 518 s |
-| SKY130 sign-off, DRC, LVS, extraction and spec rows | 490 s |
-| SKY130 sign-off, six faults | 197 s |
-| SG13G2 sign-off, spec rows on the schematic | 25 s |
-| SG13G2 sign-off, three faults | 24 s |
-| checks on the sign-offs' figures, `make after-signoff` | 1 s |
+| SKY130 tables, 26 ngspice runs on 2 workers, the ten junction runs among them | 189 s |
+| SG13G2 tables, 26 ngspice runs on 2 workers, the ten junction runs among them | 108 s |
+| both builds, sizes, schematics, the SKY130 layout, wiring report and LEF | 33 s |
+| `make test`, 368 tests, the load-window study of both kits and the CACE agreement test among them | 507 s |
+| SKY130 sign-off, DRC, LVS, extraction and spec rows | 764 s |
+| SKY130 sign-off, six faults | 237 s |
+| SG13G2 sign-off, spec rows on the schematic | 26 s |
+| SG13G2 sign-off, three faults | 23 s |
 
-The drawn junctions, the wiring report and the recorded attempts added 96 s to `make test` against the run of commit b624da1 (422 s), most of it in the window study, whose load now forgets its charge within 3 ns and is swept and integrated over a wider span, and 16 s in the junction table's own check. The attempts are signed off outside CI, each in its record (`doc/load-window.md`, Recorded attempts), and CI signs off the chosen intent alone. The per-test times are in build/pytest.xml of that run.
+The CACE agreement test adds 34 s to `make test` (`doc/cace.md`). The SKY130 spec rows took 763 s, against 618 s in the pinned run of commit d8053d8 and 490 s in that of commit 7efd220, with the same design and the same simulations. The cause was not looked into.
+
+The drawn junctions, the wiring report and the recorded attempts added 96 s to `make test` against the run of commit b624da1 (422 s), most of it in the window study, whose load now forgets its charge within 3 ns and is swept and integrated over a wider span, and 16 s in the junction table's own check. The attempts are signed off outside CI, each in its record (`doc/load-window.md`, Recorded attempts), and CI signs off the chosen intent alone. The per-test times are in build/pytest.xml of each run.
 
 On the schematic one SG13G2 run at tt takes 1.6 s for the detect bench, 0.7 s for the reject bench and 0.5 s for the reset bench on one core, with the run folders of a local sign-off of the same design, so no bench comes near 15 s.
