@@ -133,7 +133,7 @@ pytest: | $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q -rf $(TESTS)
 
 # renders the sign-off's bench decks, the CACE testbenches and the CACE datasheet from templates/benches
-benches: $(BUILD)/sizes.json $(BUILD)/correlator.sym | $(PYTHON_STAMP)
+benches: build/$(KIT)/sizes.json build/$(KIT)/correlator.sym | $(PYTHON_STAMP)
 	$(PYTHON) -m goorc benches $(KIT)
 
 # CACE on the schematic and, where the kit has a layout, on CACE's own extraction of it; outside CI, whose

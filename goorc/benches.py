@@ -1,13 +1,11 @@
 import re
 from pathlib import Path
 
-import jinja2
 import yaml
 
-from . import DesignError, kits, sizes, sweeps
+from . import DesignError, kits, schematic, sizes, sweeps
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = ROOT / "templates"
 BENCHES = ("detect", "reject", "reset")
 SCALES = {"mV": "1000", "uA": "1e6"}
 CACE_FORMAT = 5.2
@@ -55,27 +53,22 @@ class Figures:
             raise DesignError(f"figure {name} is in {unit}, which the benches do not scale; use one of {', '.join(SCALES)}")
         if column in self.columns():
             raise DesignError(f"two figures write the result column {column}")
-        self.found.append({"name": name, "unit": unit, "column": column})
+        self.found.append({"name": name, "unit": unit, "column": column, "printed": f"{name}_{unit.lower()}"})
         return ""
 
     def columns(self):
         return [entry["column"] for entry in self.found]
 
 
-def _environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-
-
 def render(bench, form, ports, design=()):
     """A bench's deck in one form, signoff or cace, with the figures that it reports."""
     if form not in ("signoff", "cace"):
         raise DesignError(f"unknown bench form {form!r}")
-    path = TEMPLATES / "benches" / f"{bench}.spice.j2"
+    path = schematic.TEMPLATES / "benches" / f"{bench}.spice.j2"
     if not path.is_file():
         raise DesignError(f"{path.relative_to(ROOT)}: no such bench template")
     figures = Figures()
-    text = _environment().get_template(f"benches/{bench}.spice.j2").render(
+    text = schematic.template_environment().get_template(f"benches/{bench}.spice.j2").render(
         form=form, ports=ports, design=list(design), figures=figures, scales=SCALES, reset_edge_mv=RESET_EDGE_MV)
     text = re.sub(r"\n{3,}", "\n\n", text)
     return text, figures.found
@@ -190,7 +183,7 @@ def parameter(row, bench_figures, corner_names, kit_name):
         entry["conditions"] = conditions
         return entry
     found = bench_figures[bench]
-    named = [item for item in found if f"{item['name']}_{item['unit'].lower()}" == figure]
+    named = [item for item in found if item["printed"] == figure]
     if not named:
         raise DesignError(f"row {row['name']}: the {bench} bench reports no figure {figure}")
     entry["spec"] = {item["column"]: _spec(row, row.get("unit", named[0]["unit"])) for item in named}

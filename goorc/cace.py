@@ -317,13 +317,8 @@ def agreement(cace_values, signed, figures):
     A figure that a bench prints twice, as the offset's early and late runs, is held as the least and the
     greatest value, as signoff prints it."""
     found = []
-    names = []
-    for figure in figures:
-        name = f"{figure['name']}_{figure['unit'].lower()}"
-        if name not in names:
-            names.append(name)
-    for name in names:
-        columns = [figure for figure in figures if f"{figure['name']}_{figure['unit'].lower()}" == name]
+    for name in dict.fromkeys(figure["printed"] for figure in figures):
+        columns = [figure for figure in figures if figure["printed"] == name]
         missing = [figure["column"] for figure in columns if figure["column"] not in cace_values]
         if missing:
             raise DesignError(f"CACE gave no result {', '.join(missing)}")

@@ -17,7 +17,7 @@ PIN_OFFSETS = {"nmos": ((20, -30), (-20, 0), (20, 30), (20, 0)), "pmos": ((20, 3
 PITCH_X, PITCH_Y, COLUMNS = 260, 160, 4
 
 
-def _environment():
+def template_environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
@@ -49,7 +49,7 @@ def render(sizes):
     kit = kits.kit(sizes["kit"])
     ports = [{"name": name, "symbol": "ipin.sym" if name in SYMBOL_PINS["inputs"] else "opin.sym" if name in SYMBOL_PINS["outputs"] else "iopin.sym",
               "x": -200, "y": -40 * (len(sizes["ports"]) - index)} for index, name in enumerate(sizes["ports"])]
-    environment = _environment()
+    environment = template_environment()
     schematic = environment.get_template("correlator.sch.j2").render(ports=ports, devices=_placed(sizes, kit), made_by=sizes["made_by"])
     pins = [{"name": name, "side": side, "direction": {"inputs": "in", "outputs": "out"}.get(side, "inout")}
             for name in sizes["ports"] for side, names in SYMBOL_PINS.items() if name in names]

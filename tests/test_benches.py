@@ -28,7 +28,7 @@ def test_both_forms_report_the_same_figures(bench):
     assert ".include stimulus.spice" in signed and "xdut " + " ".join(ports) + " correlator" in signed
     assert "CACE{root}/benches/stimulus.spice" in cace and "xdut" not in cace
     for figure in signed_figures:
-        assert f"print {figure['name']}_{figure['unit'].lower()}" in signed
+        assert f"print {figure['printed']}" in signed
         assert f"${figure['column']}" in cace
 
 

@@ -55,7 +55,7 @@ def test_cace_agrees_with_signoff_at_tt(cace_at_tt, bench):
     # signoff sim exits 1 where a row misses its limit on the schematic, and prints the figures either way
     assert done.returncode in (0, 1), done.stdout + done.stderr
     compared = cace.agreement(runs[0][1], cace.signoff_figures(done.stdout, bench), figures)
-    assert {name for name, *_ in compared} == {f"{figure['name']}_{figure['unit'].lower()}" for figure in figures}
+    assert {name for name, *_ in compared} == {figure["printed"] for figure in figures}
     for name, ours, theirs, agrees in compared:
         print(f"{kit} {bench} {name}: CACE {ours}, signoff {theirs}")
         assert agrees, f"{kit} {bench} {name}: CACE {ours} against signoff {theirs}"
@@ -147,9 +147,11 @@ def test_result_file_with_a_garbled_value_or_a_missing_column_fails(tmp_path):
 
 
 PRINTED = "detect tt: aligned_v=0.0014018, supply_a=-0.0008178, idd_ua=817.8, aligned_mv=1.4018, offset_mv=0.28099..0.56123, aligned20_mv=0.55852"
-DETECT = [{"name": "idd", "unit": "uA", "column": "idd"}, {"name": "aligned", "unit": "mV", "column": "aligned"},
-          {"name": "offset", "unit": "mV", "column": "offset_early"}, {"name": "offset", "unit": "mV", "column": "offset_late"},
-          {"name": "aligned20", "unit": "mV", "column": "aligned20"}]
+DETECT_FIGURES = benches.Figures()
+for figure in (("idd", "uA", "idd"), ("aligned", "mV", "aligned"), ("offset", "mV", "offset_early"),
+               ("offset", "mV", "offset_late"), ("aligned20", "mV", "aligned20")):
+    DETECT_FIGURES.add(*figure)
+DETECT = DETECT_FIGURES.found
 AGREEING = {"idd": 817.8e-6, "aligned": 1.4018e-3, "offset_early": 0.28099e-3, "offset_late": 0.56123e-3, "aligned20": 0.55852e-3}
 
 
