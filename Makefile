@@ -18,9 +18,10 @@ endif
 # the tables depend on the sweep code and the corners alone, so a change elsewhere in goorc does not rebuild them
 TABLE_SOURCES = goorc/sweeps.py goorc/pelgrom.py goorc/spice.py goorc/kits.py
 
-# the tests read both kits, and naming the sizes here keeps make from deleting them as intermediate files
+# the tests read both kits and the drawn SKY130 layout, and naming the sizes here keeps make from deleting
+# them as intermediate files
 TEST_INPUTS = build/tables/sky130/build.json build/tables/sg13g2/build.json build/sky130/sizes.json build/sg13g2/sizes.json \
-	build/sky130/correlator.spice build/sg13g2/correlator.spice
+	build/sky130/correlator.spice build/sg13g2/correlator.spice build/sky130/correlator.gds build/sky130/wiring.json
 
 .PHONY: all build attempt sizes schematic layout tables plots load-check window predict signoff signoff-attempt record test after-signoff \
 	pytest views benches cace clean
@@ -81,12 +82,19 @@ build/$(KIT)/attempts/%/correlator.spice build/$(KIT)/attempts/%/correlator.sch 
 		build/$(KIT)/attempts/%/sizes.json $(wildcard templates/*.j2) | $(PYTHON_STAMP)
 	$(PYTHON) -m goorc schematic $(KIT) --build $(@D)
 
-$(BUILD)/correlator.gds: $(BUILD)/sizes.json design/$(KIT)/layout.tcl
-	SIZES_FILE=$(BUILD)/sizes.json GDS_FILE=$@ magic -dnull -noconsole -rcfile $(MAGICRC) design/$(KIT)/layout.tcl < /dev/null > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
+DRAW = SIZES_FILE=$< GDS_FILE=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $(word 2,$^) < /dev/null > $(@D)/layout.log 2>&1 \
+	|| (tail -20 $(@D)/layout.log; exit 1)
+
+build/%/correlator.gds: build/%/sizes.json design/%/layout.tcl
+	$(DRAW)
+	test -s $@
+
+build/$(KIT)/attempts/%/correlator.gds: build/$(KIT)/attempts/%/sizes.json design/$(KIT)/layout.tcl
+	$(DRAW)
 	test -s $@
 
 # the layout generator writes the wiring report beside the GDS
-$(BUILD)/wiring.json: $(BUILD)/correlator.gds
+build/%/wiring.json: build/%/correlator.gds
 	test -s $@
 
 $(BUILD)/correlator.lef: $(BUILD)/correlator.gds design/$(KIT)/lef.tcl
