@@ -67,14 +67,14 @@ plots: tables | $(PYTHON_STAMP)
 	$(PYTHON) -m goorc plot $(KIT)
 
 # the tables are an order-only prerequisite, so a copy whose files all carry new times keeps them
-build/%/sizes.json build/%/bias.spice: design/%/correlator.toml $(wildcard goorc/*.py) | $(PYTHON_STAMP) build/tables/%/build.json
+build/%/sizes.json build/%/bias.spice build/%/plan.json: design/%/correlator.toml $(wildcard goorc/*.py) | $(PYTHON_STAMP) build/tables/%/build.json
 	$(PYTHON) -m goorc size $*
 
 build/%/correlator.spice build/%/correlator.sch build/%/correlator.sym: build/%/sizes.json $(wildcard templates/*.j2) | $(PYTHON_STAMP)
 	$(PYTHON) -m goorc schematic $*
 
 # make takes these rules over the two above for an attempt's folder, as their stem is the shorter
-build/$(KIT)/attempts/%/sizes.json build/$(KIT)/attempts/%/bias.spice: design/$(KIT)/attempts/%.toml $(wildcard goorc/*.py) \
+build/$(KIT)/attempts/%/sizes.json build/$(KIT)/attempts/%/bias.spice build/$(KIT)/attempts/%/plan.json: design/$(KIT)/attempts/%.toml $(wildcard goorc/*.py) \
 		| $(PYTHON_STAMP) build/tables/$(KIT)/build.json
 	$(PYTHON) -m goorc size $(KIT) --intent $< --build $(@D)
 
@@ -82,14 +82,17 @@ build/$(KIT)/attempts/%/correlator.spice build/$(KIT)/attempts/%/correlator.sch 
 		build/$(KIT)/attempts/%/sizes.json $(wildcard templates/*.j2) | $(PYTHON_STAMP)
 	$(PYTHON) -m goorc schematic $(KIT) --build $(@D)
 
+# the generator reads the plan beside the sizes, which make would otherwise delete as an intermediate file
+.PRECIOUS: build/%/plan.json build/$(KIT)/attempts/%/plan.json
+
 DRAW = SIZES_FILE=$< GDS_FILE=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $(word 2,$^) < /dev/null > $(@D)/layout.log 2>&1 \
 	|| (tail -20 $(@D)/layout.log; exit 1)
 
-build/%/correlator.gds: build/%/sizes.json design/%/layout.tcl
+build/%/correlator.gds: build/%/sizes.json design/%/layout.tcl build/%/plan.json
 	$(DRAW)
 	test -s $@
 
-build/$(KIT)/attempts/%/correlator.gds: build/$(KIT)/attempts/%/sizes.json design/$(KIT)/layout.tcl
+build/$(KIT)/attempts/%/correlator.gds: build/$(KIT)/attempts/%/sizes.json design/$(KIT)/layout.tcl build/$(KIT)/attempts/%/plan.json
 	$(DRAW)
 	test -s $@
 

@@ -14,19 +14,19 @@ def size(kit_name, root=".", project=None, design_path=None, build=None):
     build = Path(build or root / "build" / kit_name)
     design = intent.read(design_path or root / "design" / kit_name / "correlator.toml", kit_name)
     limits = project / "signoff" / f"{kit_name}.limits.toml"
-    groups, predictions, limit = sizing.run(design, limits, project)
+    groups, layout, predictions, limit = sizing.run(design, limits, project)
     problems = sizing.check(design, groups, predictions, limit)
     if problems:
         raise DesignError("the sized design is refused:\n  " + "\n  ".join(problems))
 
     # the predicted k* may lie further from the simulated one than the margin, so the sweep has the last word
-    swept = latching.sweep(kit_name, sizes.table(design, groups, predictions), sizes.bias_deck(design), limits,
+    swept = latching.sweep(kit_name, sizes.table(design, groups, layout, predictions), sizes.bias_deck(design), limits,
                            build / "latching")
     problems = latching.refusals(swept)
     if problems:
         raise DesignError("the sized design is refused:\n  " + "\n  ".join(problems))
 
-    written = sizes.write(design, groups, predictions, build)
+    written = sizes.write(design, groups, layout, predictions, build)
     for name, group in groups.items():
         print(f"{name:11s} {group.nf:3d} x {group.w:g} / {group.l:g} um")
     worst = max(predictions.values(), key=lambda found: found["supply"])
@@ -37,7 +37,11 @@ def size(kit_name, root=".", project=None, design_path=None, build=None):
     print("swept k* at rest " + ", ".join(f"{entry['k_star']:.4f} at {corner}" for corner, entry in swept.items()))
     closest = latching.worst(swept)
     print(f"drawn k {swept[closest]['k']:.4f} lies {swept[closest]['k_star'] - swept[closest]['k']:.4f} under it at {closest}")
-    print(f"wrote {written} and {written.with_name('bias.spice')}")
+    if layout["box"]:
+        print("layout plan: " + ", ".join(f"{name} {count}" for name, count in layout["folds"].items())
+              + f" rows ({layout['chosen']}); core {layout['box']['width']:.2f} x {layout['box']['height']:.2f} um, "
+              f"{layout['box']['area']:.0f} um2")
+    print(f"wrote {written}, {written.with_name('bias.spice')} and {written.with_name('plan.json')}")
 
 
 def load_check(kit_name, root=".", build=None):

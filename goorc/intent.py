@@ -3,7 +3,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import DesignError, diffusion, kits
+from . import DesignError, kits, plan
 
 BIAS_KEYS = {"tail_current_ua": "tail current in uA", "reference_current_ua": "reference current in uA",
              "vcm_rf": "echo common mode in V", "vcm_lo": "template common mode in V"}
@@ -48,16 +48,16 @@ def read(path, kit_name):
 
 
 def _rows(path, table):
-    """The rows that the layout generator folds each row group into, one where none is given."""
+    """The rows that the intent fixes for a row group; the layout plan folds the others to the least area."""
     if not isinstance(table, dict) or set(table) - {"rows"} or not isinstance(table.get("rows", {}), dict):
         raise DesignError(f"{path}: [layout] holds only a table of rows")
     rows = table.get("rows", {})
-    if unknown := set(rows) - set(diffusion.FOLDED):
+    if unknown := set(rows) - set(plan.FOLDED):
         raise DesignError(f"{path}: unknown row groups in [layout] rows: {', '.join(sorted(unknown))}")
     for name, count in rows.items():
-        if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= diffusion.MAX_ROWS:
-            raise DesignError(f"{path}: layout.rows.{name} must be a whole number of rows, 1 to {diffusion.MAX_ROWS}, not {count!r}")
-    return {name: rows.get(name, 1) for name in diffusion.FOLDED}
+        if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= plan.MAX_ROWS:
+            raise DesignError(f"{path}: layout.rows.{name} must be a whole number of rows, 1 to {plan.MAX_ROWS}, not {count!r}")
+    return dict(rows)
 
 
 def _number(path, where, value, what):

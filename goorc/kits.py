@@ -23,6 +23,28 @@ class Diffusion:
 
 
 @dataclasses.dataclass(frozen=True)
+class Floorplan:
+    """The layout generator's rows and channels, in um, for the plan's prediction of the core's box.
+
+    segment_pitch runs from the last column of one diffusion to the first of the next; channels is the
+    width of the vertical channels with their margins; side is the well's enclosure beyond them; each row
+    adds its height, two row gaps and a tap row; ends adds the first tap row, the n-well's own tap row,
+    gap and enclosures. A gate shorter than alternate_below in a diffusion of several fingers is contacted
+    at alternate ends. margins maps (row group, "one side" or "alternate") to the row's extent above and
+    below its diffusion, and steps a row group to the step between its row counts."""
+    segment_pitch: float
+    route_margin: float
+    channels: float
+    side: float
+    row_gap: float
+    tap: float
+    ends: float
+    alternate_below: float
+    margins: dict
+    steps: dict
+
+
+@dataclasses.dataclass(frozen=True)
 class Layer:
     """A wiring layer's capacitance: area and fringe to the substrate in aF/um2 and aF/um, and the
     coupling of two facing edges, sidewall L/(spacing + offset) in aF with lengths in um."""
@@ -67,6 +89,7 @@ class Kit:
     netlist_format: str
     has_layout: bool
     layers: dict
+    floorplan: Floorplan | None
 
     def path(self, pattern):
         root = os.environ.get("PDK_ROOT")
@@ -144,6 +167,20 @@ KITS = {
                 "m1": Layer(area=25.78, fringe=40.57, sidewall=44.0, offset=0.25),
                 "m2": Layer(area=17.5, fringe=37.76, sidewall=50.0, offset=0.3),
                 "m3": Layer(area=12.37, fringe=40.99, sidewall=74.0, offset=0.40)},
+
+        # measured on the drawn intent, the three attempts and one layout of short mirror, long input and
+        # two-finger reset gates drawn to fill the table
+        floorplan=Floorplan(segment_pitch=0.57, route_margin=0.20, channels=10.6, side=0.18, row_gap=0.30, tap=0.41,
+                            ends=1.705, alternate_below=0.26,
+                            margins={("mirror", "one side"): (0.845, 0.13), ("mirror", "alternate"): (0.845, 0.845),
+                                     ("input", "one side"): (1.245, 1.385), ("input", "alternate"): (1.785, 1.385),
+                                     ("quad", "one side"): (1.245, 1.385), ("quad", "alternate"): (1.785, 1.385),
+                                     ("reset", "one side"): (0.445, 0.13), ("reset", "alternate"): (0.445, 0.445),
+                                     ("load_cross", "one side"): (1.69, 0.13), ("load_cross", "alternate"): (1.69, 1.29),
+                                     ("load_diode", "one side"): (1.69, 0.13), ("load_diode", "alternate"): (1.69, 1.29)},
+
+                            # the cross rows' halves enclose the diode rows, so both loads fold into even rows
+                            steps={"load_cross": 2, "load_diode": 2}),
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -191,6 +228,9 @@ KITS = {
         netlist_format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m",
         has_layout=False,
         layers={},
+
+        # no SG13G2 layout is drawn yet to calibrate a floorplan on
+        floorplan=None,
     ),
 }
 

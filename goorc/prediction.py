@@ -1,21 +1,24 @@
 from pathlib import Path
 
-from . import DesignError, intent, sizes, sizing, sweeps
+from . import DesignError, intent, plan, sizes, sizing, sweeps
 
 NODES = ("ibias", "tail", "xp", "xn", "out_p", "out_n")
 
 
 def drawn(kit_name, root=".", tables=None, build=None):
-    """The predicted operating point of the sizes in build (default: build/KIT under root) at every corner,
-    made afresh from the intent that they were sized from and the tables under tables (default: root)."""
+    """The predicted operating point of the sizes and layout plan in build (default: build/KIT under root) at
+    every corner, made afresh from the intent that they were sized from and the tables under tables (default:
+    root)."""
     root = Path(root)
-    table = sizes.load(Path(build or root / "build" / kit_name) / "sizes.json")
+    folder = Path(build or root / "build" / kit_name)
+    table = sizes.load(folder / "sizes.json")
+    layout = plan.load(folder / "plan.json")
     if "intent" not in table:
         raise DesignError(f"{build or root / 'build' / kit_name}: the sizes file does not name its intent; run goorc size again")
     design = intent.read(root / table["intent"], kit_name)
     groups = sizes.groups_of(table)
     corners = sweeps.corners(root / "signoff" / f"{kit_name}.limits.toml")
-    return {corner["name"]: sizing.predict(design, groups, sizing.Devices(design.kit, corner, tables or root))
+    return {corner["name"]: sizing.predict(design, groups, layout, sizing.Devices(design.kit, corner, tables or root))
             for corner in corners}
 
 

@@ -1,14 +1,14 @@
 import json
 from pathlib import Path
 
-from . import DesignError, diffusion, sizing, topology
+from . import DesignError, diffusion, plan, sizing, topology
 
 JUNCTION_KEYS = ("ad", "as", "pd", "ps")
 
 
-def table(intent, groups, predictions):
+def table(intent, groups, layout, predictions):
     kit = intent.kit
-    geometry = diffusion.geometry(kit, groups, intent.rows)
+    geometry = diffusion.geometry(kit, groups, layout)
     return {
         "kit": kit.name,
         "cell": "correlator",
@@ -21,7 +21,7 @@ def table(intent, groups, predictions):
         "choices": intent.groups,
         "groups": {name: {"model": kit.models[group.polarity], "w": group.w, "l": group.l, "nf": group.nf}
                    for name, group in groups.items()},
-        "rows": intent.rows,
+        "rows": layout["folds"],
         "devices": [{"name": name, "group": group, "d": d, "g": g, "s": s, "b": b, **geometry[name]}
                     for name, group, d, g, s, b in topology.DEVICES],
         "prediction": predictions,
@@ -39,12 +39,13 @@ def bias_deck(intent):
     ])
 
 
-def write(intent, groups, predictions, folder):
+def write(intent, groups, layout, predictions, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    data = table(intent, groups, predictions)
+    data = table(intent, groups, layout, predictions)
     (folder / "sizes.json").write_text(json.dumps(data, indent=2) + "\n")
     (folder / "bias.spice").write_text(bias_deck(intent))
+    plan.write(layout, folder)
     return folder / "sizes.json"
 
 

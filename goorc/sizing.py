@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, root
 
-from . import DesignError, diffusion, lookup, sweeps, topology
+from . import DesignError, diffusion, lookup, plan, sweeps, topology
 from .stimulus import CARRIER_HZ, TEMPLATE_PEAK_V
 
 # design margins held at every corner, with 2/(gm/ID) standing for VDSAT
@@ -217,8 +217,9 @@ DEVICE_GROUPS = {"MB": "bias_diode", "MT": "tail", "MIP": "input", "MIN": "input
                  "MLXN": "load_cross", "MR": "reset"}
 
 
-def predict(intent, groups, devices):
-    """The balanced operating point of the drawn sizes at one corner, both inputs at their common modes."""
+def predict(intent, groups, layout, devices):
+    """The balanced operating point of the drawn sizes and layout plan at one corner, both inputs at their
+    common modes."""
     bias, corner = intent.bias, devices.corner
     vdd, reference = corner["vdd"], bias["reference_current_ua"] * 1e-6
     vcm_rf, vcm_lo = bias["vcm_rf"], bias["vcm_lo"]
@@ -268,7 +269,7 @@ def predict(intent, groups, devices):
 
     diode, cross, switch, quad = found["MLDP"], found["MLXP"], found["MQ2"], found["MQ1"]
     g_out = diode["gds"] + cross["gds"] + 2 * switch["gds"]
-    junction = junctions(intent.kit, groups, intent.rows, devices, nodes | {"vdd": vdd, "vss": 0.0})
+    junction = junctions(intent.kit, groups, layout, devices, nodes | {"vdd": vdd, "vss": 0.0})
     own = {"out": (diode["cgg"] + diode["cdd"] - 2 * diode["cgd"] + cross["cdd"] + cross["cgd"]
                      + found["MLXN"]["cgg"] + found["MLXN"]["cgd"] + 2 * switch["cdd"] + found["MR"]["cdd"]),
              "x": found["MIP"]["cdd"] + 2 * (quad["cgg"] - quad["cgd"]) + 2 * (quad["cdd"] - quad["cgd"])}
@@ -287,11 +288,12 @@ def predict(intent, groups, devices):
             "quad_ft": switch["gm"] / (2 * math.pi * switch["cgg"])}
 
 
-def junctions(kit, groups, rows, devices, voltages):
-    """{net: farads} of the source and drain junctions that the layout draws on each net, each at its reverse bias.
+def junctions(kit, groups, layout, devices, voltages):
+    """{net: farads} of the source and drain junctions that the layout plan draws on each net, each at its
+    reverse bias.
 
     The tables hold the devices without junction area, so this is the whole of it but for the gate edges."""
-    geometry = diffusion.geometry(kit, groups, rows)
+    geometry = diffusion.geometry(kit, groups, layout)
     found = {}
     for name, group_name, drain, _, source, body in topology.DEVICES:
         group = groups[group_name]
@@ -362,13 +364,14 @@ def drawn_k(groups, found):
 
 
 def run(intent, limits, tables="."):
-    """Sizes of every group and the predicted operating point at every corner of a limits file, from the
-    tables under the project root tables."""
+    """Sizes of every group, their layout plan and the predicted operating point at every corner of a limits
+    file, from the tables under the project root tables."""
     kit = intent.kit
     corners = sweeps.corners(limits)
     typical = next((corner for corner in corners if corner["name"] == "tt"), None)
     if typical is None:
         raise DesignError(f"{limits}: no tt corner to size at")
     groups, _ = size(intent, Devices(kit, typical, tables))
-    predictions = {corner["name"]: predict(intent, groups, Devices(kit, corner, tables)) for corner in corners}
-    return groups, predictions, supply_limit(limits)
+    layout = plan.make(kit, groups, intent.rows)
+    predictions = {corner["name"]: predict(intent, groups, layout, Devices(kit, corner, tables)) for corner in corners}
+    return groups, layout, predictions, supply_limit(limits)

@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from . import DesignError, cli, intent, schematic, sizes, sizing, sweeps, window
+from . import DesignError, cli, intent, plan, schematic, sizes, sizing, sweeps, window
 from .stimulus import REJECT_S, RELEASE_S, SAMPLE_S, TEMPLATE_CENTER_S
 
 # the load lengths of the map, in um, from each kit's minimum to 1 um
@@ -59,7 +59,7 @@ def load_point(kit_name, length, root=".", workers=None):
     shaped = dataclasses.replace(design, groups=design.groups | {"load_diode": diode | {"l": length, "nf": fingers["load_diode"]},
                                                                  "load_cross": cross | {"nf": fingers["load_cross"]}})
     try:
-        _, predictions, _ = sizing.run(shaped, root / "signoff" / f"{kit_name}.limits.toml", root)
+        _, _, predictions, _ = sizing.run(shaped, root / "signoff" / f"{kit_name}.limits.toml", root)
         k = min(found["load"]["k_star"] for found in predictions.values()) - sizing.K_MARGIN - 0.01
     except DesignError:
         k = cross["k"]
@@ -144,6 +144,7 @@ def tail_codes(kit_name, root="."):
     design = intent.read(root / "design" / kit_name / "correlator.toml", kit_name)
     table = sizes.load(root / "build" / kit_name / "sizes.json")
     groups = sizes.groups_of(table)
+    layout = plan.load(root / "build" / kit_name / "plan.json")
     found = {}
     for corner in sweeps.corners(limits):
         devices = sizing.Devices(design.kit, corner, root)
@@ -153,7 +154,7 @@ def tail_codes(kit_name, root="."):
                 bias = design.bias | {"reference_current_ua": design.bias["reference_current_ua"] * scale,
                                       "vcm_lo": design.bias["vcm_lo"] + step}
                 try:
-                    point = sizing.predict(dataclasses.replace(design, bias=bias), groups, devices)
+                    point = sizing.predict(dataclasses.replace(design, bias=bias), groups, layout, devices)
                 except (DesignError, ValueError) as error:
                     rows.append({"scale": scale, "step": step, "refused": str(error).splitlines()[0]})
                     continue

@@ -6,7 +6,7 @@ import subprocess
 import pytest
 
 from conftest import CASES, ROOT
-from goorc import DesignError, diffusion, kits, sizes, sizing, topology, wiring
+from goorc import DesignError, diffusion, kits, plan, sizes, sizing, topology, wiring
 
 
 def groups_from(entries):
@@ -16,7 +16,8 @@ def groups_from(entries):
 
 def test_rule_matches_the_drawn_sky130_layout():
     drawn = json.loads((CASES / "drawn_sky130.json").read_text())
-    found = diffusion.geometry(kits.kit("sky130"), groups_from(drawn["groups"]), drawn["rows"])
+    groups = groups_from(drawn["groups"])
+    found = diffusion.geometry(kits.kit("sky130"), groups, plan.make(kits.kit("sky130"), groups, drawn["rows"]))
     assert diffusion.differences(found, drawn["devices"]) == []
 
 
@@ -24,7 +25,8 @@ def test_sky130_columns_by_hand():
     # the input pair's gates of 0.15 um sit at the pitch of 0.19 um gates, so its columns are 0.33 um
     # between gates and 0.31 um at the ends; each source column lies between a finger of each device
     groups = groups_from(json.loads((CASES / "drawn_sky130.json").read_text())["groups"])
-    found = diffusion.geometry(kits.kit("sky130"), groups, {"mirror": 2, "input": 1, "load_cross": 2, "load_diode": 2})
+    rows = {"mirror": 2, "input": 1, "load_cross": 2, "load_diode": 2}
+    found = diffusion.geometry(kits.kit("sky130"), groups, plan.make(kits.kit("sky130"), groups, rows))
     width = 9.54
     assert found["MIP"]["as"] == pytest.approx(10 * 0.33 * width / 2)
     assert found["MIP"]["ad"] == pytest.approx((2 * 0.31 + 4 * 0.33) * width)
@@ -38,14 +40,14 @@ def test_sky130_columns_by_hand():
 def test_sg13g2_columns_by_hand():
     groups = groups_from(json.loads((CASES / "drawn_sky130.json").read_text())["groups"])
     groups["reset"] = sizing.Group("reset", "nmos", 14.62, 0.13, 2)
-    found = diffusion.geometry(kits.kit("sg13g2"), groups, {})
+    found = diffusion.geometry(kits.kit("sg13g2"), groups, plan.make(kits.kit("sg13g2"), groups, {}))
     assert found["MR"]["ad"] == pytest.approx(2 * 0.34 * 14.62)
     assert found["MR"]["as"] == pytest.approx(0.38 * 14.62)
     assert found["MR"]["ps"] == pytest.approx(2 * (0.38 + 14.62))
 
     # a finger under the 0.30 um contact pad takes 0.37 um end columns with the pad standing out 0.05 um each side
     groups["reset"] = sizing.Group("reset", "nmos", 0.2, 0.13, 1)
-    found = diffusion.geometry(kits.kit("sg13g2"), groups, {})
+    found = diffusion.geometry(kits.kit("sg13g2"), groups, plan.make(kits.kit("sg13g2"), groups, {}))
     assert found["MR"]["ad"] == pytest.approx(0.37 * 0.2 + 0.30 * 0.1)
     assert found["MR"]["pd"] == pytest.approx(2 * (0.37 + 0.2) + 2 * 0.1)
 
@@ -84,17 +86,20 @@ def test_sg13g2_columns_against_the_kit_generator(tmp_path):
 
 
 @pytest.mark.parametrize("rows, words", [({"input": 2, "nowhere": 1}, "no row group nowhere"),
-                                         ({"input": 6}, "input folds into 1 to 4 rows, not 6")])
+                                         ({"input": 6}, "input folds into 1, 2, 3, 4 rows, not 6"),
+                                         ({"load_cross": 3}, "load_cross folds into 2, 4 rows, not 3")])
 def test_impossible_rows_are_refused(rows, words):
     groups = groups_from(json.loads((CASES / "drawn_sky130.json").read_text())["groups"])
     with pytest.raises(DesignError, match=words):
-        diffusion.geometry(kits.kit("sky130"), groups, rows)
+        plan.make(kits.kit("sky130"), groups, rows)
 
 
 def test_sizes_carry_the_rule():
     for kit in ("sky130", "sg13g2"):
         table = sizes.load(ROOT / "build" / kit / "sizes.json")
-        expected = diffusion.geometry(kits.kit(kit), sizes.groups_of(table), table["rows"])
+        layout = plan.load(ROOT / "build" / kit / "plan.json")
+        assert layout["folds"] == table["rows"]
+        expected = diffusion.geometry(kits.kit(kit), sizes.groups_of(table), layout)
         assert diffusion.differences(expected, sizes.junction_of(table)) == []
 
 

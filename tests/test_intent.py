@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from goorc import DesignError, intent, kits, sizes, sizing
+from goorc import DesignError, intent, kits, plan, sizes, sizing
 from conftest import CASES
 
 ROOT = Path(__file__).parents[1]
@@ -73,8 +73,8 @@ def test_bad_entries_are_refused(tmp_path, key, value, message):
         intent.read(tmp_path / "correlator.toml", "sky130")
 
 
-def test_rows_default_to_one_and_are_read():
-    assert intent.read(CASES / "intent_sky130.toml", "sky130").rows == {"mirror": 1, "input": 1, "load_cross": 1, "load_diode": 1}
+def test_rows_are_read_where_given():
+    assert intent.read(CASES / "intent_sky130.toml", "sky130").rows == {}
     drawn = intent.read(ROOT / "design" / "sky130" / "correlator.toml", "sky130")
     assert drawn.rows == {"mirror": 2, "input": 1, "load_cross": 2, "load_diode": 2}
 
@@ -94,20 +94,21 @@ def test_bad_rows_are_refused(tmp_path, rows, message):
 @pytest.fixture(scope="module")
 def sized():
     design = intent.read(CASES / "intent_sky130.toml", "sky130")
-    groups, predictions, limit = sizing.run(design, LIMITS, ROOT)
-    return design, groups, predictions, limit
+    groups, layout, predictions, limit = sizing.run(design, LIMITS, ROOT)
+    return design, groups, layout, predictions, limit
 
 
 def test_tail_carries_the_stated_current(sized):
     # one tail finger carries about a ninth of the current here, so the count rounds to within 6%
-    design, groups, predictions, _ = sized
+    design, groups, _, predictions, _ = sized
     assert groups["tail"].w == groups["bias_diode"].w and groups["tail"].l == groups["bias_diode"].l
     assert predictions["tt"]["devices"]["MT"]["id"] == pytest.approx(400e-6, rel=0.07)
 
 
 def test_sizes_and_bias_are_written(tmp_path, sized):
-    design, groups, predictions, limit = sized
-    table = sizes.load(sizes.write(design, groups, predictions, tmp_path))
+    design, groups, layout, predictions, limit = sized
+    table = sizes.load(sizes.write(design, groups, layout, predictions, tmp_path))
+    assert plan.load(tmp_path / "plan.json")["folds"] == table["rows"]
     assert len(table["devices"]) == 13
     assert table["groups"]["tail"]["nf"] == groups["tail"].nf and table["groups"]["tail"]["model"] == "sky130_fd_pr__nfet_01v8"
     assert set(table["prediction"]) == {"tt", "ss", "ff", "sf", "fs"}

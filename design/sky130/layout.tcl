@@ -1,6 +1,7 @@
 package require json
 
 set sizes_file [expr {[info exists env(SIZES_FILE)] ? $env(SIZES_FILE) : "build/sky130/sizes.json"}]
+set plan_file [file join [file dirname $sizes_file] plan.json]
 set gds_file [expr {[info exists env(GDS_FILE)] ? $env(GDS_FILE) : "build/sky130/correlator.gds"}]
 set wiring_file [file join [file dirname $gds_file] wiring.json]
 
@@ -32,7 +33,6 @@ array set place {
     poly_overlap    0.08
     cover_margin    0.30
     side_halo       8.00
-    max_rows        4
     edge_margin     0.50
 }
 
@@ -166,7 +166,7 @@ proc draw_via2 {x y net} {
 
 # sizes
 
-proc read_sizes {path} {
+proc read_json {path} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
@@ -186,10 +186,6 @@ proc device {name} {
 proc group_of {name} {
     global sizes
     return [dict get $sizes groups [dict get [device $name] group]]
-}
-
-proc finger_count {name} {
-    return [dict get [group_of $name] nf]
 }
 
 # device segments
@@ -352,134 +348,7 @@ proc mirrored {box sign} {
     return [list $x0 [expr {-$y1}] $x1 [expr {-$y0}]]
 }
 
-# finger plans
-
-proc finger {name left} {
-    set entry [device $name]
-    set source [dict get $entry s]
-    set drain [dict get $entry d]
-    if {$left eq $drain} {
-        return [list $name [dict get $entry g] $drain $source]
-    }
-    return [list $name [dict get $entry g] $source $drain]
-}
-
-proc dummy {name} {
-    set body [dict get [device $name] b]
-    return [list dummy $body $body $body]
-}
-
-proc chain {names left} {
-    set fingers {}
-    foreach name $names {
-        set f [finger $name $left]
-        lappend fingers $f
-        set left [lindex $f 3]
-    }
-    return $fingers
-}
-
-# two devices of one group, the second outermost in odd rows, with drains at
-# both ends so that every source column lies between a finger of each device
-# and no source wiring can favour either
-proc pair_fingers {first second rows} {
-    set nf [finger_count $first]
-    set result {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set share [expr {$nf / $rows + ($r < $nf % $rows)}]
-        lassign [expr {$r % 2 ? [list $second $first] : [list $first $second]}] outer inner
-        set order {}
-        for {set k 0} {$k < 2 * $share} {incr k} {
-            lappend order [expr {(($k + 1) / 2) % 2 ? $inner : $outer}]
-        }
-        set left [dict get [device $outer] d]
-        lappend result [concat [list [dummy $first]] [chain $order $left] [list [dummy $second]]]
-    }
-    return $result
-}
-
-proc device_between {names source drain} {
-    foreach name $names {
-        set entry [device $name]
-        if {[dict get $entry s] eq $source && [dict get $entry d] eq $drain} {
-            return $name
-        }
-    }
-    error "no device of $names runs from $source to $drain"
-}
-
-# each source column of the quad lies between the two devices that share
-# it, so the source wiring cannot tilt their split of the current, and the
-# two sources alternate ABBA along the row for a common centroid
-proc quad_fingers {} {
-    set quad {MQ1 MQ2 MQ3 MQ4}
-    set nf [finger_count MQ1]
-    set sources [list [dict get [device MQ1] s] [dict get [device MQ3] s]]
-    set drains [list [dict get [device MQ1] d] [dict get [device MQ2] d]]
-    set order {}
-    for {set j 0} {$j < 2 * $nf} {incr j} {
-        set source [lindex $sources [expr {$j % 4 == 1 || $j % 4 == 2}]]
-        set left [lindex $drains [expr {$j % 2}]]
-        set right [lindex $drains [expr {1 - $j % 2}]]
-        lappend order [device_between $quad $source $left] [device_between $quad $source $right]
-    }
-    set left [lindex $drains 0]
-    return [concat [list [dummy MQ1]] [chain $order $left] [list [dummy MQ4]]]
-}
-
-# a long mirror is folded into rows, each with its own dummies; the diode's
-# pairs go to the last rows and spread evenly through the tail's, and odd
-# fingers close the last row
-proc mirror_fingers {names rows} {
-    lassign $names tail diode
-    set tail_pairs [expr {[finger_count $tail] / 2}]
-    set diode_pairs 0
-    if {$diode ne ""} {
-        set diode_pairs [expr {[finger_count $diode] / 2}]
-    }
-    set result {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set tail_share [expr {$tail_pairs / $rows + ($r < $tail_pairs % $rows)}]
-        set diode_share [expr {$diode_pairs / $rows + ($r >= $rows - $diode_pairs % $rows)}]
-        set total [expr {$tail_share + $diode_share}]
-        set slots [lrepeat $total $tail]
-        for {set i 0} {$i < $diode_share} {incr i} {
-            lset slots [expr {int(($i + 0.5) * $total / $diode_share)}] $diode
-        }
-        set sequence {}
-        foreach name $slots {
-            lappend sequence $name $name
-        }
-        if {$r == $rows - 1} {
-            foreach name $names {
-                if {[finger_count $name] % 2} {
-                    lappend sequence $name
-                }
-            }
-        }
-        set fingers [chain $sequence [dict get [device $tail] s]]
-        lappend result [concat [list [dummy $tail]] $fingers [list [dummy $tail]]]
-    }
-    return $result
-}
-
-proc reset_fingers {} {
-    set order [lrepeat [finger_count MR] MR]
-    return [chain $order [dict get [device MR] d]]
-}
-
 # array router
-
-proc same_size {first second} {
-    set a [group_of $first]
-    set b [group_of $second]
-    foreach key {model w l} {
-        if {[dict get $a $key] ne [dict get $b $key]} {
-            return 0
-        }
-    }
-    return 1
-}
 
 proc swap_pairs {nets} {
     global matched_pairs
@@ -880,110 +749,34 @@ proc draw_array {plan y0} {
     }
 }
 
-# folding
+# layout plan
 
 proc plan_group {name fingers device flip} {
     set group [group_of $device]
     return [plan_array $name $fingers [dict get $group model] [dict get $group w] [dict get $group l] $flip]
 }
 
-# a group drawn in one row, in two rows and so on up to max_rows, or in
-# multiples of step rows
-proc fold_options {fingers_command name device flip {step 1}} {
-    global place
-    set limit [expr {min($place(max_rows), max($step, [finger_count $device] / 2))}]
-    set options {}
-    for {set rows $step} {$rows <= $limit} {incr rows $step} {
-        # alternate rows swap the matched tracks
-        set row_plans {}
-        set row_flip $flip
-        foreach fingers [{*}$fingers_command $rows] {
-            lappend row_plans [plan_group $name $fingers $device $row_flip]
-            set row_flip [expr {!$row_flip}]
-        }
-        lappend options $row_plans
-    }
-    return $options
+# the track order of each row group's first row, swapped in every second row
+array set first_flip {
+    mirror_diode 0
+    mirror       0
+    input        0
+    quad         0
+    reset        1
+    load_cross   0
+    load_diode   1
 }
 
-proc widest {row_plans} {
-    return [tcl::mathfunc::max {*}[lmap plan $row_plans {dict get $plan span}]]
-}
-
-# the fewest rows that keep a group within the width
-proc fold {width options} {
-    foreach row_plans $options {
-        if {[widest $row_plans] <= $width} {
-            return $row_plans
-        }
-    }
-    return [lindex $options end]
-}
-
-proc stack_area {groups} {
-    global place channels
-    set left [channel_x [lindex $channels 0 0]]
-    set right [channel_x [lindex $channels end 0]]
-    set height 0.0
-    dict for {name row_plans} $groups {
-        foreach plan $row_plans {
-            set left [expr {min($left, [dict get $plan left])}]
-            set right [expr {max($right, [dict get $plan right])}]
-            set height [expr {$height + [dict get $plan top] - [dict get $plan bottom] \
-                + 2 * $place(row_gap) + 2 * $place(tap_half)}]
-        }
-    }
-    return [expr {($right - $left) * $height}]
-}
-
-# the quad and the reset switch are never folded; the other groups fold to
-# the width, among those their folds give, that makes the least area, and
-# the loads fold to an even number of rows so that the cross rows can
-# enclose the diode rows
 proc plan_correlator {} {
-    global plans channels place
-
-    # every second group that carries the outputs swaps their order
-    set fixed [dict create \
-        quad [list [plan_group quad [quad_fingers] MQ1 0]] \
-        reset [list [plan_group reset [reset_fingers] MR 1]]]
-    set folding [dict create \
-        input [fold_options {pair_fingers MIP MIN} input MIP 0] \
-        load_cross [fold_options {pair_fingers MLXP MLXN} load_cross MLXP 0 2] \
-        load_diode [fold_options {pair_fingers MLDP MLDN} load_diode MLDP 1 2]]
-    if {[same_size MB MT]} {
-        dict set folding mirror [fold_options {mirror_fingers {MT MB}} mirror MT 0]
-    } else {
-        dict set folding mirror_diode [fold_options {mirror_fingers MB} mirror MB 0]
-        dict set folding mirror [fold_options {mirror_fingers MT} mirror MT 0]
-    }
-
-    # candidate widths
-    set least [expr {[channel_x [lindex $channels end 0]] - [channel_x [lindex $channels 0 0]]}]
-    dict for {name row_plans} $fixed {
-        set least [expr {max($least, [widest $row_plans])}]
-    }
-    set widths [list $least]
-    dict for {name options} $folding {
-        foreach row_plans $options {
-            lappend widths [widest $row_plans]
-        }
-    }
-    # least area
-    set best {}
-    foreach width [lsort -real -unique $widths] {
-        if {$width < $least} {
-            continue
-        }
-        set groups $fixed
-        dict for {name options} $folding {
-            dict set groups $name [fold $width $options]
-        }
-        set area [stack_area $groups]
-        if {$best eq "" || $area < $best} {
-            set best $area
-            array set plans $groups
-        }
+    global layout rows first_flip
+    set rows {}
+    foreach row [dict get $layout rows] {
+        set name [dict get $row group]
+        set fingers [dict get $row fingers]
+        set device [lindex [lsearch -inline -not -exact -index 0 $fingers dummy] 0]
+        set flip [expr {$first_flip($name) ^ ([dict get $row index] % 2)}]
+        set drawn [plan_group [dict get $row array] $fingers $device $flip]
+        lappend rows [list $name [dict get $row index] [dict get $row polarity] $drawn]
     }
 }
 
@@ -1005,48 +798,25 @@ proc stack_tap {kind} {
     set cursor [expr {$center + $place(tap_half)}]
 }
 
-proc stack_rows {row_plans kind} {
-    foreach plan $row_plans {
-        stack_array $plan
-        stack_tap $kind
+# the plan stacks the p-well rows first and the n-well rows above them, each row on its own tap row
+proc draw_rows {} {
+    global rows place cursor well row_report
+    stack_tap ptap
+    set in_well 0
+    foreach row $rows {
+        lassign $row name index polarity drawn
+        if {$polarity eq "pmos" && !$in_well} {
+            set well(bottom) [expr {$cursor + $place(well_gap)}]
+            set cursor [expr {$well(bottom) + $place(well_enclosure)}]
+            stack_tap ntap
+            set in_well 1
+        } elseif {$polarity ne "pmos" && $in_well} {
+            error "the plan stacks the $name row above the n-well rows"
+        }
+        stack_array $drawn
+        stack_tap [expr {$in_well ? "ntap" : "ptap"}]
+        lappend row_report [list $name $index [dict get $drawn span] [expr {[dict get $drawn top] - [dict get $drawn bottom]}]]
     }
-}
-
-proc draw_mirror {} {
-    global plans
-    if {[info exists plans(mirror_diode)]} {
-        stack_rows $plans(mirror_diode) ptap
-    }
-    stack_rows $plans(mirror) ptap
-}
-
-proc draw_input_pair {} {
-    global plans
-    stack_rows $plans(input) ptap
-}
-
-proc draw_quad {} {
-    global plans
-    stack_rows $plans(quad) ptap
-}
-
-proc draw_reset {} {
-    global plans
-    stack_rows $plans(reset) ptap
-}
-
-# the diode rows lie between the halves of the cross rows, so that both
-# pairs have one centroid along the supply's drop
-proc draw_load {} {
-    global place cursor well plans
-    set well(bottom) [expr {$cursor + $place(well_gap)}]
-    set cursor [expr {$well(bottom) + $place(well_enclosure)}]
-    stack_tap ntap
-    set cross $plans(load_cross)
-    set split [expr {([llength $cross] + 1) / 2}]
-    stack_rows [lrange $cross 0 [expr {$split - 1}]] ntap
-    stack_rows $plans(load_diode) ntap
-    stack_rows [lrange $cross $split end] ntap
     set well(top) [expr {$cursor + $place(well_enclosure)}]
 }
 
@@ -1266,7 +1036,7 @@ proc number {value} {
 # within the extraction's side halo, and each device's junctions as Magic
 # splits a column between the fingers beside it
 proc write_wiring {path} {
-    global wiring junctions
+    global wiring junctions row_report
     set layers {li m1 m2 m3}
     set measures {}
     set couplings {}
@@ -1328,7 +1098,13 @@ proc write_wiring {path} {
         lappend lines [format {    "%s": {"ad": %s, "as": %s, "pd": %s, "ps": %s}} $device \
             [number [dict get $d ad]] [number [dict get $d as]] [number [dict get $d pd]] [number [dict get $d ps]]]
     }
-    append text "[join $lines ",\n"]\n  }\n}\n"
+    append text "[join $lines ",\n"]\n  },\n  \"rows\": \[\n"
+    set lines {}
+    foreach r $row_report {
+        lassign $r name index span height
+        lappend lines [format {    {"group": "%s", "index": %d, "span": %s, "height": %s}} $name $index [number $span] [number $height]]
+    }
+    append text "[join $lines ",\n"]\n  \]\n}\n"
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
@@ -1344,12 +1120,7 @@ proc draw_correlator {} {
     cellname create correlator
     load correlator
 
-    stack_tap ptap
-    draw_mirror
-    draw_input_pair
-    draw_quad
-    draw_reset
-    draw_load
+    draw_rows
     draw_taps
     draw_well
     route_outputs
@@ -1360,8 +1131,10 @@ proc draw_correlator {} {
 file delete -force $gds_file $wiring_file
 set wiring {}
 set junctions {}
+set row_report {}
 if {[catch {
-    set sizes [read_sizes $sizes_file]
+    set sizes [read_json $sizes_file]
+    set layout [read_json $plan_file]
 
     # the generator needs a box before its first cell
     box values 0 0 0 0
