@@ -24,7 +24,7 @@ TEST_INPUTS = build/tables/sky130/build.json build/tables/sg13g2/build.json buil
 	build/sky130/correlator.spice build/sg13g2/correlator.spice build/sky130/correlator.gds build/sky130/wiring.json
 
 .PHONY: all build attempt sizes schematic layout tables plots load-check window predict signoff signoff-attempt record test after-signoff \
-	pytest views benches cace clean
+	run-seconds pytest views benches cace clean
 
 all: signoff
 
@@ -135,6 +135,10 @@ test: $(TEST_INPUTS) | $(PYTHON_STAMP)
 # compares the sign-offs' own figures with the study that make test wrote, after both sign-offs
 after-signoff: | $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q -rf tests/test_after_signoff.py
+
+# the run-seconds of the last sign-off of KIT, summed from its run folders
+run-seconds: | $(PYTHON_STAMP)
+	$(PYTHON) -m goorc run-seconds $(KIT)
 
 # runs the tests without building anything first
 pytest: | $(PYTHON_STAMP)

@@ -218,6 +218,11 @@ def plot_window(kit_name, root="."):
     print(f"wrote {plots.draw_window(kit_name, root)}")
 
 
+def run_seconds(kit_name, root="."):
+    from . import budget
+    print("\n".join(budget.report(kit_name, root)))
+
+
 # the steps that read or write one built design, which may lie outside build/KIT
 BUILT_STEPS = {"size": size, "schematic": draw_schematic, "op": operating_point, "load-check": load_check, "window": load_window}
 
@@ -240,7 +245,8 @@ def main(argv=None):
                        ("signoff-attempt", "the sign-off of design/KIT/attempts/N.toml, timed, with its verdict kept beside its build"),
                        ("record", "doc/attempts/KIT-N.md from an attempt's study and sign-off"),
                        ("benches", "the sign-off's bench decks, the CACE testbenches and the CACE datasheet, from templates/benches"),
-                       ("cace", "CACE on the datasheet cace/correlator-KIT.yaml, with its report under build/cace/KIT")):
+                       ("cace", "CACE on the datasheet cace/correlator-KIT.yaml, with its report under build/cace/KIT"),
+                       ("run-seconds", "the run-seconds of the sign-off in build/signoff/KIT, summed from its run folders")):
         step = steps.add_parser(name, help=text)
         step.add_argument("kit")
         if name == "tables":
@@ -277,7 +283,7 @@ def main(argv=None):
             write_record(args.kit, args.attempt)
         else:
             {"plot": plot, "plot-window": plot_window, "candidates": candidate_study, "load-map": load_map, "bound": bound,
-             "codes": codes, "benches": render_benches}[args.step](args.kit)
+             "codes": codes, "benches": render_benches, "run-seconds": run_seconds}[args.step](args.kit)
     except DesignError as error:
         print(f"goorc {args.step}: {error}", file=sys.stderr)
         return 1
