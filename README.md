@@ -20,6 +20,8 @@ On a fresh machine, from the repository's root:
 
 `make load-check KIT=sky130` sizes the design if it is stale and runs the load check, and `make pytest TESTS=tests/test_prediction.py` runs the named tests without building anything first. `make after-signoff` compares the figures of both sign-offs with the load-window study that `make test` wrote, and `.ci/run` runs it after both sign-offs. Both use the interpreter that `PYTHON` names, and the planted faults of the sign-off run their commands through them. Since such a fault runs the tests in a copy of the project that builds nothing for them, `make` builds the tables, sizes and schematics of both kits before it signs off either.
 
+`make run-seconds KIT=sky130` sums the run-seconds of the kit's last sign-off from its run folders in `build/signoff/KIT/`, each run being the time from the writing of its `run.sp` to the last write of its `run.log`. It gives them by bench, by fault and in all, with the run count and the longest run. `.ci/run` prints them for both kits after the sign-offs. It also prints the wall time of each of its steps as the step ends, and lists them again before its total.
+
 ## Required tools
 
 The machine must provide Python 3.11 or later with pip, GNU make, ngspice, xschem, Magic, netgen, KLayout, the SKY130 and SG13G2 kits under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. The first time `make` or `make test` runs with an interpreter, it installs the packages that `pyproject.toml` lists (numpy, scipy, jinja2, matplotlib, PyYAML, CACE 2.13.0 and pytest) from PyPI into the interpreter that `PYTHON` names, `python3` by default. Goorc itself is not installed. Each clone runs its own code from its root, where `python3 -m goorc` finds the package in the working directory, so clones side by side share the packages but not the code. Run from another folder, `python3 -m goorc` finds no package and stops. The tests import the package of the clone that holds them, from whatever folder pytest starts.
