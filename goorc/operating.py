@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from . import DesignError, kits, spice
+from . import DesignError, kits, spice, topology
 from . import sizes as sizes_module
 
 QUANTITIES = ("id", "gm", "gds", "vgs", "vds", "vth", "vdsat", "cgg", "capbd")
@@ -95,3 +95,49 @@ def load_figures(devices):
     g_out = diode["gds"] + cross["gds"] + devices["MQ2"]["gds"] + devices["MQ3"]["gds"]
     return {"g_out": g_out, "g_diff": diode["gm"] + g_out - cross["gm"], "k": cross["gm"] / diode["gm"],
             "k_star": 1 + g_out / diode["gm"]}
+
+
+# the intent's numbers that the balanced point shows directly, with the unit and scale of each figure
+INTENT_FIGURES = {"gm/ID": ("/V", 1.0), "current": ("uA", 1e6), "k": ("", 1.0), "on-conductance": ("uS", 1e6)}
+GM_ID_GROUPS = ("bias_diode", "input", "quad", "load_diode")
+
+
+def intended(design):
+    """{(group, figure): the intent's number} in SI units, of each figure that the balanced point shows."""
+    wanted = {(name, "gm/ID"): design.groups[name]["gm_id"] for name in GM_ID_GROUPS}
+    wanted["tail", "current"] = design.bias["tail_current_ua"] * 1e-6
+    wanted["load_cross", "k"] = design.groups["load_cross"]["k"]
+    wanted["reset", "on-conductance"] = design.groups["reset"]["on_conductance_us"] * 1e-6
+    return wanted
+
+
+def drawn(devices, nodes):
+    """{(group, figure): {device: value}} of the built design at its balanced point at one corner."""
+    found = {}
+    for name, group, *_ in topology.DEVICES:
+        if group in GM_ID_GROUPS:
+            found.setdefault((group, "gm/ID"), {})[name] = devices[name]["gm"] / abs(devices[name]["id"])
+    found["tail", "current"] = {"MT": abs(devices["MT"]["id"])}
+    found["load_cross", "k"] = {"MLXP": devices["MLXP"]["gm"] / devices["MLDP"]["gm"],
+                                "MLXN": devices["MLXN"]["gm"] / devices["MLDN"]["gm"]}
+    found["reset", "on-conductance"] = {"MR": nodes["reset_on"]}
+    return found
+
+
+def against_intent(wanted, found, tolerance):
+    """Misses of the drawn figures against the intent's numbers, one line each, for a relative tolerance."""
+    misses = []
+    for (group, figure), intent_value in wanted.items():
+        unit, scale = INTENT_FIGURES[figure]
+        unit = f" {unit}" if unit else ""
+        values = found.get((group, figure))
+        if not values:
+            misses.append(f"{group} {figure}: no drawn figure to hold to the intent's {intent_value * scale:.4g}{unit}")
+            continue
+        for device, value in values.items():
+            # a NaN fails too, as it compares false
+            if not abs(value - intent_value) <= tolerance * abs(intent_value):
+                misses.append(f"{group} {figure} of {device}: drawn {value * scale:.4g}{unit} against the intent's "
+                              f"{intent_value * scale:.4g}{unit}, {(value - intent_value) / intent_value:+.1%} where "
+                              f"{tolerance:.0%} is allowed")
+    return misses

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from goorc import DesignError, operating, prediction, sizing, sweeps
+from goorc import DesignError, intent, operating, prediction, sizes, sizing, sweeps, topology
 
 from conftest import built, predicted_kits
 
@@ -18,8 +18,21 @@ TOLERANCES = {"current": 0.10, "gm": 0.10, "node_v": 0.050, "reset_on": 0.10, "s
 K_STAR_TOLERANCE = 0.01
 CAPACITANCE_TOLERANCE = 0.10
 
+# each drawn figure against the intent's number at tt; the designs come within 1%, and a reset switch
+# drawn 15% strong, as by the planted fault wide_finger, must fail
+INTENT_TOLERANCE = 0.05
+
 
 RUNS = {}
+POINTS = {}
+
+
+def simulated_point(kit, corner, folder_factory):
+    """The simulated balanced point of a kit at one corner, run once for every test that asks."""
+    if (kit, corner["name"]) not in POINTS:
+        place = folder_factory.mktemp(f"op-{kit}-{corner['name']}")
+        POINTS[kit, corner["name"]] = operating.run(built(kit), kit, corner, place)
+    return POINTS[kit, corner["name"]]
 
 
 def runs(kit, folder_factory):
@@ -27,10 +40,8 @@ def runs(kit, folder_factory):
     if kit in RUNS:
         return RUNS[kit]
     predicted = prediction.drawn(kit, ROOT, build=built(kit))
-    simulated = {}
-    for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml"):
-        place = folder_factory.mktemp(f"op-{kit}-{corner['name']}")
-        simulated[corner["name"]] = operating.run(built(kit), kit, corner, place)
+    simulated = {corner["name"]: simulated_point(kit, corner, folder_factory)
+                 for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml")}
     figures = {name: {"predicted": {"nodes": predicted[name]["nodes"], "supply": predicted[name]["supply"],
                                     "reset_on": predicted[name]["reset_on"], "load": predicted[name]["load"],
                                     "devices": {device: {"id": values["id"], "gm": values["gm"]}
@@ -64,6 +75,21 @@ def test_load_figures_at_tt(kit, tmp_path_factory):
     assert load["k_star"] == pytest.approx(measured["k_star"], abs=K_STAR_TOLERANCE)
     assert load["g_diff"] == pytest.approx(nodes["g_diff"], abs=K_STAR_TOLERANCE * devices["MLDP"]["gm"])
     assert load["c_node"] == pytest.approx(nodes["c_node"], rel=CAPACITANCE_TOLERANCE)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_drawn_figures_hold_the_intent_at_tt(kit, tmp_path_factory):
+    table = sizes.load(built(kit) / "sizes.json")
+    design = intent.read(ROOT / table["intent"], kit)
+    typical = next(corner for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml") if corner["name"] == "tt")
+    devices, nodes = simulated_point(kit, typical, tmp_path_factory)
+    wanted, found = operating.intended(design), operating.drawn(devices, nodes)
+    for (group, figure), values in found.items():
+        unit, scale = operating.INTENT_FIGURES[figure]
+        print(f"{group} {figure} ({unit or 'ratio'}): intent {wanted[group, figure] * scale:.4g}, drawn "
+              + ", ".join(f"{value * scale:.4g} ({device})" for device, value in values.items()))
+    misses = operating.against_intent(wanted, found, INTENT_TOLERANCE)
+    assert not misses, "\n".join(misses)
 
 
 def test_supply_margin_is_wider_than_the_proved_tolerance():
@@ -114,6 +140,52 @@ def test_missing_simulated_value_fails():
     del nodes["reset_on"]
     with pytest.raises(DesignError, match="lacks 'reset_on'"):
         prediction.compare(predicted, devices, nodes, TOLERANCES)
+
+
+def intent_figures():
+    """The intent's figures of the SKY130 design, and drawn figures that equal them."""
+    wanted = operating.intended(intent.read(ROOT / "design" / "sky130" / "correlator.toml", "sky130"))
+    return wanted, {key: {"MA": value, "MB": value} for key, value in wanted.items()}
+
+
+def test_drawn_figures_equal_to_the_intent_pass():
+    assert operating.against_intent(*intent_figures(), INTENT_TOLERANCE) == []
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("key", list(intent_figures()[0]))
+def test_drawn_figure_just_past_the_intent_tolerance_fails(key, sign):
+    wanted, found = intent_figures()
+    found[key]["MB"] = wanted[key] * (1 + sign * INTENT_TOLERANCE * 0.99)
+    assert operating.against_intent(wanted, found, INTENT_TOLERANCE) == []
+    found[key]["MB"] = wanted[key] * (1 + sign * INTENT_TOLERANCE * 1.01)
+    misses = operating.against_intent(wanted, found, INTENT_TOLERANCE)
+    assert len(misses) == 1
+    group, figure = key
+    assert misses[0].startswith(f"{group} {figure} of MB: drawn ")
+    assert "the intent's" in misses[0] and f"{INTENT_TOLERANCE:.0%} is allowed" in misses[0]
+
+
+@pytest.mark.parametrize("key", list(intent_figures()[0]))
+def test_missing_drawn_figure_fails(key):
+    wanted, found = intent_figures()
+    del found[key]
+    group, figure = key
+    misses = operating.against_intent(wanted, found, INTENT_TOLERANCE)
+    assert len(misses) == 1 and misses[0].startswith(f"{group} {figure}: no drawn figure to hold to the intent's")
+    found[key] = {}
+    assert len(operating.against_intent(wanted, found, INTENT_TOLERANCE)) == 1
+
+
+def test_garbled_drawn_figure_fails():
+    wanted, found = intent_figures()
+    found["reset", "on-conductance"]["MA"] = float("nan")
+    assert len(operating.against_intent(wanted, found, INTENT_TOLERANCE)) == 1
+
+
+def test_drawn_figures_cover_the_intent():
+    devices = {name: {"id": 1e-4, "gm": 1e-3} for name, *_ in topology.DEVICES}
+    assert set(operating.drawn(devices, {"reset_on": 7e-4})) == set(intent_figures()[0])
 
 
 def test_garbled_op_printout_fails():

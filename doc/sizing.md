@@ -156,3 +156,28 @@ Each cell below gives the predicted figure, then the simulated one, from the tes
 At tt the prediction gives k* = 1.0728, g_diff = 67.3 uS and C = 1508 fF, against 1.0721 from `goorc op`, 64.9 uS and 1516 fF from its AC admittance, in `make pytest` at commit f3da2f2. Both carry the drawn junctions, which add 63 fF. SG13G2 gives C = 1770 fF against 1673 fF, 5.8% high. Its tables held the junctions of single fingers before, which gave 1823 fF against 1667 fF.
 
 The planted fault `wrong_length` makes the lookup read the curves at the next longer table length, and the prediction test then fails at every corner.
+
+## Drawn figures against the intent
+
+The prediction test compares the prediction of the drawn widths with the simulation of the same widths, so a sizing error that draws a group off its intent passes it. `test_drawn_figures_hold_the_intent_at_tt` in `tests/test_prediction.py` therefore holds the simulated balanced point at tt, from the prediction test's own ngspice run, to the numbers of the design intent that the built sizes name. Each figure of each device must lie within 5% of the intent's number.
+
+| Group | Figure | Devices |
+|---|---|---|
+| bias diode, input pair, quad, load diode pair | gm/ID, as gm over the drain current | MB, MIP and MIN, MQ1 to MQ4, MLDP and MLDN |
+| tail | drain current | MT |
+| load cross pair | k, the gm of each cross device over that of the diode device on its output | MLXP and MLXN |
+| reset switch | on-conductance with rst high | MR |
+
+The designs built at commit 425e9a3 come within 1% of their intent at tt.
+
+| Figure | SKY130 intent | SKY130 drawn | SG13G2 intent | SG13G2 drawn |
+|---|---|---|---|---|
+| bias diode gm/ID (/V) | 16 | 16.00 (+0.01%) | 16 | 16.00 (-0.02%) |
+| input pair gm/ID (/V) | 16 | 16.09 (+0.58%) | 16 | 16.02 (+0.10%) |
+| quad gm/ID (/V) | 13 | 13.08 (+0.59%) | 12 | 12.03 (+0.22%) |
+| load diode gm/ID (/V) | 14 | 14.03 (+0.21%) | 14 | 13.99 (-0.04%) |
+| tail current (uA) | 800 | 792.5 (-0.93%) | 760 | 761.2 (+0.16%) |
+| load k | 0.87 | 0.8699 (-0.02%) | 0.92 | 0.9199 (-0.01%) |
+| reset on-conductance (uS) | 700 | 698.9 (-0.16%) | 600 | 599.7 (-0.04%) |
+
+The planted faults `wide_finger` on SKY130 and `lost_finger` on SG13G2 draw the reset switch off its on-conductance, and the prediction test passes both. `wide_finger` reads the conductance per width at a finger of total/(nf + 1) while it draws one of total/nf, which gives 803 uS against 700 uS. `lost_finger` draws the SG13G2 switch at two thirds of its width, 308 uS against 600 uS. The same `wide_finger` on SG13G2 draws a finger outside the tables, and the sizing stops there.
