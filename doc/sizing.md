@@ -1,6 +1,6 @@
 # Sizing
 
-`goorc size KIT` turns the design intent `design/KIT/correlator.toml` into finger widths and finger counts with the gm/ID tables of `doc/tables.md`, predicts the balanced operating point of the rounded sizes at every corner of `signoff/KIT.limits.toml`, and refuses a design that misses one of the checks below. It writes both into `build/KIT/sizes.json`, which the schematic, the layout generator and the benches read. The equations are in `goorc/sizing.py`, one function per group.
+`goorc size KIT` turns the design intent `design/KIT/correlator.toml` into finger widths and finger counts with the gm/ID tables of `doc/tables.md`, plans their layout, predicts the balanced operating point of the rounded sizes with the junctions of that plan at every corner of `signoff/KIT.limits.toml`, and refuses a design that misses one of the checks below. It writes the sizes and the prediction into `build/KIT/sizes.json`, which the schematic, the layout generator and the benches read, and the plan into `build/KIT/plan.json`, which the layout generator draws. The equations are in `goorc/sizing.py`, one function per group.
 
 ## Design intent
 
@@ -17,7 +17,7 @@ The intent holds a designer's choices. Finger counts are given where the layout 
 | reset switch | on-conductance with rst high, length, fingers | 700 uS, 0.15 um, 1 |
 | layout rows | rows of the mirror, the input pair, the cross pair and the diode pair | 2, 1, 2, 2 |
 
-The layout rows are those into which the SKY130 layout generator folds these sizes. They set which source and drain columns the fingers share, and with them the junction capacitance of each node (Source and drain junctions below).
+The layout rows fix the fold of a row group where the intent gives them. The layout plan folds the others to the least predicted area (Layout plan below). The rows set which source and drain columns the fingers share, and with them the junction capacitance of each node.
 
 The reset switch has one finger because the SKY130 models scale the corner threshold shift by a device's total width while the tables hold one finger. Two fingers of 0.9 um read 13% more on-conductance at fs than the table gives for one such finger.
 
@@ -55,11 +55,31 @@ whose pole against the two quad sources, 2 gm(MQ) = 6.35 mS, lags the echo's cur
 
 **Reset switch.** With rst at the supply and both outputs at their common mode, the switch has VGS = VDD - V(out) and VSB = V(out) at zero VDS. At the drawn operating point, 0.747 V, the table's channel conductance of a 1.905 um finger is 365.5 uS/um, so it conducts 696 uS against the 700 uS asked, which the sizing met at its own solution of the nodes before rounding.
 
+## Layout plan
+
+`goorc/plan.py` makes the layout plan inside `goorc size`, once the widths are rounded and before the predictions. For each row group it gives the rows, the fingers of each row from left to right with their dummies, each diffusion's columns with the net of each and the terminal of each finger beside it, and the order in which the rows stack. `build/KIT/plan.json` holds the plan. The sizing's junctions come from it, the schematic carries them through `sizes.json`, and `design/sky130/layout.tcl` draws the plan with no fold of its own.
+
+The mirror, the input pair, the cross pair and the diode pair each fold into up to 4 rows and at most half their fingers. On SKY130 the loads fold into 2 or 4 rows, since the cross rows' halves enclose the diode rows. The quad and the reset switch stay in one row. Where the intent's `[layout.rows]` gives no count for a row group, the plan takes the folds of least predicted core area, and of two equal areas the one with fewer rows. From the bottom, the rows stack as a bias diode row of its own where its finger differs from the tail's, the mirror, the input pair, the quad and the reset switch, and then, in one n-well, the first half of the cross rows, the diode rows and the other half.
+
+The plan predicts the core's bounding box from the kit's floorplan in `goorc/kits.py`. A row spans its fingers times the gate pitch, the drawn gate length plus the 0.29 um column, with 0.57 um at each break between diffusions. Its height is the finger width plus margins above and below, which depend on the row group and on whether the generator contacts the gates at alternate ends, as it does for gates under 0.26 um in a diffusion of several fingers. The core is as wide as its widest row with 0.2 um of routing margin at each side, or as the 10.6 um of vertical channels where those are wider, plus 0.18 um of n-well enclosure at each side. It is as high as its rows, each with two gaps of 0.30 um and a tap row of 0.41 um, plus 1.705 um for the first tap row, the n-well's own tap row, its gap and enclosure, and the tap implant below the first row.
+
+The floorplan was measured on the drawn SKY130 designs and one layout drawn to fill the table of margins. The search finds the fold that the generator's own area search chose before it read a plan on each of them, and the box that klayout reads from each GDS, to the 5 nm grid. `tests/test_plan.py` holds every case of `tests/cases/drawn_boxes_sky130.json` to its drawn folds and to its box within 1%, and the built design's rows, spans, heights and box to the plan.
+
+| Design | Rows of mirror, input pair, cross pair, diode pair | Drawn box (um) | Predicted box (um) | Error |
+|---|---|---|---|---|
+| intent | 2, 1, 2, 2 | 19.28 by 119.19, 2298 um² | 19.28 by 119.19, 2298 um² | 0.0% |
+| attempt 1 | 3, 1, 2, 2 | 12.96 by 131.535, 1705 um² | 12.96 by 131.535, 1705 um² | 0.0% |
+| attempt 2 | 2, 3, 2, 2 | 17.70 by 134.44, 2380 um² | 17.70 by 134.44, 2380 um² | 0.0% |
+| attempt 3 | 2, 1, 2, 2 | 19.28 by 119.19, 2298 um² | 19.28 by 119.19, 2298 um² | 0.0% |
+| mirror at 0.18 um, input pair at 0.3 um, two-finger reset switch | 1, 1, 2, 2 | 20.12 by 107.645, 2166 um² | 20.12 by 107.645, 2166 um² | 0.0% |
+
+The figures hold for the generator as it stands, and a change to its tracks, rails or channels changes the floorplan with it. SG13G2 has no floorplan yet. Its plan keeps one row for each row group that the intent leaves open and predicts no box, until an SG13G2 layout is drawn to calibrate on.
+
 ## Source and drain junctions
 
-The gm/ID tables hold each device without junction area or perimeter beyond its gate edges, so the junctions of the drawn fingers are added to each node apart. They depend on the finger plan, because the layout shares every source or drain column between the fingers on either side of it. `goorc/diffusion.py` repeats the SKY130 layout generator's plans.
+The gm/ID tables hold each device without junction area or perimeter beyond its gate edges, so the junctions of the drawn fingers are added to each node apart. They depend on the layout plan, because the layout shares every source or drain column between the fingers on either side of it. `goorc/diffusion.py` takes each column of the plan at the width that the kit's generator draws.
 
-| Row group | Plan |
+| Row group | Finger plan |
 |---|---|
 | input pair, cross pair, diode pair | the two devices alternate in pairs of fingers, drains at both ends of each row, the second device outermost in odd rows, a dummy at each end |
 | quad | one row, each source column between the two devices that share it, the sources of xp and xn in the order ABBA, a dummy at each end |
@@ -72,8 +92,6 @@ A new diffusion starts wherever a finger's left net differs from its neighbour's
 |---|---|---|---|---|
 | SKY130 | the kit's Magic generator, `magic::gencell_makecell` | 0.29 um | 0.29 um, and for gates under 0.185 um in a diffusion of several fingers, placed at the pitch of 0.19 um gates, 0.31 um at the ends and 0.33 um between | on the 0.01 um grid, halves rounded up, so that 9.505 um is drawn 9.51 um |
 | SG13G2 | the kit's SG13_dev KLayout generator, with no layout drawn yet | 0.34 um | 0.38 um, and under 0.30 um, 0.37 um at the ends and 0.44 um between, with the 0.30 um contact pad standing out of the finger | as sized |
-
-The design intent names the rows of each folded group in its `[layout.rows]` table, one where none is given. The SKY130 layout generator chooses them itself, as the fold of least area, so a test holds the intent's rows to the drawn layout. SG13G2 has no layout yet, and its intent takes the SKY130 plan and rows with the SG13_dev columns.
 
 `tests/test_diffusion.py` holds the rule to the layout in four ways. A flat Magic extraction of the built SKY130 layout, summed per device, gives the rule's figures for all 13 devices within 0.001 um2 and um. A committed fixture holds the same figures of the layout at commit b624da1, for a unit test without the build. The kit's SG13_dev generator, run in KLayout, draws columns of the rule's area and perimeter for three shapes, the narrow finger among them. The devices section of `build/sky130/wiring.json` must give the same figures once the layout generator writes that file. The extraction must be flat, because in a hierarchical extraction Magic gives a pfet that only the parent's well forms its node's whole diffusion area on top of the fingers' own shares, 42 um2 too much on each output.
 
