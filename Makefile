@@ -21,6 +21,7 @@ TABLE_SOURCES = goorc/sweeps.py goorc/pelgrom.py goorc/spice.py goorc/kits.py
 # the tests read both kits and the drawn SKY130 layout, and naming the sizes here keeps make from deleting
 # them as intermediate files
 TEST_INPUTS = build/tables/sky130/build.json build/tables/sg13g2/build.json build/sky130/sizes.json build/sg13g2/sizes.json \
+	build/sky130/plan.json build/sg13g2/plan.json \
 	build/sky130/correlator.spice build/sg13g2/correlator.spice build/sky130/correlator.gds build/sky130/wiring.json
 
 .PHONY: all build attempt sizes schematic layout tables plots load-check window predict signoff signoff-attempt record test after-signoff \

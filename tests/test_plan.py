@@ -1,7 +1,8 @@
 import dataclasses
 import json
+import os
+import subprocess
 
-import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT
@@ -80,7 +81,28 @@ def test_kit_without_a_floorplan_keeps_one_row():
     assert found["box"] is None
 
 
-def test_the_generator_drew_the_plan():
+BOX = """import os, pya
+layout = pya.Layout()
+layout.read(os.environ["GDS"])
+box = layout.top_cell().dbbox()
+print(f"BOX {box.width()} {box.height()}")
+"""
+
+
+def drawn_box(gds, folder):
+    """Width and height in um of a GDS's top cell, from one batch run of KLayout."""
+    if not gds.is_file():
+        raise DesignError(f"{gds} is missing; make build KIT=sky130 draws it")
+    (folder / "box.py").write_text(BOX)
+    done = subprocess.run(["klayout", "-b", "-r", "box.py"], cwd=folder, capture_output=True, text=True, timeout=120,
+                          env=os.environ | {"HOME": str(folder), "GDS": str(gds)})
+    printed = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("BOX ")]
+    if not printed:
+        raise DesignError(f"KLayout printed no box:\n{done.stdout[-1000:]}{done.stderr[-1000:]}")
+    return float(printed[0][0]), float(printed[0][1])
+
+
+def test_the_generator_drew_the_plan(tmp_path):
     layout = plan.load(ROOT / "build" / "sky130" / "plan.json")
     drawn = json.loads((ROOT / "build" / "sky130" / "wiring.json").read_text())["rows"]
     assert [(row["group"], row["index"]) for row in drawn] == [(row["group"], row["index"]) for row in layout["rows"]]
@@ -88,11 +110,9 @@ def test_the_generator_drew_the_plan():
         assert found["span"] == pytest.approx(row["span"], abs=1e-6)
         assert found["height"] == pytest.approx(row["height"], abs=1e-6)
 
-    cell = db.Layout()
-    cell.read(str(ROOT / "build" / "sky130" / "correlator.gds"))
-    bounds = cell.top_cell().dbbox()
-    assert layout["box"]["width"] == pytest.approx(bounds.width(), rel=BOX_TOLERANCE)
-    assert layout["box"]["height"] == pytest.approx(bounds.height(), rel=BOX_TOLERANCE)
+    width, height = drawn_box(ROOT / "build" / "sky130" / "correlator.gds", tmp_path)
+    assert layout["box"]["width"] == pytest.approx(width, rel=BOX_TOLERANCE)
+    assert layout["box"]["height"] == pytest.approx(height, rel=BOX_TOLERANCE)
 
 
 def test_sizes_and_plan_agree():

@@ -2,25 +2,53 @@
 
 Goorc sizes, draws and signs off the coherent pulse correlator of an impulse radar receiver. The correlator is a double-balanced Gilbert-cell multiplier whose PMOS load, a diode-connected pair beside a cross-connected pair, adds positive feedback, and whose own output capacitance integrates the product. The block is carried on SKY130 at 1.8 V through layout and sign-off, and on SG13G2 at 1.2 V as a schematic signed off at schematic level.
 
-The tool is a Python package, `goorc`. It sweeps each kit's devices into gm/ID tables with their Pelgrom coefficients. It reads the design intent of a kit, writes the sizes, the bench parameters and an xschem schematic and symbol, and has xschem netlist the schematic for LVS. Magic draws the layout with the kit's device generators and writes the LEF.
+The tool is a Python package, `goorc`. It sweeps each kit's devices into gm/ID tables with their Pelgrom coefficients. It reads the design intent of a kit, writes the sizes, the layout plan, the bench parameters and an xschem schematic and symbol, and has xschem netlist the schematic for LVS. Magic draws the layout plan with the kit's device generators and writes the LEF.
 
 ## Commands
 
-On a fresh machine, from the repository's root:
+On a fresh machine, from the repository's root, `make test` and `make` each work by themselves. Every command builds what it reads if it is missing or stale. KIT is `sky130` by default and may be `sg13g2`.
 
-| Command | What it does |
-|---|---|
-| `make` | builds the SKY130 correlator from source and signs it off; `make KIT=sg13g2` does the same for the SG13G2 schematic |
-| `make test` | builds the device tables of both kits if they are missing or stale, then runs the tests |
-| `make cace KIT=sky130` | runs CACE on the kit's datasheet `cace/correlator-KIT.yaml`, on the schematic and, where the kit has a layout, on CACE's own extraction of it, and writes its report under `build/cace/` (`doc/cace.md`) |
+| Command | What it does | What it writes |
+|---|---|---|
+| `make test` | builds the device tables of both kits, their sizes and schematics and the SKY130 layout, then runs the tests | `build/tables/`, `build/KIT/`, `build/pytest.xml` |
+| `make KIT=...` | builds the kit's correlator from source and signs it off, the SKY130 layout after extraction and the SG13G2 schematic | `build/KIT/`, `build/signoff/KIT/` |
+| `make build KIT=...` | sizes the design intent, plans its layout, writes the schematic and, on SKY130, draws the layout and its LEF, without signing off | `build/KIT/sizes.json`, `plan.json`, `bias.spice`, `correlator.sch`, `.sym`, `.spice`, and on SKY130 `correlator.gds`, `.lef`, `wiring.json` |
+| `make tables KIT=...` | sweeps the kit's devices into gm/ID tables, junction figures and Pelgrom coefficients (`doc/tables.md`) | `build/tables/KIT/` |
+| `make plots KIT=...` | draws the typical-corner curves of the tables | `doc/figures/` |
+| `make views KIT=...` | copies a rebuilt LEF over the committed one after a layout change | `design/KIT/correlator.lef` |
+| `make benches KIT=...` | renders the bench templates as the decks that signoff runs and the CACE testbenches and datasheet | `benches/`, `cace/KIT/`, `cace/correlator-KIT.yaml` |
+| `make cace KIT=...` | runs CACE on the schematic and, where the kit has a layout, on CACE's own extraction of it (`doc/cace.md`) | `build/cace/KIT/` |
+| `make after-signoff` | compares the figures of both sign-offs with the load-window study that `make test` wrote | nothing |
+| `make run-seconds KIT=...` | sums the run-seconds of the kit's last sign-off from its run folders, by bench, by fault and in all | nothing |
+| `make load-check KIT=...` | holds the drawn load ratio against the predicted switching ratio at every corner | nothing |
+| `make pytest TESTS=...` | runs the named tests without building anything first | nothing |
 
-`make KIT=sky130 build` stops before the sign-off. `make tables KIT=sg13g2` builds the gm/ID tables and Pelgrom coefficients of a kit into `build/tables/`, and `make plots KIT=...` draws their typical-corner curves into `doc/figures/`. `doc/tables.md` describes the tables and the lookup. `make views` copies a rebuilt LEF over the committed one after a layout change. From the repository's root, `python3 -m goorc size sky130` sizes the design intent from the tables and predicts its operating point at every corner (`doc/sizing.md`), `python3 -m goorc load-check sky130` holds the drawn load ratio against the predicted switching ratio, `python3 -m goorc window sky130` works out the load window with the load that follows the template, its regimes and the bound of `doc/load-window.md`, `python3 -m goorc load-map sky130` runs that study over the load lengths with k under each design's window and bounds the ratio with the regenerative gain, `python3 -m goorc codes sky130` works out how far a reference current or template common mode chosen per corner would re-centre the switching ratio, `python3 -m goorc candidates sky130` runs the same study on the candidate intents in `design/sky130/candidates/`, and `python3 -m goorc op sky130` prints the balanced operating point of the built schematic at tt, with the load's differential conductance, the output node capacitance and the switching ratio.
+The recorded attempts `design/KIT/attempts/N.toml` are built in folders of their own and leave `build/KIT/` alone (`doc/load-window.md`, Recorded attempts).
 
-`make attempt KIT=sky130 ATTEMPT=1` sizes, netlists and, on SKY130, draws the recorded attempt `design/sky130/attempts/1.toml` into `build/sky130/attempts/1/` and leaves `build/sky130/` alone. `make predict KIT=sky130 ATTEMPT=1` holds the attempt's operating point and switching ratio to their prediction at every corner, `make signoff-attempt KIT=sky130 ATTEMPT=1` signs it off once that holds, and `make record KIT=sky130 ATTEMPT=1` writes its record, as `doc/load-window.md` describes under Recorded attempts. Without ATTEMPT, `make predict` takes the drawn design. The goorc steps that read one built design take `--build FOLDER`, and `goorc size` takes `--intent FILE`.
+| Command | What it does | What it writes |
+|---|---|---|
+| `make attempt KIT=... ATTEMPT=N` | sizes, plans, netlists and, on SKY130, draws attempt N | `build/KIT/attempts/N/` |
+| `make predict KIT=... ATTEMPT=N` | holds the attempt's operating point and switching ratio to their prediction at every corner; without ATTEMPT, the drawn design's | `predicted` and `window.json` in the build folder |
+| `make signoff-attempt KIT=... ATTEMPT=N` | signs off the attempt once its prediction holds, with its time, cores and verdict | `build/signoff/KIT-attempt-N/`, `signoff-run.json` in the build folder |
+| `make record KIT=... ATTEMPT=N` | writes the attempt's record from its study and sign-off | `doc/attempts/KIT-N.md` |
 
-`make load-check KIT=sky130` sizes the design if it is stale and runs the load check, and `make pytest TESTS=tests/test_prediction.py` runs the named tests without building anything first. `make after-signoff` compares the figures of both sign-offs with the load-window study that `make test` wrote, and `.ci/run` runs it after both sign-offs. Both use the interpreter that `PYTHON` names, and the planted faults of the sign-off run their commands through them. Since such a fault runs the tests in a copy of the project that builds nothing for them, `make` builds the tables, sizes and schematics of both kits before it signs off either.
+The goorc steps run as `python3 -m goorc STEP KIT` from the repository's root. The steps that read one built design take `--build FOLDER`, and `size` takes `--intent FILE`.
 
-`make run-seconds KIT=sky130` sums the run-seconds of the kit's last sign-off from its run folders in `build/signoff/KIT/`, each run being the time from the writing of its `run.sp` to the last write of its `run.log`. It gives them by bench, by fault and in all, with the run count and the longest run. `.ci/run` prints them for both kits after the sign-offs. It also prints the wall time of each of its steps as the step ends, and lists them again before its total.
+| Step | What it does | What it writes |
+|---|---|---|
+| `size` | sizes the design intent from the tables, plans its layout and predicts its operating point at every corner (`doc/sizing.md`) | `sizes.json`, `plan.json`, `bias.spice` |
+| `schematic` | writes the xschem schematic and symbol and has xschem netlist them for LVS | `correlator.sch`, `.sym`, `.spice` |
+| `op` | the balanced operating point of the built schematic at tt, with the load's differential conductance, node capacitance and switching ratio | `op.md` |
+| `load-check` | the drawn load ratio against k* at every corner | nothing |
+| `window` | the load window with the load that follows the template, its regimes and bound (`doc/load-window.md`); `--extracted` adds the wiring of `wiring.json` | `window.json`, `window.md` |
+| `plot-window` | g_diff against k from the load-window study | `doc/figures/` |
+| `load-map` | the load-window study over the load lengths, and the bound with the regenerative gain | `build/KIT/map.json`, `map.md` |
+| `bound` | the bound with G from the load map | `build/KIT/map.md` |
+| `codes` | how far a reference current or template common mode chosen per corner would re-centre k* | `build/KIT/codes.md` |
+| `candidates` | the load-window study of each candidate intent in `design/KIT/candidates/` | `build/KIT/candidates.md` |
+| `run-seconds` | the run-seconds of the kit's last sign-off | nothing |
+
+Each command uses the interpreter that `PYTHON` names, and the planted faults of the sign-off run their commands through it. Since such a fault runs the tests in a copy of the project that builds nothing for them, `make` builds the tables, sizes and schematics of both kits before it signs off either. `.ci/run` runs the whole flow of both kits, prints the wall time of each step and the run-seconds of both sign-offs, each run timed from the writing of its `run.sp` to the last write of its `run.log`.
 
 ## Required tools
 
@@ -34,7 +62,7 @@ The benches are written once, as jinja2 templates in `templates/benches/`. `make
 
 | Path | Contents |
 |---|---|
-| `goorc/` | the package: kits, device sweeps and lookup, design intent, sizes, schematic writer, command line |
+| `goorc/` | the package: kits, device sweeps and lookup, design intent, sizing, layout plan, schematic writer, studies, command line |
 | `templates/` | jinja2 templates of the xschem schematic and symbol, and of the benches (`templates/benches/`) |
 | `design/sky130/` | design intent, candidate and attempt intents, Magic layout generator, committed LEF |
 | `design/sg13g2/` | design intent, candidate and attempt intents |
