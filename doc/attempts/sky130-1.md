@@ -22,9 +22,9 @@ The tail carries 800 uA from a 25 uA reference, the echo's common mode is 1 V an
 
 | Command | Commit | Cores | Wall time | Verdict |
 |---|---|---|---|---|
-| `signoff run signoff/attempts/sky130.toml -D attempt=1` | 3c5c915 | 2 | 8.7 min | OPEN |
+| `signoff run signoff/attempts/sky130.toml -D attempt=1` | 77eb220 | 2 | 8.7 min | FAIL |
 
-Every item that failed is covered by a row of `signoff/pending`, whose keys of the kit's name cover the attempt's run.
+The items that failed with no pending row to cover them are `spec:reject_template_mc`, `spec:reject_input_mc`, `spec:reject_template_mc_extremes`, `spec:reject_input_mc_extremes`, `faults:pending/narrow_reset`.
 
 ## Predicted and signed-off figures
 
@@ -32,11 +32,11 @@ The predictions are goorc window's with the load that follows the template. The 
 
 | Corner | k | k* at rest, DC sweep | tau (ns) | G | detect predicted, signed (mV) | offset predicted, signed (mV) | worst residue predicted, signed (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.0827 | 1.0998 | 16.1 | 1.279 | 68.8, 46.4 | 29.1, 17.1 | 221.3, 287.6 |
-| ss | 1.0842 | 1.1082 | 12.0 | 1.203 | 50.7, 31.4 | 17.8, 10.7 | 200.9, 278.3 |
-| ff | 1.0808 | 1.1023 | 11.8 | 1.371 | 64.3, 53.5 | 34.8, 22.6 | 190.2, 258.0 |
-| sf | 1.0846 | 1.1060 | 12.5 | 1.314 | 60.9, 45.2 | 25.6, 16.4 |  |
-| fs | 1.0809 | 1.0961 | 18.3 | 1.252 | 72.4, 43.8 | 30.5, 16.5 |  |
+| tt | 1.0827 | 1.0998 | 16.1 | 1.277 | 68.8, 46.4 | 29.0, 17.1 | 221.3, 287.6 |
+| ss | 1.0842 | 1.1082 | 12.1 | 1.202 | 50.7, 31.4 | 17.8, 10.7 | 200.9, 278.3 |
+| ff | 1.0808 | 1.1023 | 11.9 | 1.369 | 64.4, 53.5 | 34.8, 22.6 | 190.2, 258.0 |
+| sf | 1.0846 | 1.1060 | 12.6 | 1.312 | 61.0, 45.2 | 25.6, 16.4 |  |
+| fs | 1.0809 | 1.0961 | 18.3 | 1.250 | 72.4, 43.8 | 30.4, 16.5 |  |
 
 Predicted: worst detection 50.7 mV, worst residue 221.3 mV, ratio 0.229. The window's highest k is 1.0844, set at fs, and k* at rest spreads by 0.0154 over the corners.
 
@@ -44,21 +44,21 @@ Predicted: worst detection 50.7 mV, worst residue 221.3 mV, ratio 0.229. The win
 
 | Row | Limit | Worst | Where | Netlist | Met | Limited by |
 |---|---|---|---|---|---|---|
-| detect | at least 200 mV | 31.38 mV | ss | layout | no | tau 12.0 ns against the 10 ns to the sampling instant; the aligned charge gives 119 mV over 710 fF, G 1.20 |
-| offset | at least 200 mV | 10.72 mV | ss | layout | no | an echo 2 ns off keeps 32% of the charge; tau 12.0 ns against the 10 ns to the sampling instant; the aligned charge gives 119 mV over 710 fF, G 1.20 |
+| detect | at least 200 mV | 31.38 mV | ss | layout | no | tau 12.1 ns against the 10 ns to the sampling instant; the aligned charge gives 118 mV over 714 fF, G 1.20 |
+| offset | at least 200 mV | 10.72 mV | ss | layout | no | an echo 2 ns off keeps 32% of the charge; tau 12.1 ns against the 10 ns to the sampling instant; the aligned charge gives 118 mV over 714 fF, G 1.20 |
 | reject_template | at most 50 mV | 3.005 mV | fs | layout | yes | no mismatch, so only the balanced circuit's own asymmetry |
 | reject_input | at most 50 mV | 3.048 mV | fs | layout | yes | no mismatch, so only the balanced circuit's own asymmetry |
 | reject_template_mc | at most 50 mV | 287.6 mV | tt sample 18 | layout | no | offset current 24.7 uA, the worst of 30 (82% from the quad), over g_diff 44 uS |
 | reject_input_mc | at most 50 mV | 287.6 mV | tt sample 18 | layout | no | offset current 24.7 uA, the worst of 30 (82% from the quad), over g_diff 44 uS |
 | reject_template_mc_extremes | at most 50 mV | 278.3 mV | ss sample 18 | layout | no | offset current 20.3 uA, the worst of 20 (81% from the quad), over g_diff 59 uS |
 | reject_input_mc_extremes | at most 50 mV | 278.3 mV | ss sample 18 | layout | no | offset current 20.3 uA, the worst of 20 (81% from the quad), over g_diff 59 uS |
-| reset | at most 20 mV | 0.5839 mV | fs | layout | yes | the reset switch of 700 uS on 712 fF |
+| reset | at most 20 mV | 0.5839 mV | fs | layout | yes | the reset switch of 700 uS on 715 fF |
 | current | at most 900 uA | 819 uA | sf | layout | yes | the tail's 800 uA and the 25 uA reference |
 | area | at most 5000 um2 | 1705 um2 | the bounding box of correlator | layout | yes | the drawn block's bounding box |
 
 ## Out of reach
 
-The bound of the load window (Load window, The bound) allows the leaky integrator a ratio of worst detection to worst residue of at most 0.570. This attempt's weakest G of 1.203 lifts that ceiling to 0.686, and its corner spread of k* of 0.0154 brings the closed form down to 0.270, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
+The bound of the load window (Load window, The bound) allows the leaky integrator a ratio of worst detection to worst residue of at most 0.570. This attempt's weakest G of 1.202 lifts that ceiling to 0.685, and its corner spread of k* of 0.0154 brings the closed form down to 0.270, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
 
 | Row | Worst | Limit | Short by | Against the bound |
 |---|---|---|---|---|
@@ -69,4 +69,4 @@ The bound of the load window (Load window, The bound) allows the leaky integrato
 | reject_template_mc_extremes | 278.3 mV at ss sample 18 | 50 mV | 5.6 | with the detection at 200 mV the ceiling needs a residue of at least 292 mV, 5.8 times the limit |
 | reject_input_mc_extremes | 278.3 mV at ss sample 18 | 50 mV | 5.6 | with the detection at 200 mV the ceiling needs a residue of at least 292 mV, 5.8 times the limit |
 
-The signed-off ratio of worst detection to worst residue is 0.109, under the closed form of 0.270 and under the ceiling of 0.686.
+The signed-off ratio of worst detection to worst residue is 0.109, under the closed form of 0.270 and under the ceiling of 0.685.
