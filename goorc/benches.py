@@ -3,7 +3,7 @@ from pathlib import Path
 
 import yaml
 
-from . import DesignError, kits, schematic, sizes, sweeps
+from . import DesignError, kits, schematic, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("detect", "reject", "reset")
@@ -146,7 +146,7 @@ def spiceinit(kit):
 
 def limit_rows(path):
     """The specification rows of a limits file."""
-    rows = sweeps.read_limits(path).get("spec", [])
+    rows = kits.read_limits(path).get("spec", [])
     for row in rows:
         if "name" not in row or "." not in str(row.get("figure", "")):
             raise DesignError(f"{path}: a spec row lacks a name or a BENCH.FIGURE figure")
@@ -238,19 +238,19 @@ def datasheet(kit, table, design, bench_figures, rows, corners):
     }
 
 
-def rendered(kit_name, root=ROOT):
-    """{path under root: text} of benches/*.spice, cace/KIT/ and cace/correlator-KIT.yaml, from the templates,
-    the limits file and the built design."""
-    root = Path(root)
-    kit = kits.kit(kit_name)
-    build = root / "build" / kit_name
+def rendered(setting):
+    """{path under the setting's root: text} of benches/*.spice, cace/KIT/ and cace/correlator-KIT.yaml, from the
+    templates, the limits file and the built design."""
+    kit = setting.kit
+    kit_name = kit.name
+    build = setting.build
     table = sizes.load(build / "sizes.json")
     symbol_path = build / "correlator.sym"
     if not symbol_path.is_file():
         raise DesignError(f"{symbol_path}: the symbol is missing; run goorc schematic first")
     design = design_parameters(build / "bias.spice")
-    limits = root / "signoff" / f"{kit_name}.limits.toml"
-    corners = sweeps.corners(limits)
+    limits = setting.limits
+    corners = setting.corners
 
     files, bench_figures = {}, {}
     for bench in BENCHES:
@@ -270,10 +270,10 @@ def rendered(kit_name, root=ROOT):
     return files
 
 
-def write(kit_name, root=ROOT):
+def write(setting):
     written = []
-    for name, text in rendered(kit_name, root).items():
-        target = Path(root) / name
+    for name, text in rendered(setting).items():
+        target = setting.root / name
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text)
         written.append(target)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import yaml
 
-from . import DesignError, kits
+from . import DesignError
 from .benches import SCALES
 
 SOURCES = ("schematic", "rcx")
@@ -216,9 +216,9 @@ def environment(kit, home):
     return os.environ | {"HOME": str(home.resolve()), "PDK": kit.pdk}
 
 
-def run(path, kit_name, source="schematic", jobs=None, run_path=None, only=None):
-    """CACE on the datasheet at path from one netlist source; its rows, and the run's folder and time."""
-    kit = kits.kit(kit_name)
+def run(path, kit, source="schematic", jobs=None, run_path=None, only=None):
+    """CACE on the datasheet at path of the kit from one netlist source; its rows, and the run's folder and time."""
+    kit_name = kit.name
     if source not in SOURCES:
         raise DesignError(f"unknown netlist source {source!r}; goorc cace runs {', '.join(SOURCES)}")
     if source != "schematic" and not kit.has_layout:

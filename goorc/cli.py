@@ -1,136 +1,45 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
-from . import DesignError, intent, operating, schematic, sizes, sizing, sweeps
+from . import DesignError, kits, sizing, steps, sweeps
 
 
-def size(kit_name, root=".", project=None, design_path=None, build=None):
-    """Size the intent at design_path (default: design/KIT/correlator.toml under root) into build (default:
-    build/KIT under root) with the limits file and tables of project (default: root)."""
-    from . import latching
-    root = Path(root)
-    project = Path(project or root)
-    build = Path(build or root / "build" / kit_name)
-    design = intent.read(design_path or root / "design" / kit_name / "correlator.toml", kit_name)
-    limits = project / "signoff" / f"{kit_name}.limits.toml"
-    groups, predictions, limit = sizing.run(design, limits, project)
-    problems = sizing.check(design, groups, predictions, limit)
-    if problems:
-        raise DesignError("the sized design is refused:\n  " + "\n  ".join(problems))
-
-    # the predicted k* may lie further from the simulated one than the margin, so the sweep has the last word
-    swept = latching.sweep(kit_name, sizes.table(design, groups, predictions), sizes.bias_deck(design), limits,
-                           build / "latching")
-    problems = latching.refusals(swept)
-    if problems:
-        raise DesignError("the sized design is refused:\n  " + "\n  ".join(problems))
-
-    written = sizes.write(design, groups, predictions, build)
-    for name, group in groups.items():
-        print(f"{name:11s} {group.nf:3d} x {group.w:g} / {group.l:g} um")
-    worst = max(predictions.values(), key=lambda found: found["supply"])
-    print(f"supply current at most {worst['supply'] * 1e6:.1f} uA at {worst['corner']}")
-    for node, found in predictions["tt"]["capacitance"].items():
-        print(f"node {node} at tt: {found['total'] * 1e15:.1f} fF, of which {found['junction'] * 1e15:.1f} fF of source and drain "
-              "junction as the layout draws it, without wiring")
-    print("swept k* at rest " + ", ".join(f"{entry['k_star']:.4f} at {corner}" for corner, entry in swept.items()))
-    closest = latching.worst(swept)
-    print(f"drawn k {swept[closest]['k']:.4f} lies {swept[closest]['k_star'] - swept[closest]['k']:.4f} under it at {closest}")
-    print(f"wrote {written} and {written.with_name('bias.spice')}")
+def tables(setting, workers=None):
+    sweeps.build(setting, workers)
 
 
-def load_check(kit_name, root=".", build=None):
-    """The drawn load ratio of the sizes file against the predicted k* at every corner."""
-    folder = Path(build or Path(root) / "build" / kit_name)
-    table = sizes.load(folder / "sizes.json")
-    groups = sizes.groups_of(table)
-    for corner, found in table["prediction"].items():
-        print(f"{corner}: drawn k = {sizing.drawn_k(groups, found):.4f}, k* = {found['load']['k_star']:.4f}")
-    problems = sizing.check_k(groups, table["prediction"])
-    if problems:
-        raise DesignError("\n".join(problems))
-
-
-def draw_schematic(kit_name, root=".", build=None):
-    folder = Path(build or Path(root) / "build" / kit_name)
-    table = sizes.load(folder / "sizes.json")
-    if table["kit"] != kit_name:
-        raise DesignError(f"{folder / 'sizes.json'} is of kit {table['kit']}, not {kit_name}")
-    target = schematic.netlist(table, folder)
-    print(f"wrote {folder / 'correlator.sch'}, {folder / 'correlator.sym'} and {target}, {len(table['devices'])} devices")
-
-
-def operating_point(kit_name, root=".", build=None):
-    folder = Path(build or Path(root) / "build" / kit_name)
-    devices, nodes = operating.run(folder, kit_name)
-    lines = [f"Balanced operating point at tt, 27 C, written by goorc op {kit_name} from the schematic.", "",
-             "| Device | ID (uA) | gm (uS) | gds (uS) | gm/ID (1/V) | VGS (V) | VDS (V) | VDSAT (V) | VTH (V) | intrinsic Cgg (fF) |", "|---" * 10 + "|"]
-    for name, values in devices.items():
-        ratio = values["gm"] / values["id"] if abs(values["id"]) > 1e-9 else 0.0
-        lines.append(f"| {name} | {values['id'] * 1e6:.4g} | {values['gm'] * 1e6:.4g} | {values['gds'] * 1e6:.4g} | {ratio:.3g} | "
-                     f"{values['vgs']:.3f} | {values['vds']:.3f} | {values['vdsat']:.3f} | {values['vth']:.3f} | {values['cgg'] * 1e15:.4g} |")
-    load = operating.load_figures(devices)
-    lines += ["", "| Figure | Value |", "|---|---|"]
-    lines += [f"| V({name}) | {nodes[name]:.4f} V |" for name in ("out_p", "out_n", "tail", "xp", "xn")]
-    lines += [f"| supply current, reference included | {nodes['idd'] * 1e6:.4g} uA |",
-              f"| g_out = gds of the loads and the quad at one output | {load['g_out'] * 1e6:.4g} uS |",
-              f"| g_diff = gm_diode + g_out - gm_cross | {load['g_diff'] * 1e6:.4g} uS |",
-              f"| g_diff from the AC admittance at {operating.PROBE_HZ / 1e6:g} MHz | {nodes['g_diff'] * 1e6:.4g} uS |",
-              f"| output node capacitance from the AC admittance, without the 5 fF load | {nodes['c_node'] * 1e15:.4g} fF |",
-              f"| tau = C/g_diff | {nodes['c_node'] / nodes['g_diff'] * 1e9:.3g} ns |",
-              f"| k by gm, gm_cross/gm_diode | {load['k'] :.4f} |",
-              f"| switching ratio k* = 1 + g_out/gm_diode | {load['k_star']:.4f} |",
-              f"| reset switch on-conductance with rst high | {nodes['reset_on'] * 1e6:.4g} uS |"]
-    (folder / "op.md").write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
-
-
-def tables(kit_name, workers=None, root="."):
-    sweeps.build(kit_name, root, workers)
-
-
-def plot(kit_name, root="."):
+def plot(setting):
     from . import plots
-    for path in plots.draw(kit_name, root):
+    for path in plots.draw(setting):
         print(f"wrote {path}")
 
 
-def load_window(kit_name, root=".", build=None, extracted=False):
-    from . import window
-    build = Path(build or Path(root) / "build" / kit_name)
-    study, _ = window.run(kit_name, root, build=build, extracted=extracted)
-    text = window.lines(kit_name, study)
-    (build / ("window-extracted.md" if extracted else "window.md")).write_text("\n".join(text) + "\n")
-    print("\n".join(text))
-
-
-def candidate_study(kit_name, root="."):
-    from . import window
+def candidate_study(setting):
+    from . import study
     rows = ["| Candidate | worst detect (mV) | offset (mV) | worst residue (mV) | ratio | tau (ns) | regime at tt |", "|---" * 7 + "|"]
-    for name, study in window.candidates(kit_name, root).items():
-        taus = [entry["tau"] * 1e9 for entry in study["corners"].values()]
-        offset = min(entry["offset"] for entry in study["corners"].values())
-        regime = min(study["regimes"]["tt"]["rows"], key=lambda row: abs(row["k"] - study["k_drawn"]))["regime"]
-        rows.append(f"| {name} | {study['worst_detect'] * 1e3:.1f} | {offset * 1e3:.1f} | {study['worst_residue'] * 1e3:.1f} | "
-                    f"{study['ratio']:.3f} | {min(taus):.1f} to {max(taus):.1f} | {regime} |")
-    (Path(root) / "build" / kit_name / "candidates.md").write_text("\n".join(rows) + "\n")
+    for name, found in study.candidates(setting).items():
+        taus = [entry["tau"] * 1e9 for entry in found["corners"].values()]
+        offset = min(entry["offset"] for entry in found["corners"].values())
+        regime = min(found["regimes"]["tt"]["rows"], key=lambda row: abs(row["k"] - found["k_drawn"]))["regime"]
+        rows.append(f"| {name} | {found['worst_detect'] * 1e3:.1f} | {offset * 1e3:.1f} | {found['worst_residue'] * 1e3:.1f} | "
+                    f"{found['ratio']:.3f} | {min(taus):.1f} to {max(taus):.1f} | {regime} |")
+    (setting.build / "candidates.md").write_text("\n".join(rows) + "\n")
     print("\n".join(rows))
 
 
-def load_map(kit_name, root="."):
+def load_map(setting):
     from . import study
-    study.load_map(kit_name, root)
-    bound(kit_name, root)
+    study.load_map(setting)
+    bound(setting)
 
 
-def bound(kit_name, root="."):
-    import json
-
+def bound(setting):
     from . import study, window
-    path = Path(root) / "build" / kit_name / "map.json"
+    path = setting.build / "map.json"
     if not path.is_file():
-        raise DesignError(f"{path}: no load map; run goorc load-map {kit_name} first")
+        raise DesignError(f"{path}: no load map; run goorc load-map {setting.kit.name} first")
     points = json.loads(path.read_text())
     rows = ["| Load length (um) | k | highest k | k* rest spread | worst detect (mV) | worst residue (mV) | ratio | G by corner | tau (ns) |",
             "|---" * 9 + "|"]
@@ -142,7 +51,7 @@ def bound(kit_name, root="."):
         taus = [value * 1e9 for value in point["tau"].values()]
         rows.append(f"| {length} | {point['k']:.4f} | {point['k_max']:.4f} | {point['spread']:.4f} | {point['worst_detect'] * 1e3:.1f} | "
                     f"{point['worst_residue'] * 1e3:.1f} | {point['ratio']:.3f} | {gains} | {min(taus):.1f} to {max(taus):.1f} |")
-    found = study.topology_bound(window.bound(kit_name, root), points, sizing.K_MARGIN)
+    found = study.topology_bound(window.bound(setting), points, sizing.K_MARGIN)
     rows += ["", f"the leaky integrator's bound {found['leaky']:.3f} times the largest G that every corner reaches, "
                  f"{found['gain']:.3f} with loads of {found['gain_length']} um, gives {found['without_spread']:.3f} were k* the same at every corner",
              f"bound with G and the corner spread of k*: at most {found['closed']:.3f} with loads of {found['closed_length']} um "
@@ -150,19 +59,17 @@ def bound(kit_name, root="."):
              f"best ratio of the map {found['map_ratio']:.3f} with loads of {found['map_ratio_length']} um, short of 4 by a factor of "
              f"{found['map_factor']:.0f}; best worst-corner detection {found['map_detect'] * 1e3:.1f} mV with loads of "
              f"{found['map_detect_length']} um, short of 200 mV by a factor of {found['detect_factor']:.0f}"]
-    (Path(root) / "build" / kit_name / "map.md").write_text("\n".join(rows) + "\n")
+    (setting.build / "map.md").write_text("\n".join(rows) + "\n")
     print("\n".join(rows))
 
 
-def codes(kit_name, root="."):
-    import json
-
+def codes(setting):
     from . import study
-    path = Path(root) / "build" / kit_name / "window.json"
+    path = setting.build / "window.json"
     if not path.is_file():
-        raise DesignError(f"{path}: no load-window study; run goorc window {kit_name} first")
+        raise DesignError(f"{path}: no load-window study; run goorc window {setting.kit.name} first")
     window_study = json.loads(path.read_text())
-    table = study.tail_codes(kit_name, root)
+    table = study.tail_codes(setting)
     rows = ["| Setting per corner | k* spread, drawn setting | least k* spread | settings by corner | highest k | "
             "worst detect (mV) | worst residue (mV) | ratio |", "|---" * 8 + "|"]
     for name, key, drawn in (("drawn at every corner", study.TAIL, 1.0), ("reference current scale", study.TAIL, 1.0),
@@ -173,7 +80,7 @@ def codes(kit_name, root="."):
         scaled = study.rescaled(table, key, found, drawn, window_study, sizing.K_MARGIN)
         least = found["least_spread"] if name != "drawn at every corner" else found["spread"]
         rows.append(f"| {name} | {found['spread']:.4f} | {least:.4f} | "
-                    + ", ".join(f"{corner} {setting:g}" for corner, setting in found["chosen"].items())
+                    + ", ".join(f"{corner} {chosen:g}" for corner, chosen in found["chosen"].items())
                     + f" | {scaled['k']:.4f} | {scaled['worst_detect'] * 1e3:.1f} | {scaled['worst_residue'] * 1e3:.1f} | {scaled['ratio']:.3f} |")
     rows += ["", "| Corner | k* over the reference current scales " + ", ".join(f"{scale:g}" for scale in study.TAIL_SCALES)
              + " | k* over the template common-mode steps " + ", ".join(f"{step:+g}" for step in study.VCM_LO_STEPS) + " |",
@@ -183,48 +90,49 @@ def codes(kit_name, root="."):
             picked = {entry[key]: entry for entry in entries if entry[{"scale": "step", "step": "scale"}[key]] == fixed}
             return ", ".join(f"{picked[value]['k_star']:.4f}" if "k_star" in picked.get(value, {}) else "refused" for value in values)
         rows.append(f"| {corner} | {series('scale', 0.0, study.TAIL_SCALES)} | {series('step', 1.0, study.VCM_LO_STEPS)} |")
-    (Path(root) / "build" / kit_name / "codes.md").write_text("\n".join(rows) + "\n")
+    (setting.build / "codes.md").write_text("\n".join(rows) + "\n")
     print("\n".join(rows))
 
 
-def signoff_attempt(kit_name, number, root="."):
+def signoff_attempt(setting, number):
     from . import record
-    run, code = record.sign_off(kit_name, number, root)
+    run, code = record.sign_off(setting, number)
     print(f"{run['command']}: {run['verdict']} in {run['wall_s'] / 60:.1f} min on {run['cores']} cores at {run['commit']}")
     return code
 
 
-def write_record(kit_name, number, root="."):
+def write_record(setting, number):
     from . import record
-    print(f"wrote {record.write(kit_name, number, root)}")
+    print(f"wrote {record.write(setting, number)}")
 
 
-def render_benches(kit_name, root="."):
+def render_benches(setting):
     from . import benches
-    for path in benches.write(kit_name, root):
+    for path in benches.write(setting):
         print(f"wrote {path}")
 
 
-def run_cace(kit_name, source, jobs, rows=None, root="."):
+def run_cace(setting, source, jobs, rows=None):
     from . import cace
-    found = cace.run(Path(root) / "cace" / f"correlator-{kit_name}.yaml", kit_name, source, jobs, only=rows)
+    found = cace.run(setting.root / "cace" / f"correlator-{setting.kit.name}.yaml", setting.kit, source, jobs, only=rows)
     target = cace.write_report(found, Path(found["folder"]).parent)
     print(target.read_text(), end="")
     print(f"wrote {target}")
 
 
-def plot_window(kit_name, root="."):
+def plot_window(setting):
     from . import plots
-    print(f"wrote {plots.draw_window(kit_name, root)}")
+    print(f"wrote {plots.draw_window(setting)}")
 
 
 # the steps that read or write one built design, which may lie outside build/KIT
-BUILT_STEPS = {"size": size, "schematic": draw_schematic, "op": operating_point, "load-check": load_check, "window": load_window}
+BUILT_STEPS = {"size": steps.size, "schematic": steps.draw_schematic, "op": steps.operating_point, "load-check": steps.load_check,
+               "window": steps.load_window}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="goorc", description="Sizes, draws and signs off the pulse correlator.")
-    steps = parser.add_subparsers(dest="step", required=True)
+    commands = parser.add_subparsers(dest="step", required=True)
     for name, text in (("size", "design intent to sizes.json and bias.spice"),
                        ("schematic", "sizes.json to the xschem schematic, symbol and LVS netlist"),
                        ("op", "the balanced operating point of the schematic at the typical corner"),
@@ -241,7 +149,7 @@ def main(argv=None):
                        ("record", "doc/attempts/KIT-N.md from an attempt's study and sign-off"),
                        ("benches", "the sign-off's bench decks, the CACE testbenches and the CACE datasheet, from templates/benches"),
                        ("cace", "CACE on the datasheet cace/correlator-KIT.yaml, with its report under build/cace/KIT")):
-        step = steps.add_parser(name, help=text)
+        step = commands.add_parser(name, help=text)
         step.add_argument("kit")
         if name == "tables":
             step.add_argument("--jobs", type=int, default=None, help="ngspice runs side by side (default: every core)")
@@ -261,23 +169,24 @@ def main(argv=None):
             step.add_argument("--build", type=Path, default=None, help="folder of the built design (default: build/KIT)")
     args = parser.parse_args(argv)
     try:
+        setting = kits.open(args.kit, build=args.build if args.step in BUILT_STEPS else None)
         if args.step == "tables":
-            tables(args.kit, args.jobs)
+            tables(setting, args.jobs)
         elif args.step == "cace":
-            run_cace(args.kit, args.source, args.jobs, args.rows)
+            run_cace(setting, args.source, args.jobs, args.rows)
         elif args.step == "size":
-            size(args.kit, design_path=args.intent, build=args.build)
+            steps.size(setting, args.intent)
         elif args.step == "window":
-            load_window(args.kit, build=args.build, extracted=args.extracted)
+            steps.load_window(setting, args.extracted)
         elif args.step in BUILT_STEPS:
-            BUILT_STEPS[args.step](args.kit, build=args.build)
+            BUILT_STEPS[args.step](setting)
         elif args.step == "signoff-attempt":
-            return signoff_attempt(args.kit, args.attempt)
+            return signoff_attempt(setting, args.attempt)
         elif args.step == "record":
-            write_record(args.kit, args.attempt)
+            write_record(setting, args.attempt)
         else:
             {"plot": plot, "plot-window": plot_window, "candidates": candidate_study, "load-map": load_map, "bound": bound,
-             "codes": codes, "benches": render_benches}[args.step](args.kit)
+             "codes": codes, "benches": render_benches}[args.step](setting)
     except DesignError as error:
         print(f"goorc {args.step}: {error}", file=sys.stderr)
         return 1

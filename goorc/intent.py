@@ -29,7 +29,7 @@ class Intent:
     rows: dict
 
 
-def read(path, kit_name):
+def read(path, kit):
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"{path}: the design intent is missing")
@@ -37,9 +37,8 @@ def read(path, kit_name):
         table = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: not valid TOML ({error})") from None
-    kit = kits.kit(kit_name)
-    if table.get("kit") != kit_name:
-        raise DesignError(f"{path}: kit = {table.get('kit')!r}, but it was read for {kit_name}")
+    if table.get("kit") != kit.name:
+        raise DesignError(f"{path}: kit = {table.get('kit')!r}, but it was read for {kit.name}")
     if unknown := set(table) - {"kit", "bias", "group", "layout"}:
         raise DesignError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
     bias = _bias(path, table.get("bias"), kit)

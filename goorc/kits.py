@@ -1,5 +1,8 @@
 import dataclasses
+import functools
 import os
+import tomllib
+from pathlib import Path
 
 from . import DesignError
 
@@ -201,11 +204,63 @@ def kit(name):
     return KITS[name]
 
 
-def spiceinit(folder, kit_name):
+@dataclasses.dataclass(frozen=True)
+class Setting:
+    """A kit as one run of goorc takes it: the project under root with the kit's limits file and device
+    tables, and the folder of the built design. The corners are read from the limits file when first asked for."""
+    kit: Kit
+    root: Path
+    limits: Path
+    tables: Path
+    build: Path
+
+    @functools.cached_property
+    def corners(self):
+        return corners(self.limits)
+
+    def under(self, place):
+        """The same setting with the built design in the default build folder under place."""
+        return dataclasses.replace(self, build=build_folder(place, self.kit.name))
+
+
+def build_folder(root, kit_name):
+    return Path(root) / "build" / kit_name
+
+
+def open(name, root=".", build=None):
+    """The setting of the kit called name in the project under root, with the built design in build (default: build/KIT)."""
+    root = Path(root)
+    return Setting(kit(name), root, root / "signoff" / f"{name}.limits.toml", root / "build" / "tables" / name,
+                   Path(build) if build else build_folder(root, name))
+
+
+def read_limits(limits_path):
+    try:
+        return tomllib.loads(Path(limits_path).read_text())
+    except OSError as error:
+        raise DesignError(f"{limits_path}: the limits file can't be read ({error.strerror})") from error
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{limits_path}: garbled limits file ({error})") from error
+
+
+def corners(limits_path):
+    """The corners of a limits file, each with its process, supply and temperature."""
+    limits = read_limits(limits_path)
+    found = []
+    for entry in limits.get("corner", []):
+        try:
+            found.append({"name": str(entry["name"]), "process": str(entry["process"]),
+                          "vdd": float(entry["vdd"]), "temp": float(entry["temp"])})
+        except (KeyError, TypeError, ValueError) as error:
+            raise DesignError(f"{limits_path}: corner {entry.get('name', '?')} lacks a name, process, vdd or temp") from error
+    if not found:
+        raise DesignError(f"{limits_path}: no corners")
+    return found
+
+
+def spiceinit(folder, kit):
     """Write the .spiceinit that every ngspice run of the project's own reads from its run folder."""
-    entry = kit(kit_name)
-    lines = [*(entry.path(line) for line in entry.spiceinit), "set num_threads=1"]
-    path = os.path.join(folder, ".spiceinit")
-    with open(path, "w") as stream:
-        stream.write("\n".join(lines) + "\n")
+    lines = [*(kit.path(line) for line in kit.spiceinit), "set num_threads=1"]
+    path = Path(folder) / ".spiceinit"
+    path.write_text("\n".join(lines) + "\n")
     return path

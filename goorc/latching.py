@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import DesignError, schematic, sizes, sizing, sweeps, window
+from . import DesignError, schematic, sizes, sizing, window
 
 # cross pair widths around the drawn one, bracketing the refusal point at about 1.01
 SCALES = (0.98, 1.0, 1.02)
@@ -41,26 +41,27 @@ def zero_scale(scales, slopes):
     return scales[j] - slopes[j] * (scales[j + 1] - scales[j]) / (slopes[j + 1] - slopes[j])
 
 
-def sweep(kit_name, table, bias, limits, folder, workers=None):
+def sweep(setting, table, bias, folder, workers=None):
     """{corner: {"k", "k_star"}}, the drawn k by gm and the k* of the floating-source sweep at rest.
 
-    The table and bias deck are written under folder, which stands as a project root for window.load_curves.
-    The folder is emptied first, so that no raw file of an earlier run can stand in for a missing one."""
+    The table and bias deck are written to the default build folder under folder, where window.load_curves
+    reads them. The folder is emptied first, so that no raw file of an earlier run can stand in for a missing one."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
-    build = folder / "build" / kit_name
+    built = setting.under(folder)
+    build = built.build
     build.mkdir(parents=True)
     (build / "sizes.json").write_text(json.dumps(table, indent=2) + "\n")
     (build / "bias.spice").write_text(bias)
-    schematic.netlist(table, build)
+    schematic.netlist(table, setting.kit, build)
 
-    corners = sweeps.corners(limits)
+    corners = setting.corners
     missing = [corner["name"] for corner in corners if corner["name"] not in table["prediction"]]
     if missing:
         raise DesignError(f"no predicted operating point at {', '.join(missing)}")
     with ThreadPoolExecutor(max_workers=workers or min(len(corners), len(os.sched_getaffinity(0)))) as pool:
-        results = list(pool.map(lambda corner: window.load_curves(kit_name, folder, corner, SCALES, build / corner["name"],
-                                                                states={"rest": 0.0}),
+        results = list(pool.map(lambda corner: window.load_curves(built, corner, SCALES, build / corner["name"],
+                                                                  states={"rest": 0.0}),
                                 corners))
 
     groups = sizes.groups_of(table)

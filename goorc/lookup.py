@@ -8,7 +8,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from . import DesignError, kits
+from . import DesignError
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "vth")
 PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd")
@@ -121,9 +121,8 @@ class Table:
             self.values[quantity] = values.astype(float)
 
     @classmethod
-    def open(cls, kit_name, corner, device, root="."):
-        kits.kit(kit_name)
-        return cls(Path(root) / "build" / "tables" / kit_name / f"{corner}-{device}.npz", kit_name, corner, device)
+    def open(cls, setting, corner, device):
+        return cls(setting.tables / f"{corner}-{device}.npz", setting.kit.name, corner, device)
 
     def curves(self, length, width, vds, vsb):
         """{quantity: values over the VGS axis} at one length, width, VDS and VSB, per um of width."""
@@ -257,10 +256,10 @@ class Table:
         return self.at_vgs(length, width, vds, vsb, vgs).gm_id
 
 
-def pelgrom(kit_name, device, length, root="."):
+def pelgrom(setting, device, length):
     """(A_VT in mV um, A_beta in % um or None) at a length, interpolated in 1/L between the fitted lengths."""
-    kits.kit(kit_name)
-    path = Path(root) / "build" / "tables" / kit_name / "pelgrom.json"
+    kit_name = setting.kit.name
+    path = setting.tables / "pelgrom.json"
     if not path.is_file():
         raise DesignError(f"{path}: no Pelgrom coefficients; run goorc tables {kit_name} first")
     try:
@@ -305,9 +304,8 @@ class Junction:
             raise DesignError(f"{self.path}: garbled junction table ({error})") from error
 
     @classmethod
-    def open(cls, kit_name, corner, root="."):
-        kits.kit(kit_name)
-        return cls(Path(root) / "build" / "tables" / kit_name / "junction.json", kit_name, corner)
+    def open(cls, setting, corner):
+        return cls(setting.tables / "junction.json", setting.kit.name, corner)
 
     def capacitance(self, polarity, reverse, area, perimeter):
         """Farads of a junction of area um2 and perimeter um beyond its gate edges at a reverse bias in V."""

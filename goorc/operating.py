@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from . import DesignError, kits, spice
+from . import DesignError, spice
 from . import sizes as sizes_module
 
 QUANTITIES = ("id", "gm", "gds", "vgs", "vds", "vth", "vdsat", "cgg", "capbd")
@@ -47,9 +47,8 @@ def probe(kit, sizes, name, quantity):
     return kit.op_vector.format(instance=f"xdut.x{name.lower()}", model=sizes["groups"][group]["model"], name=kit.op_names[quantity])
 
 
-def parse(text, sizes):
+def parse(text, sizes, kit):
     """{device name: {quantity: value}} and {node: volts} from ngspice's printout."""
-    kit = kits.kit(sizes["kit"])
     found = {}
     for name, value in re.findall(r"(?m)^(\S+)\s+=\s+([-+0-9.eE]+)\s*$", text):
         found[name.lower()] = float(value)
@@ -74,19 +73,19 @@ def parse(text, sizes):
     return devices, nodes
 
 
-def run(folder, kit_name, corner=None, place=None):
-    """Run the balanced operating point of the built schematic at a corner (tt by default) in place
-    (folder/op by default)."""
-    kit = kits.kit(kit_name)
+def run(setting, corner=None, place=None):
+    """Run the balanced operating point of the setting's built schematic at a corner (tt by default) in place
+    (op in the build folder by default)."""
+    kit = setting.kit
     corner = corner or {"name": "tt", "process": "tt", "temp": 27, "vdd": kit.vdd}
-    folder = Path(folder).resolve()
+    folder = setting.build.resolve()
     sizes_path, netlist, bias = folder / "sizes.json", folder / "correlator.spice", folder / "bias.spice"
     for path in (netlist, bias):
         if not path.is_file():
             raise DesignError(f"{path} is missing; run goorc size and goorc schematic first")
     sizes = sizes_module.load(sizes_path)
     place = Path(place or folder / "op")
-    return parse(spice.run(place, kit, deck(sizes, netlist, bias, kit, corner), name="op.spice"), sizes)
+    return parse(spice.run(place, kit, deck(sizes, netlist, bias, kit, corner), name="op.spice"), sizes, kit)
 
 
 def load_figures(devices):

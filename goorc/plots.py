@@ -1,24 +1,23 @@
 import math
-from pathlib import Path
 
 import numpy as np
 from matplotlib.figure import Figure
 
-from . import kits, lookup
+from . import lookup
 
 WIDTH_UM = 2.0
 SHOWN_CURRENT = 1e-9
 
 
-def draw(kit_name, root="."):
+def draw(setting):
     """PNG curves of each device at the typical corner, one line per table length."""
-    kit = kits.kit(kit_name)
-    root = Path(root)
+    kit = setting.kit
+    root = setting.root
     folder = root / "doc" / "figures"
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for device in ("nmos", "pmos"):
-        table = lookup.Table.open(kit.name, "tt", device, root=root)
+        table = lookup.Table.open(setting, "tt", device)
         vds = kit.vdd / 2
         figure = Figure(figsize=(10, 8), dpi=100)
         panels = figure.subplots(2, 2)
@@ -44,7 +43,7 @@ def draw(kit_name, root="."):
         panels[0, 0].legend(fontsize=8)
         figure.suptitle(f"{kit.models[device]} at tt, 27 C, W = {WIDTH_UM:g} um per finger, "
                         f"|VDS| = {vds:g} V, VSB = 0 V")
-        source = (root / "build" / "tables" / kit.name / f"tt-{device}.npz").relative_to(root)
+        source = table.path.relative_to(root)
         figure.text(0.01, 0.005, f"made by goorc plot {kit.name} from {source.as_posix()}, ngspice {table.meta.get('ngspice', '?')}",
                     fontsize=8)
         figure.tight_layout(rect=(0, 0.02, 1, 0.97))
@@ -54,12 +53,12 @@ def draw(kit_name, root="."):
     return written
 
 
-def draw_window(kit_name, root="."):
-    """g_diff at rest and at the template's peak against k at every corner, from build/KIT/window.json."""
+def draw_window(setting):
+    """g_diff at rest and at the template's peak against k at every corner, from window.json in the setting's build folder."""
     import json
 
-    root = Path(root)
-    source = root / "build" / kit_name / "window.json"
+    root, kit_name = setting.root, setting.kit.name
+    source = setting.build / "window.json"
     if not source.is_file():
         raise lookup.DesignError(f"{source}: no load-window study; run goorc window {kit_name} first")
     study = json.loads(source.read_text())

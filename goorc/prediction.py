@@ -1,22 +1,17 @@
-from pathlib import Path
-
-from . import DesignError, intent, sizes, sizing, sweeps
+from . import DesignError, intent, sizes, sizing
 
 NODES = ("ibias", "tail", "xp", "xn", "out_p", "out_n")
 
 
-def drawn(kit_name, root=".", tables=None, build=None):
-    """The predicted operating point of the sizes in build (default: build/KIT under root) at every corner,
-    made afresh from the intent that they were sized from and the tables under tables (default: root)."""
-    root = Path(root)
-    table = sizes.load(Path(build or root / "build" / kit_name) / "sizes.json")
+def drawn(setting):
+    """The predicted operating point of the sizes in the setting's build folder at every corner, made afresh
+    from the intent that they were sized from and the setting's tables."""
+    table = sizes.load(setting.build / "sizes.json")
     if "intent" not in table:
-        raise DesignError(f"{build or root / 'build' / kit_name}: the sizes file does not name its intent; run goorc size again")
-    design = intent.read(root / table["intent"], kit_name)
+        raise DesignError(f"{setting.build}: the sizes file does not name its intent; run goorc size again")
+    design = intent.read(setting.root / table["intent"], setting.kit)
     groups = sizes.groups_of(table)
-    corners = sweeps.corners(root / "signoff" / f"{kit_name}.limits.toml")
-    return {corner["name"]: sizing.predict(design, groups, sizing.Devices(design.kit, corner, tables or root))
-            for corner in corners}
+    return {corner["name"]: sizing.predict(design, groups, sizing.Devices(setting, corner)) for corner in setting.corners}
 
 
 def compare(predicted, devices, nodes, tolerances):

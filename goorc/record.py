@@ -6,7 +6,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import DesignError, signed, sizing, study, window
+from . import DesignError, kits, signed, sizing, study, window
 
 # the rows that the bound of the load window takes together, the detection against the residue
 DETECTION_ROWS = ("detect", "offset")
@@ -18,20 +18,20 @@ def name(kit_name, number):
     return f"{kit_name}-attempt-{number}"
 
 
-def places(kit_name, number, root="."):
-    root = Path(root)
+def places(setting, number):
+    root, kit_name = setting.root, setting.kit.name
     return {"intent": root / "design" / kit_name / "attempts" / f"{number}.toml",
-            "build": root / "build" / kit_name / "attempts" / str(number),
+            "build": kits.build_folder(root, kit_name) / "attempts" / str(number),
             "signoff": root / "build" / "signoff" / name(kit_name, number),
-            "limits": root / "signoff" / f"{kit_name}.limits.toml",
+            "limits": setting.limits,
             "record": root / "doc" / "attempts" / f"{kit_name}-{number}.md"}
 
 
-def sign_off(kit_name, number, root="."):
+def sign_off(setting, number):
     """Run the sign-off of an attempt and keep its command, commit, cores, wall time and verdict beside its build."""
-    root = Path(root)
-    where = places(kit_name, number, root)
-    command = ["signoff", "run", f"signoff/attempts/{kit_name}.toml", "-D", f"attempt={number}"]
+    root = setting.root
+    where = places(setting, number)
+    command = ["signoff", "run", f"signoff/attempts/{setting.kit.name}.toml", "-D", f"attempt={number}"]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True, text=True).stdout
     start = time.monotonic()
@@ -163,9 +163,10 @@ def number_text(value, digits=1):
     return "" if value is None else f"{value:.{digits}f}"
 
 
-def lines(kit_name, number, root="."):
+def lines(setting, number):
     """The record of an attempt as markdown lines."""
-    where = places(kit_name, number, root)
+    root, kit_name = setting.root, setting.kit.name
+    where = places(setting, number)
     window_study = signed.read_json(where["build"] / "window.json", "load-window study; run make predict first")
     sizes_table = signed.read_json(where["build"] / "sizes.json", "sizes file")
     run = signed.read_json(where["build"] / "signoff-run.json", "record of the sign-off run; run make signoff-attempt first")
@@ -278,9 +279,9 @@ def lines(kit_name, number, root="."):
     return out
 
 
-def write(kit_name, number, root="."):
-    where = places(kit_name, number, root)
-    text = lines(kit_name, number, root)
+def write(setting, number):
+    where = places(setting, number)
+    text = lines(setting, number)
     where["record"].parent.mkdir(parents=True, exist_ok=True)
     where["record"].write_text("\n".join(text) + "\n")
     return where["record"]

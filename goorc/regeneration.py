@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import DesignError, kits, sizes, spice, window
+from . import DesignError, sizes, spice
 from .stimulus import (CARRIER_HZ, HALFWIDTH_S, INPUT_VPP, RELEASE_S, REJECT_S, SAMPLE_S, TEMPLATE_CENTER_S,
                        TEMPLATE_PEAK_V, TEMPLATE_VPP)
 
@@ -262,13 +262,29 @@ def corner_figures(first, second, capacitance, k_drawn, echoes, worst_current, s
     return found
 
 
+def scalable(netlist):
+    """The netlist's lines with the cross pair's m set by the parameter mcross.
+
+    The scale multiplies m, with the widths left as written: on the SKY130 ss corner a width given as a
+    parameter expression models a different device than the same width written out."""
+    lines = []
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("XMLXP", "XMLXN"):
+            if not any(word.lower() == "m=1" for word in words):
+                raise DesignError(f"{netlist}: {words[0]} has no m=1 to scale")
+            line = " ".join("m={mcross}" if word.lower() == "m=1" else word for word in words)
+        lines.append(line)
+    return lines
+
+
 def transient_deck(kit, table, netlist, bias, stimulus, corner, runs, stop):
     """Transients of the schematic with the locked stimulus, one for each run of parameter settings.
 
     Each run prints the differential output at every time of its list as name_jJ."""
     deck = [f"* transients of the {kit.name} correlator at {corner['name']}, written by goorc window",
             f".lib {kit.path(kit.library)} {kit.corner_section.format(process=corner['process'])}",
-            *window.scalable(netlist),
+            *scalable(netlist),
             f".include {bias.resolve()}",
             f".include {stimulus.resolve()}",
             ".options trtol=0.02",
@@ -292,10 +308,10 @@ def transient_deck(kit, table, netlist, bias, stimulus, corner, runs, stop):
 
 
 
-def transients(kit_name, root, corner, runs, stop, folder):
-    """{name: [differential output at each time]} of transient runs on the schematic built under root."""
-    kit = kits.kit(kit_name)
-    build = Path(root) / "build" / kit_name
+def transients(setting, corner, runs, stop, folder):
+    """{name: [differential output at each time]} of transient runs on the setting's built schematic."""
+    kit = setting.kit
+    build = setting.build
     table = sizes.load(build / "sizes.json")
     stimulus = Path(__file__).parents[1] / "benches" / "stimulus.spice"
     deck = transient_deck(kit, table, build / "correlator.spice", build / "bias.spice", stimulus, corner, runs, stop)
@@ -316,24 +332,24 @@ def full(settings):
     return {"echo_delay": 0.0, "echo_on": 1.0, "template_on": 1.0, "probe": 0.0, "mcross": 1.0} | settings
 
 
-def schematic_lag(kit_name, root, corner, folder):
+def schematic_lag(setting, corner, folder):
     """The echo's lag behind the template in seconds, from the detection of the schematic at two echo delays.
 
     Detection follows A cos(w (d - d0)) in the echo's delay d, so the delays 0 and a quarter period give
     A cos(w d0) and A sin(w d0), and the lag is -d0."""
     quarter = 1 / (4 * CARRIER_HZ)
     runs = [("zero", full({}), [SAMPLE_S]), ("quarter", full({"echo_delay": quarter}), [SAMPLE_S])]
-    found = transients(kit_name, root, corner, runs, SAMPLE_S, folder)
+    found = transients(setting, corner, runs, SAMPLE_S, folder)
     return -math.atan2(found["quarter"][0], found["zero"][0]) / (2 * math.pi * CARRIER_HZ)
 
 
-def schematic_gain(kit_name, root, corner, folder):
+def schematic_gain(setting, corner, folder):
     """G of the schematic: a charge placed between the outputs before the pulse with the echo off, its
     growth to the pulse's end with the template against the same without it."""
     times = [PROBE_START_S, PULSE_END_S]
     runs = [("held", full({"echo_on": 0.0, "probe": PROBE_CURRENT}), times),
             ("rest", full({"echo_on": 0.0, "template_on": 0.0, "probe": PROBE_CURRENT}), times)]
-    found = transients(kit_name, root, corner, runs, PULSE_END_S, folder)
+    found = transients(setting, corner, runs, PULSE_END_S, folder)
     return (found["held"][1] / found["held"][0]) / (found["rest"][1] / found["rest"][0]), found
 
 
@@ -354,12 +370,12 @@ def window_edges(figures, margin):
             "k_star_rest_spread": spread, "gain_change": change}
 
 
-def schematic_growth(kit_name, root, corner, scale, folder):
+def schematic_growth(setting, corner, scale, folder):
     """The growth over the nanosecond around the envelope's top of a charge placed between the outputs,
     with the echo off and the cross pair scaled; above 1 the output grows during the pulse."""
     times = [TEMPLATE_CENTER_S - TOP_S / 2, TEMPLATE_CENTER_S + TOP_S / 2]
     runs = [("growth", full({"echo_on": 0.0, "probe": PROBE_CURRENT, "mcross": scale}), times)]
-    found = transients(kit_name, root, corner, runs, times[-1], folder)["growth"]
+    found = transients(setting, corner, runs, times[-1], folder)["growth"]
     return found[1] / found[0]
 
 
@@ -374,7 +390,7 @@ def swing_deck(kit, table, netlist, bias, corner, scales):
     """Transients at each cross pair scale and template amplitude of LEVELS, printing the averaged source current."""
     deck = [f"* carrier-averaged load of the {kit.name} correlator at {corner['name']}, written by goorc window",
             f".lib {kit.path(kit.library)} {kit.corner_section.format(process=corner['process'])}",
-            *window.scalable(netlist),
+            *scalable(netlist),
             f".include {bias.resolve()}",
             ".param mcross = 1", ".param amplitude = 0",
             f".temp {corner['temp']:g}",
@@ -395,13 +411,13 @@ def swing_deck(kit, table, netlist, bias, corner, scales):
     return "\n".join(deck)
 
 
-def swing_slopes(kit_name, root, corner, folder, scales=LEVEL_SCALES, build=None):
+def swing_slopes(setting, corner, folder, scales=LEVEL_SCALES):
     """{scale: g_diff at zero output averaged over the carrier, at each template amplitude of LEVELS}, of the
-    design built in build (default: build/KIT under root).
+    setting's built design.
 
     By symmetry the averaged current is zero at zero output, so one output voltage gives the slope."""
-    kit = kits.kit(kit_name)
-    build = Path(build or Path(root) / "build" / kit_name)
+    kit = setting.kit
+    build = setting.build
     table = sizes.load(build / "sizes.json")
     text = spice.run(folder, kit, swing_deck(kit, table, build / "correlator.spice", build / "bias.spice", corner, scales),
                      name="swing.spice")

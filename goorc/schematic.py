@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import DesignError, kits
+from . import DesignError
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 SYMBOL_PINS = {"inputs": ("rf_p", "rf_n", "lo_p", "lo_n", "rst", "ibias"), "outputs": ("out_p", "out_n"),
@@ -45,8 +45,7 @@ def _placed(sizes, kit):
     return devices
 
 
-def render(sizes):
-    kit = kits.kit(sizes["kit"])
+def render(sizes, kit):
     ports = [{"name": name, "symbol": "ipin.sym" if name in SYMBOL_PINS["inputs"] else "opin.sym" if name in SYMBOL_PINS["outputs"] else "iopin.sym",
               "x": -200, "y": -40 * (len(sizes["ports"]) - index)} for index, name in enumerate(sizes["ports"])]
     environment = template_environment()
@@ -61,12 +60,11 @@ def render(sizes):
     return schematic, symbol
 
 
-def netlist(sizes, folder):
+def netlist(sizes, kit, folder):
     """Write the schematic and symbol into the folder and have xschem netlist the schematic for LVS."""
-    kit = kits.kit(sizes["kit"])
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    schematic, symbol = render(sizes)
+    schematic, symbol = render(sizes, kit)
     (folder / "correlator.sch").write_text(schematic)
     (folder / "correlator.sym").write_text(symbol)
     target = folder / "correlator.spice"
@@ -93,7 +91,7 @@ def netlist(sizes, folder):
     # xschem exits 10 both for an ERC warning and for a missing symbol, so the netlist is judged on its text
     if done.returncode not in (0, 10) or not target.is_file():
         raise DesignError(f"xschem exited {done.returncode} and wrote no netlist; see {folder / 'xschem.log'}")
-    check(target.read_text(), sizes)
+    check(target.read_text(), sizes, kit)
     return target
 
 
@@ -116,9 +114,8 @@ def devices_of(text):
     return found
 
 
-def check(text, sizes):
+def check(text, sizes, kit):
     """Refuse a netlist that is not exactly the sizes file's circuit."""
-    kit = kits.kit(sizes["kit"])
     if "IS MISSING" in text:
         raise DesignError("the netlist holds a symbol that xschem could not find (IS MISSING)")
     head = re.search(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", text)

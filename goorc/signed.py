@@ -3,7 +3,7 @@ import json
 import math
 from pathlib import Path
 
-from . import DesignError
+from . import DesignError, kits
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 UNITS = {"V": 1.0, "mV": 1e-3, "A": 1.0, "mA": 1e-3, "uA": 1e-6, "um2": 1.0}
@@ -55,7 +55,7 @@ def picked(rows, name, corner, pick):
 
 def prediction(kit_name, root="."):
     """The load-window study that make test wrote, build/KIT/window.json."""
-    return read_json(Path(root) / "build" / kit_name / "window.json", "load-window study; make test writes it")
+    return read_json(kits.build_folder(root, kit_name) / "window.json", "load-window study; make test writes it")
 
 
 def read_json(path, what):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, root
 
-from . import DesignError, diffusion, lookup, sweeps, topology
+from . import DesignError, diffusion, lookup, topology
 from .stimulus import CARRIER_HZ, TEMPLATE_PEAK_V
 
 # design margins held at every corner, with 2/(gm/ID) standing for VDSAT
@@ -34,14 +34,14 @@ class Group:
 class Devices:
     """The tables of one kit at one corner."""
 
-    def __init__(self, kit, corner, root):
-        self.kit = kit
+    def __init__(self, setting, corner):
+        self.kit = setting.kit
         self.corner = corner
-        self.tables = {polarity: lookup.Table.open(kit.name, corner["name"], polarity, root=root)
+        self.tables = {polarity: lookup.Table.open(setting, corner["name"], polarity)
                        for polarity in ("nmos", "pmos")}
         self.top = self.tables["nmos"].axes["vds"][-1]
         self.bottom = self.tables["nmos"].axes["vds"][0]
-        self.junction = lookup.Junction.open(kit.name, corner["name"], root=root)
+        self.junction = lookup.Junction.open(setting, corner["name"])
 
     def point(self, group, vgs, vds, vsb):
         """The device at a bias, with VDS held inside the table while a solver searches."""
@@ -361,14 +361,13 @@ def drawn_k(groups, found):
     return cross.width / diode.width * per_width
 
 
-def run(intent, limits, tables="."):
-    """Sizes of every group and the predicted operating point at every corner of a limits file, from the
-    tables under the project root tables."""
-    kit = intent.kit
-    corners = sweeps.corners(limits)
+def run(intent, setting):
+    """Sizes of every group and the predicted operating point at every corner of the setting's limits file,
+    from its tables."""
+    corners = setting.corners
     typical = next((corner for corner in corners if corner["name"] == "tt"), None)
     if typical is None:
-        raise DesignError(f"{limits}: no tt corner to size at")
-    groups, _ = size(intent, Devices(kit, typical, tables))
-    predictions = {corner["name"]: predict(intent, groups, Devices(kit, corner, tables)) for corner in corners}
-    return groups, predictions, supply_limit(limits)
+        raise DesignError(f"{setting.limits}: no tt corner to size at")
+    groups, _ = size(intent, Devices(setting, typical))
+    predictions = {corner["name"]: predict(intent, groups, Devices(setting, corner)) for corner in corners}
+    return groups, predictions, supply_limit(setting.limits)

@@ -73,7 +73,7 @@ def run(folder, kit, text, name="sweep.spice"):
     HOME points at the run folder too, so that no .spiceinit of the user's joins the project's."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    kits.spiceinit(folder, kit.name)
+    kits.spiceinit(folder, kit)
     (folder / name).write_text(text)
     environment = os.environ | {"HOME": str(folder), "SPICE_USERINIT_DIR": str(folder)}
     try:

@@ -2,9 +2,8 @@ import dataclasses
 import json
 import math
 import re
-from pathlib import Path
 
-from . import DesignError, cli, intent, schematic, sizes, sizing, sweeps, window
+from . import DesignError, intent, schematic, sizes, sizing, steps, window
 from .stimulus import REJECT_S, RELEASE_S, SAMPLE_S, TEMPLATE_CENTER_S
 
 # the load lengths of the map, in um, from each kit's minimum to 1 um
@@ -32,21 +31,32 @@ def with_choices(text, choices):
     return text
 
 
-def build_point(kit_name, place, text, project, workers=None):
-    """Size, netlist and study one intent under place; the study's figures."""
-    (place / "design" / kit_name).mkdir(parents=True, exist_ok=True)
-    (place / "design" / kit_name / "correlator.toml").write_text(text)
-    cli.size(kit_name, place, project=project)
-    schematic.netlist(sizes.load(place / "build" / kit_name / "sizes.json"), place / "build" / kit_name)
-    return window.run(kit_name, place, workers, project=project)[0]
+def build_point(setting, place, text, workers=None):
+    """Size, netlist and study one intent under place, with the setting's limits file and tables; the study's figures."""
+    path = place / "design" / setting.kit.name / "correlator.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    built = setting.under(place)
+    steps.size(built, path)
+    schematic.netlist(sizes.load(built.build / "sizes.json"), setting.kit, built.build)
+    return window.run(built, workers)[0]
 
 
-def load_point(kit_name, length, root=".", workers=None):
-    """The design of root with its loads at length and k placed under the top of its own window."""
-    root = Path(root)
-    place = root / "build" / kit_name / "map" / f"load-{length:g}"
-    base = (root / "design" / kit_name / "correlator.toml").read_text()
-    design = intent.read(root / "design" / kit_name / "correlator.toml", kit_name)
+def candidates(setting, workers=None):
+    """The study of each candidate intent in design/KIT/candidates, each built under candidates/NAME in the
+    setting's build folder."""
+    found = {}
+    for path in sorted((setting.root / "design" / setting.kit.name / "candidates").glob("*.toml")):
+        found[path.stem] = build_point(setting, setting.build / "candidates" / path.stem, path.read_text(), workers)
+    return found
+
+
+def load_point(setting, length, workers=None):
+    """The drawn design with its loads at length and k placed under the top of its own window."""
+    place = setting.build / "map" / f"load-{length:g}"
+    path = setting.root / "design" / setting.kit.name / "correlator.toml"
+    base = path.read_text()
+    design = intent.read(path, setting.kit)
     diode, cross = design.groups["load_diode"], design.groups["load_cross"]
 
     # loads longer than drawn take more fingers, as their width grows with the length at a given gm/ID
@@ -59,13 +69,13 @@ def load_point(kit_name, length, root=".", workers=None):
     shaped = dataclasses.replace(design, groups=design.groups | {"load_diode": diode | {"l": length, "nf": fingers["load_diode"]},
                                                                  "load_cross": cross | {"nf": fingers["load_cross"]}})
     try:
-        _, predictions, _ = sizing.run(shaped, root / "signoff" / f"{kit_name}.limits.toml", root)
+        _, predictions, _ = sizing.run(shaped, setting)
         k = min(found["load"]["k_star"] for found in predictions.values()) - sizing.K_MARGIN - 0.01
     except DesignError:
         k = cross["k"]
     for _ in range(PASSES + WIDENINGS):
         try:
-            found = build_point(kit_name, place, with_choices(text, {("group.load_cross", "k"): round(k, 4)}), root, workers)
+            found = build_point(setting, place, with_choices(text, {("group.load_cross", "k"): round(k, 4)}), workers)
         except DesignError as error:
             swept = [float(value) for value in re.findall(r"swept k\* = ([0-9.]+)", str(error))]
             wide = re.match(r"(\w+): .*outside the table's", str(error))
@@ -98,16 +108,15 @@ def summary(found):
             "residue": {name: entry["regeneration"]["residue"] for name, entry in corners.items() if "residue" in entry["regeneration"]}}
 
 
-def load_map(kit_name, root=".", workers=None, lengths=None):
-    """{length: summary} over the load lengths, written to build/KIT/map.json."""
-    root = Path(root)
+def load_map(setting, workers=None, lengths=None):
+    """{length: summary} over the load lengths, written to map.json in the setting's build folder."""
     found = {}
-    for length in lengths or LOAD_LENGTHS[kit_name]:
+    for length in lengths or LOAD_LENGTHS[setting.kit.name]:
         try:
-            found[f"{length:g}"] = summary(load_point(kit_name, length, root, workers))
+            found[f"{length:g}"] = summary(load_point(setting, length, workers))
         except DesignError as error:
             found[f"{length:g}"] = {"refused": str(error).splitlines()[0]}
-    (root / "build" / kit_name / "map.json").write_text(json.dumps(window.plain(found), indent=2) + "\n")
+    (setting.build / "map.json").write_text(json.dumps(window.plain(found), indent=2) + "\n")
     return found
 
 
@@ -136,17 +145,15 @@ def topology_bound(leaky, points, margin):
             "map_factor": 4 / built[best_ratio]["ratio"], "detect_factor": 0.2 / built[best_detect]["worst_detect"]}
 
 
-def tail_codes(kit_name, root="."):
+def tail_codes(setting):
     """Per corner, the predicted k* at rest and the leaky detection and residue factors over the reference
     current scales and the template common-mode steps, from the equations of the sizing."""
-    root = Path(root)
-    limits = root / "signoff" / f"{kit_name}.limits.toml"
-    design = intent.read(root / "design" / kit_name / "correlator.toml", kit_name)
-    table = sizes.load(root / "build" / kit_name / "sizes.json")
+    design = intent.read(setting.root / "design" / setting.kit.name / "correlator.toml", setting.kit)
+    table = sizes.load(setting.build / "sizes.json")
     groups = sizes.groups_of(table)
     found = {}
-    for corner in sweeps.corners(limits):
-        devices = sizing.Devices(design.kit, corner, root)
+    for corner in setting.corners:
+        devices = sizing.Devices(setting, corner)
         rows = []
         for scale in TAIL_SCALES:
             for step in VCM_LO_STEPS:

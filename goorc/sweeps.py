@@ -2,13 +2,11 @@ import json
 import math
 import os
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from . import DesignError, kits, pelgrom, spice
+from . import DesignError, pelgrom, spice
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "vth")
 UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgd": "F", "cdd": "F", "vth": "V"}
@@ -24,30 +22,6 @@ JUNCTION_WIDTH_UM = 10.0
 JUNCTION_AREA_UM2 = 100.0
 JUNCTION_PERIMETER_UM = 100.0
 JUNCTION_STEP_V = 0.05
-
-
-def read_limits(limits_path):
-    try:
-        return tomllib.loads(Path(limits_path).read_text())
-    except OSError as error:
-        raise DesignError(f"{limits_path}: the limits file can't be read ({error.strerror})") from error
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{limits_path}: garbled limits file ({error})") from error
-
-
-def corners(limits_path):
-    """The corners of a limits file, each with its process, supply and temperature."""
-    limits = read_limits(limits_path)
-    found = []
-    for entry in limits.get("corner", []):
-        try:
-            found.append({"name": str(entry["name"]), "process": str(entry["process"]),
-                          "vdd": float(entry["vdd"]), "temp": float(entry["temp"])})
-        except (KeyError, TypeError, ValueError) as error:
-            raise DesignError(f"{limits_path}: corner {entry.get('name', '?')} lacks a name, process, vdd or temp") from error
-    if not found:
-        raise DesignError(f"{limits_path}: no corners")
-    return found
 
 
 def axes(kit, corner_list):
@@ -205,13 +179,12 @@ def build_one(kit, corner, polarity, grid, folder, version):
     return path
 
 
-def build(kit_name, root=".", workers=None):
+def build(setting, workers=None):
     """Every table of a kit and its Pelgrom coefficients, one ngspice process per corner and device."""
-    kit = kits.kit(kit_name)
-    root = Path(root)
-    folder = root / "build" / "tables" / kit.name
+    kit = setting.kit
+    folder = setting.tables
     folder.mkdir(parents=True, exist_ok=True)
-    corner_list = corners(root / "signoff" / f"{kit.name}.limits.toml")
+    corner_list = setting.corners
     grid = axes(kit, corner_list)
     version = spice.version()
     workers = workers or len(os.sched_getaffinity(0))

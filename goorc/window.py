@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import brentq
 from scipy.stats import norm
 
-from . import DesignError, kits, lookup, regeneration, sizes, sizing, spice, sweeps
+from . import DesignError, lookup, regeneration, sizes, sizing, spice
 from . import wiring as wiring_module
 from .stimulus import (CARRIER_HZ, HALFWIDTH_S, INPUT_VPP, LOAD_CAPACITANCE, RELEASE_S, REJECT_S, SAMPLE_S, SHIFT_S,
                        TEMPLATE_CENTER_S, TEMPLATE_PEAK_V, TEMPLATE_VPP)
@@ -148,27 +148,11 @@ def settle(current, capacitance, load_current, duration):
     return held(0.0, 0.0, duration, capacitance, lambda v: load_current(v) - current)
 
 
-def scalable(netlist):
-    """The netlist's lines with the cross pair's m set by the parameter mcross.
-
-    The scale multiplies m, with the widths left as written: on the SKY130 ss corner a width given as a
-    parameter expression models a different device than the same width written out."""
-    lines = []
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if words and words[0] in ("XMLXP", "XMLXN"):
-            if not any(word.lower() == "m=1" for word in words):
-                raise DesignError(f"{netlist}: {words[0]} has no m=1 to scale")
-            line = " ".join("m={mcross}" if word.lower() == "m=1" else word for word in words)
-        lines.append(line)
-    return lines
-
-
 def sweep_deck(kit, table, netlist, bias, corner, scales, states=STATES):
     """DC sweeps of a floating source between the outputs, for each cross pair scale and template state.
 
     states maps a name to the differential template voltage held during the sweep."""
-    lines = scalable(netlist)
+    lines = regeneration.scalable(netlist)
     deck = [f"* load current of the {kit.name} correlator at {corner['name']}, written by goorc window",
             f".lib {kit.path(kit.library)} {kit.corner_section.format(process=corner['process'])}",
             *lines,
@@ -192,14 +176,14 @@ def sweep_deck(kit, table, netlist, bias, corner, scales, states=STATES):
     return "\n".join(deck)
 
 
-def load_curves(kit_name, root, corner, scales=K_SCALES, folder=None, states=STATES, build=None):
+def load_curves(setting, corner, scales=K_SCALES, folder=None, states=STATES):
     """{(scale, state): (V, i)} of the load current against the differential output, i = 2 i(source), of the
-    design built in build (default: build/KIT under root).
+    setting's built design.
 
     The source carries the current of one output node, while the differential equation of the half
     circuit takes twice that, so that its slope at zero is g_diff."""
-    kit = kits.kit(kit_name)
-    build = Path(build or Path(root) / "build" / kit_name)
+    kit = setting.kit
+    build = setting.build
     table = sizes.load(build / "sizes.json")
     folder = Path(folder or build / "window" / corner["name"])
     deck = sweep_deck(kit, table, build / "correlator.spice", build / "bias.spice", corner, scales, states)
@@ -276,30 +260,25 @@ def peak_k_star(devices, groups, found, vcm_lo):
     return 1 + (diode["gds"] + cross["gds"] + cascode + off) / diode["gm"]
 
 
-def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces=None, build=None, wiring=None):
-    """The load-window figures of the design built in build (default: build/KIT under root) at every corner of
-    the limits file of project (default: root), with the tables under tables (default: project).
+def analyse(setting, curves=None, surfaces=None, wiring=None):
+    """The load-window figures of the setting's built design at every corner of its limits file.
 
     surfaces maps a corner to {"held": the load's Surfaces at the two scales of regeneration.LEVEL_SCALES,
     "averaged": its carrier-averaged slopes at those scales}; where given, the corner also gets the figures
     of the load that follows the template. wiring maps the nodes out and x to the drawn wiring's
     capacitance in the half circuit, for the figures of the extracted block."""
     wiring = wiring or {"out": 0.0, "x": 0.0}
-    root = Path(root)
-    project = Path(project or root)
-    tables = tables or project
-    limits = project / "signoff" / f"{kit_name}.limits.toml"
-    table = sizes.load(Path(build or root / "build" / kit_name) / "sizes.json")
+    table = sizes.load(setting.build / "sizes.json")
     groups = sizes.groups_of(table)
-    samples = mismatch_samples(limits)
-    coefficients = {name: lookup.pelgrom(kit_name, groups[name].polarity, groups[name].l, root=tables)
+    samples = mismatch_samples(setting.limits)
+    coefficients = {name: lookup.pelgrom(setting, groups[name].polarity, groups[name].l)
                     for name in ("quad", "load_diode", "load_cross")}
     vcm_lo = table["bias"]["vcm_lo"]
     report = {}
-    for corner in sweeps.corners(limits):
+    for corner in setting.corners:
         name = corner["name"]
         found = table["prediction"][name]
-        devices = sizing.Devices(kits.kit(kit_name), corner, tables)
+        devices = sizing.Devices(setting, corner)
         load = found["load"] | {"tau": (found["load"]["c_node"] + wiring["out"]) / found["load"]["g_diff"]}
         capacitance = load["c_node"] + wiring["out"] + LOAD_CAPACITANCE
         switching = switching_curve(devices, groups["quad"], found["devices"]["MQ1"]["id"], vcm_lo, found["nodes"]["out_p"])
@@ -354,18 +333,17 @@ def analyse(kit_name, root=".", tables=None, curves=None, project=None, surfaces
     return study
 
 
-def sweep_all(kit_name, root=".", workers=None, project=None, build=None):
-    """Load current sweeps of every corner of the design built in build (default: build/KIT under root), one
-    ngspice process each, side by side: over k at rest and at the template's peak, over the template levels
-    at the scales of regeneration.LEVEL_SCALES, and the carrier-averaged slopes at those scales."""
-    corners = sweeps.corners(Path(project or root) / "signoff" / f"{kit_name}.limits.toml")
-    build = Path(build or Path(root) / "build" / kit_name)
-    runs = build / "window"
-    jobs = [lambda corner=corner: regeneration.swing_slopes(kit_name, root, corner, runs / f"{corner['name']}-swing", build=build)
+def sweep_all(setting, workers=None):
+    """Load current sweeps of every corner of the setting's built design, one ngspice process each, side by
+    side: over k at rest and at the template's peak, over the template levels at the scales of
+    regeneration.LEVEL_SCALES, and the carrier-averaged slopes at those scales."""
+    corners = setting.corners
+    runs = setting.build / "window"
+    jobs = [lambda corner=corner: regeneration.swing_slopes(setting, corner, runs / f"{corner['name']}-swing")
             for corner in corners]
-    jobs += [lambda corner=corner: load_curves(kit_name, root, corner, build=build) for corner in corners]
-    jobs += [lambda corner=corner: load_curves(kit_name, root, corner, regeneration.LEVEL_SCALES, runs / f"{corner['name']}-levels",
-                                               regeneration.LEVEL_STATES, build=build) for corner in corners]
+    jobs += [lambda corner=corner: load_curves(setting, corner) for corner in corners]
+    jobs += [lambda corner=corner: load_curves(setting, corner, regeneration.LEVEL_SCALES, runs / f"{corner['name']}-levels",
+                                               regeneration.LEVEL_STATES) for corner in corners]
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         results = list(pool.map(lambda job: job(), jobs))
     count = len(corners)
@@ -439,22 +417,19 @@ def ratio_bound(gm_id_input, gm_id_quad, id_per_width_quad, length_quad, a_vt, q
     return charge / (math.e * delay * worst_of(samples) * sigma), area
 
 
-def bound(kit_name, root=".", tables=None, project=None, build=None):
+def bound(setting):
     """The ratio bound at the typical corner over the quad's gm/ID and length, within the current and area
     limits and a quad fT of sizing.FT_RATIO times the carrier."""
-    root = Path(root)
-    project = Path(project or root)
-    tables = tables or project
-    kit = kits.kit(kit_name)
-    limits_path = project / "signoff" / f"{kit_name}.limits.toml"
+    kit = setting.kit
+    limits_path = setting.limits
     limits = tomllib.loads(limits_path.read_text())
     area_limit = next(float(spec["max"]) for spec in limits["spec"] if spec["name"] == "area")
     current_limit = sizing.supply_limit(limits_path)
-    table = sizes.load(Path(build or root / "build" / kit_name) / "sizes.json")
+    table = sizes.load(setting.build / "sizes.json")
     quad_current = (current_limit * (1 - sizing.SUPPLY_MARGIN) - table["bias"]["ibias_ua"] * 1e-6) / 4
     samples = max(mismatch_samples(limits_path).values())
-    typical = next(corner for corner in sweeps.corners(limits_path) if corner["name"] == "tt")
-    devices = sizing.Devices(kit, typical, tables)
+    typical = next(corner for corner in setting.corners if corner["name"] == "tt")
+    devices = sizing.Devices(setting, typical)
     nmos = devices.tables["nmos"]
     vds, vsb = kit.vdd / 4, kit.vdd / 4
     delay = SAMPLE_S - TEMPLATE_CENTER_S
@@ -474,7 +449,7 @@ def bound(kit_name, root=".", tables=None, project=None, build=None):
             continue
         if switch * sizing.SWITCH_RATIO > TEMPLATE_PEAK_V:
             continue
-        a_vt, _ = lookup.pelgrom(kit_name, "nmos", min(max(length, kit.pelgrom_lengths[0]), kit.pelgrom_lengths[-1]), root=tables)
+        a_vt, _ = lookup.pelgrom(setting, "nmos", min(max(length, kit.pelgrom_lengths[0]), kit.pelgrom_lengths[-1]))
         ratio, area = ratio_bound(gm_id_input, gm_id_quad, point.id_per_width, length, a_vt, quad_current, samples, delay)
         if 4 * area > QUAD_AREA_SHARE * area_limit:
             continue
@@ -483,7 +458,7 @@ def bound(kit_name, root=".", tables=None, project=None, build=None):
                     "input_gm_id": gm_id_input, "a_vt_mv_um": a_vt, "quad_current": quad_current, "samples": samples,
                     "delay": delay}
     if best is None:
-        raise DesignError(f"no quad length of the {kit_name} table meets the fT ratio and the area share")
+        raise DesignError(f"no quad length of the {kit.name} table meets the fT ratio and the area share")
     best["factor"] = 4 / best["ratio"]
     return best
 
@@ -502,23 +477,21 @@ def best_gm_id(table, length, width, vds, vsb):
     return found
 
 
-def run(kit_name, root=".", workers=None, project=None, build=None, extracted=False):
-    """Every figure of the study for the design built in build (default: build/KIT under root), written to
-    window.json there, or with extracted to window-extracted.json with the drawn wiring added to the node
-    capacitances."""
-    root = Path(root)
-    build = Path(build or root / "build" / kit_name)
+def run(setting, workers=None, extracted=False):
+    """Every figure of the study for the setting's built design, written to window.json in its build folder,
+    or with extracted to window-extracted.json with the drawn wiring added to the node capacitances."""
+    build = setting.build
     table = sizes.load(build / "sizes.json")
-    drawn, note = wiring_module.drawn(kit_name, build, table) if extracted else (None, "none, the schematic's")
-    curves, surfaces = sweep_all(kit_name, root, workers, project, build)
+    drawn, note = wiring_module.drawn(setting, table) if extracted else (None, "none, the schematic's")
+    curves, surfaces = sweep_all(setting, workers)
     k_drawn = sizing.drawn_k(sizes.groups_of(table), table["prediction"]["tt"])
-    study = analyse(kit_name, root, curves={corner: by_scale[1.0, "rest"] for corner, by_scale in curves.items()}, project=project,
-                    surfaces=surfaces, build=build, wiring=drawn)
+    study = analyse(setting, curves={corner: by_scale[1.0, "rest"] for corner, by_scale in curves.items()},
+                    surfaces=surfaces, wiring=drawn)
     study["wiring_note"] = note
     study["regimes"] = regime_map(curves, k_drawn)
     study["window"] = regeneration.window_edges({name: entry["regeneration"] for name, entry in study["corners"].items()},
                                                 sizing.K_MARGIN)
-    study["bound"] = bound(kit_name, root, project=project, build=build)
+    study["bound"] = bound(setting)
     study["k_drawn"] = k_drawn
     (build / ("window-extracted.json" if extracted else "window.json")).write_text(json.dumps(plain(study), indent=2) + "\n")
     return study, curves
@@ -622,19 +595,3 @@ def regenerative_lines(study):
             f"the output grows during the pulse at every corner above k = {edges['k_grows']:.4f} ({edges['k_grows_corner']}); "
             + (f"window {edges['k_grows']:.4f} to {edges['k_max']:.4f}" if edges["grows_everywhere"] else "no such k lies under the highest k")]
     return out
-
-
-def candidates(kit_name, root=".", workers=None):
-    """The study of each candidate intent in design/KIT/candidates, each built under build/KIT/candidates/NAME."""
-    from . import cli, schematic
-
-    root = Path(root)
-    found = {}
-    for path in sorted((root / "design" / kit_name / "candidates").glob("*.toml")):
-        place = root / "build" / kit_name / "candidates" / path.stem
-        (place / "design" / kit_name).mkdir(parents=True, exist_ok=True)
-        (place / "design" / kit_name / "correlator.toml").write_text(path.read_text())
-        cli.size(kit_name, place, project=root)
-        schematic.netlist(sizes.load(place / "build" / kit_name / "sizes.json"), place / "build" / kit_name)
-        found[path.stem] = run(kit_name, place, workers, project=root)[0]
-    return found

@@ -2,7 +2,7 @@ import json
 import math
 from pathlib import Path
 
-from . import DesignError, diffusion, kits, sizes
+from . import DesignError, diffusion, sizes
 
 # the nodes of the differential half circuit and the nets of each, whose coupling to each other counts twice
 NODES = {"out": ("out_p", "out_n"), "x": ("xp", "xn")}
@@ -87,17 +87,18 @@ def half_circuit(kit, record):
     return found
 
 
-def drawn(kit_name, build, table):
-    """({node: farads} of the drawn wiring in the half circuit, a line that says where it comes from).
+def drawn(setting, table):
+    """({node: farads} of the drawn wiring in the half circuit, a line that says where it comes from), from the
+    setting's build folder.
 
     A kit with a layout must have the wiring file of the layout of these sizes; a kit without one has none."""
-    kit = kits.kit(kit_name)
-    path = Path(build) / "wiring.json"
+    kit = setting.kit
+    path = setting.build / "wiring.json"
     if not kit.has_layout:
-        return {node: 0.0 for node in NODES}, f"{kit_name} has no layout yet, so the wiring term is zero"
+        return {node: 0.0 for node in NODES}, f"{kit.name} has no layout yet, so the wiring term is zero"
     if not path.is_file():
         raise DesignError(f"{path} is missing, so the extracted block can't be predicted; the layout generator writes it "
-                          f"with the layout, make layout KIT={kit_name}")
+                          f"with the layout, make layout KIT={kit.name}")
     record = load(path, kit)
     differences = diffusion.differences(sizes.junction_of(table), record["devices"])
     if differences:

@@ -5,14 +5,14 @@ import yaml
 from cace.common.spiceunits import spice_unit_convert
 
 from conftest import ROOT
-from goorc import DesignError, benches
+from goorc import DesignError, benches, kits
 
 KITS = ("sky130", "sg13g2")
 
 
 @pytest.mark.parametrize("kit", KITS)
 def test_committed_benches_are_rendered_from_the_templates(kit):
-    for name, text in benches.rendered(kit, ROOT).items():
+    for name, text in benches.rendered(kits.open(kit, ROOT)).items():
         path = ROOT / name
         assert path.is_file(), f"{name} is missing; run python3 -m goorc benches {kit}"
         assert path.read_text() == text, f"{name} differs from its rendering; run python3 -m goorc benches {kit}"

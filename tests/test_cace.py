@@ -31,7 +31,7 @@ def narrowed(kit, folder):
 def cace_at_tt(request, tmp_path_factory):
     kit = request.param
     folder = tmp_path_factory.mktemp(f"cace-{kit}")
-    found = cace.run(narrowed(kit, folder), kit, "schematic", jobs=2, run_path=folder / "runs")
+    found = cace.run(narrowed(kit, folder), kits.kit(kit), "schematic", jobs=2, run_path=folder / "runs")
     return kit, folder, found
 
 
@@ -99,7 +99,7 @@ def test_rows_of_a_pending_bench_are_named_with_their_fallback():
 
 def test_extracted_source_without_a_layout_fails():
     with pytest.raises(DesignError, match="no sg13g2 layout yet"):
-        cace.run(ROOT / "cace" / "correlator-sg13g2.yaml", "sg13g2", "rcx")
+        cace.run(ROOT / "cace" / "correlator-sg13g2.yaml", kits.kit("sg13g2"), "rcx")
 
 
 @pytest.mark.parametrize("order", (1, -1))

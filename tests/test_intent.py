@@ -6,11 +6,11 @@ from goorc import DesignError, intent, kits, sizes, sizing
 from conftest import CASES
 
 ROOT = Path(__file__).parents[1]
-LIMITS = ROOT / "signoff" / "sky130.limits.toml"
+SKY130 = kits.kit("sky130")
 
 
 def test_reads_the_case():
-    design = intent.read(CASES / "intent_sky130.toml", "sky130")
+    design = intent.read(CASES / "intent_sky130.toml", SKY130)
     assert design.groups["input"] == {"gm_id": 15.0, "l": 0.15, "nf": 8}
     assert design.groups["load_cross"] == {"k": 1.05, "nf": 4}
     assert design.bias["reference_current_ua"] == 50
@@ -18,38 +18,38 @@ def test_reads_the_case():
 
 def test_missing_intent_fails(tmp_path):
     with pytest.raises(DesignError, match="design intent is missing"):
-        intent.read(tmp_path / "correlator.toml", "sky130")
+        intent.read(tmp_path / "correlator.toml", SKY130)
 
 
 def test_garbled_intent_fails():
     with pytest.raises(DesignError, match="not valid TOML"):
-        intent.read(CASES / "intent_garbled.toml", "sky130")
+        intent.read(CASES / "intent_garbled.toml", SKY130)
 
 
 def test_length_off_grid_is_refused():
     with pytest.raises(DesignError, match=r"group.quad.l = 0.252 um is off the kit's 5 nm grid"):
-        intent.read(CASES / "intent_off_grid.toml", "sky130")
+        intent.read(CASES / "intent_off_grid.toml", SKY130)
 
 
 def test_length_under_minimum_is_refused():
     with pytest.raises(DesignError, match=r"group.reset.l = 0.145 um is under the kit's minimum of 0.15 um"):
-        intent.read(CASES / "intent_under_minimum.toml", "sky130")
+        intent.read(CASES / "intent_under_minimum.toml", SKY130)
 
 
 def test_length_at_minimum_is_taken():
-    assert intent.read(CASES / "intent_sky130.toml", "sky130").groups["reset"]["l"] == 0.15
+    assert intent.read(CASES / "intent_sky130.toml", SKY130).groups["reset"]["l"] == 0.15
 
 
 def test_unknown_kit_is_refused():
     with pytest.raises(DesignError, match="unknown kit 'nokit'"):
-        intent.read(CASES / "intent_nokit.toml", "nokit")
+        kits.open("nokit", ROOT)
     with pytest.raises(DesignError, match="unknown kit 'nokit'"):
         kits.kit("nokit")
 
 
 def test_intent_of_another_kit_is_refused():
     with pytest.raises(DesignError, match="kit = 'nokit', but it was read for sky130"):
-        intent.read(CASES / "intent_nokit.toml", "sky130")
+        intent.read(CASES / "intent_nokit.toml", SKY130)
 
 
 @pytest.mark.parametrize("key, value, message", [
@@ -70,12 +70,12 @@ def test_bad_entries_are_refused(tmp_path, key, value, message):
     assert key in text
     (tmp_path / "correlator.toml").write_text(text.replace(key, value, 1))
     with pytest.raises(DesignError, match=message):
-        intent.read(tmp_path / "correlator.toml", "sky130")
+        intent.read(tmp_path / "correlator.toml", SKY130)
 
 
 def test_rows_default_to_one_and_are_read():
-    assert intent.read(CASES / "intent_sky130.toml", "sky130").rows == {"mirror": 1, "input": 1, "load_cross": 1, "load_diode": 1}
-    drawn = intent.read(ROOT / "design" / "sky130" / "correlator.toml", "sky130")
+    assert intent.read(CASES / "intent_sky130.toml", SKY130).rows == {"mirror": 1, "input": 1, "load_cross": 1, "load_diode": 1}
+    drawn = intent.read(ROOT / "design" / "sky130" / "correlator.toml", SKY130)
     assert drawn.rows == {"mirror": 2, "input": 1, "load_cross": 2, "load_diode": 2}
 
 
@@ -88,13 +88,13 @@ def test_rows_default_to_one_and_are_read():
 def test_bad_rows_are_refused(tmp_path, rows, message):
     (tmp_path / "correlator.toml").write_text((CASES / "intent_sky130.toml").read_text() + "\n" + rows)
     with pytest.raises(DesignError, match=message):
-        intent.read(tmp_path / "correlator.toml", "sky130")
+        intent.read(tmp_path / "correlator.toml", SKY130)
 
 
 @pytest.fixture(scope="module")
 def sized():
-    design = intent.read(CASES / "intent_sky130.toml", "sky130")
-    groups, predictions, limit = sizing.run(design, LIMITS, ROOT)
+    design = intent.read(CASES / "intent_sky130.toml", SKY130)
+    groups, predictions, limit = sizing.run(design, kits.open("sky130", ROOT))
     return design, groups, predictions, limit
 
 

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from goorc import DesignError, kits, sizes, sizing, spice, sweeps
+from goorc import DesignError, kits, sizes, sizing, spice
 
 KITS = ("sky130", "sg13g2")
 
@@ -21,7 +21,7 @@ def direct(kit, table, name, voltages, folder):
     common = " ".join(f"{key}={value.format(**size)}" for key, value in kit.instance_format)
     shapes = {"drawn": {key: device[key] for key in sizes.JUNCTION_KEYS},
               "none": {"ad": 0.0, "as": kit.zero_source_area, "pd": 0.0, "ps": 0.0}}
-    corner = next(corner for corner in sweeps.corners(ROOT / "signoff" / f"{kit.name}.limits.toml") if corner["name"] == "tt")
+    corner = next(corner for corner in kits.open(kit.name, ROOT).corners if corner["name"] == "tt")
     deck = [f"* the junctions of {name} with and without the drawn geometry",
             f".lib {kit.path(kit.library)} {kit.corner_section.format(process=corner['process'])}",
             f".temp {corner['temp']:g}",
@@ -45,8 +45,9 @@ def direct(kit, table, name, voltages, folder):
 @pytest.mark.parametrize("kit_name", KITS)
 def test_junction_table_against_a_direct_run(kit_name, name, tmp_path):
     """One ngspice operating point of the device twice over, at its predicted bias at tt."""
-    kit = kits.kit(kit_name)
-    table = sizes.load(ROOT / "build" / kit_name / "sizes.json")
+    setting = kits.open(kit_name, ROOT)
+    kit = setting.kit
+    table = sizes.load(setting.build / "sizes.json")
     found = table["prediction"]["tt"]
     voltages = found["nodes"] | {"vdd": found["vdd"], "vss": 0.0, "lo_n": table["bias"]["vcm_lo"], "rf_p": table["bias"]["vcm_rf"]}
     drain, source = direct(kit, table, name, voltages, tmp_path)
@@ -54,8 +55,8 @@ def test_junction_table_against_a_direct_run(kit_name, name, tmp_path):
     device = next(entry for entry in table["devices"] if entry["name"] == name)
     group = sizes.groups_of(table)[device["group"]]
     sign = 1 if group.polarity == "nmos" else -1
-    corner = next(corner for corner in sweeps.corners(ROOT / "signoff" / f"{kit_name}.limits.toml") if corner["name"] == "tt")
-    junction = sizing.Devices(kit, corner, ROOT).junction
+    corner = next(corner for corner in setting.corners if corner["name"] == "tt")
+    junction = sizing.Devices(setting, corner).junction
 
     def predicted(net, area, perimeter):
         reverse = sign * (voltages[net] - voltages[device["b"]])

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from goorc import DesignError, cli, latching, sizes, sizing, spice
+from goorc import DesignError, kits, latching, sizes, sizing, spice, steps
 
 MARGIN = sizing.K_MARGIN
 
@@ -24,7 +24,7 @@ def entry(k, k_star):
 def sized_in(tmp_path, kit, intent_path):
     (tmp_path / "design" / kit).mkdir(parents=True)
     shutil.copy(intent_path, tmp_path / "design" / kit / "correlator.toml")
-    cli.size(kit, tmp_path, project=ROOT)
+    steps.size(kits.open(kit, ROOT).under(tmp_path), tmp_path / "design" / kit / "correlator.toml")
 
 
 def test_g_diff_at_zero_output_by_hand():
@@ -95,7 +95,7 @@ def test_missing_or_garbled_sweep_file_fails(tmp_path, monkeypatch, content, wor
     table = sizes.load(ROOT / "build" / "sky130" / "sizes.json")
     bias = (ROOT / "build" / "sky130" / "bias.spice").read_text()
     with pytest.raises(DesignError, match=words):
-        latching.sweep("sky130", table, bias, ROOT / "signoff" / "sky130.limits.toml", tmp_path / "latching")
+        latching.sweep(kits.open("sky130", ROOT), table, bias, tmp_path / "latching")
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])

@@ -61,7 +61,7 @@ def test_width_between_unequal_neighbours_in_both_orders(tmp_path, narrow):
     folder = tmp_path / "build" / "tables" / "sky130"
     folder.mkdir(parents=True)
     synthetic.write(folder / "tt-nmos.npz", narrow=narrow)
-    table = lookup.Table.open("sky130", "tt", "nmos", root=tmp_path)
+    table = lookup.Table.open(kits.open("sky130", tmp_path), "tt", "nmos")
     point = table.at(0.25, 2.0, 0.4, 0.0, 15.0)
     vgs, current = exact(0.25, 2.0, 0.4, 0.0, 15.0, narrow)
     assert point.id_per_width == pytest.approx(current, rel=2e-3)
@@ -70,19 +70,19 @@ def test_width_between_unequal_neighbours_in_both_orders(tmp_path, narrow):
 
 @pytest.mark.parametrize("vds", [0.15, 0.7])
 def test_vds_between_unequal_neighbours(table_root, vds):
-    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    table = lookup.Table.open(kits.open("sky130", table_root), "tt", "nmos")
     _, current = exact(0.5, 1.0, vds, 0.0, 12.0)
     assert table.at(0.5, 1.0, vds, 0.0, 12.0).id_per_width == pytest.approx(current, rel=2e-3)
 
 
 def test_length_between_table_lengths(table_root):
-    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    table = lookup.Table.open(kits.open("sky130", table_root), "tt", "nmos")
     _, current = exact(0.3, 1.0, 0.9, 0.0, 10.0)
     assert table.at(0.3, 1.0, 0.9, 0.0, 10.0).id_per_width == pytest.approx(current, rel=2e-3)
 
 
 def test_vsb_between_table_points(table_root):
-    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    table = lookup.Table.open(kits.open("sky130", table_root), "tt", "nmos")
     vgs, current = exact(0.5, 1.0, 0.9, 0.3, 10.0)
     point = table.at(0.5, 1.0, 0.9, 0.3, 10.0)
     assert point.id_per_width == pytest.approx(current, rel=0.01)
@@ -91,7 +91,7 @@ def test_vsb_between_table_points(table_root):
 
 def test_on_conductance_between_table_points(table_root):
     # the synthetic gds0 is ID/VDS at the first VDS, so a point between widths and VSB values has that too
-    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    table = lookup.Table.open(kits.open("sky130", table_root), "tt", "nmos")
     truth = synthetic.device(0.5, 2.0, 0.05, 0.2, np.array([1.2]))["id"][0] / 0.05
     assert table.on_conductance(0.5, 2.0, 0.2, 1.2) == pytest.approx(float(truth), rel=0.01)
     with pytest.raises(DesignError, match="width .* is outside the table"):
@@ -99,7 +99,7 @@ def test_on_conductance_between_table_points(table_root):
 
 
 def test_figures_of_a_point(table_root):
-    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    table = lookup.Table.open(kits.open("sky130", table_root), "tt", "nmos")
     point = table.at(0.5, 1.0, 0.9, 0.0, 10.0)
     truth = synthetic.device(0.5, 1.0, 0.9, 0.0, np.array([point.vgs]))
     assert point.gm_per_width / point.id_per_width == pytest.approx(10.0, rel=1e-4)
@@ -112,7 +112,7 @@ def test_figures_of_a_point(table_root):
 @pytest.mark.parametrize("axis, low, high", [("length", 0.149, 1.001), ("width", 0.419, 5.001),
                                              ("vds", 0.049, 1.801), ("vsb", -0.001, 0.801)])
 def test_point_just_past_each_edge_refused(table_root, axis, low, high):
-    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    table = lookup.Table.open(kits.open("sky130", table_root), "tt", "nmos")
     point = {"length": 0.5, "width": 1.0, "vds": 0.9, "vsb": 0.0}
     for value in (low, high):
         with pytest.raises(DesignError, match=f"{axis} .* is outside the table"):
@@ -120,7 +120,7 @@ def test_point_just_past_each_edge_refused(table_root, axis, low, high):
 
 
 def test_gm_id_and_vgs_past_the_curve_refused(table_root):
-    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    table = lookup.Table.open(kits.open("sky130", table_root), "tt", "nmos")
     top = table.gm_id(0.5, 1.0, 0.9, 0.0, 0.0)
     bottom = table.gm_id(0.5, 1.0, 0.9, 0.0, 1.8)
     with pytest.raises(DesignError, match="gm/ID .* is outside the table"):
@@ -140,7 +140,7 @@ def ratio_on_grid(table, length, width, vds, vsb):
 @pytest.mark.parametrize("axis_point", [(0.5, 1.0, 0.9, 0.0), (0.15, 5.0, 0.05, 0.8)])
 def test_gm_id_a_hair_inside_each_edge_accepted_and_outside_refused(table_root, axis_point):
     # a hair is a thousandth of the last VGS step at each end of the curve
-    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    table = lookup.Table.open(kits.open("sky130", table_root), "tt", "nmos")
     vgs = table.axes["vgs"]
     ratio, _, vth = ratio_on_grid(table, *axis_point)
     top, bottom = 0, len(vgs) - 1
@@ -158,7 +158,7 @@ def test_gm_id_a_hair_inside_each_edge_accepted_and_outside_refused(table_root, 
 
 def test_gm_id_at_a_table_vgs_taken_there(table_root):
     # the spline and the table value of gm/ID can round to either side of each other at a table VGS
-    table = lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+    table = lookup.Table.open(kits.open("sky130", table_root), "tt", "nmos")
     for vgs in table.axes["vgs"][1:-1]:
         gm_id = table.gm_id(0.5, 1.0, 0.9, 0.0, float(vgs))
         assert table.at(0.5, 1.0, 0.9, 0.0, gm_id).vgs == pytest.approx(vgs, abs=1e-6)
@@ -184,7 +184,7 @@ def dip_of(length, vds, vsb):
 
 @pytest.mark.parametrize("length, vds, vsb", [(0.5, 0.9, 0.0), (0.25, 0.05, 0.8), (0.3, 0.7, 0.2)])
 def test_dipped_curve_answered_above_its_hump(dipped_root, length, vds, vsb):
-    table = lookup.Table.open("sky130", "tt", "pmos", root=dipped_root)
+    table = lookup.Table.open(kits.open("sky130", dipped_root), "tt", "pmos")
     dip_vgs, dip_ratio, hump_vgs, hump_ratio = dip_of(length, vds, vsb)
     gm_id = 14.0
     assert dip_ratio < gm_id < hump_ratio - 1.0
@@ -204,7 +204,7 @@ def test_dipped_curve_answered_above_its_hump(dipped_root, length, vds, vsb):
 
 @pytest.mark.parametrize("length, table_length, named", [(0.5, 0.5, "L 0.5 um,"), (0.3, 0.25, r"L 0.3 um \(table L 0.25 um\),")])
 def test_dipped_curve_refuses_a_gm_id_only_its_weak_side_holds(dipped_root, length, table_length, named):
-    table = lookup.Table.open("sky130", "tt", "pmos", root=dipped_root)
+    table = lookup.Table.open(kits.open("sky130", dipped_root), "tt", "pmos")
     _, dip_ratio, _, hump_ratio = dip_of(table_length, 0.9, 0.0)
     with pytest.raises(DesignError, match=f"gm/ID 20 /V is outside the table's .* branch of pmos above VGS .* at {named} W 1 um, "
                                           "VDS 0.9 V, VSB 0 V; the curve reaches it only below that VGS") as refusal:
@@ -216,7 +216,7 @@ def test_dipped_curve_refuses_a_gm_id_only_its_weak_side_holds(dipped_root, leng
 
 
 def test_dipped_curve_edges(dipped_root):
-    table = lookup.Table.open("sky130", "tt", "pmos", root=dipped_root)
+    table = lookup.Table.open(kits.open("sky130", dipped_root), "tt", "pmos")
     vgs = table.axes["vgs"]
     ratio, _, vth = ratio_on_grid(table, 0.5, 1.0, 0.9, 0.0)
     start = lookup.branch(ratio, vgs, vth)
@@ -251,7 +251,7 @@ def test_branch_of_crafted_curves(name):
 
 @pytest.fixture(scope="module")
 def sky130_pfet():
-    return lookup.Table.open("sky130", "tt", "pmos", root=ROOT)
+    return lookup.Table.open(kits.open("sky130", ROOT), "tt", "pmos")
 
 
 @pytest.mark.parametrize("length, gm_id", [(0.15, 15.0), (0.5, 20.0)])
@@ -291,12 +291,12 @@ def test_garbled_table_refused(table_root, damage):
         with open(path, "wb") as stream:
             np.savez(stream, **arrays)
     with pytest.raises(DesignError, match="garbled table"):
-        lookup.Table.open("sky130", "tt", "nmos", root=table_root)
+        lookup.Table.open(kits.open("sky130", table_root), "tt", "nmos")
 
 
 def test_missing_table_refused(tmp_path):
     with pytest.raises(DesignError, match="no such table; run goorc tables sky130"):
-        lookup.Table.open("sky130", "tt", "nmos", root=tmp_path)
+        lookup.Table.open(kits.open("sky130", tmp_path), "tt", "nmos")
 
 
 @pytest.mark.parametrize("field, written", [("kit", "sg13g2"), ("corner", "ss"), ("device_name", "pmos")])
@@ -305,16 +305,12 @@ def test_table_of_another_kit_corner_or_device_refused(tmp_path, field, written)
     folder.mkdir(parents=True)
     synthetic.write(folder / "tt-nmos.npz", **{field: written})
     with pytest.raises(DesignError, match=f"not '{ {'device_name': 'nmos', 'kit': 'sky130', 'corner': 'tt'}[field] }'"):
-        lookup.Table.open("sky130", "tt", "nmos", root=tmp_path)
+        lookup.Table.open(kits.open("sky130", tmp_path), "tt", "nmos")
 
 
 def test_nokit_refused(tmp_path):
     with pytest.raises(DesignError, match="unknown kit 'nokit'"):
-        lookup.Table.open("nokit", "tt", "nmos", root=tmp_path)
-    with pytest.raises(DesignError, match="unknown kit 'nokit'"):
-        lookup.pelgrom("nokit", "nmos", 0.5, root=tmp_path)
-    with pytest.raises(DesignError, match="unknown kit 'nokit'"):
-        sweeps.build("nokit", tmp_path)
+        kits.open("nokit", tmp_path)
 
 
 def pelgrom_record(path, rows, kit="sky130"):
@@ -329,30 +325,30 @@ def test_pelgrom_between_unequal_neighbours_in_both_orders(tmp_path, values):
     pelgrom_record(tmp_path / "build" / "tables" / "sky130" / "pelgrom.json",
                    [(0.15, values[0], 1.0), (0.5, values[1], 2.0)])
     share = (1 / 0.3 - 1 / 0.15) / (1 / 0.5 - 1 / 0.15)
-    a_vt, a_beta = lookup.pelgrom("sky130", "nmos", 0.3, root=tmp_path)
+    a_vt, a_beta = lookup.pelgrom(kits.open("sky130", tmp_path), "nmos", 0.3)
     assert a_vt == pytest.approx(values[0] + share * (values[1] - values[0]))
     assert a_beta == pytest.approx(1.0 + share)
 
 
 def test_pelgrom_without_beta_coefficient(tmp_path):
     pelgrom_record(tmp_path / "build" / "tables" / "sky130" / "pelgrom.json", [(0.15, 8.0, None), (0.5, 5.0, None)])
-    assert lookup.pelgrom("sky130", "nmos", 0.15, root=tmp_path) == (8.0, None)
+    assert lookup.pelgrom(kits.open("sky130", tmp_path), "nmos", 0.15) == (8.0, None)
 
 
 def test_pelgrom_refusals(tmp_path):
     path = tmp_path / "build" / "tables" / "sky130" / "pelgrom.json"
     with pytest.raises(DesignError, match="no Pelgrom coefficients"):
-        lookup.pelgrom("sky130", "nmos", 0.5, root=tmp_path)
+        lookup.pelgrom(kits.open("sky130", tmp_path), "nmos", 0.5)
     pelgrom_record(path, [(0.15, 8.0, None), (0.5, 5.0, None)])
     for length in (0.149, 0.501):
         with pytest.raises(DesignError, match="length .* is outside the table"):
-            lookup.pelgrom("sky130", "nmos", length, root=tmp_path)
+            lookup.pelgrom(kits.open("sky130", tmp_path), "nmos", length)
     path.write_text('{"kit": "sky130", "devices": {"nmos": ')
     with pytest.raises(DesignError, match="garbled Pelgrom coefficients"):
-        lookup.pelgrom("sky130", "nmos", 0.5, root=tmp_path)
+        lookup.pelgrom(kits.open("sky130", tmp_path), "nmos", 0.5)
     pelgrom_record(path, [(0.15, 8.0, None), (0.5, 5.0, None)], kit="sg13g2")
     with pytest.raises(DesignError, match="of kit 'sg13g2', not 'sky130'"):
-        lookup.pelgrom("sky130", "nmos", 0.5, root=tmp_path)
+        lookup.pelgrom(kits.open("sky130", tmp_path), "nmos", 0.5)
 
 
 def pairs(shift_vt, shift_beta, count=20):
@@ -406,7 +402,7 @@ def test_garbled_raw_file_refused(tmp_path, damage):
 
 
 def test_corners_from_the_limits_file(tmp_path):
-    found = sweeps.corners(LIMITS)
+    found = kits.corners(LIMITS)
     assert [corner["name"] for corner in found] == ["tt", "ss", "ff", "sf", "fs"]
     assert found[1] == {"name": "ss", "process": "ss", "vdd": 1.62, "temp": 85.0}
     (tmp_path / "garbled.toml").write_text("[[corner]\nname = ")
@@ -415,11 +411,13 @@ def test_corners_from_the_limits_file(tmp_path):
     for name, message in (("garbled.toml", "garbled limits file"), ("short.toml", "lacks a name, process, vdd or temp"),
                           ("none.toml", "no corners"), ("absent.toml", "can't be read")):
         with pytest.raises(DesignError, match=message):
-            sweeps.corners(tmp_path / name)
+            kits.corners(tmp_path / name)
+    with pytest.raises(DesignError, match="can't be read"):
+        kits.open("sky130", tmp_path).corners
 
 
 def test_sweep_axes_cover_the_highest_supply():
-    grid = sweeps.axes(kits.kit("sky130"), sweeps.corners(LIMITS))
+    grid = sweeps.axes(kits.kit("sky130"), kits.corners(LIMITS))
     assert grid["top"] == pytest.approx(2.0)
     assert grid["vgs"][-1] == pytest.approx(2.0) and len(grid["vgs"]) == 81
     kept = grid["swept_vds"][grid["vds_kept"]]
@@ -430,7 +428,7 @@ def test_sweep_axes_cover_the_highest_supply():
 
 def test_sweep_deck_signs_for_pmos():
     kit = kits.kit("sky130")
-    grid = sweeps.axes(kit, sweeps.corners(LIMITS))
+    grid = sweeps.axes(kit, kits.corners(LIMITS))
     text = sweeps.deck(kit, {"name": "ss", "process": "ss", "vdd": 1.62, "temp": 85.0}, "pmos", grid)
     assert "dc vg 0 -2 -0.025 vd -0.05 -2 -0.05" in text
     assert "alter vb dc=1" in text and "alter vb dc=0\n" in text

@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from goorc import DesignError, cli, kits, operating
+from goorc import DesignError, kits, operating, steps
 from conftest import CASES, ROOT
 
 
@@ -12,17 +12,17 @@ def point(tmp_path_factory):
     root = tmp_path_factory.mktemp("op")
     (root / "design" / "sky130").mkdir(parents=True)
     (root / "design" / "sky130" / "correlator.toml").write_text((CASES / "intent_sky130.toml").read_text())
-    cli.size("sky130", root, project=ROOT)
-    cli.draw_schematic("sky130", root)
-    folder = root / "build" / "sky130"
-    devices, nodes = operating.run(folder, "sky130")
-    return json.loads((folder / "sizes.json").read_text()), devices, nodes, root
+    setting = kits.open("sky130", ROOT).under(root)
+    steps.size(setting, root / "design" / "sky130" / "correlator.toml")
+    steps.draw_schematic(setting)
+    devices, nodes = operating.run(setting)
+    return json.loads((setting.build / "sizes.json").read_text()), devices, nodes, setting
 
 
 def lone_device(folder, group, gate, drain, source):
     """ID and gm of one device of the group alone, at the given terminal voltages, body at 0 V."""
     kit = kits.kit("sky130")
-    kits.spiceinit(folder, "sky130")
+    kits.spiceinit(folder, kit)
     (folder / "lone.spice").write_text("\n".join([
         "* one input device alone",
         f".lib {kit.path(kit.library)} tt",
@@ -60,21 +60,21 @@ def test_tail_current_splits_into_the_pair_and_the_quad(point):
 
 
 def test_operating_point_table_is_written(point):
-    _, _, _, root = point
-    cli.operating_point("sky130", root)
-    table = (root / "build" / "sky130" / "op.md").read_text()
+    _, _, _, setting = point
+    steps.operating_point(setting)
+    table = (setting.build / "op.md").read_text()
     assert "| MT |" in table and "| supply current, reference included |" in table
 
 
 def test_garbled_printout_fails(point):
     sizes = point[0]
     with pytest.raises(DesignError, match="printed no id of MB"):
-        operating.parse("@m.xdut.xmb.msky130_fd_pr__nfet_01v8[gm] = 1e-3\nv(out_p) = 1.0\n", sizes)
+        operating.parse("@m.xdut.xmb.msky130_fd_pr__nfet_01v8[gm] = 1e-3\nv(out_p) = 1.0\n", sizes, kits.kit("sky130"))
 
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(DesignError, match="correlator.spice is missing"):
-        operating.run(tmp_path, "sky130")
+        operating.run(kits.open("sky130", build=tmp_path))
 
 
 def test_differential_conductance_matches_the_small_signal_sum(point):

@@ -1,15 +1,16 @@
 import copy
+import dataclasses
 import json
 from pathlib import Path
 
 import pytest
 
-from goorc import DesignError, operating, prediction, sizing, sweeps
+from goorc import DesignError, kits, operating, prediction, sizing
 
 from conftest import built, predicted_kits
 
 ROOT = Path(__file__).parents[1]
-CORNERS = {kit: [corner["name"] for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml")] for kit in ("sky130", "sg13g2")}
+CORNERS = {kit: [corner["name"] for corner in kits.open(kit, ROOT).corners] for kit in ("sky130", "sg13g2")}
 KITS = predicted_kits(CORNERS)
 
 TOLERANCES = {"current": 0.10, "gm": 0.10, "node_v": 0.050, "reset_on": 0.10, "supply": 0.03}
@@ -26,11 +27,12 @@ def runs(kit, folder_factory):
     """The predicted and the simulated balanced point of a kit at every corner, one ngspice run each."""
     if kit in RUNS:
         return RUNS[kit]
-    predicted = prediction.drawn(kit, ROOT, build=built(kit))
+    setting = kits.open(kit, ROOT, build=built(kit))
+    predicted = prediction.drawn(setting)
     simulated = {}
-    for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml"):
+    for corner in setting.corners:
         place = folder_factory.mktemp(f"op-{kit}-{corner['name']}")
-        simulated[corner["name"]] = operating.run(built(kit), kit, corner, place)
+        simulated[corner["name"]] = operating.run(setting, corner, place)
     figures = {name: {"predicted": {"nodes": predicted[name]["nodes"], "supply": predicted[name]["supply"],
                                     "reset_on": predicted[name]["reset_on"], "load": predicted[name]["load"],
                                     "devices": {device: {"id": values["id"], "gm": values["gm"]}
@@ -119,12 +121,12 @@ def test_missing_simulated_value_fails():
 def test_garbled_op_printout_fails():
     sizes = json.loads((ROOT / "build" / "sky130" / "sizes.json").read_text())
     with pytest.raises(DesignError, match="printed no"):
-        operating.parse("@m.xdut.xmb.msky130_fd_pr__nfet_01v8[id] = 2.5e-05\nnot a value\n", sizes)
+        operating.parse("@m.xdut.xmb.msky130_fd_pr__nfet_01v8[id] = 2.5e-05\nnot a value\n", sizes, kits.kit("sky130"))
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(DesignError, match="no such table"):
-        prediction.drawn("sky130", ROOT, tables=tmp_path)
+        prediction.drawn(dataclasses.replace(kits.open("sky130", ROOT), tables=tmp_path))
 
 
 def test_garbled_table_fails(tmp_path):
@@ -134,4 +136,4 @@ def test_garbled_table_fails(tmp_path):
         for device in ("nmos", "pmos"):
             (folder / f"{corner}-{device}.npz").write_bytes(b"garbled\n")
     with pytest.raises(DesignError, match="garbled table"):
-        prediction.drawn("sky130", ROOT, tables=tmp_path)
+        prediction.drawn(dataclasses.replace(kits.open("sky130", ROOT), tables=folder))

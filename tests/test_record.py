@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from goorc import DesignError, record, signed
+from goorc import DesignError, kits, record, signed
 
 from conftest import ROOT
 
@@ -103,7 +103,7 @@ def attempt(tmp_path):
 
 
 def test_record_keeps_a_missing_row_unmet(attempt):
-    text = "\n".join(record.lines("sky130", 1, attempt))
+    text = "\n".join(record.lines(kits.open("sky130", attempt), 1))
     assert "| reject_input_mc | at most 50 mV | no figure |" in text
     assert "| reject_input_mc | no figure | | | not measured, so not shown out of reach |" in text
     assert "| reject_template_mc | at most 50 mV | 180 mV | tt sample 1 | rc | no |" in text
@@ -117,10 +117,10 @@ def test_record_keeps_a_missing_row_unmet(attempt):
 def test_record_without_a_study_or_reason_fails(attempt):
     (attempt / "design" / "sky130" / "attempts" / "1.toml").write_text("kit = \"sky130\"\n")
     with pytest.raises(DesignError, match="no comment line"):
-        record.lines("sky130", 1, attempt)
+        record.lines(kits.open("sky130", attempt), 1)
     (attempt / "build" / "sky130" / "attempts" / "1" / "window.json").write_text("{garbled")
     with pytest.raises(DesignError, match="garbled load-window study"):
-        record.lines("sky130", 1, attempt)
+        record.lines(kits.open("sky130", attempt), 1)
 
 
 def test_sign_off_keeps_its_command_commit_cores_and_verdict(tmp_path, monkeypatch):
@@ -133,7 +133,7 @@ def test_sign_off_keeps_its_command_commit_cores_and_verdict(tmp_path, monkeypat
     (root / "build" / "sg13g2" / "attempts" / "2").mkdir(parents=True)
     for command in (["init", "-q"], ["-c", "user.name=goorc", "-c", "user.email=goorc@localhost", "commit", "-q", "--allow-empty", "-m", "start"]):
         subprocess.run(["git", *command], cwd=root, check=True)
-    run, code = record.sign_off("sg13g2", 2, root)
+    run, code = record.sign_off(kits.open("sg13g2", root), 2)
     assert code == 0 and run["verdict"] == "OPEN" and run["cores"] == len(os.sched_getaffinity(0))
     assert run["command"] == "signoff run signoff/attempts/sg13g2.toml -D attempt=2" and not run["commit"].endswith("+")
     assert json.loads((root / "build" / "sg13g2" / "attempts" / "2" / "signoff-run.json").read_text()) == run

@@ -124,11 +124,11 @@ def test_averaging_the_held_levels_over_the_carrier_keeps_a_linear_gain():
 
 def test_missing_averaged_current_fails(monkeypatch, tmp_path):
     from conftest import ROOT
-    from goorc import sweeps
-    corner = sweeps.corners(ROOT / "signoff" / "sky130.limits.toml")[0]
+    from goorc import kits
+    setting = kits.open("sky130", ROOT)
     monkeypatch.setattr(regeneration.spice, "run", lambda *args, **kwargs: "s0l0 = -1e-7\n")
     with pytest.raises(DesignError, match="no averaged current at scale 1 and amplitude 50 mV"):
-        regeneration.swing_slopes("sky130", ROOT, corner, tmp_path)
+        regeneration.swing_slopes(setting, setting.corners[0], tmp_path)
 
 
 def test_top_slope_by_hand():

@@ -6,7 +6,10 @@ import shutil
 import pytest
 
 from conftest import CASES, ROOT
-from goorc import DesignError, cli, kits, schematic
+from goorc import DesignError, kits, schematic, steps
+
+SKY130 = kits.kit("sky130")
+SG13G2 = kits.kit("sg13g2")
 
 
 # one sizing for the module, since each runs the swept k* check; the tests change only copies of its text
@@ -15,9 +18,10 @@ def netlisted(tmp_path_factory):
     project = tmp_path_factory.mktemp("project")
     (project / "design" / "sky130").mkdir(parents=True)
     shutil.copy(CASES / "intent_sky130.toml", project / "design" / "sky130" / "correlator.toml")
-    cli.size("sky130", project, project=ROOT)
-    cli.draw_schematic("sky130", project)
-    folder = project / "build" / "sky130"
+    setting = kits.open("sky130", ROOT).under(project)
+    steps.size(setting, project / "design" / "sky130" / "correlator.toml")
+    steps.draw_schematic(setting)
+    folder = setting.build
     return json.loads((folder / "sizes.json").read_text()), (folder / "correlator.spice").read_text()
 
 
@@ -44,7 +48,7 @@ def test_netlist_holds_the_junctions_that_the_layout_draws(netlisted):
     larger = re.sub(r"(?m)^(XMQ2 .* ad=)(\S+)", lambda match: f"{match[1]}{float(match[2]) * 2:g}", text)
     assert larger != text
     with pytest.raises(DesignError, match="XMQ2 has ad = .*, not the .* that the layout draws"):
-        schematic.check(larger, table)
+        schematic.check(larger, table, SKY130)
 
 
 def test_netlist_ports_are_in_the_block_order(netlisted):
@@ -53,22 +57,22 @@ def test_netlist_ports_are_in_the_block_order(netlisted):
 
 
 def test_missing_symbol_is_refused(project, monkeypatch):
-    cli.size("sky130", project, project=ROOT)
+    steps.size(kits.open("sky130", ROOT).under(project), project / "design" / "sky130" / "correlator.toml")
     sky130 = kits.KITS["sky130"]
     wrong = dataclasses.replace(sky130, symbols=sky130.symbols | {"pmos": ("sky130_fd_pr/pfet_01v9.sym", "pfet_01v9")})
     monkeypatch.setitem(kits.KITS, "sky130", wrong)
     with pytest.raises(DesignError, match="IS MISSING"):
-        cli.draw_schematic("sky130", project)
+        steps.draw_schematic(kits.open("sky130", ROOT).under(project))
 
 
 def test_other_device_count_is_refused(netlisted):
     table, text = netlisted
     extra = text.replace(".ends", "XMEXTRA out_p rst out_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 m=1\n.ends")
     with pytest.raises(DesignError, match="holds 14 devices and the sizes file 13"):
-        schematic.check(extra, table)
+        schematic.check(extra, table, SKY130)
     short = "\n".join(line for line in text.splitlines() if not line.startswith("XMR "))
     with pytest.raises(DesignError, match="holds 12 devices and the sizes file 13"):
-        schematic.check(short, table)
+        schematic.check(short, table, SKY130)
 
 
 def test_other_size_is_refused(netlisted):
@@ -77,30 +81,30 @@ def test_other_size_is_refused(netlisted):
     wider = re.sub(r"(?m)^(XMLXP .* W=)\S+ ", lambda match: f"{match[1]}{float(drawn) + 2:g} ", text)
     assert wider != text
     with pytest.raises(DesignError, match=f"XMLXP has w = {float(drawn) + 2:g}, not {float(drawn):g}"):
-        schematic.check(wider, table)
+        schematic.check(wider, table, SKY130)
 
 
 def test_swapped_outputs_are_refused(netlisted):
     table, text = netlisted
     swapped = text.replace("XMLDP out_p out_p", "XMLDP out_n out_n")
     with pytest.raises(DesignError, match="XMLDP is .* on out_n out_n vdd vdd"):
-        schematic.check(swapped, table)
+        schematic.check(swapped, table, SKY130)
 
 
 def test_sg13g2_netlist_is_held_to_its_sizes():
     folder = ROOT / "build" / "sg13g2"
     table = json.loads((folder / "sizes.json").read_text())
     text = (folder / "correlator.spice").read_text()
-    schematic.check(text, table)
+    schematic.check(text, table, SG13G2)
     drawn = re.search(r"(?m)^XMLXP .* w=(\S+)u ", text)[1]
     wider = re.sub(r"(?m)^(XMLXP .* w=)\S+u ", lambda match: f"{match[1]}{float(drawn) + 2:g}u ", text)
     with pytest.raises(DesignError, match=f"XMLXP has w = {float(drawn) + 2:g}u, not {float(drawn):g}"):
-        schematic.check(wider, table)
+        schematic.check(wider, table, SG13G2)
     with pytest.raises(DesignError, match="IS MISSING"):
-        schematic.check(text.replace("sg13_lv_pmos", "sg13_lv_pmos IS MISSING", 1), table)
+        schematic.check(text.replace("sg13_lv_pmos", "sg13_lv_pmos IS MISSING", 1), table, SG13G2)
     fingers = re.sub(r"(?m)^(XMR .* ng=)\d+", r"\g<1>7", text)
     with pytest.raises(DesignError, match="XMR has nf = 7"):
-        schematic.check(fingers, table)
+        schematic.check(fingers, table, SG13G2)
     metres = re.sub(r"(?m)^(XMLDP .* as=\S+)p ", r"\g<1>u ", text)
     with pytest.raises(DesignError, match="XMLDP has as = .*u, not the"):
-        schematic.check(metres, table)
+        schematic.check(metres, table, SG13G2)

@@ -91,6 +91,6 @@ def test_a_quad_that_cannot_carry_its_current_is_refused(tmp_path):
                               {("group.quad", "l"): 0.35, ("group.quad", "gm_id"): 10, ("bias", "vcm_rf"): 0.72, ("bias", "vcm_lo"): 0.85,
                                ("group.input", "gm_id"): 18, ("group.input", "nf"): 30})
     (tmp_path / "intent.toml").write_text(text)
-    design = intent.read(tmp_path / "intent.toml", "sg13g2")
+    design = intent.read(tmp_path / "intent.toml", kits.kit("sg13g2"))
     with pytest.raises(DesignError, match="no balanced operating point at ss"):
-        sizing.run(design, root / "signoff" / "sg13g2.limits.toml", root)
+        sizing.run(design, kits.open("sg13g2", root))

@@ -69,7 +69,7 @@ def operating_point(kit, device, point, vgs, folder):
 @pytest.mark.parametrize("kit_name, device, point", POINTS, ids=[f"{kit}-{device}" for kit, device, _ in POINTS])
 def test_lookup_against_a_fresh_operating_point(kit_name, device, point, tmp_path, figures):
     kit = kits.kit(kit_name)
-    table = lookup.Table.open(kit_name, "tt", device, root=ROOT)
+    table = lookup.Table.open(kits.open(kit_name, ROOT), "tt", device)
     found = table.at(point["length"], point["width"], point["vds"], point["vsb"], point["gm_id"])
     op = operating_point(kit, device, point, found.vgs, tmp_path)
 
@@ -89,10 +89,11 @@ def test_lookup_against_a_fresh_operating_point(kit_name, device, point, tmp_pat
 
 @pytest.mark.parametrize("kit_name, device", [(kit, device) for kit in ("sky130", "sg13g2") for device in ("nmos", "pmos")])
 def test_pelgrom_against_a_separate_mismatch_set(kit_name, device, tmp_path, figures):
-    kit = kits.kit(kit_name)
+    setting = kits.open(kit_name, ROOT)
+    kit = setting.kit
     width, length = MISMATCH_GEOMETRY
-    a_vt, a_beta = lookup.pelgrom(kit_name, device, length, root=ROOT)
-    top = sweeps.axes(kit, sweeps.corners(ROOT / "signoff" / f"{kit_name}.limits.toml"))["top"]
+    a_vt, a_beta = lookup.pelgrom(setting, device, length)
+    top = sweeps.axes(kit, setting.corners)["top"]
     measured = pelgrom.measure(kit, device, [MISMATCH_GEOMETRY], tmp_path, top, seed=MISMATCH_SEED)[0]
     predicted = a_vt / math.sqrt(width * length)
     figures[f"{kit_name}-{device}-mismatch"] = {
@@ -112,7 +113,7 @@ CARD_TOLERANCE = 0.10
 @pytest.mark.parametrize("kit_name, device", list(MODEL_CARDS), ids=[f"{kit}-{device}" for kit, device in MODEL_CARDS])
 def test_pelgrom_against_the_model_card(kit_name, device, figures):
     # these three scale the threshold mismatch by the area alone, while the SKY130 nfet adds factors of W and L
-    a_vt, _ = lookup.pelgrom(kit_name, device, 1.0, root=ROOT)
+    a_vt, _ = lookup.pelgrom(kits.open(kit_name, ROOT), device, 1.0)
     expected = MODEL_CARDS[kit_name, device] * math.sqrt(2)
     figures[f"{kit_name}-{device}-card"] = {"length_um": 1.0, "a_vt_mv_um": a_vt, "card_times_root_2_mv_um": expected}
     assert a_vt == pytest.approx(expected, rel=CARD_TOLERANCE)

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import re
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from goorc import DesignError, cli, regeneration, schematic, sizes, sizing, stimulus, study as design_study, sweeps, window
+from goorc import DesignError, kits, regeneration, sizes, sizing, stimulus, study as design_study, window
 
 from conftest import built, predicted_kits
 
@@ -139,9 +140,9 @@ def test_mismatch_samples_of_the_limits(tmp_path):
 
 def test_missing_sweep_or_coefficient_fails(tmp_path):
     with pytest.raises(DesignError, match="no load current sweep at tt"):
-        window.analyse("sky130", ROOT, curves={})
+        window.analyse(kits.open("sky130", ROOT), curves={})
     with pytest.raises(DesignError, match="no Pelgrom coefficients"):
-        window.analyse("sky130", ROOT, tables=tmp_path, curves={})
+        window.analyse(dataclasses.replace(kits.open("sky130", ROOT), tables=tmp_path), curves={})
 
 
 STUDIES = {}
@@ -151,7 +152,7 @@ def study(kit, build=None):
     """The study of the design built in build (default: the drawn design of the kit)."""
     build = build or ROOT / "build" / kit
     if build not in STUDIES:
-        STUDIES[build] = window.run(kit, ROOT, build=build)[0]
+        STUDIES[build] = window.run(kits.open(kit, ROOT, build=build))[0]
     return STUDIES[build]
 
 
@@ -188,7 +189,7 @@ def detection(text, corner):
 
 
 def corner_of(kit, name):
-    return next(corner for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml") if corner["name"] == name)
+    return next(corner for corner in kits.open(kit, ROOT).corners if corner["name"] == name)
 
 
 UPPER = {}
@@ -200,7 +201,7 @@ def upper(kit):
         place = ROOT / "build" / kit / "upper"
         text = design_study.with_choices((ROOT / "design" / kit / "correlator.toml").read_text(),
                                          {("group.load_cross", "k"): UPPER_K[kit]})
-        found = design_study.build_point(kit, place, text, ROOT)
+        found = design_study.build_point(kits.open(kit, ROOT), place, text)
         (place / "signoff").mkdir(exist_ok=True)
         for name in (f"{kit}.toml", f"{kit}.limits.toml"):
             (place / "signoff" / name).write_text((ROOT / "signoff" / name).read_text())
@@ -279,7 +280,7 @@ def test_detection_with_the_following_load_against_the_schematic(kit, corner):
 @pytest.mark.parametrize("kit", KITS)
 def test_gain_against_the_schematic(kit, corner):
     """Two transients to the pulse's end, with and without the template, after a charge placed between the outputs."""
-    measured, _ = regeneration.schematic_gain(kit, ROOT, corner_of(kit, corner), ROOT / "build" / kit / "window" / f"{corner}-gain")
+    measured, _ = regeneration.schematic_gain(kits.open(kit, ROOT), corner_of(kit, corner), ROOT / "build" / kit / "window" / f"{corner}-gain")
     predicted = study(kit)["corners"][corner]["regeneration"]["gain"]
     record(kit, {f"gain_{corner}_predicted": predicted, f"gain_{corner}_simulated": measured})
     assert not window.misses({"log_gain": math.log(predicted)}, {"log_gain": math.log(measured)}, {"log_gain": LOG_GAIN_TOLERANCE})
@@ -288,7 +289,7 @@ def test_gain_against_the_schematic(kit, corner):
 @pytest.mark.parametrize("kit", KITS)
 def test_lag_against_the_schematic_at_tt(kit):
     """Two detect transients, the echo at zero delay and a quarter period late."""
-    measured = regeneration.schematic_lag(kit, ROOT, corner_of(kit, "tt"), ROOT / "build" / kit / "window" / "tt-lag")
+    measured = regeneration.schematic_lag(kits.open(kit, ROOT), corner_of(kit, "tt"), ROOT / "build" / kit / "window" / "tt-lag")
     predicted = study(kit)["corners"]["tt"]["source_lag"] / (2 * math.pi * stimulus.CARRIER_HZ)
     record(kit, {"lag_predicted": predicted, "lag_simulated": measured})
     assert not window.misses({"lag": predicted}, {"lag": measured}, {"lag": LAG_TOLERANCE})
@@ -330,7 +331,7 @@ def test_lower_edge_at_ss_against_a_transient(kit, side):
     """One transient at ss with the cross pair scaled to a k just above or just below the swinging k* there."""
     found = study(kit)["corners"]["ss"]
     scale = (found["regeneration"]["k_star_swing"] + side * EDGE_STEP) / found["k"]
-    growth = regeneration.schematic_growth(kit, ROOT, corner_of(kit, "ss"), scale,
+    growth = regeneration.schematic_growth(kits.open(kit, ROOT), corner_of(kit, "ss"), scale,
                                            ROOT / "build" / kit / "window" / f"ss-edge{side:+d}")
     record(kit, {f"growth_ss_{'above' if side > 0 else 'below'}": growth})
     assert (growth > 1) == (side > 0)
@@ -341,20 +342,20 @@ def test_bound_reads_the_quad_coefficient_at_each_length(kit, monkeypatch):
     asked = []
     real = window.lookup.pelgrom
 
-    def spy(kit_name, device, length, root="."):
+    def spy(setting, device, length):
         asked.append(length)
-        return real(kit_name, device, length, root=root)
+        return real(setting, device, length)
 
     monkeypatch.setattr(window.lookup, "pelgrom", spy)
-    best = window.bound(kit, ROOT)
+    best = window.bound(kits.open(kit, ROOT))
     assert len(set(asked)) == len(asked) > 1
     assert best["quad_length_um"] in asked
-    assert best["a_vt_mv_um"] == pytest.approx(real(kit, "nmos", best["quad_length_um"], root=ROOT)[0])
+    assert best["a_vt_mv_um"] == pytest.approx(real(kits.open(kit, ROOT), "nmos", best["quad_length_um"])[0])
 
 
 @pytest.mark.parametrize("kit, label", [("sky130", "SKY130"), ("sg13g2", "SG13G2")])
 def test_bound_matches_the_document(kit, label):
-    best = window.bound(kit, ROOT)
+    best = window.bound(kits.open(kit, ROOT))
     row = re.search(rf"(?m)^\| {label} \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|$",
                     (ROOT / "doc" / "load-window.md").read_text())
     assert row, f"doc/load-window.md has no bound row for {label}"

@@ -32,7 +32,7 @@ def test_missing_file_fails(tmp_path):
         wiring.load(tmp_path / "wiring.json", SKY130)
     table = json.loads((ROOT / "build" / "sky130" / "sizes.json").read_text())
     with pytest.raises(DesignError, match="wiring.json is missing, so the extracted block can't be predicted"):
-        wiring.drawn("sky130", tmp_path, table)
+        wiring.drawn(kits.open("sky130", build=tmp_path), table)
 
 
 @pytest.mark.parametrize("change", [
@@ -58,14 +58,14 @@ def test_wiring_of_another_layout_is_refused(tmp_path):
     shutil.copy(CASES / "wiring_sky130.json", folder / "wiring.json")
     devices = json.loads((CASES / "wiring_sky130.json").read_text())["devices"]
     table = {"devices": [{"name": name, **values} for name, values in devices.items()]}
-    found, _ = wiring.drawn("sky130", folder, table)
+    found, _ = wiring.drawn(kits.open("sky130", build=folder), table)
     assert found == wiring.half_circuit(SKY130, wiring.load(folder / "wiring.json", SKY130))
     table["devices"][4]["ad"] += 1.0
     with pytest.raises(DesignError, match="is of another layout than the sizes: MQ1 ad"):
-        wiring.drawn("sky130", folder, table)
+        wiring.drawn(kits.open("sky130", build=folder), table)
 
 
 def test_kit_without_layout_has_no_wiring(tmp_path):
-    found, note = wiring.drawn("sg13g2", tmp_path, {})
+    found, note = wiring.drawn(kits.open("sg13g2", build=tmp_path), {})
     assert found == {"out": 0.0, "x": 0.0}
     assert note == "sg13g2 has no layout yet, so the wiring term is zero"
