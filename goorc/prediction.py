@@ -1,25 +1,18 @@
-from pathlib import Path
-
-from . import DesignError, intent, plan, sizes, sizing, sweeps
+from . import DesignError, intent, plan, sizes, sizing
 
 NODES = ("ibias", "tail", "xp", "xn", "out_p", "out_n")
 
 
-def drawn(kit_name, root=".", tables=None, build=None):
-    """The predicted operating point of the sizes and layout plan in build (default: build/KIT under root) at
-    every corner, made afresh from the intent that they were sized from and the tables under tables (default:
-    root)."""
-    root = Path(root)
-    folder = Path(build or root / "build" / kit_name)
-    table = sizes.load(folder / "sizes.json")
-    layout = plan.load(folder / "plan.json")
+def drawn(setting):
+    """The predicted operating point of the sizes and layout plan in the setting's build folder at every
+    corner, made afresh from the intent that they were sized from and the setting's tables."""
+    table = sizes.load(setting.build / "sizes.json")
+    layout = plan.load(setting.build / "plan.json")
     if "intent" not in table:
-        raise DesignError(f"{build or root / 'build' / kit_name}: the sizes file does not name its intent; run goorc size again")
-    design = intent.read(root / table["intent"], kit_name)
+        raise DesignError(f"{setting.build}: the sizes file does not name its intent; run goorc size again")
+    design = intent.read(setting.root / table["intent"], setting.kit)
     groups = sizes.groups_of(table)
-    corners = sweeps.corners(root / "signoff" / f"{kit_name}.limits.toml")
-    return {corner["name"]: sizing.predict(design, groups, layout, sizing.Devices(design.kit, corner, tables or root))
-            for corner in corners}
+    return {corner["name"]: sizing.predict(design, groups, layout, sizing.Devices(setting, corner)) for corner in setting.corners}
 
 
 def compare(predicted, devices, nodes, tolerances):

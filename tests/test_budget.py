@@ -114,5 +114,11 @@ def test_goorc_run_seconds_prints_the_table(tmp_path, monkeypatch, capsys):
 
 def test_goorc_run_seconds_of_an_unsigned_kit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
+    assert cli.main(["run-seconds", "sg13g2"]) == 1
+    assert "build/signoff/sg13g2: no sign-off folder" in capsys.readouterr().err
+
+
+def test_goorc_run_seconds_of_an_unknown_kit_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
     assert cli.main(["run-seconds", "nokit"]) == 1
-    assert "build/signoff/nokit: no sign-off folder" in capsys.readouterr().err
+    assert "unknown kit 'nokit'" in capsys.readouterr().err

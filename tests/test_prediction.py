@@ -1,15 +1,16 @@
 import copy
+import dataclasses
 import json
 from pathlib import Path
 
 import pytest
 
-from goorc import DesignError, intent, operating, prediction, sizes, sizing, sweeps, topology
+from goorc import DesignError, intent, kits, operating, prediction, sizes, sizing, topology
 
 from conftest import built, predicted_kits
 
 ROOT = Path(__file__).parents[1]
-CORNERS = {kit: [corner["name"] for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml")] for kit in ("sky130", "sg13g2")}
+CORNERS = {kit: [corner["name"] for corner in kits.open(kit, ROOT).corners] for kit in ("sky130", "sg13g2")}
 KITS = predicted_kits(CORNERS)
 
 TOLERANCES = {"current": 0.10, "gm": 0.10, "node_v": 0.050, "reset_on": 0.10, "supply": 0.03}
@@ -31,7 +32,7 @@ def simulated_point(kit, corner, folder_factory):
     """The simulated balanced point of a kit at one corner, run once for every test that asks."""
     if (kit, corner["name"]) not in POINTS:
         place = folder_factory.mktemp(f"op-{kit}-{corner['name']}")
-        POINTS[kit, corner["name"]] = operating.run(built(kit), kit, corner, place)
+        POINTS[kit, corner["name"]] = operating.run(kits.open(kit, ROOT, build=built(kit)), corner, place)
     return POINTS[kit, corner["name"]]
 
 
@@ -39,9 +40,9 @@ def runs(kit, folder_factory):
     """The predicted and the simulated balanced point of a kit at every corner, one ngspice run each."""
     if kit in RUNS:
         return RUNS[kit]
-    predicted = prediction.drawn(kit, ROOT, build=built(kit))
-    simulated = {corner["name"]: simulated_point(kit, corner, folder_factory)
-                 for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml")}
+    setting = kits.open(kit, ROOT, build=built(kit))
+    predicted = prediction.drawn(setting)
+    simulated = {corner["name"]: simulated_point(kit, corner, folder_factory) for corner in setting.corners}
     figures = {name: {"predicted": {"nodes": predicted[name]["nodes"], "supply": predicted[name]["supply"],
                                     "reset_on": predicted[name]["reset_on"], "load": predicted[name]["load"],
                                     "devices": {device: {"id": values["id"], "gm": values["gm"]}
@@ -80,8 +81,8 @@ def test_load_figures_at_tt(kit, tmp_path_factory):
 @pytest.mark.parametrize("kit", KITS)
 def test_drawn_figures_hold_the_intent_at_tt(kit, tmp_path_factory):
     table = sizes.load(built(kit) / "sizes.json")
-    design = intent.read(ROOT / table["intent"], kit)
-    typical = next(corner for corner in sweeps.corners(ROOT / "signoff" / f"{kit}.limits.toml") if corner["name"] == "tt")
+    design = intent.read(ROOT / table["intent"], kits.kit(kit))
+    typical = next(corner for corner in kits.open(kit, ROOT).corners if corner["name"] == "tt")
     devices, nodes = simulated_point(kit, typical, tmp_path_factory)
     wanted, found = operating.intended(design), operating.drawn(devices, nodes)
     for (group, figure), values in found.items():
@@ -144,7 +145,7 @@ def test_missing_simulated_value_fails():
 
 def intent_figures():
     """The intent's figures of the SKY130 design, and drawn figures that equal them."""
-    wanted = operating.intended(intent.read(ROOT / "design" / "sky130" / "correlator.toml", "sky130"))
+    wanted = operating.intended(intent.read(ROOT / "design" / "sky130" / "correlator.toml", kits.kit("sky130")))
     return wanted, {key: {"MA": value, "MB": value} for key, value in wanted.items()}
 
 
@@ -191,12 +192,12 @@ def test_drawn_figures_cover_the_intent():
 def test_garbled_op_printout_fails():
     sizes = json.loads((ROOT / "build" / "sky130" / "sizes.json").read_text())
     with pytest.raises(DesignError, match="printed no"):
-        operating.parse("@m.xdut.xmb.msky130_fd_pr__nfet_01v8[id] = 2.5e-05\nnot a value\n", sizes)
+        operating.parse("@m.xdut.xmb.msky130_fd_pr__nfet_01v8[id] = 2.5e-05\nnot a value\n", sizes, kits.kit("sky130"))
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(DesignError, match="no such table"):
-        prediction.drawn("sky130", ROOT, tables=tmp_path)
+        prediction.drawn(dataclasses.replace(kits.open("sky130", ROOT), tables=tmp_path))
 
 
 def test_garbled_table_fails(tmp_path):
@@ -206,4 +207,4 @@ def test_garbled_table_fails(tmp_path):
         for device in ("nmos", "pmos"):
             (folder / f"{corner}-{device}.npz").write_bytes(b"garbled\n")
     with pytest.raises(DesignError, match="garbled table"):
-        prediction.drawn("sky130", ROOT, tables=tmp_path)
+        prediction.drawn(dataclasses.replace(kits.open("sky130", ROOT), tables=folder))
