@@ -111,10 +111,11 @@ load-check: $(BUILD)/sizes.json | $(PYTHON_STAMP)
 window: $(BUILD)/correlator.spice | $(PYTHON_STAMP)
 	$(PYTHON) -m goorc window $(KIT) --build $(BUILD)
 
-# the operating point and k* of the built design against their prediction at every corner, before it is
-# signed off; the window's test writes the study to $(BUILD)/window.json
+# the operating point and k* of the built design against their prediction at every corner, and its drawn
+# figures against its intent at tt, before it is signed off; the window's test writes the study to
+# $(BUILD)/window.json
 PREDICTION_TESTS = tests/test_prediction.py::test_prediction_matches_the_operating_point tests/test_prediction.py::test_load_figures_at_tt \
-	tests/test_window.py::test_switching_ratio_against_the_dc_sweep
+	tests/test_prediction.py::test_drawn_figures_hold_the_intent_at_tt tests/test_window.py::test_switching_ratio_against_the_dc_sweep
 
 $(BUILD)/predicted: $(BUILD)/correlator.spice | $(PYTHON_STAMP)
 	GOORC_BUILD=$(BUILD) $(PYTHON) -m pytest -q -rf $(PREDICTION_TESTS)

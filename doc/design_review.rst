@@ -227,3 +227,39 @@ finding's test or run comes with it.
        is not 0.01 under the swept k*.
      - ``tests/test_latching.py``, which refuses the SKY130 design with 0.2 um loads at
        k = 1.125 and the SG13G2 design at k = 1.137.
+   * - U2
+     - The layout fold is held twice, and the predictions use another.
+     - high
+     - ``goorc size`` makes one layout plan before its predictions, ``build/KIT/plan.json``, which
+       the sizing's junctions, the schematic and ``design/sky130/layout.tcl`` read. The generator
+       has no fold of its own, and ``goorc/diffusion.py`` keeps only the column widths.
+     - ``tests/test_plan.py``, which holds the plan's search to the folds and boxes of the four
+       drawn SKY130 designs and the built layout's rows, spans, heights and box to the plan, and
+       ``tests/test_diffusion.py``, which holds the plan's junctions to a flat Magic extraction.
+       The layouts drawn from the plan equal those drawn before, shape for shape, and the
+       sign-offs of the three attempts gave every row as recorded before (``doc/sizing.md``,
+       Layout plan).
+   * - U3
+     - The package imports its command line from below.
+     - medium
+     - The steps on one built design are in ``goorc/steps.py`` and the candidate study in
+       ``goorc/study.py``. The command line opens each kit's setting once, with its limits file,
+       corners, tables and build folder, and passes it down.
+     - ``tests/test_floors.py``, which reads every module's imports, imports each module alone,
+       and fails on an import of the command line from below or on a circle, with its checker
+       tested on small packages that break each rule.
+   * - U4
+     - The README's test command fails on a fresh clone.
+     - medium
+     - ``make test`` builds the tables, sizes, plans and schematics of both kits and the SKY130
+       layout that its tests read.
+     - ``make test`` alone on a fresh clone with a fresh virtual environment and an empty HOME,
+       and ``.ci/run`` on another clean clone (``doc/correlator-sg13g2.md``, Run times).
+   * - U8
+     - Acceptance numbers that cannot decide.
+     - medium
+     - The CI's cost is the run-seconds summed from the sign-offs' run folders, as the Budgets
+       section counts them, beside the wall time of each step, and a redrawn layout is held to
+       its rows and the prediction tests.
+     - ``goorc run-seconds`` and ``tests/test_budget.py``, the step times that ``.ci/run``
+       prints, and the before and after figures in ``doc/correlator-sg13g2.md``, Run times.

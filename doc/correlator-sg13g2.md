@@ -94,26 +94,42 @@ The chosen intent meets the four mismatch rows on the schematic, at 31.2 mV (tt)
 |---|---|---|---|
 | wide cross-coupled load drawn with 24 fingers against 18, k about 1.23 | `tests/faults/wide_load.patch` | spec:reject_template on the schematic | 224 mV at ff |
 | the same wide load | `tests/faults/wide_load.patch` | `goorc load-check sg13g2` | drawn k against k* at every corner |
-| reset switch at 0.15 um with one finger | `tests/faults/narrow_reset.patch` | not caught | the reset row holds at 0.32 mV at sf on the schematic, listed as sg13g2:faults:narrow_reset |
+| reset switch at 0.15 um with one finger | `tests/faults/narrow_reset.patch` | not caught by spec:reset | the reset row holds at 0.32 mV at sf on the schematic, listed as sg13g2:faults:narrow_reset |
+| the same narrow reset switch, as narrow_reset_drawn | `tests/faults/narrow_reset.patch` | `tests/test_prediction.py`, drawn figures against the intent | 1.23 uS against the intent's 600 uS at tt, in the `.ci/run` of commit ce5b1d3 |
+| reset switch drawn at two thirds of its width, as lost_finger | `tests/faults/lost_finger.patch` | `tests/test_prediction.py`, drawn figures against the intent | 308.1 uS against the intent's 600 uS at tt, in the same run |
 
 The open tail source is a layout fault, and goorc:layout_sg13g2 stands for it.
 
 ## Run times
 
-The `.ci/run` of both kits on a clean clone of commit ce7c210 with an empty HOME, pinned to 2 cores with `taskset -c 0,1` while other work ran on the machine's other cores, took 1888 s against the budget of 45 minutes on 2 cores. The step times come from the files that each step wrote last. The spec tables above are those of the run of commit 7efd220, which signed off the same design and took 1550 s.
+The `.ci/run` of both kits on a clean clone of commit ce5b1d3 with an empty HOME, pinned to 2 cores with `taskset -c 6,7`, took 2517 s against the budget of 60 minutes on 2 cores. Three other builds and test runs used four of the machine's other cores meanwhile. The step times are those that `.ci/run` prints. The spec tables above are those of the run of commit 7efd220, which signed off the same design and took 1550 s.
 
 | Step | Time |
 |---|---|
-| SKY130 tables, 26 ngspice runs on 2 workers, the ten junction runs among them | 189 s |
-| SG13G2 tables, 26 ngspice runs on 2 workers, the ten junction runs among them | 108 s |
-| both builds, sizes, schematics, the SKY130 layout, wiring report and LEF | 33 s |
-| `make test`, 368 tests, the load-window study of both kits and the CACE agreement test among them | 507 s |
-| SKY130 sign-off, DRC, LVS, extraction and spec rows | 764 s |
-| SKY130 sign-off, six faults | 237 s |
-| SG13G2 sign-off, spec rows on the schematic | 26 s |
-| SG13G2 sign-off, three faults | 23 s |
+| SKY130 tables, 26 ngspice runs on 2 workers, the ten junction runs among them | 256 s |
+| SG13G2 tables, 26 ngspice runs on 2 workers, the ten junction runs among them | 163 s |
+| SKY130 build, sizes, plan, schematic, the layout, wiring report and LEF | 34 s |
+| SG13G2 build, sizes, plan and schematic | 13 s |
+| `make test`, 470 tests, the load-window study of both kits and the CACE agreement test among them | 792 s |
+| SKY130 sign-off, DRC, LVS, extraction and spec rows 799 s, eight faults 362 s | 1162 s |
+| SG13G2 sign-off, spec rows on the schematic 39 s, five faults 52 s | 92 s |
+| `make after-signoff` | 2 s |
 
-The CACE agreement test adds 34 s to `make test` (`doc/cace.md`). The SKY130 spec rows took 763 s, against 618 s in the pinned run of commit d8053d8 and 490 s in that of commit 7efd220, with the same design and the same simulations. The cause was not looked into.
+The Budgets section counts the cost of a sign-off in run-seconds, the time of each simulation summed over the run folders, which `make run-seconds` reads. The table sets the CI of commit 425e9a3, the last before the layout plan, beside this one. Both ran 95 simulations on each kit, the same decks on the same netlists, so the rise of their run-seconds is the load of the machine on the cores beside them, as the mean run shows. The two faults that check the drawn figures against the intent, narrow_reset_drawn and wide_finger on SKY130 and narrow_reset_drawn and lost_finger on SG13G2, run pytest and leave no simulation folder. From the patch to the end of the command they took 40 s and 44 s on SKY130 and 18 s each on SG13G2, two faults side by side, by the times of the files in their fault folders.
+
+| Measure | CI of 425e9a3 | CI of ce5b1d3 |
+|---|---|---|
+| wall time, pinned to 2 cores | 1852 s | 2517 s |
+| SKY130 spec rows, 85 runs | 1130.3 run-s | 1580.5 run-s |
+| SKY130 faults, 10 runs | 250.1 run-s | 372.8 run-s |
+| SG13G2 spec rows, 85 runs | 50.7 run-s | 74.1 run-s |
+| SG13G2 faults, 10 runs | 8.2 run-s | 11.6 run-s |
+| both kits, 190 runs | 1439.2 run-s | 2038.9 run-s |
+| mean SKY130 run | 14.5 s | 20.6 s |
+
+`make test` alone on another fresh clone of commit ce5b1d3, with a fresh virtual environment named by `PYTHON`, an empty HOME and 2 pinned cores, built the tables and the designs of both kits, installed the packages and passed 465 tests with the 5 listed misses in 1275 s.
+
+The CACE agreement test adds 34 s to `make test` (`doc/cace.md`). The SKY130 spec rows took 799 s here, against 574 s in the CI of commit 425e9a3, 618 s in the pinned run of commit d8053d8 and 490 s in that of commit 7efd220, with the same design and the same simulations. The run-seconds above put the difference of the last two in the time of each run rather than in their number.
 
 The drawn junctions, the wiring report and the recorded attempts added 96 s to `make test` against the run of commit b624da1 (422 s), most of it in the window study, whose load now forgets its charge within 3 ns and is swept and integrated over a wider span, and 16 s in the junction table's own check. The attempts are signed off outside CI, each in its record (`doc/load-window.md`, Recorded attempts), and CI signs off the chosen intent alone. The per-test times are in build/pytest.xml of each run.
 

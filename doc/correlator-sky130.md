@@ -34,7 +34,7 @@ The design intent is `design/sky130/correlator.toml`, the third of the recorded 
 
 ## Layout
 
-`design/sky130/layout.tcl` draws the block with Magic's device generators from `build/sky130/sizes.json`, and writes `build/sky130/wiring.json` beside the GDS. From the bottom, the rows hold the bias mirror, the input pair, the quad, the reset switch, and the load in one n-well. Each matched pair is interdigitated with dummies at the row ends, and every source column lies between one finger of each device that it feeds, so that the source wiring cannot tilt the split of the current. An earlier placement with two quad fingers on one source column gave 7 to 43 mV of template-alone residue after extraction with no mismatch at all. Matched nets alternate their tracks row by row. Substrate taps to vss and n-well taps to vdd run along every row. Every port is labelled on a metal 3 channel that reaches the edge. The block is 2298 um² (the area row of the sign-off in Results); the design drawn before the recorded attempts, to which the figures of this section refer, was 17.7 um by 125.7 um, 2225 um². `design/sky130/lef.tcl` writes the LEF from the GDS.
+`design/sky130/layout.tcl` draws the layout plan `build/sky130/plan.json` with Magic's device generators at the sizes of `build/sky130/sizes.json`, and writes `build/sky130/wiring.json` beside the GDS. The plan sets the rows, their fingers and their order (`doc/sizing.md`, Layout plan). From the bottom, the rows hold the bias mirror, the input pair, the quad, the reset switch, and the load in one n-well. Each matched pair is interdigitated with dummies at the row ends, and every source column lies between one finger of each device that it feeds, so that the source wiring cannot tilt the split of the current. An earlier placement with two quad fingers on one source column gave 7 to 43 mV of template-alone residue after extraction with no mismatch at all. Matched nets alternate their tracks row by row. Substrate taps to vss and n-well taps to vdd run along every row. Every port is labelled on a metal 3 channel that reaches the edge. The block is 2298 um² (the area row of the sign-off in Results); the design drawn before the recorded attempts, to which the figures of this section refer, was 17.7 um by 125.7 um, 2225 um². `design/sky130/lef.tcl` writes the LEF from the GDS.
 
 The rest of the drawing keeps the extracted block's timing and output node near the schematic's. The detection follows A cos(2π 4 GHz (d − d0)) in the echo's delay d, so a lag of the echo behind the template costs its cosine, and a pole at xp and xn costs it through the phase and the magnitude together.
 
@@ -93,13 +93,14 @@ On the earlier layout, the input pair's gate resistance delayed the echo by 22 p
 
 ### Wiring report
 
-`build/sky130/wiring.json` is a build product. `layout.tcl` records every box of local interconnect and metal 1 to 3 that it draws, and the generator's contact columns and gate pads as it measures them, and writes three parts.
+`build/sky130/wiring.json` is a build product. `layout.tcl` records every box of local interconnect and metal 1 to 3 that it draws, and the generator's contact columns and gate pads as it measures them, and writes four parts.
 
 | Part | Content |
 |---|---|
 | `nets` | for each net and each of `li`, `m1`, `m2` and `m3`, the area (um²) and perimeter (um) of the union of its boxes |
 | `couplings` | for each pair of different nets facing each other across a gap of one layer with nothing between them, within Magic's side halo of 8 um, the facing length (um) at each spacing (um) |
 | `devices` | for each schematic device, ad, as, pd and ps summed over its fingers as drawn, each column's diffusion shared equally by the fingers beside it, and its perimeter including the gate edges |
+| `rows` | for each row of the plan in stacking order, its row group and index, the span from its first to its last column and its height, in um |
 
 At commit 4af7fd7 its areas, perimeters and couplings equal a KLayout computation on the GDS to the last digit written, made with a study script that is not kept in the repository, and its junctions equal the ad, as, pd and ps of signoff's extracted netlist summed per device, within the netlist's own rounding. One row holds the input pair, so MIP takes both end columns, 18.51 um² of drain against MIN's 15.74 um², and MQ1 likewise takes 8.27 um² against 5.52 um² for the other quad devices.
 
@@ -133,14 +134,16 @@ The extracted detection keeps 0.60, 0.28, 0.73, 0.52 and 0.62 of the schematic's
 
 ### Planted faults
 
-The figures come from the faults of the sign-off named in Results, read from their run folders.
+The figures come from the faults of the sign-off named in Results, read from their run folders, and those of narrow_reset_drawn and wide_finger from the sign-off in the `.ci/run` of commit ce5b1d3.
 
 | Fault | Patch | Caught by | Figure in the same run |
 |---|---|---|---|
 | wide cross-coupled load drawn with 24 fingers against 18, k about 1.16 | `tests/faults/wide_load.patch` | spec:reject_template | 320 to 478 mV over the corners |
 | the same wide load | `tests/faults/wide_load.patch` | `goorc load-check sky130` | drawn k of about 1.16 against k* of 1.05 to 1.09 |
 | gm/ID curves read at the next longer table length | `tests/faults/wrong_length.patch` | `tests/test_prediction.py` | fails at all five corners |
-| reset switch at 0.42 um with one finger | `tests/faults/narrow_reset.patch` | not caught | the reset row holds at 0.52 mV at fs, listed as sky130:faults:narrow_reset |
+| reset switch at 0.42 um with one finger | `tests/faults/narrow_reset.patch` | not caught by spec:reset | the reset row holds at 0.52 mV at fs, listed as sky130:faults:narrow_reset |
+| the same narrow reset switch, as narrow_reset_drawn | `tests/faults/narrow_reset.patch` | `tests/test_prediction.py`, drawn figures against the intent | 108.7 uS against the intent's 700 uS at tt |
+| reset switch widened by a finger width read at total / (nf + 1), as wide_finger | `tests/faults/wide_finger.patch` | `tests/test_prediction.py`, drawn figures against the intent | 803.2 uS against the intent's 700 uS at tt |
 | reset switch with its gate on vss | `tests/faults/dead_reset.patch` | `tests/test_prediction.py` | reset on-conductance simulated near zero against 698 uS predicted, at all five corners |
 | tail source opened in the layout | `tests/faults/open_tail_source.patch` | lvs | source nets of MT unmatched |
 

@@ -73,6 +73,21 @@ The floorplan was measured on the drawn SKY130 designs and one layout drawn to f
 | attempt 3 | 2, 1, 2, 2 | 19.28 by 119.19, 2298 um² | 19.28 by 119.19, 2298 um² | 0.0% |
 | mirror at 0.18 um, input pair at 0.3 um, two-finger reset switch | 1, 1, 2, 2 | 20.12 by 107.645, 2166 um² | 20.12 by 107.645, 2166 um² | 0.0% |
 
+The layouts drawn from the plans are those that the generator drew before with its own fold. klayout's XOR of every layer of the old and the new GDS of the intent and of the three attempts is empty, and the wiring reports are equal. The attempts' schematics now carry the junctions of the folds that their layouts draw, where they carried one row per group before, so their predicted node capacitance rose by 0.3 to 0.6%. Their sign-offs, `make signoff-attempt KIT=sky130 ATTEMPT=N` at commit 77eb220 pinned to 2 cores, gave every row within 1.1% of the records made at commit 3c5c915, and every row met before is met.
+
+| Row | Attempt 1, before and after | Attempt 2, before and after | Attempt 3, before and after |
+|---|---|---|---|
+| detect (mV, ss) | 31.38, 31.38 | 4.42, 4.419 | 0.2093, 0.2116 |
+| offset (mV, ss) | 10.72, 10.72 | -0.2137, -0.2136 | -0.2916, -0.2908 |
+| reject_template (mV) | 3.005, 3.005 | 3.697, 3.697 | 0.362, 0.362 |
+| reject_template_mc (mV, tt) | 287.6, 287.6, sample 18 | 244.1, 244.1, sample 15 | 33.67, 33.67, sample 12 |
+| reject_template_mc_extremes (mV) | 278.3, 278.3, ss sample 18 | 294, 294, ff sample 15 | 35.7, 35.7, ff sample 12 |
+| reset (mV) | 0.5839, 0.5839 | 0.2482, 0.2482 | 0.1885, 0.1885 |
+| current (uA, sf) | 819, 819 | 825.3, 825.3 | 826.1, 826.1 |
+| area (um²) | 1705, 1705 | 2380, 2380 | 2298, 2298 |
+
+The intent's own sign-off in the `.ci/run` of commit ce5b1d3 gave every row of the Results table of `doc/correlator-sky130.md` (commit 7efd220) within 0.2%, the four mismatch rows to the digit at the same samples. The input rows equal the template rows to the digits shown. Attempt 3's detection moved from 0.2093 to 0.2116 mV with the same drawn layout. The sign-offs of that layout in the CI runs of commit 7efd220 and since gave 0.2116 to 0.2118 mV, and the cause of the earlier figure was not looked into. The extracted netlists are the same, so the fixed-seed mismatch samples are dealt as before.
+
 The figures hold for the generator as it stands, and a change to its tracks, rails or channels changes the floorplan with it. SG13G2 has no floorplan yet. Its plan keeps one row for each row group that the intent leaves open and predicts no box, until an SG13G2 layout is drawn to calibrate on.
 
 ## Source and drain junctions
@@ -199,3 +214,5 @@ The designs built at commit 425e9a3 come within 1% of their intent at tt.
 | reset on-conductance (uS) | 700 | 698.9 (-0.16%) | 600 | 599.7 (-0.04%) |
 
 The planted faults `wide_finger` on SKY130 and `lost_finger` on SG13G2 draw the reset switch off its on-conductance, and the prediction test passes both. `wide_finger` reads the conductance per width at a finger of total/(nf + 1) while it draws one of total/nf, which gives 803 uS against 700 uS. `lost_finger` draws the SG13G2 switch at two thirds of its width, 308 uS against 600 uS. The same `wide_finger` on SG13G2 draws a finger outside the tables, and the sizing stops there.
+
+The test fails as well under the planted fault `narrow_reset`, whose one-finger switch at the kit's minimum width the reset row cannot catch, since the chosen load forgets the output within 20 ns by itself. The sign-off plants it a second time as `narrow_reset_drawn` with this test as its check. `make predict` runs the test on an attempt before `make signoff-attempt` signs it off, and the three SKY130 attempts pass it.
