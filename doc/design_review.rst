@@ -254,7 +254,8 @@ finding's test or run comes with it.
      - ``make test`` builds the tables, sizes, plans and schematics of both kits and the SKY130
        layout that its tests read.
      - ``make test`` alone on a fresh clone with a fresh virtual environment and an empty HOME,
-       and ``.ci/run`` on another clean clone (``doc/correlator-sg13g2.md``, Run times).
+       ``make`` alone on another, and ``.ci/run`` on a third clean clone
+       (``doc/correlator-sg13g2.md``, Run times).
    * - U8
      - Acceptance numbers that cannot decide.
      - medium

@@ -127,7 +127,9 @@ The Budgets section counts the cost of a sign-off in run-seconds, the time of ea
 | both kits, 190 runs | 1439.2 run-s | 2038.9 run-s |
 | mean SKY130 run | 14.5 s | 20.6 s |
 
-`make test` alone on another fresh clone of commit ce5b1d3, with a fresh virtual environment named by `PYTHON`, an empty HOME and 2 pinned cores, built the tables and the designs of both kits, installed the packages and passed 465 tests with the 5 listed misses in 1275 s.
+The clean-clone `.ci/run` of commit 4702353, which changes only `make predict` and the documents, ran the same way pinned to `taskset -c 0,1` with the rest of the machine quieter. It took 2122 s, with 633 s for `make test`, 1012 s for the SKY130 sign-off and 84 s for SG13G2's, and 1782 run-seconds over the same 190 runs, 18.0 s for the mean SKY130 run.
+
+`make test` alone on another fresh clone of commit ce5b1d3, with a fresh virtual environment named by `PYTHON`, an empty HOME and 2 pinned cores, built the tables and the designs of both kits, installed the packages and passed 465 tests with the 5 listed misses in 1275 s. `make` alone on a third fresh clone of the same commit, with a virtual environment of its own, built both kits and signed off SKY130 in 1585 s, ending with SIGNOFF OPEN on the rows of `signoff/pending` and exit status 0.
 
 The CACE agreement test adds 34 s to `make test` (`doc/cace.md`). The SKY130 spec rows took 799 s here, against 574 s in the CI of commit 425e9a3, 618 s in the pinned run of commit d8053d8 and 490 s in that of commit 7efd220, with the same design and the same simulations. The run-seconds above put the difference of the last two in the time of each run rather than in their number.
 
