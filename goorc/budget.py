@@ -57,5 +57,5 @@ def lines(kit_name, totals):
     return rows
 
 
-def report(kit_name, root="."):
-    return lines(kit_name, tally(runs(Path(root) / "build" / "signoff" / kit_name)))
+def report(setting):
+    return lines(setting.kit.name, tally(runs(setting.root / "build" / "signoff" / setting.kit.name)))

@@ -127,7 +127,7 @@ def plot_window(setting):
 
 def run_seconds(setting):
     from . import budget
-    print("\n".join(budget.report(setting.kit.name, setting.root)))
+    print("\n".join(budget.report(setting)))
 
 
 # the steps that read or write one built design, which may lie outside build/KIT

@@ -281,11 +281,3 @@ def load(path):
     except (ValueError, KeyError, TypeError) as error:
         raise DesignError(f"{path}: not a layout plan ({error!r})") from None
     return found
-
-
-def rows_of(found):
-    """{row group: [row, ...]} of a plan, each row its list of fingers."""
-    rows = {}
-    for row in found["rows"]:
-        rows.setdefault(row["group"], []).append((row["index"], [tuple(finger) for finger in row["fingers"]]))
-    return {name: [fingers for _, fingers in sorted(entries)] for name, entries in rows.items()}

@@ -21,7 +21,6 @@ def table(intent, groups, layout, predictions):
         "choices": intent.groups,
         "groups": {name: {"model": kit.models[group.polarity], "w": group.w, "l": group.l, "nf": group.nf}
                    for name, group in groups.items()},
-        "rows": layout["folds"],
         "devices": [{"name": name, "group": group, "d": d, "g": g, "s": s, "b": b, **geometry[name]}
                     for name, group, d, g, s, b in topology.DEVICES],
         "prediction": predictions,
@@ -61,7 +60,7 @@ def load(path):
             float(group["w"]), float(group["l"]), int(group["nf"])
             for key in JUNCTION_KEYS:
                 float(device[key])
-        sizes["ports"], sizes["kit"], dict(sizes["rows"])
+        sizes["ports"], sizes["kit"]
     except (ValueError, KeyError, TypeError) as error:
         raise DesignError(f"{path}: not a sizes file ({error!r})") from None
     return sizes

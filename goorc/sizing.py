@@ -1,12 +1,10 @@
 import dataclasses
 import math
-import tomllib
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, root
 
-from . import DesignError, diffusion, lookup, plan, topology
+from . import DesignError, diffusion, kits, lookup, plan, topology
 from .stimulus import CARRIER_HZ, TEMPLATE_PEAK_V
 
 # design margins held at every corner, with 2/(gm/ID) standing for VDSAT
@@ -314,8 +312,7 @@ def full_switch(devices, group, current, vds, vsb):
 
 
 def supply_limit(limits_path):
-    limits = tomllib.loads(Path(limits_path).read_text())
-    for spec in limits.get("spec", []):
+    for spec in kits.read_limits(limits_path).get("spec", []):
         if spec.get("name") == "current":
             return float(spec["max"]) * 1e-6
     raise DesignError(f"{limits_path}: no current row")

@@ -98,7 +98,6 @@ def test_sizes_carry_the_rule():
     for kit in ("sky130", "sg13g2"):
         table = sizes.load(ROOT / "build" / kit / "sizes.json")
         layout = plan.load(ROOT / "build" / kit / "plan.json")
-        assert layout["folds"] == table["rows"]
         expected = diffusion.geometry(kits.kit(kit), sizes.groups_of(table), layout)
         assert diffusion.differences(expected, sizes.junction_of(table)) == []
 

@@ -108,7 +108,7 @@ def test_tail_carries_the_stated_current(sized):
 def test_sizes_and_bias_are_written(tmp_path, sized):
     design, groups, layout, predictions, limit = sized
     table = sizes.load(sizes.write(design, groups, layout, predictions, tmp_path))
-    assert plan.load(tmp_path / "plan.json")["folds"] == table["rows"]
+    assert plan.load(tmp_path / "plan.json")["folds"] == layout["folds"]
     assert len(table["devices"]) == 13
     assert table["groups"]["tail"]["nf"] == groups["tail"].nf and table["groups"]["tail"]["model"] == "sky130_fd_pr__nfet_01v8"
     assert set(table["prediction"]) == {"tt", "ss", "ff", "sf", "fs"}
