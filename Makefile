@@ -6,7 +6,15 @@ TESTS ?= tests
 
 # the packages that goorc imports, installed once for each interpreter that PYTHON names
 PYTHON_STAMP = build/python/$(subst /,-,$(shell command -v $(PYTHON) || echo missing)).stamp
-MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGICRC_sg13g2 = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# the layout generator of each kit, Magic's device generators on SKY130 and KLayout's PCells on SG13G2, whose
+# library KLayout loads from the kit's folder on KLAYOUT_PATH
+GENERATOR_sky130 = layout.tcl
+GENERATOR_sg13g2 = layout.py
+DRAW_sky130 = magic -dnull -noconsole -rcfile $(MAGICRC_sky130)
+DRAW_sg13g2 = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 # ATTEMPT=N builds the recorded attempt design/KIT/attempts/N.toml in a folder of its own
 ifdef ATTEMPT
@@ -40,14 +48,14 @@ sizes: $(BUILD)/sizes.json
 
 schematic: $(BUILD)/correlator.spice
 
-# SG13G2 has no layout generator yet, so its build stops at the schematic, and an attempt needs no LEF
+# an attempt needs no LEF
 ifdef ATTEMPT
-LAYOUT_sky130 = $(BUILD)/correlator.gds $(BUILD)/wiring.json
+LAYOUT = $(BUILD)/correlator.gds $(BUILD)/wiring.json
 else
-LAYOUT_sky130 = $(BUILD)/correlator.gds $(BUILD)/correlator.lef $(BUILD)/wiring.json
+LAYOUT = $(BUILD)/correlator.gds $(BUILD)/correlator.lef $(BUILD)/wiring.json
 endif
 
-layout: $(LAYOUT_$(KIT))
+layout: $(LAYOUT)
 
 build: sizes schematic layout
 
@@ -86,14 +94,18 @@ build/$(KIT)/attempts/%/correlator.spice build/$(KIT)/attempts/%/correlator.sch 
 # the generator reads the plan beside the sizes, which make would otherwise delete as an intermediate file
 .PRECIOUS: build/%/plan.json build/$(KIT)/attempts/%/plan.json
 
-DRAW = SIZES_FILE=$< GDS_FILE=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $(word 2,$^) < /dev/null > $(@D)/layout.log 2>&1 \
+DRAW = SIZES_FILE=$< GDS_FILE=$@ $(DRAW_$(word 2,$(subst /, ,$@))) $(word 2,$^) < /dev/null > $(@D)/layout.log 2>&1 \
 	|| (tail -20 $(@D)/layout.log; exit 1)
 
-build/%/correlator.gds: build/%/sizes.json design/%/layout.tcl build/%/plan.json
+build/sky130/correlator.gds: build/sky130/sizes.json design/sky130/layout.tcl build/sky130/plan.json
 	$(DRAW)
 	test -s $@
 
-build/$(KIT)/attempts/%/correlator.gds: build/$(KIT)/attempts/%/sizes.json design/$(KIT)/layout.tcl build/$(KIT)/attempts/%/plan.json
+build/sg13g2/correlator.gds: build/sg13g2/sizes.json design/sg13g2/layout.py build/sg13g2/plan.json
+	$(DRAW)
+	test -s $@
+
+build/$(KIT)/attempts/%/correlator.gds: build/$(KIT)/attempts/%/sizes.json design/$(KIT)/$(GENERATOR_$(KIT)) build/$(KIT)/attempts/%/plan.json
 	$(DRAW)
 	test -s $@
 
@@ -101,8 +113,9 @@ build/$(KIT)/attempts/%/correlator.gds: build/$(KIT)/attempts/%/sizes.json desig
 build/%/wiring.json: build/%/correlator.gds
 	test -s $@
 
-$(BUILD)/correlator.lef: $(BUILD)/correlator.gds design/$(KIT)/lef.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) design/$(KIT)/lef.tcl < /dev/null > $(BUILD)/lef.log 2>&1 || (tail -20 $(BUILD)/lef.log; exit 1)
+$(BUILD)/correlator.lef: $(BUILD)/correlator.gds design/lef.tcl
+	GDS_FILE=$< LEF_FILE=$@ magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT)) design/lef.tcl < /dev/null > $(BUILD)/lef.log 2>&1 \
+		|| (tail -20 $(BUILD)/lef.log; exit 1)
 	test -s $@
 
 load-check: $(BUILD)/sizes.json | $(PYTHON_STAMP)

@@ -232,8 +232,13 @@ KITS = {
         has_layout=False,
         layers={},
 
-        # no SG13G2 layout is drawn yet to calibrate a floorplan on
-        floorplan=None,
+        # one gate contact row above each diffusion, and one below as well for the input pair and the quad
+        floorplan=Floorplan(segment_pitch=0.60, route_margin=0.35, channels=17.0, side=0.31, row_gap=0.30, tap=0.56,
+                            ends=2.44, alternate_below=0.0,
+                            margins={("mirror", "one side"): (0.54, 0.30), ("input", "one side"): (1.02, 1.02),
+                                     ("quad", "one side"): (1.02, 1.02), ("reset", "one side"): (0.54, 0.30),
+                                     ("load_cross", "one side"): (1.50, 0.30), ("load_diode", "one side"): (1.50, 0.30)},
+                            steps={"load_cross": 2, "load_diode": 2}),
     ),
 }
 

@@ -1,5 +1,5 @@
-set gds_file build/sky130/correlator.gds
-set lef_file build/sky130/correlator.lef
+set gds_file $env(GDS_FILE)
+set lef_file $env(LEF_FILE)
 
 # ports in schematic order
 set ports {
