@@ -25,7 +25,7 @@ TEST_INPUTS = build/tables/sky130/build.json build/tables/sg13g2/build.json buil
 	build/sky130/correlator.spice build/sg13g2/correlator.spice build/sky130/correlator.gds build/sky130/wiring.json
 
 .PHONY: all build attempt sizes schematic layout tables plots load-check window predict signoff signoff-attempt record test after-signoff \
-	run-seconds pytest views benches cace clean
+	run-seconds pytest views benches cace antenna clean
 
 all: signoff
 
@@ -160,6 +160,10 @@ CACE_SOURCES_sg13g2 = schematic
 
 cace: build | $(PYTHON_STAMP)
 	$(foreach source,$(CACE_SOURCES_$(KIT)),$(PYTHON) -m goorc cace $(KIT) --source $(source) --jobs $(JOBS) &&) true
+
+# the kit's own antenna check on the drawn layout, which signoff's DRC leaves aside; any violation fails
+antenna: $(BUILD)/correlator.gds | $(PYTHON_STAMP)
+	$(PYTHON) -m goorc antenna $(KIT) --build $(BUILD)
 
 # copies the built LEF over the committed one after a layout change
 views: $(BUILD)/correlator.lef

@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import DesignError, kits, sizing, steps, sweeps
+from . import DesignError, antenna, kits, sizing, steps, sweeps
 
 
 def tables(setting, workers=None):
@@ -125,6 +125,15 @@ def plot_window(setting):
     print(f"wrote {plots.draw_window(setting)}")
 
 
+def antenna_check(setting):
+    found = antenna.check(setting)
+    print(f"antenna {setting.kit.name}: {found.tool} on {found.gds}, run in {found.folder}")
+    for violation in found.violations:
+        print(f"  {violation.describe()}")
+    print(f"antenna {setting.kit.name}: {found.count} violation{'s' if found.count != 1 else ''}")
+    return 1 if found.count else 0
+
+
 def run_seconds(setting):
     from . import budget
     print("\n".join(budget.report(setting)))
@@ -132,7 +141,7 @@ def run_seconds(setting):
 
 # the steps that read or write one built design, which may lie outside build/KIT
 BUILT_STEPS = {"size": steps.size, "schematic": steps.draw_schematic, "op": steps.operating_point, "load-check": steps.load_check,
-               "window": steps.load_window}
+               "window": steps.load_window, "antenna": antenna_check}
 
 
 def main(argv=None):
@@ -143,6 +152,7 @@ def main(argv=None):
                        ("op", "the balanced operating point of the schematic at the typical corner"),
                        ("load-check", "the drawn load ratio against k* at every corner"),
                        ("window", "the load-window study of the drawn design at every corner"),
+                       ("antenna", "the kit's own antenna check on the drawn layout, failing on any violation"),
                        ("plot-window", "g_diff against k from the load-window study, into doc/figures"),
                        ("candidates", "the load-window study of each candidate intent in design/KIT/candidates"),
                        ("load-map", "the load-window study over load lengths, k under each window's top, and the bound with G"),
@@ -184,6 +194,8 @@ def main(argv=None):
             steps.size(setting, args.intent)
         elif args.step == "window":
             steps.load_window(setting, args.extracted)
+        elif args.step == "antenna":
+            return antenna_check(setting)
         elif args.step in BUILT_STEPS:
             BUILT_STEPS[args.step](setting)
         elif args.step == "signoff-attempt":

@@ -20,6 +20,7 @@ On a fresh machine, from the repository's root, `make test` and `make` each work
 | `make cace KIT=...` | runs CACE on the schematic and, where the kit has a layout, on CACE's own extraction of it (`doc/cace.md`) | `build/cace/KIT/` |
 | `make after-signoff` | compares the figures of both sign-offs with the load-window study that `make test` wrote | nothing |
 | `make run-seconds KIT=...` | sums the run-seconds of the kit's last sign-off from its run folders, by bench, by fault and in all | nothing |
+| `make antenna KIT=...` | runs the kit's own antenna check on the drawn layout, which signoff's DRC leaves aside, prints each violation and fails on any (Antenna check) | `build/KIT/antenna/` |
 | `make load-check KIT=...` | holds the drawn load ratio against the predicted switching ratio at every corner | nothing |
 | `make pytest TESTS=...` | runs the named tests without building anything first | nothing |
 
@@ -40,6 +41,7 @@ The goorc steps run as `python3 -m goorc STEP KIT` from the repository's root. T
 | `schematic` | writes the xschem schematic and symbol and has xschem netlist them for LVS | `correlator.sch`, `.sym`, `.spice` |
 | `op` | the balanced operating point of the built schematic at tt, with the load's differential conductance, node capacitance and switching ratio | `op.md` |
 | `load-check` | the drawn load ratio against k* at every corner | nothing |
+| `antenna` | the kit's own antenna check on the drawn layout, with the count of violations, failing on any | `antenna/` beside the GDS |
 | `window` | the load window with the load that follows the template, its regimes and bound (`doc/load-window.md`); `--extracted` adds the wiring of `wiring.json` | `window.json`, `window.md` |
 | `plot-window` | g_diff against k from the load-window study | `doc/figures/` |
 | `load-map` | the load-window study over the load lengths, and the bound with the regenerative gain | `build/KIT/map.json`, `map.md` |
@@ -57,6 +59,17 @@ The machine must provide Python 3.11 or later with pip, GNU make, ngspice, xsche
 `signoff run signoff/sky130.toml` runs DRC, LVS, extraction, the LEF check and every specification row on the extracted block. `signoff run signoff/sg13g2.toml` holds every row to the SG13G2 schematic until its layout exists. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The benches are written once, as jinja2 templates in `templates/benches/`. `make benches KIT=...` renders them as the plain ngspice decks in `benches/` that signoff runs and as the xschem testbenches in `cace/KIT/` that CACE runs, with the datasheet `cace/correlator-KIT.yaml`. `make cace` runs CACE outside CI, whose sign-off is signoff's. Where CACE cannot run a bench, `signoff sim signoff/KIT.toml BENCH --schematic` is the batch-ngspice fallback, which prints every figure of the bench on the schematic. `doc/cace.md` names the rows that CACE cannot run and the fallback of each.
+
+## Antenna check
+
+Signoff's DRC leaves the antenna rules aside, so `make antenna KIT=...` runs the kit's own antenna check on `build/KIT/correlator.gds`, whose top cell is `correlator`, in `build/KIT/antenna/`. It prints each violation and their count. It fails on any violation, and also when the tool is missing or fails, when the layout holds no gate to check, when the report is missing or when a line or section of it can't be read.
+
+| Kit | Tool | One violation | Report |
+|---|---|---|---|
+| SKY130 | Magic's `antennacheck` after extraction, with the ratios of the kit's technology file | one gate net on one plane, with its ratio, its net and one rectangle of its gate | `magic.err`, `magic.log`, `nets.log` |
+| SG13G2 | the kit's KLayout deck `antenna.drc` in deep mode on one thread | one shape in one rule, so that a net over the Metal1 limit counts once for each cumulative step up to TopMetal2 | `antenna.lyrdb`, `antenna.log` |
+
+Magic reports violations only in its debug mode and names no net. A second short Magic run looks up the net under the antenna rectangle of each violation.
 
 ## Layout of the repository
 
