@@ -129,7 +129,7 @@ def check(setting, gds=None, top=TOP_CELL):
     checks = {"sky130": magic, "sg13g2": klayout}
     if setting.kit.name not in checks:
         raise DesignError(f"no antenna check for {setting.kit.name}")
-    folder = gds.parent / "antenna"
+    folder = gds.resolve().parent / "antenna"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     return checks[setting.kit.name](setting.kit, gds, top, folder)

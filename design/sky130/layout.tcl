@@ -34,6 +34,8 @@ array set place {
     cover_margin    0.30
     side_halo       8.00
     edge_margin     0.50
+    jump_reach      2.00
+    jump_gap        1.00
 }
 
 # vertical channels, left to right; nets that share a channel never overlap in height
@@ -69,6 +71,9 @@ set both_ends {input quad}
 
 # nets routed as matched pairs, with equal spans in every array
 set matched_pairs {{out_p out_n} {xp xn} {rf_p rf_n} {lo_p lo_n}}
+
+# channels whose metal 3 alone would hold more than the antenna ratio on their gates
+set jumped {rst}
 
 # ports reached from the bottom edge, all others from the top edge
 set bottom_ports {vss ibias rf_p rf_n}
@@ -886,11 +891,25 @@ proc channel_extent {net} {
     return [list $y0 $y1]
 }
 
+# a jumped channel is broken on metal 3 just beyond its lowest connection and bridged on metal 4,
+# so that its gates see only the short lower piece while metal 3 is etched
 proc draw_channel {net} {
+    global jumped place
     set x [channel_x $net]
     set half [expr {[channel_width $net] / 2}]
     lassign [channel_extent $net] y0 y1
-    paint_box m3 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1 $net
+    if {$net ni $jumped} {
+        paint_box m3 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1 $net
+        return
+    }
+    set break [expr {$y0 + $place(jump_reach)}]
+    set resume [expr {$break + $place(jump_gap)}]
+    paint_box m3 [expr {$x - $half}] $y0 [expr {$x + $half}] $break $net
+    paint_box m3 [expr {$x - $half}] $resume [expr {$x + $half}] $y1 $net
+    paint_box m4 [expr {$x - $half}] [expr {$break - 0.4}] [expr {$x + $half}] [expr {$resume + 0.4}]
+    foreach y [list [expr {$break - 0.2}] [expr {$resume + 0.2}]] {
+        paint_centered via3 $x $y 0.2 0.2
+    }
 }
 
 proc route_outputs {} {
@@ -907,13 +926,16 @@ proc route_channels {} {
     }
 }
 
-# a port's label covers its whole channel, so the pin does too
+# a port's label covers its whole channel, or a jumped channel's upper piece, so the pin does too
 proc label_ports {} {
-    global sizes place
+    global sizes place jumped
     foreach net [dict get $sizes ports] {
         set x [channel_x $net]
         set half [expr {[channel_width $net] / 2}]
         lassign [channel_extent $net] y0 y1
+        if {$net in $jumped} {
+            set y0 [expr {$y0 + $place(jump_reach) + $place(jump_gap)}]
+        }
         box values [um [expr {$x - $half}]] [um $y0] [um [expr {$x + $half}]] [um $y1]
         label $net c m3
     }
