@@ -66,3 +66,35 @@ def read_json(path, what):
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DesignError(f"{path}: garbled {what} ({error})") from None
+
+
+def detections(rows, netlist="layout"):
+    """{corner: aligned detection} of the sign-off's detect row, each measured on the named netlist."""
+    found = {}
+    for row in rows:
+        if row["row"] != "detect" or " sample " in row["where"]:
+            continue
+        if row["netlist"] != netlist:
+            raise DesignError(f"the sign-off measured detect at {row['where']} on the {row['netlist']}, not the {netlist}")
+        if row["where"] in found:
+            raise DesignError(f"the sign-off holds two detect figures at {row['where']}")
+        found[row["where"]] = abs(row["value"])
+    if not found:
+        raise DesignError("the sign-off has no detect row")
+    return found
+
+
+def losses(extracted, schematic, tolerance):
+    """{corner: extracted / schematic} at each corner where the extracted detection is not within tolerance of the
+    schematic's, in either direction."""
+    if set(extracted) != set(schematic):
+        raise DesignError(f"the extracted detection is at {', '.join(sorted(extracted))} and the schematic's at "
+                          f"{', '.join(sorted(schematic))}")
+    found = {}
+    for corner, value in schematic.items():
+        if value <= 0.0:
+            raise DesignError(f"the schematic's detection at {corner} is {value}, which no ratio can be taken of")
+        ratio = extracted[corner] / value
+        if abs(ratio - 1.0) > tolerance:
+            found[corner] = ratio
+    return found

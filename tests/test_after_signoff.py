@@ -1,32 +1,33 @@
+import json
+
 import pytest
 
-from goorc import signed, window
+from goorc import DesignError, kits, signed
 
-from test_window import DETECT_TOLERANCE, FOLLOWING_TOLERANCE, RESIDUE_TOLERANCE, ROOT
+from test_window import KITS, ROOT, detection, signoff_sim
 
-# figures that the sign-off of a kit on its schematic makes, against goorc window's study from make test
-SIGNED_KITS = ("sg13g2",)
+# the extracted block keeps the schematic's detection within 15% at every corner
+EXTRACTION_TOLERANCE = 0.15
 
-
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-@pytest.mark.parametrize("kit", SIGNED_KITS)
-def test_detection_with_the_following_load_against_the_sign_off(kit, corner):
-    rows = signed.values(kit, ROOT)
-    measured = {"detect": signed.picked(rows, "detect", corner, min), "offset": signed.picked(rows, "offset", corner, min)}
-    predicted = signed.prediction(kit, ROOT)["corners"][corner]["regeneration"]
-    assert not window.misses(predicted, measured, {"detect": FOLLOWING_TOLERANCE, "offset": FOLLOWING_TOLERANCE})
+# corners whose schematic detection make test has simulated and written to build/KIT/window-figures.json
+RECORDED = ("tt", "ss")
 
 
-@pytest.mark.parametrize("kit", SIGNED_KITS)
-def test_detection_against_the_sign_off_at_tt(kit):
-    rows = signed.values(kit, ROOT)
-    measured = {"detect": signed.picked(rows, "detect", "tt", min), "offset": signed.picked(rows, "offset", "tt", min)}
-    predicted = signed.prediction(kit, ROOT)["corners"]["tt"]
-    assert not window.misses(predicted, measured, {"detect": DETECT_TOLERANCE, "offset": DETECT_TOLERANCE})
+def schematic_detection(kit, corner):
+    """The schematic's aligned detection at a corner, as make test recorded it or else from one signoff sim run."""
+    if corner in RECORDED:
+        path = ROOT / "build" / kit / "window-figures.json"
+        if not path.is_file():
+            raise DesignError(f"{path} is missing; make test writes it")
+        key = f"following_detect_{corner}_simulated"
+        figures = json.loads(path.read_text())
+        if key not in figures:
+            raise DesignError(f"{path} has no {key}")
+        return figures[key]
+    return detection(signoff_sim(kit, "detect", corner=corner), corner)["detect"]
 
 
-@pytest.mark.parametrize("kit", SIGNED_KITS)
-def test_residue_against_the_sign_off_at_tt(kit):
-    measured = signed.picked(signed.values(kit, ROOT), "reject_template_mc", "tt", max)
-    predicted = signed.prediction(kit, ROOT)["corners"]["tt"]
-    assert not window.misses(predicted, {"residue": measured}, {"residue": RESIDUE_TOLERANCE})
+@pytest.mark.parametrize("kit, corner", [(kit, corner["name"]) for kit in KITS for corner in kits.open(kit, ROOT).corners])
+def test_extracted_detection_keeps_the_schematic_detection(kit, corner):
+    extracted = signed.detections(signed.values(kit, ROOT), "layout")
+    assert not signed.losses({corner: extracted[corner]}, {corner: schematic_detection(kit, corner)}, EXTRACTION_TOLERANCE)

@@ -50,3 +50,32 @@ def test_missing_row_file_or_garbled_line_fails(root, tmp_path):
         signed.values("sg13g2", root)
     with pytest.raises(DesignError, match="no load-window study"):
         signed.prediction("sg13g2", tmp_path / "nowhere")
+
+
+def test_detections_of_the_named_netlist(root):
+    rows = signed.values("sg13g2", root)
+    assert signed.detections(rows, "schematic") == {"tt": pytest.approx(0.024), "ss": pytest.approx(0.010)}
+    with pytest.raises(DesignError, match="on the schematic, not the layout"):
+        signed.detections(rows, "layout")
+    with pytest.raises(DesignError, match="no detect row"):
+        signed.detections([row for row in rows if row["row"] != "detect"], "schematic")
+
+
+@pytest.mark.parametrize("ratio, missed", [(0.86, False), (0.84, True), (1.14, False), (1.16, True)])
+def test_loss_just_past_its_tolerance(ratio, missed):
+    found = signed.losses({"tt": ratio * 2e-3, "ss": 1e-3}, {"tt": 2e-3, "ss": 1e-3}, 0.15)
+    assert found == ({"tt": pytest.approx(ratio)} if missed else {})
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ss"), ("ss", "tt")])
+def test_losses_name_each_missed_corner_in_either_order(first, second):
+    extracted = {first: 0.5e-3, second: 0.95e-3}
+    found = signed.losses(dict(reversed(list(extracted.items()))), {first: 1e-3, second: 1e-3}, 0.15)
+    assert found == {first: pytest.approx(0.5)}
+
+
+def test_losses_need_the_same_corners_and_a_schematic_figure():
+    with pytest.raises(DesignError, match="at ss, tt and the schematic's at tt"):
+        signed.losses({"tt": 1e-3, "ss": 1e-3}, {"tt": 1e-3}, 0.15)
+    with pytest.raises(DesignError, match="no ratio"):
+        signed.losses({"tt": 1e-3}, {"tt": 0.0}, 0.15)

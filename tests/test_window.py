@@ -16,10 +16,6 @@ ROOT = Path(__file__).parents[1]
 KITS = ("sky130", "sg13g2")
 PREDICTED_KITS = predicted_kits(KITS)
 
-# the SG13G2 sign-off runs on the schematic, so its detect and reject figures are compared after it, in
-# tests/test_after_signoff.py, instead of being simulated again here
-SIMULATED_KITS = ("sky130",)
-
 # the residue is the worst of 30 mismatch samples, whose 10% to 90% spread runs from 0.79 to 1.28
 # times its median, so it is held to 35%
 DETECT_TOLERANCE = 0.20
@@ -212,7 +208,7 @@ def upper(kit):
     return UPPER[kit]
 
 
-@pytest.mark.parametrize("kit", SIMULATED_KITS)
+@pytest.mark.parametrize("kit", KITS)
 def test_detection_against_the_schematic_at_tt(kit):
     found = study(kit)["corners"]["tt"]
     measured = detection(signoff_sim(kit, "detect"), "tt")
@@ -221,7 +217,7 @@ def test_detection_against_the_schematic_at_tt(kit):
     assert not window.misses(found, measured, {"detect": DETECT_TOLERANCE, "offset": DETECT_TOLERANCE})
 
 
-@pytest.mark.parametrize("kit", SIMULATED_KITS)
+@pytest.mark.parametrize("kit", KITS)
 def test_residue_against_the_schematic_at_tt(kit):
     text = signoff_sim(kit, "reject", "--samples", "30")
     worst = float(re.search(r"(?m)^row reject_template_mc\b[^:]*: ([0-9.eE+-]+) mV", text)[1])
@@ -266,7 +262,7 @@ def test_stimulus_follows_the_locked_bench_file():
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-@pytest.mark.parametrize("kit", SIMULATED_KITS)
+@pytest.mark.parametrize("kit", KITS)
 def test_detection_with_the_following_load_against_the_schematic(kit, corner):
     """One detect run of signoff sim, shared with the test above at tt."""
     found = study(kit)["corners"][corner]["regeneration"]

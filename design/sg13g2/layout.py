@@ -292,7 +292,8 @@ class Array:
             for x, _, net in self.gates:
                 add_span(spans, (side, net), x)
         for key in list(spans):
-            add_span(spans, key, channel_x(key[1]))
+            for x in channel_vias(key[1]):
+                add_span(spans, key, x)
         match_spans(spans)
         self.spans = spans
         margin = PLACE["route_margin"]
@@ -518,7 +519,7 @@ class Correlator:
         cuts = db.Region()
         for x, low, high in self.trims:
             if high - low > 0.0:
-                cuts.insert(db.Box(*(round(v / self.layout.dbu) for v in (x - 0.12, low, x + 0.12, high))))
+                cuts.insert(db.Box(*(round(on_grid(v) / self.layout.dbu) for v in (x - 0.12, low, x + 0.12, high))))
         for name in ("cont", "metal1"):
             shapes = self.top.shapes(self.layout.layer(*LAYERS[name]))
             kept = db.Region(shapes) - cuts if name == "metal1" else db.Region(shapes).not_interacting(cuts)
