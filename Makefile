@@ -26,11 +26,11 @@ endif
 # the tables depend on the sweep code and the corners alone, so a change elsewhere in goorc does not rebuild them
 TABLE_SOURCES = goorc/sweeps.py goorc/pelgrom.py goorc/spice.py goorc/kits.py
 
-# the tests read both kits and the drawn SKY130 layout, and naming the sizes here keeps make from deleting
-# them as intermediate files
+# the tests read both kits and their drawn layouts, and naming the sizes here keeps make from deleting them
+# as intermediate files
 TEST_INPUTS = build/tables/sky130/build.json build/tables/sg13g2/build.json build/sky130/sizes.json build/sg13g2/sizes.json \
-	build/sky130/plan.json build/sg13g2/plan.json \
-	build/sky130/correlator.spice build/sg13g2/correlator.spice build/sky130/correlator.gds build/sky130/wiring.json
+	build/sky130/plan.json build/sg13g2/plan.json build/sky130/correlator.spice build/sg13g2/correlator.spice \
+	build/sky130/correlator.gds build/sky130/wiring.json build/sg13g2/correlator.gds build/sg13g2/wiring.json
 
 .PHONY: all build attempt sizes schematic layout tables plots load-check window predict signoff signoff-attempt record test after-signoff \
 	run-seconds pytest views benches cace antenna clean

@@ -229,7 +229,9 @@ KITS = {
         # the models draw end columns of their own where as is zero, so a vanishing source area stands for none
         zero_source_area=1e-18,
         netlist_format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps m=@m",
-        has_layout=False,
+        has_layout=True,
+
+        # the generator measures no wiring, so the extracted block is not predicted
         layers={},
 
         # one gate contact row above each diffusion, and one below as well for the input pair and the quad

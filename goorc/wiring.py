@@ -96,6 +96,8 @@ def drawn(setting, table):
     path = setting.build / "wiring.json"
     if not kit.has_layout:
         return {node: 0.0 for node in NODES}, f"{kit.name} has no layout yet, so the wiring term is zero"
+    if not kit.layers:
+        raise DesignError(f"the {kit.name} layout generator measures no wiring, so the extracted block can't be predicted")
     if not path.is_file():
         raise DesignError(f"{path} is missing, so the extracted block can't be predicted; the layout generator writes it "
                           f"with the layout, make layout KIT={kit.name}")

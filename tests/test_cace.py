@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 import subprocess
 from pathlib import Path
@@ -98,8 +99,9 @@ def test_rows_of_a_pending_bench_are_named_with_their_fallback():
 
 
 def test_extracted_source_without_a_layout_fails():
+    kit = dataclasses.replace(kits.kit("sg13g2"), has_layout=False)
     with pytest.raises(DesignError, match="no sg13g2 layout yet"):
-        cace.run(ROOT / "cace" / "correlator-sg13g2.yaml", kits.kit("sg13g2"), "rcx")
+        cace.run(ROOT / "cace" / "correlator-sg13g2.yaml", kit, "rcx")
 
 
 @pytest.mark.parametrize("order", (1, -1))

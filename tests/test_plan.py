@@ -10,6 +10,7 @@ from goorc import DesignError, kits, plan, sizes, sizing, topology
 
 SKY130 = kits.kit("sky130")
 DRAWN = json.loads((CASES / "drawn_boxes_sky130.json").read_text())["designs"]
+DRAWN_BY_KIT = {kit: json.loads((CASES / f"drawn_boxes_{kit}.json").read_text())["designs"] for kit in ("sky130", "sg13g2")}
 
 # the calibrated floorplan reproduces every drawn box to the grid; this bounds its error on a new design
 BOX_TOLERANCE = 0.01
@@ -20,10 +21,10 @@ def groups_from(entries):
             for name, group in entries.items()}
 
 
-@pytest.mark.parametrize("name", list(DRAWN))
-def test_search_finds_the_drawn_folds_and_box(name):
-    design = DRAWN[name]
-    found = plan.make(SKY130, groups_from(design["groups"]), {})
+@pytest.mark.parametrize("kit, name", [(kit, name) for kit, designs in DRAWN_BY_KIT.items() for name in designs])
+def test_search_finds_the_drawn_folds_and_box(kit, name):
+    design = DRAWN_BY_KIT[kit][name]
+    found = plan.make(kits.kit(kit), groups_from(design["groups"]), {})
     assert found["folds"] == design["folds"]
     for side in ("width", "height"):
         assert found["box"][side] == pytest.approx(design["box"][side], rel=BOX_TOLERANCE)
@@ -76,7 +77,8 @@ def test_search_takes_the_least_area_then_the_fewer_rows(monkeypatch, areas, exp
 
 
 def test_kit_without_a_floorplan_keeps_one_row():
-    found = plan.make(kits.kit("sg13g2"), groups_from(DRAWN["intent"]["groups"]), {"input": 2})
+    kit = dataclasses.replace(kits.kit("sg13g2"), floorplan=None)
+    found = plan.make(kit, groups_from(DRAWN["intent"]["groups"]), {"input": 2})
     assert found["folds"] == {"mirror": 1, "input": 2, "load_cross": 1, "load_diode": 1}
     assert found["box"] is None
 
@@ -92,7 +94,7 @@ print(f"BOX {box.width()} {box.height()}")
 def drawn_box(gds, folder):
     """Width and height in um of a GDS's top cell, from one batch run of KLayout."""
     if not gds.is_file():
-        raise DesignError(f"{gds} is missing; make build KIT=sky130 draws it")
+        raise DesignError(f"{gds} is missing; make build draws it")
     (folder / "box.py").write_text(BOX)
     done = subprocess.run(["klayout", "-b", "-r", "box.py"], cwd=folder, capture_output=True, text=True, timeout=120,
                           env=os.environ | {"HOME": str(folder), "GDS": str(gds)})
@@ -102,15 +104,16 @@ def drawn_box(gds, folder):
     return float(printed[0][0]), float(printed[0][1])
 
 
-def test_the_generator_drew_the_plan(tmp_path):
-    layout = plan.load(ROOT / "build" / "sky130" / "plan.json")
-    drawn = json.loads((ROOT / "build" / "sky130" / "wiring.json").read_text())["rows"]
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_the_generator_drew_the_plan(tmp_path, kit):
+    layout = plan.load(ROOT / "build" / kit / "plan.json")
+    drawn = json.loads((ROOT / "build" / kit / "wiring.json").read_text())["rows"]
     assert [(row["group"], row["index"]) for row in drawn] == [(row["group"], row["index"]) for row in layout["rows"]]
     for row, found in zip(layout["rows"], drawn):
         assert found["span"] == pytest.approx(row["span"], abs=1e-6)
         assert found["height"] == pytest.approx(row["height"], abs=1e-6)
 
-    width, height = drawn_box(ROOT / "build" / "sky130" / "correlator.gds", tmp_path)
+    width, height = drawn_box(ROOT / "build" / kit / "correlator.gds", tmp_path)
     assert layout["box"]["width"] == pytest.approx(width, rel=BOX_TOLERANCE)
     assert layout["box"]["height"] == pytest.approx(height, rel=BOX_TOLERANCE)
 

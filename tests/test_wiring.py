@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import shutil
 
@@ -66,6 +67,13 @@ def test_wiring_of_another_layout_is_refused(tmp_path):
 
 
 def test_kit_without_layout_has_no_wiring(tmp_path):
-    found, note = wiring.drawn(kits.open("sg13g2", build=tmp_path), {})
+    setting = kits.open("sg13g2", build=tmp_path)
+    setting = dataclasses.replace(setting, kit=dataclasses.replace(setting.kit, has_layout=False))
+    found, note = wiring.drawn(setting, {})
     assert found == {"out": 0.0, "x": 0.0}
     assert note == "sg13g2 has no layout yet, so the wiring term is zero"
+
+
+def test_layout_without_wiring_measures_is_not_predicted(tmp_path):
+    with pytest.raises(DesignError, match="measures no wiring"):
+        wiring.drawn(kits.open("sg13g2", build=tmp_path), {})

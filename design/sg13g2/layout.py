@@ -448,7 +448,7 @@ class Correlator:
             cursor = center + array.top + PLACE["row_gap"]
             tap("ntap" if in_well else "ptap")
             self.report.append({"group": row["group"], "index": row["index"], "span": round(array.span, 4),
-                                "height": round(array.top - array.bottom, 4)})
+                                "height": round(on_grid(center + array.top) - on_grid(center + array.bottom), 4)})
         self.well_top = cursor + PLACE["well_enclosure"]
         self.taps = taps
 

@@ -1,8 +1,8 @@
 # Goorc
 
-Goorc sizes, draws and signs off the coherent pulse correlator of an impulse radar receiver. The correlator is a double-balanced Gilbert-cell multiplier whose PMOS load, a diode-connected pair beside a cross-connected pair, adds positive feedback, and whose own output capacitance integrates the product. The block is carried on SKY130 at 1.8 V through layout and sign-off, and on SG13G2 at 1.2 V as a schematic signed off at schematic level.
+Goorc sizes, draws and signs off the coherent pulse correlator of an impulse radar receiver. The correlator is a double-balanced Gilbert-cell multiplier whose PMOS load, a diode-connected pair beside a cross-connected pair, adds positive feedback, and whose own output capacitance integrates the product. The block is carried through layout and sign-off after extraction on SKY130 at 1.8 V and on SG13G2 at 1.2 V.
 
-The tool is a Python package, `goorc`. It sweeps each kit's devices into gm/ID tables with their Pelgrom coefficients. It reads the design intent of a kit, writes the sizes, the layout plan, the bench parameters and an xschem schematic and symbol, and has xschem netlist the schematic for LVS. Magic draws the layout plan with the kit's device generators and writes the LEF.
+The tool is a Python package, `goorc`. It sweeps each kit's devices into gm/ID tables with their Pelgrom coefficients. It reads the design intent of a kit, writes the sizes, the layout plan, the bench parameters and an xschem schematic and symbol, and has xschem netlist the schematic for LVS. Magic draws the SKY130 layout plan with the kit's device generators, KLayout draws the SG13G2 one with the kit's SG13_dev PCells, and Magic writes the LEF of each.
 
 ## Commands
 
@@ -10,9 +10,9 @@ On a fresh machine, from the repository's root, `make test` and `make` each work
 
 | Command | What it does | What it writes |
 |---|---|---|
-| `make test` | builds the device tables of both kits, their sizes and schematics and the SKY130 layout, then runs the tests | `build/tables/`, `build/KIT/`, `build/pytest.xml` |
-| `make KIT=...` | builds the kit's correlator from source and signs it off, the SKY130 layout after extraction and the SG13G2 schematic | `build/KIT/`, `build/signoff/KIT/` |
-| `make build KIT=...` | sizes the design intent, plans its layout, writes the schematic and, on SKY130, draws the layout and its LEF, without signing off | `build/KIT/sizes.json`, `plan.json`, `bias.spice`, `correlator.sch`, `.sym`, `.spice`, and on SKY130 `correlator.gds`, `.lef`, `wiring.json` |
+| `make test` | builds the device tables of both kits, their sizes, schematics and layouts, then runs the tests | `build/tables/`, `build/KIT/`, `build/pytest.xml` |
+| `make KIT=...` | builds the kit's correlator from source and signs off its layout after extraction | `build/KIT/`, `build/signoff/KIT/` |
+| `make build KIT=...` | sizes the design intent, plans its layout, writes the schematic and draws the layout and its LEF, without signing off | `build/KIT/sizes.json`, `plan.json`, `bias.spice`, `correlator.sch`, `.sym`, `.spice`, `.gds`, `.lef`, `wiring.json` |
 | `make tables KIT=...` | sweeps the kit's devices into gm/ID tables, junction figures and Pelgrom coefficients (`doc/tables.md`) | `build/tables/KIT/` |
 | `make plots KIT=...` | draws the typical-corner curves of the tables | `doc/figures/` |
 | `make views KIT=...` | copies a rebuilt LEF over the committed one after a layout change | `design/KIT/correlator.lef` |
@@ -28,7 +28,7 @@ The recorded attempts `design/KIT/attempts/N.toml` are built in folders of their
 
 | Command | What it does | What it writes |
 |---|---|---|
-| `make attempt KIT=... ATTEMPT=N` | sizes, plans, netlists and, on SKY130, draws attempt N | `build/KIT/attempts/N/` |
+| `make attempt KIT=... ATTEMPT=N` | sizes, plans, netlists and draws attempt N | `build/KIT/attempts/N/` |
 | `make predict KIT=... ATTEMPT=N` | holds the attempt's operating point and switching ratio to their prediction at every corner; without ATTEMPT, the drawn design's | `predicted` and `window.json` in the build folder |
 | `make signoff-attempt KIT=... ATTEMPT=N` | signs off the attempt once its prediction holds, with its time, cores and verdict | `build/signoff/KIT-attempt-N/`, `signoff-run.json` in the build folder |
 | `make record KIT=... ATTEMPT=N` | writes the attempt's record from its study and sign-off | `doc/attempts/KIT-N.md` |
@@ -54,9 +54,9 @@ Each command uses the interpreter that `PYTHON` names, and the planted faults of
 
 ## Required tools
 
-The machine must provide Python 3.11 or later with pip, GNU make, ngspice, xschem, Magic, netgen, KLayout, the SKY130 and SG13G2 kits under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. The first time `make` or `make test` runs with an interpreter, it installs the packages that `pyproject.toml` lists (numpy, scipy, jinja2, matplotlib, PyYAML, CACE 2.13.0 and pytest) from PyPI into the interpreter that `PYTHON` names, `python3` by default. Goorc itself is not installed. Each clone runs its own code from its root, where `python3 -m goorc` finds the package in the working directory, so clones side by side share the packages but not the code. Run from another folder, `python3 -m goorc` finds no package and stops. The tests import the package of the clone that holds them, from whatever folder pytest starts.
+The machine must provide Python 3.11 or later with pip, GNU make, ngspice, xschem, Magic, netgen, KLayout, the SKY130 and SG13G2 kits under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. The first time `make` or `make test` runs with an interpreter, it installs the packages that `pyproject.toml` lists (numpy, scipy, jinja2, matplotlib, PyYAML, CACE 2.13.0 and pytest) from PyPI into the interpreter that `PYTHON` names, `python3` by default. Goorc itself is not installed. Each clone runs its own code from its root, where `python3 -m goorc` finds the package in the working directory, so clones side by side share the packages but not the code. Run from another folder, `python3 -m goorc` finds no package and stops. The tests import the package of the clone that holds them, from whatever folder pytest starts. The SG13G2 layout generator runs in KLayout's own Python, `klayout -zz -r design/sg13g2/layout.py`, with `KLAYOUT_PATH` set to the kit's `libs.tech/klayout` folder, where KLayout finds the kit's SG13_dev PCell library.
 
-`signoff run signoff/sky130.toml` runs DRC, LVS, extraction, the LEF check and every specification row on the extracted block. `signoff run signoff/sg13g2.toml` holds every row to the SG13G2 schematic until its layout exists. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`signoff run signoff/KIT.toml` runs DRC, LVS, extraction with resistance and capacitance, the LEF check and every specification row on the extracted block. The last line of each is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The benches are written once, as jinja2 templates in `templates/benches/`. `make benches KIT=...` renders them as the plain ngspice decks in `benches/` that signoff runs and as the xschem testbenches in `cace/KIT/` that CACE runs, with the datasheet `cace/correlator-KIT.yaml`. `make cace` runs CACE outside CI, whose sign-off is signoff's. Where CACE cannot run a bench, `signoff sim signoff/KIT.toml BENCH --schematic` is the batch-ngspice fallback, which prints every figure of the bench on the schematic. `doc/cace.md` names the rows that CACE cannot run and the fallback of each.
 
@@ -78,7 +78,8 @@ Magic reports violations only in its debug mode and names no net. A second short
 | `goorc/` | the package: kits, device sweeps and lookup, design intent, sizing, layout plan, schematic writer, studies, command line |
 | `templates/` | jinja2 templates of the xschem schematic and symbol, and of the benches (`templates/benches/`) |
 | `design/sky130/` | design intent, candidate and attempt intents, Magic layout generator, committed LEF |
-| `design/sg13g2/` | design intent, candidate and attempt intents |
+| `design/sg13g2/` | design intent, candidate and attempt intents, KLayout layout generator, committed LEF |
+| `design/lef.tcl` | the Magic script that writes the LEF of either kit from its GDS |
 | `benches/` | the locked stimulus and the detect, reject and reset decks that signoff runs, rendered from `templates/benches/` |
 | `cace/` | the CACE datasheet of each kit, and its testbenches, corner sections and ngspice settings in `cace/KIT/`, rendered from the same templates |
 | `signoff/` | the sign-off configurations of the design and of its attempts, the locked limits and the pending list |

@@ -57,9 +57,9 @@ whose pole against the two quad sources, 2 gm(MQ) = 6.35 mS, lags the echo's cur
 
 ## Layout plan
 
-`goorc/plan.py` makes the layout plan inside `goorc size`, once the widths are rounded and before the predictions. For each row group it gives the rows, the fingers of each row from left to right with their dummies, each diffusion's columns with the net of each and the terminal of each finger beside it, and the order in which the rows stack. `build/KIT/plan.json` holds the plan. The sizing's junctions come from it, the schematic carries them through `sizes.json`, and `design/sky130/layout.tcl` draws the plan with no fold of its own.
+`goorc/plan.py` makes the layout plan inside `goorc size`, once the widths are rounded and before the predictions. For each row group it gives the rows, the fingers of each row from left to right with their dummies, each diffusion's columns with the net of each and the terminal of each finger beside it, and the order in which the rows stack. `build/KIT/plan.json` holds the plan. The sizing's junctions come from it, the schematic carries them through `sizes.json`, and the layout generators `design/sky130/layout.tcl` and `design/sg13g2/layout.py` draw the plan with no fold of their own.
 
-The mirror, the input pair, the cross pair and the diode pair each fold into up to 4 rows and at most half their fingers. On SKY130 the loads fold into 2 or 4 rows, since the cross rows' halves enclose the diode rows. The quad and the reset switch stay in one row. Where the intent's `[layout.rows]` gives no count for a row group, the plan takes the folds of least predicted core area, and of two equal areas the one with fewer rows. From the bottom, the rows stack as a bias diode row of its own where its finger differs from the tail's, the mirror, the input pair, the quad and the reset switch, and then, in one n-well, the first half of the cross rows, the diode rows and the other half.
+The mirror, the input pair, the cross pair and the diode pair each fold into up to 4 rows and at most half their fingers. The loads fold into 2 or 4 rows, since the cross rows' halves enclose the diode rows. The quad and the reset switch stay in one row. Where the intent's `[layout.rows]` gives no count for a row group, the plan takes the folds of least predicted core area, and of two equal areas the one with fewer rows. From the bottom, the rows stack as a bias diode row of its own where its finger differs from the tail's, the mirror, the input pair, the quad and the reset switch, and then, in one n-well, the first half of the cross rows, the diode rows and the other half.
 
 The plan predicts the core's bounding box from the kit's floorplan in `goorc/kits.py`. A row spans its fingers times the gate pitch, the drawn gate length plus the 0.29 um column, with 0.57 um at each break between diffusions. Its height is the finger width plus margins above and below, which depend on the row group and on whether the generator contacts the gates at alternate ends, as it does for gates under 0.26 um in a diffusion of several fingers. The core is as wide as its widest row with 0.2 um of routing margin at each side, or as the 10.6 um of vertical channels where those are wider, plus 0.18 um of n-well enclosure at each side. It is as high as its rows, each with two gaps of 0.30 um and a tap row of 0.41 um, plus 1.705 um for the first tap row, the n-well's own tap row, its gap and enclosure, and the tap implant below the first row.
 
@@ -88,7 +88,18 @@ The layouts drawn from the plans are those that the generator drew before with i
 
 The intent's own sign-off in the `.ci/run` of commit ce5b1d3 gave every row of the Results table of `doc/correlator-sky130.md` (commit 7efd220) within 0.2%, the four mismatch rows to the digit at the same samples. The input rows equal the template rows to the digits shown. Attempt 3's detection moved from 0.2093 to 0.2116 mV with the same drawn layout. The sign-offs of that layout in the CI runs of commit 7efd220 and since gave 0.2116 to 0.2118 mV, and the cause of the earlier figure was not looked into. The extracted netlists are the same, so the fixed-seed mismatch samples are dealt as before.
 
-The figures hold for the generator as it stands, and a change to its tracks, rails or channels changes the floorplan with it. SG13G2 has no floorplan yet. Its plan keeps one row for each row group that the intent leaves open and predicts no box, until an SG13G2 layout is drawn to calibrate on.
+The figures hold for the generator as it stands, and a change to its tracks, rails or channels changes the floorplan with it.
+
+The SG13G2 floorplan follows `design/sg13g2/layout.py`. A row spans its fingers times the PCell's pitch of the gate length plus 0.38 um, with 0.60 um at each break between diffusions. Every gate is contacted above its diffusion, and the input pair's and the quad's below it as well, so the margins depend on the row group alone. The core is as wide as its widest row with 0.35 um of routing margin at each side, or as the 17.0 um of vertical channels where those are wider, plus 0.31 um of n-well enclosure at each side. It is as high as its rows, each with two gaps of 0.30 um and a tap row of 0.56 um, plus 2.44 um for the first tap row, the n-well's own tap row, its gap and enclosures. The SG13G2 intent gives no folds, and the search takes 4 rows of mirror, 1 of input pair and 2 each of cross and diode pair, as for its three attempts but the second. `tests/test_plan.py` holds each case of `tests/cases/drawn_boxes_sg13g2.json` to its box within 1%.
+
+| Design | Rows of mirror, input pair, cross pair, diode pair | Drawn box (um) | Predicted box (um) | Error |
+|---|---|---|---|---|
+| intent | 4, 1, 2, 2 | 21.88 by 106.81, 2337 um² | 21.88 by 106.81, 2337 um² | 0.0% |
+| attempt 1 | 4, 1, 2, 2 | 20.40 by 117.43, 2396 um² | 20.40 by 117.43, 2396 um² | 0.0% |
+| attempt 2 | 4, 2, 2, 2 | 20.12 by 119.885, 2412 um² | 20.12 by 119.88, 2412 um² | 0.0% |
+| attempt 3 | 4, 1, 2, 2 | 21.88 by 113.92, 2493 um² | 21.88 by 113.92, 2493 um² | 0.0% |
+
+A diffusion whose width cannot hold its tracks takes them below it, which the floorplan does not model; of the designs here only the narrowed reset switch of the planted fault `narrow_reset` does that.
 
 ## Source and drain junctions
 
@@ -106,7 +117,7 @@ A new diffusion starts wherever a finger's left net differs from its neighbour's
 | Kit | Generator | End column | Column between gates | Drawn finger width |
 |---|---|---|---|---|
 | SKY130 | the kit's Magic generator, `magic::gencell_makecell` | 0.29 um | 0.29 um, and for gates under 0.185 um in a diffusion of several fingers, placed at the pitch of 0.19 um gates, 0.31 um at the ends and 0.33 um between | on the 0.01 um grid, halves rounded up, so that 9.505 um is drawn 9.51 um |
-| SG13G2 | the kit's SG13_dev KLayout generator, with no layout drawn yet | 0.34 um | 0.38 um, and under 0.30 um, 0.37 um at the ends and 0.44 um between, with the 0.30 um contact pad standing out of the finger | as sized |
+| SG13G2 | the kit's SG13_dev PCells, one finger each, placed at their pitch so that neighbours share a column | 0.34 um | 0.38 um, and under 0.30 um, 0.37 um at the ends and 0.44 um between, with the 0.30 um contact pad standing out of the finger | as sized |
 
 `tests/test_diffusion.py` holds the rule to the layout in four ways. A flat Magic extraction of the built SKY130 layout, summed per device, gives the rule's figures for all 13 devices within 0.001 um2 and um. A committed fixture holds the same figures of the layout at commit b624da1, for a unit test without the build. The kit's SG13_dev generator, run in KLayout, draws columns of the rule's area and perimeter for three shapes, the narrow finger among them. The devices section of `build/sky130/wiring.json` must give the same figures once the layout generator writes that file. The extraction must be flat, because in a hierarchical extraction Magic gives a pfet that only the parent's well forms its node's whole diffusion area on top of the fingers' own shares, 42 um2 too much on each output.
 
@@ -143,7 +154,7 @@ The prediction of the extracted block adds the wiring that the layout draws. The
 | m2 | 17.5 | 37.76 | 50 | 0.3 |
 | m3 | 12.37 | 40.99 | 74 | 0.40 |
 
-A wire over another metal couples to it more strongly than to the substrate, metal 2 over metal 1 at 133.9 aF/um2, and the file holds no overlaps, so this term is low where the layout stacks its wiring. On SKY130 a missing or garbled `wiring.json`, or one whose devices differ from the sizes file, fails the prediction, which then says why. The SKY130 layout generator does not write the file yet, so the extracted block is not predicted yet. SG13G2 has no layout, so its wiring term is zero, and `goorc window sg13g2 --extracted` says so. `tests/test_wiring.py` works out an area and a coupling term by hand from the fixture `tests/cases/wiring_sky130.json` and holds a missing and a garbled file to their refusals.
+A wire over another metal couples to it more strongly than to the substrate, metal 2 over metal 1 at 133.9 aF/um2, and the file holds no overlaps, so this term is low where the layout stacks its wiring. On SKY130 a missing or garbled `wiring.json`, or one whose devices differ from the sizes file, fails the prediction, which then says why. The SG13G2 generator writes the rows it drew and its box but measures no wiring, so `goorc window sg13g2 --extracted` refuses to predict the extracted block. `tests/test_wiring.py` works out an area and a coupling term by hand from the fixture `tests/cases/wiring_sky130.json` and holds a missing and a garbled file to their refusals.
 
 ## Checks
 

@@ -22,11 +22,9 @@ The tail carries 760 uA from a 25 uA reference, the echo's common mode is 0.75 V
 
 | Command | Commit | Cores | Wall time | Verdict |
 |---|---|---|---|---|
-| `signoff run signoff/attempts/sg13g2.toml -D attempt=1` | 3c5c915 | 1 | 1.2 min | OPEN |
+| `signoff run signoff/attempts/sg13g2.toml -D attempt=1` | b838813+ | 2 | 8.5 min | FAIL |
 
-Every item that failed is covered by a row of `signoff/pending`, whose keys of the kit's name cover the attempt's run.
-
-The figures come from the schematic, where no layout exists, and each row below stands for its item ROW/schematic.
+The items that failed with no pending row to cover them are `spec:pending/detect/schematic`, `spec:pending/offset/schematic`, `spec:pending/reject_template`, `spec:pending/reject_input`, `spec:pending/reset`, `spec:pending/current`, `spec:pending/area`, `faults:pending/narrow_reset`.
 
 ## Predicted and signed-off figures
 
@@ -34,11 +32,11 @@ The predictions are goorc window's with the load that follows the template. The 
 
 | Corner | k | k* at rest, DC sweep | tau (ns) | G | detect predicted, signed (mV) | offset predicted, signed (mV) | worst residue predicted, signed (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.1318 | 1.1925 | 11.6 | 1.364 | 33.0, 31.0 | 10.7, 9.0 | 130.7, 139.1 |
-| ss | 1.1323 | 1.2569 | 6.3 | 1.306 | 14.5, 13.4 | 4.3, 3.8 | 76.8, 86.0 |
-| ff | 1.1311 | 1.1441 | 41.8 | 1.333 | 63.8, 61.5 | 21.3, 18.5 | 170.2, 185.1 |
-| sf | 1.1315 | 1.1807 | 14.7 | 1.336 | 37.8, 35.8 | 12.2, 10.4 |  |
-| fs | 1.1320 | 1.2036 | 9.7 | 1.385 | 29.3, 27.2 | 9.5, 7.9 |  |
+| tt | 1.1318 | 1.1925 | 11.6 | 1.363 | 33.0, 25.4 | 10.6, 7.0 | 130.7, 138.5 |
+| ss | 1.1323 | 1.2569 | 6.3 | 1.306 | 14.5, 10.8 | 4.3, 2.8 | 76.8, 87.7 |
+| ff | 1.1311 | 1.1441 | 41.9 | 1.332 | 63.7, 51.5 | 21.3, 14.5 | 170.2, 182.5 |
+| sf | 1.1315 | 1.1807 | 14.7 | 1.335 | 37.7, 29.1 | 12.2, 8.0 |  |
+| fs | 1.1320 | 1.2036 | 9.7 | 1.385 | 29.3, 22.5 | 9.5, 6.3 |  |
 
 Predicted: worst detection 14.5 mV, worst residue 170.2 mV, ratio 0.085. The window's highest k is 1.1334, set at ff, and k* at rest spreads by 0.1110 over the corners.
 
@@ -46,30 +44,29 @@ Predicted: worst detection 14.5 mV, worst residue 170.2 mV, ratio 0.085. The win
 
 | Row | Limit | Worst | Where | Netlist | Met | Limited by |
 |---|---|---|---|---|---|---|
-| detect | at least 200 mV | 13.39 mV | ss | schematic | no | tau 6.3 ns against the 10 ns to the sampling instant; the aligned charge gives 58 mV over 1708 fF, G 1.31 |
-| offset | at least 200 mV | 3.762 mV | ss | schematic | no | an echo 2 ns off keeps 31% of the charge; tau 6.3 ns against the 10 ns to the sampling instant; the aligned charge gives 58 mV over 1708 fF, G 1.31 |
-| reject_template | at most 50 mV | 0.0002109 mV | ff | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
-| reject_input | at most 50 mV | 1.32e-05 mV | ff | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
-| reject_template_mc | at most 50 mV | 139.1 mV | tt sample 15 | schematic | no | offset current 24.6 uA, the worst of 30 (99% from the quad), over g_diff 153 uS |
-| reject_input_mc | at most 50 mV | 139.1 mV | tt sample 15 | schematic | no | offset current 24.6 uA, the worst of 30 (99% from the quad), over g_diff 153 uS |
-| reject_template_mc_extremes | at most 50 mV | 185.1 mV | ff sample 15 | schematic | no | offset current 25.7 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
-| reject_input_mc_extremes | at most 50 mV | 185.1 mV | ff sample 15 | schematic | no | offset current 25.7 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
-| reset | at most 20 mV | 1.936 mV | sf | schematic | yes | the reset switch of 600 uS on 1787 fF |
-| current | at most 900 uA | 819.6 uA | fs | schematic | yes | the tail's 760 uA and the 25 uA reference |
-| area | at most 2500 um2 | no figure | | | no | no layout, so no bounding box |
+| detect | at least 200 mV | 10.81 mV | ss | layout | no | tau 6.3 ns against the 10 ns to the sampling instant; the aligned charge gives 57 mV over 1711 fF, G 1.31 |
+| offset | at least 200 mV | 2.843 mV | ss | layout | no | an echo 2 ns off keeps 31% of the charge; tau 6.3 ns against the 10 ns to the sampling instant; the aligned charge gives 57 mV over 1711 fF, G 1.31 |
+| reject_template | at most 50 mV | 0.3439 mV | ff | layout | yes | no mismatch, so only the balanced circuit's own asymmetry |
+| reject_input | at most 50 mV | 0.5835 mV | ff | layout | yes | no mismatch, so only the balanced circuit's own asymmetry |
+| reject_template_mc | at most 50 mV | 138.5 mV | tt sample 11 | layout | no | offset current 24.6 uA, the worst of 30 (99% from the quad), over g_diff 153 uS |
+| reject_input_mc | at most 50 mV | 138.5 mV | tt sample 11 | layout | no | offset current 24.6 uA, the worst of 30 (99% from the quad), over g_diff 153 uS |
+| reject_template_mc_extremes | at most 50 mV | 182.5 mV | ff sample 11 | layout | no | offset current 25.7 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
+| reject_input_mc_extremes | at most 50 mV | 182.5 mV | ff sample 11 | layout | no | offset current 25.7 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
+| reset | at most 20 mV | 1.961 mV | sf | layout | yes | the reset switch of 600 uS on 1789 fF |
+| current | at most 900 uA | 807.5 uA | fs | layout | yes | the tail's 760 uA and the 25 uA reference |
+| area | at most 2500 um2 | 2396 um2 | the bounding box of correlator | layout | yes | the drawn block's bounding box |
 
 ## Out of reach
 
-The bound of the load window (Load window, The bound) allows the leaky integrator a ratio of worst detection to worst residue of at most 0.543. This attempt's weakest G of 1.306 lifts that ceiling to 0.710, and its corner spread of k* of 0.1110 brings the closed form down to 0.059, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
+The bound of the load window (Load window, The bound) allows the leaky integrator a ratio of worst detection to worst residue of at most 0.543. This attempt's weakest G of 1.306 lifts that ceiling to 0.709, and its corner spread of k* of 0.1110 brings the closed form down to 0.059, against the 4 that the detection and mismatch rows need together. The table holds each unmet row to the ceiling.
 
 | Row | Worst | Limit | Short by | Against the bound |
 |---|---|---|---|---|
-| detect | 13.39 mV at ss | 200 mV | 14.9 | with the residue at 50 mV the ceiling allows at most 35.5 mV, short by 5.6 |
-| offset | 3.762 mV at ss | 200 mV | 53.2 | with the residue at 50 mV the ceiling allows at most 35.5 mV, short by 5.6 |
-| reject_template_mc | 139.1 mV at tt sample 15 | 50 mV | 2.8 | with the detection at 200 mV the ceiling needs a residue of at least 282 mV, 5.6 times the limit |
-| reject_input_mc | 139.1 mV at tt sample 15 | 50 mV | 2.8 | with the detection at 200 mV the ceiling needs a residue of at least 282 mV, 5.6 times the limit |
-| reject_template_mc_extremes | 185.1 mV at ff sample 15 | 50 mV | 3.7 | with the detection at 200 mV the ceiling needs a residue of at least 282 mV, 5.6 times the limit |
-| reject_input_mc_extremes | 185.1 mV at ff sample 15 | 50 mV | 3.7 | with the detection at 200 mV the ceiling needs a residue of at least 282 mV, 5.6 times the limit |
-| area | no figure | | | not measured, so not shown out of reach |
+| detect | 10.81 mV at ss | 200 mV | 18.5 | with the residue at 50 mV the ceiling allows at most 35.5 mV, short by 5.6 |
+| offset | 2.843 mV at ss | 200 mV | 70.3 | with the residue at 50 mV the ceiling allows at most 35.5 mV, short by 5.6 |
+| reject_template_mc | 138.5 mV at tt sample 11 | 50 mV | 2.8 | with the detection at 200 mV the ceiling needs a residue of at least 282 mV, 5.6 times the limit |
+| reject_input_mc | 138.5 mV at tt sample 11 | 50 mV | 2.8 | with the detection at 200 mV the ceiling needs a residue of at least 282 mV, 5.6 times the limit |
+| reject_template_mc_extremes | 182.5 mV at ff sample 11 | 50 mV | 3.7 | with the detection at 200 mV the ceiling needs a residue of at least 282 mV, 5.6 times the limit |
+| reject_input_mc_extremes | 182.5 mV at ff sample 11 | 50 mV | 3.7 | with the detection at 200 mV the ceiling needs a residue of at least 282 mV, 5.6 times the limit |
 
-The signed-off ratio of worst detection to worst residue is 0.072, over the closed form of 0.059 and under the ceiling of 0.710.
+The signed-off ratio of worst detection to worst residue is 0.059, over the closed form of 0.059 and under the ceiling of 0.709.

@@ -22,11 +22,9 @@ The tail carries 760 uA from a 25 uA reference, the echo's common mode is 0.72 V
 
 | Command | Commit | Cores | Wall time | Verdict |
 |---|---|---|---|---|
-| `signoff run signoff/attempts/sg13g2.toml -D attempt=2` | 3c5c915 | 1 | 1.1 min | OPEN |
+| `signoff run signoff/attempts/sg13g2.toml -D attempt=2` | b838813+ | 2 | 9.4 min | FAIL |
 
-Every item that failed is covered by a row of `signoff/pending`, whose keys of the kit's name cover the attempt's run.
-
-The figures come from the schematic, where no layout exists, and each row below stands for its item ROW/schematic.
+The items that failed with no pending row to cover them are `spec:pending/detect/schematic`, `spec:pending/offset/schematic`, `spec:pending/reject_template`, `spec:pending/reject_input`, `spec:pending/reset`, `spec:pending/current`, `spec:pending/area`, `faults:pending/narrow_reset`.
 
 ## Predicted and signed-off figures
 
@@ -34,29 +32,29 @@ The predictions are goorc window's with the load that follows the template. The 
 
 | Corner | k | k* at rest, DC sweep | tau (ns) | G | detect predicted, signed (mV) | offset predicted, signed (mV) | worst residue predicted, signed (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.1002 | 1.1395 | 17.2 | 1.164 | 30.5, 30.6 | 9.6, 8.5 | 139.0, 137.5 |
-| ss | 1.1006 | 1.1805 | 9.5 | 1.072 | 14.5, 14.8 | 4.0, 3.8 | 84.2, 83.5 |
-| ff | 1.0997 | 1.1133 | 41.8 | 1.191 | 52.4, 52.0 | 16.9, 15.0 | 165.1, 169.4 |
-| sf | 1.1000 | 1.1329 | 21.3 | 1.157 | 32.6, 32.9 | 10.2, 9.2 |  |
-| fs | 1.1004 | 1.1469 | 14.1 | 1.165 | 28.5, 28.4 | 8.8, 7.9 |  |
+| tt | 1.1002 | 1.1395 | 17.2 | 1.163 | 30.3, 21.3 | 9.5, 5.5 | 139.0, 111.5 |
+| ss | 1.1006 | 1.1805 | 9.5 | 1.072 | 14.4, 9.9 | 4.0, 2.2 | 84.2, 69.4 |
+| ff | 1.0997 | 1.1133 | 41.9 | 1.190 | 52.2, 37.9 | 16.9, 10.1 | 165.1, 143.9 |
+| sf | 1.1000 | 1.1329 | 21.3 | 1.156 | 32.4, 22.5 | 10.1, 5.8 |  |
+| fs | 1.1004 | 1.1469 | 14.1 | 1.165 | 28.4, 20.1 | 8.8, 5.3 |  |
 
-Predicted: worst detection 14.5 mV, worst residue 165.1 mV, ratio 0.088. The window's highest k is 1.1029, set at ff, and k* at rest spreads by 0.0671 over the corners.
+Predicted: worst detection 14.4 mV, worst residue 165.1 mV, ratio 0.087. The window's highest k is 1.1029, set at ff, and k* at rest spreads by 0.0671 over the corners.
 
 ## Binding rows
 
 | Row | Limit | Worst | Where | Netlist | Met | Limited by |
 |---|---|---|---|---|---|---|
-| detect | at least 200 mV | 14.81 mV | ss | schematic | no | tau 9.5 ns against the 10 ns to the sampling instant; the aligned charge gives 38 mV over 1693 fF, G 1.07 |
-| offset | at least 200 mV | 3.801 mV | ss | schematic | no | an echo 2 ns off keeps 30% of the charge; tau 9.5 ns against the 10 ns to the sampling instant; the aligned charge gives 38 mV over 1693 fF, G 1.07 |
-| reject_template | at most 50 mV | 6.06e-05 mV | ff | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
-| reject_input | at most 50 mV | 2.016e-05 mV | ff | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
-| reject_template_mc | at most 50 mV | 137.5 mV | tt sample 24 | schematic | no | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 102 uS |
-| reject_input_mc | at most 50 mV | 137.5 mV | tt sample 24 | schematic | no | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 102 uS |
-| reject_template_mc_extremes | at most 50 mV | 169.4 mV | ff sample 15 | schematic | no | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
-| reject_input_mc_extremes | at most 50 mV | 169.4 mV | ff sample 15 | schematic | no | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
-| reset | at most 20 mV | 2.889 mV | sf | schematic | yes | the reset switch of 600 uS on 1771 fF |
-| current | at most 900 uA | 820.3 uA | fs | schematic | yes | the tail's 760 uA and the 25 uA reference |
-| area | at most 2500 um2 | no figure | | | no | no layout, so no bounding box |
+| detect | at least 200 mV | 9.871 mV | ss | layout | no | tau 9.5 ns against the 10 ns to the sampling instant; the aligned charge gives 38 mV over 1696 fF, G 1.07 |
+| offset | at least 200 mV | 2.189 mV | ss | layout | no | an echo 2 ns off keeps 30% of the charge; tau 9.5 ns against the 10 ns to the sampling instant; the aligned charge gives 38 mV over 1696 fF, G 1.07 |
+| reject_template | at most 50 mV | 0.2294 mV | fs | layout | yes | no mismatch, so only the balanced circuit's own asymmetry |
+| reject_input | at most 50 mV | 0.3245 mV | ff | layout | yes | no mismatch, so only the balanced circuit's own asymmetry |
+| reject_template_mc | at most 50 mV | 111.5 mV | tt sample 17 | layout | no | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 102 uS |
+| reject_input_mc | at most 50 mV | 111.5 mV | tt sample 17 | layout | no | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 102 uS |
+| reject_template_mc_extremes | at most 50 mV | 143.9 mV | ff sample 17 | layout | no | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
+| reject_input_mc_extremes | at most 50 mV | 143.9 mV | ff sample 17 | layout | no | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
+| reset | at most 20 mV | 2.868 mV | sf | layout | yes | the reset switch of 600 uS on 1773 fF |
+| current | at most 900 uA | 807.7 uA | fs | layout | yes | the tail's 760 uA and the 25 uA reference |
+| area | at most 2500 um2 | 2412 um2 | the bounding box of correlator | layout | yes | the drawn block's bounding box |
 
 ## Out of reach
 
@@ -64,12 +62,11 @@ The bound of the load window (Load window, The bound) allows the leaky integrato
 
 | Row | Worst | Limit | Short by | Against the bound |
 |---|---|---|---|---|
-| detect | 14.81 mV at ss | 200 mV | 13.5 | with the residue at 50 mV the ceiling allows at most 29.1 mV, short by 6.9 |
-| offset | 3.801 mV at ss | 200 mV | 52.6 | with the residue at 50 mV the ceiling allows at most 29.1 mV, short by 6.9 |
-| reject_template_mc | 137.5 mV at tt sample 24 | 50 mV | 2.8 | with the detection at 200 mV the ceiling needs a residue of at least 343 mV, 6.9 times the limit |
-| reject_input_mc | 137.5 mV at tt sample 24 | 50 mV | 2.8 | with the detection at 200 mV the ceiling needs a residue of at least 343 mV, 6.9 times the limit |
-| reject_template_mc_extremes | 169.4 mV at ff sample 15 | 50 mV | 3.4 | with the detection at 200 mV the ceiling needs a residue of at least 343 mV, 6.9 times the limit |
-| reject_input_mc_extremes | 169.4 mV at ff sample 15 | 50 mV | 3.4 | with the detection at 200 mV the ceiling needs a residue of at least 343 mV, 6.9 times the limit |
-| area | no figure | | | not measured, so not shown out of reach |
+| detect | 9.871 mV at ss | 200 mV | 20.3 | with the residue at 50 mV the ceiling allows at most 29.1 mV, short by 6.9 |
+| offset | 2.189 mV at ss | 200 mV | 91.3 | with the residue at 50 mV the ceiling allows at most 29.1 mV, short by 6.9 |
+| reject_template_mc | 111.5 mV at tt sample 17 | 50 mV | 2.2 | with the detection at 200 mV the ceiling needs a residue of at least 344 mV, 6.9 times the limit |
+| reject_input_mc | 111.5 mV at tt sample 17 | 50 mV | 2.2 | with the detection at 200 mV the ceiling needs a residue of at least 344 mV, 6.9 times the limit |
+| reject_template_mc_extremes | 143.9 mV at ff sample 17 | 50 mV | 2.9 | with the detection at 200 mV the ceiling needs a residue of at least 344 mV, 6.9 times the limit |
+| reject_input_mc_extremes | 143.9 mV at ff sample 17 | 50 mV | 2.9 | with the detection at 200 mV the ceiling needs a residue of at least 344 mV, 6.9 times the limit |
 
-The signed-off ratio of worst detection to worst residue is 0.087, over the closed form of 0.076 and under the ceiling of 0.582.
+The signed-off ratio of worst detection to worst residue is 0.069, under the closed form of 0.076 and under the ceiling of 0.582.

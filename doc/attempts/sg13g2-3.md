@@ -22,11 +22,9 @@ The tail carries 760 uA from a 25 uA reference, the echo's common mode is 0.75 V
 
 | Command | Commit | Cores | Wall time | Verdict |
 |---|---|---|---|---|
-| `signoff run signoff/attempts/sg13g2.toml -D attempt=3` | 3c5c915 | 1 | 1.0 min | FAIL |
+| `signoff run signoff/attempts/sg13g2.toml -D attempt=3` | b838813+ | 2 | 8.2 min | FAIL |
 
-The items that failed with no pending row to cover them are `spec:pending/reject_template_mc/schematic`, `spec:pending/reject_input_mc/schematic`, `spec:pending/reject_template_mc_extremes/schematic`, `spec:pending/reject_input_mc_extremes/schematic`.
-
-The figures come from the schematic, where no layout exists, and each row below stands for its item ROW/schematic.
+The items that failed with no pending row to cover them are `spec:pending/detect/schematic`, `spec:pending/offset/schematic`, `spec:pending/reject_template`, `spec:pending/reject_input`, `spec:pending/reject_template_mc`, `spec:pending/reject_input_mc`, `spec:pending/reject_template_mc_extremes`, `spec:pending/reject_input_mc_extremes`, `spec:pending/reset`, `spec:pending/current`, `spec:pending/area`, `faults:pending/narrow_reset`.
 
 ## Predicted and signed-off figures
 
@@ -34,11 +32,11 @@ The predictions are goorc window's with the load that follows the template. The 
 
 | Corner | k | k* at rest, DC sweep | tau (ns) | G | detect predicted, signed (mV) | offset predicted, signed (mV) | worst residue predicted, signed (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.9200 | 1.1387 | 2.9 | 1.185 | 2.1, 1.7 | 0.5, 0.3 | 32.3, 31.2 |
-| ss | 0.9200 | 1.1804 | 2.7 | 1.088 | 1.2, 1.0 | 0.2, 0.2 | 24.7, 23.7 |
-| ff | 0.9199 | 1.1128 | 2.9 | 1.211 | 2.5, 2.1 | 0.6, 0.4 | 33.7, 32.6 |
-| sf | 0.9199 | 1.1320 | 3.1 | 1.177 | 2.4, 2.0 | 0.6, 0.4 |  |
-| fs | 0.9200 | 1.1461 | 2.8 | 1.187 | 1.7, 1.4 | 0.4, 0.3 |  |
+| tt | 0.9200 | 1.1387 | 2.9 | 1.185 | 2.1, 1.5 | 0.5, 0.3 | 32.3, 36.8 |
+| ss | 0.9200 | 1.1804 | 2.7 | 1.088 | 1.2, 0.9 | 0.2, 0.2 | 24.7, 29.8 |
+| ff | 0.9199 | 1.1128 | 2.9 | 1.211 | 2.5, 1.8 | 0.6, 0.4 | 33.7, 41.6 |
+| sf | 0.9199 | 1.1320 | 3.1 | 1.177 | 2.4, 1.8 | 0.6, 0.4 |  |
+| fs | 0.9200 | 1.1461 | 2.8 | 1.187 | 1.7, 1.3 | 0.4, 0.3 |  |
 
 Predicted: worst detection 1.2 mV, worst residue 33.7 mV, ratio 0.035. The window's highest k is 1.0938, set at ff, and k* at rest spreads by 0.0608 over the corners.
 
@@ -46,17 +44,17 @@ Predicted: worst detection 1.2 mV, worst residue 33.7 mV, ratio 0.035. The windo
 
 | Row | Limit | Worst | Where | Netlist | Met | Limited by |
 |---|---|---|---|---|---|---|
-| detect | at least 200 mV | 0.9715 mV | ss | schematic | no | tau 2.7 ns against the 10 ns to the sampling instant; the aligned charge gives 44 mV over 1658 fF, G 1.09 |
-| offset | at least 200 mV | 0.18 mV | ss | schematic | no | an echo 2 ns off keeps 30% of the charge; tau 2.7 ns against the 10 ns to the sampling instant; the aligned charge gives 44 mV over 1658 fF, G 1.09 |
-| reject_template | at most 50 mV | 1.809e-07 mV | ss | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
-| reject_input | at most 50 mV | 1.47e-07 mV | ss | schematic | yes | no mismatch, so only the balanced circuit's own asymmetry |
-| reject_template_mc | at most 50 mV | 31.18 mV | tt sample 24 | schematic | yes | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 587 uS |
-| reject_input_mc | at most 50 mV | 31.18 mV | tt sample 24 | schematic | yes | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 587 uS |
-| reject_template_mc_extremes | at most 50 mV | 32.56 mV | ff sample 15 | schematic | yes | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 613 uS |
-| reject_input_mc_extremes | at most 50 mV | 32.56 mV | ff sample 15 | schematic | yes | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 613 uS |
-| reset | at most 20 mV | 0.01005 mV | sf | schematic | yes | the reset switch of 600 uS on 1734 fF |
-| current | at most 900 uA | 818.9 uA | fs | schematic | yes | the tail's 760 uA and the 25 uA reference |
-| area | at most 2500 um2 | no figure | | | no | no layout, so no bounding box |
+| detect | at least 200 mV | 0.8904 mV | ss | layout | no | tau 2.7 ns against the 10 ns to the sampling instant; the aligned charge gives 44 mV over 1661 fF, G 1.09 |
+| offset | at least 200 mV | 0.1829 mV | ss | layout | no | an echo 2 ns off keeps 30% of the charge; tau 2.7 ns against the 10 ns to the sampling instant; the aligned charge gives 44 mV over 1661 fF, G 1.09 |
+| reject_template | at most 50 mV | 0.05919 mV | ss | layout | yes | no mismatch, so only the balanced circuit's own asymmetry |
+| reject_input | at most 50 mV | 0.05919 mV | ss | layout | yes | no mismatch, so only the balanced circuit's own asymmetry |
+| reject_template_mc | at most 50 mV | 36.85 mV | tt sample 17 | layout | yes | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 587 uS |
+| reject_input_mc | at most 50 mV | 36.85 mV | tt sample 17 | layout | yes | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 587 uS |
+| reject_template_mc_extremes | at most 50 mV | 41.6 mV | ff sample 17 | layout | yes | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 613 uS |
+| reject_input_mc_extremes | at most 50 mV | 41.6 mV | ff sample 17 | layout | yes | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 613 uS |
+| reset | at most 20 mV | 0.02986 mV | sf | layout | yes | the reset switch of 600 uS on 1737 fF |
+| current | at most 900 uA | 806.8 uA | fs | layout | yes | the tail's 760 uA and the 25 uA reference |
+| area | at most 2500 um2 | 2493 um2 | the bounding box of correlator | layout | yes | the drawn block's bounding box |
 
 ## Out of reach
 
@@ -64,8 +62,7 @@ The bound of the load window (Load window, The bound) allows the leaky integrato
 
 | Row | Worst | Limit | Short by | Against the bound |
 |---|---|---|---|---|
-| detect | 0.9715 mV at ss | 200 mV | 205.9 | with the residue at 50 mV the ceiling allows at most 29.6 mV, short by 6.8 |
-| offset | 0.18 mV at ss | 200 mV | 1111.1 | with the residue at 50 mV the ceiling allows at most 29.6 mV, short by 6.8 |
-| area | no figure | | | not measured, so not shown out of reach |
+| detect | 0.8904 mV at ss | 200 mV | 224.6 | with the residue at 50 mV the ceiling allows at most 29.6 mV, short by 6.8 |
+| offset | 0.1829 mV at ss | 200 mV | 1093.5 | with the residue at 50 mV the ceiling allows at most 29.6 mV, short by 6.8 |
 
-The signed-off ratio of worst detection to worst residue is 0.030, under the closed form of 0.083 and under the ceiling of 0.591.
+The signed-off ratio of worst detection to worst residue is 0.021, under the closed form of 0.083 and under the ceiling of 0.591.
