@@ -330,13 +330,7 @@ class Array:
 
         # tracks
         for net, track in self.tracks.items():
-            low, high = self.spans[("track", net)]
-            y = on_grid(y0 + track)
-            canvas.box("metal2", low - PLACE["route_margin"], y - PLACE["track_width"] / 2,
-                       high + PLACE["route_margin"], y + PLACE["track_width"] / 2, net)
-            for x in channel_vias(net):
-                canvas.via2(x, y, net)
-            connections.setdefault(net, []).append(y)
+            self.draw_strip(canvas, connections, net, self.spans[("track", net)], on_grid(y0 + track), PLACE["track_width"])
 
         # gate heads and their columns up to the rails; a dummy's gate is tied to its outer column instead
         middle = (self.columns[0][0] + self.columns[-1][0]) / 2
@@ -366,14 +360,17 @@ class Array:
         # gate rails
         for side, rails in self.rails.items():
             for net, rail in rails.items():
-                low, high = self.spans[(side, net)]
-                y = on_grid(y0 + rail)
-                canvas.box("metal2", low - PLACE["route_margin"], y - PLACE["rail_width"] / 2,
-                           high + PLACE["route_margin"], y + PLACE["rail_width"] / 2, net)
-                for x in channel_vias(net):
-                    canvas.via2(x, y, net)
-                connections.setdefault(net, []).append(y)
+                self.draw_strip(canvas, connections, net, self.spans[(side, net)], on_grid(y0 + rail), PLACE["rail_width"])
         return connections, trims
+
+    @staticmethod
+    def draw_strip(canvas, connections, net, span, y, width):
+        """A metal 2 track or rail across its span, with its vias up to the net's channel."""
+        low, high = span
+        canvas.box("metal2", low - PLACE["route_margin"], y - width / 2, high + PLACE["route_margin"], y + width / 2, net)
+        for x in channel_vias(net):
+            canvas.via2(x, y, net)
+        connections.setdefault(net, []).append(y)
 
 
 class Correlator:

@@ -40,7 +40,7 @@ The reset row adds a second result, the output at the reset edge, at least 400 m
 
 ## Running CACE
 
-`make cace KIT=sky130` builds the design if it is stale, runs CACE on the schematic, then on CACE's own R and C extraction of the layout. `make cace KIT=sg13g2` runs the schematic only, as SG13G2 has no layout yet. Each run is `python3 -m goorc cace KIT --source schematic|rcx`, which checks the datasheet and its testbenches, runs CACE one row at a time with `JOBS` simulations side by side, and writes `report.md` and `report.json` beside CACE's run folder in `build/cace/KIT/SOURCE/`. `--rows ROW ...` runs the named rows only.
+`make cace KIT=sky130` builds the design if it is stale, runs CACE on the schematic, then on CACE's own R and C extraction of the layout. `make cace KIT=sg13g2` runs the schematic only. CACE's own extraction of the SG13G2 layout has not been tried, and signoff's extracted sign-off stands for it. Each run is `python3 -m goorc cace KIT --source schematic|rcx`, which checks the datasheet and its testbenches, runs CACE one row at a time with `JOBS` simulations side by side, and writes `report.md` and `report.json` beside CACE's run folder in `build/cace/KIT/SOURCE/`. `--rows ROW ...` runs the named rows only.
 
 The report gives, for each result of each row, the limit, the worst value over the row's runs in the row's unit, the corner and sample where it lies, the number of runs and CACE's status. goorc cace reads the values from CACE's result files, and the status from the table of CACE's `summary.md`. A garbled datasheet, a missing testbench, a CACE error, a missing result file, an unparsed value or a summary without a row's line stops it with a message. A row that misses its limit is reported, not stopped on, since `signoff/pending` lists it.
 
@@ -50,8 +50,8 @@ CACE is run outside CI, whose sign-off is signoff's. CI runs only the agreement 
 
 | Row | Source | Reason | Fallback |
 |---|---|---|---|
-| area | schematic | CACE measures the area on a layout only | signoff's area row, on the drawn SKY130 block in `signoff run signoff/sky130.toml` |
-| every row | SG13G2 extraction | no SG13G2 layout yet | `signoff sim signoff/sg13g2.toml BENCH --schematic`, and the schematic rows of `signoff run signoff/sg13g2.toml` |
+| area | schematic | CACE measures the area on a layout only | signoff's area row, on the drawn block in `signoff run signoff/KIT.toml` |
+| every row | SG13G2 extraction | `make cace` does not run CACE's extraction of the SG13G2 layout | `signoff sim signoff/sg13g2.toml BENCH`, and `signoff run signoff/sg13g2.toml` on signoff's extraction |
 | comparator_offset | both | no comparator bench, the comparator is not built (goorc:comparator) | none until the comparator exists |
 | sensor_resolution | both | no sensor bench, the sensor is not built (goorc:sensor) | none until the sensor exists |
 

@@ -2,7 +2,7 @@
 
 The SG13G2 correlator is the SKY130 block's circuit on IHP's 130 nm BiCMOS process at 1.2 V, with sg13_lv_nmos and sg13_lv_pmos devices. A differential NMOS pair takes the echo, an NMOS quad steers its current by the template, and a PMOS load of a diode pair beside a cross-coupled pair turns the steered current into a differential voltage. One NMOS switch shorts the outputs while `rst` is high.
 
-The block exists as a schematic only. Its layout, and with it DRC, LVS, extraction and the LEF check, is not built yet, so none of these were run, and every figure below is a schematic-level figure.
+`design/sg13g2/layout.py` draws the block with the kit's SG13_dev PCells, and `signoff run signoff/sg13g2.toml` signs it off after extraction with wiring resistance and capacitance. The figures below are those of the extracted block unless a table says otherwise.
 
 ## Ports
 
@@ -18,7 +18,7 @@ The block exists as a schematic only. Its layout, and with it DRC, LVS, extracti
 
 ## Devices
 
-The design intent is `design/sg13g2/correlator.toml`, in the form that `doc/sizing.md` describes. It is the third of the recorded attempts (`doc/load-window.md`, Recorded attempts), which meets the most binding rows. `goorc size sg13g2` sizes it with the SG13G2 tables, and `goorc schematic sg13g2` writes the xschem schematic and symbol with the kit's sg13g2_pr symbols and has xschem netlist it. The netlist is xschem's simulation format, because the symbols' LVS format writes M lines that ngspice can't simulate with the kit's subcircuit models.
+The design intent is `design/sg13g2/correlator.toml`, in the form that `doc/sizing.md` describes. It is the third of the recorded attempts (`doc/load-window.md`, Recorded attempts), which meets the most binding rows, with its reset switch in six fingers instead of two, so that the switch's row is no taller than a load row. The sizing then takes 45.0 um of switch for the same 600 uS, against 29.2 um in two fingers, since the narrower finger conducts less per width at the switch's low VGS. `goorc size sg13g2` sizes it with the SG13G2 tables, and `goorc schematic sg13g2` writes the xschem schematic and symbol with the kit's sg13g2_pr symbols and has xschem netlist it. The netlist is xschem's simulation format, because the symbols' LVS format writes M lines that ngspice can't simulate with the kit's subcircuit models.
 
 | Group | Devices | gm/ID (1/V) | Finger width (um) | Length (um) | Fingers | Total width (um) |
 |---|---|---|---|---|---|---|
@@ -28,9 +28,9 @@ The design intent is `design/sg13g2/correlator.toml`, in the form that `doc/sizi
 | quad | MQ1 to MQ4 | 12 | 5.04 | 0.27 | 4 | 20.16 |
 | diode load | MLDP, MLDN | 14 | 9.21 | 0.5 | 20 | 184.2 |
 | cross load | MLXP, MLXN | k = 0.92 | 9.42 | 0.5 | 18 | 169.56 |
-| reset switch | MR | 600 uS | 14.62 | 0.13 | 2 | 29.24 |
+| reset switch | MR | 600 uS | 7.505 | 0.13 | 6 | 45.03 |
 
-At tt the sizing predicts k* = 1.131 at rest, so g_diff = 587 uS on 1721 fF of output node with 69 fF of drawn junction, and tau is 2.7 to 3.1 ns over the corners (`build/sg13g2/sizes.json` at commit 3c5c915). The longer quad at 12 /V lowers the offset current, and the load forgets an output within a few nanoseconds, which holds the mismatch residue under its limit and leaves little of the echo's charge at the sampling instant.
+At tt the sizing predicts k* = 1.132 at rest, so g_diff = 587 uS on 1733 fF of output node with 70 fF of drawn junction, and tau is 2.7 to 3.1 ns over the corners (`build/sg13g2/sizes.json` at commit b4fa73b). The longer quad at 12 /V lowers the offset current, and the load forgets an output within a few nanoseconds, which holds the mismatch residue under its limit and leaves little of the echo's charge at the sampling instant.
 
 ## Sizing
 
@@ -63,6 +63,29 @@ The prediction test holds this operating point to ngspice's at every corner, wit
 | ff | 0.247, 0.247 | 0.421, 0.421 | 0.880, 0.880 | 803.6, 802.4 | 384, 380 | +0.3% (MLDP) | +0.2% (MLDP) |
 | sf | 0.209, 0.209 | 0.381, 0.381 | 0.765, 0.765 | 757.4, 756.3 | 144, 142 | +0.3% (MLDP) | +0.2% (MLDP) |
 | fs | 0.254, 0.253 | 0.418, 0.418 | 0.712, 0.712 | 818.4, 817.5 | 1739, 1730 | +0.3% (MLDP) | +0.2% (MLDP) |
+
+## Layout
+
+`design/sg13g2/layout.py` draws the layout plan `build/sg13g2/plan.json` at the sizes of `build/sg13g2/sizes.json` in KLayout's Python, places one sg13_lv_nmos or sg13_lv_pmos PCell of the kit's SG13_dev library for each finger, and writes the GDS, flattened, with `build/sg13g2/wiring.json`, which holds the rows it drew and the bounding box. The PCells are placed at their own finger pitch, the gate length plus 0.38 um, so that neighbouring fingers share their source and drain column, and each diffusion breaks where the plan breaks it. The PCell draws no gate contact, so the generator draws a poly head with its contact and metal 1 above each finger, and for the input pair and the quad a second one below, which contacts those gates at both ends. A dummy's gate is tied to its outer column. The PCells' pin shapes and labels carry no net and are dropped.
+
+The plan stacks the rows as on SKY130. From the bottom they hold the bias mirror in four rows, the input pair, the quad and the reset switch, and then, in one n-well, a cross-pair row, the two diode-pair rows and the other cross-pair row, so that both load pairs have one centroid along the supply. Each matched pair is interdigitated with a dummy at each row end, and every source column lies between one finger of each device that it feeds. Substrate taps to vss and n-well taps to vdd run along every row.
+
+Metal 1 carries the contact columns and the gate heads. Metal 2 carries the tracks over each diffusion, where each column meets its net's track through one via, and the gate rails beyond it. Metal 3 carries vertical channels through the whole block, from left to right vss, rf_p, lo_p, xp, out_p, tail and vdd, out_n, xn, lo_n, rf_n, and ibias and rst. The outputs' channels are 2 um wide with the 2 um channel of the tail and the supply between them, and those of xp and xn 0.8 um, the others 0.4 um. The input pair's drain columns keep their contacts and metal 1 only from the top of the diffusion down past their track, 1.58 um of the 7.48 um finger, so that xp and xn couple little to the tail's columns beside them. Every port is labelled on its metal 3 channel, which reaches the top or the bottom edge. `design/lef.tcl` writes the LEF from the GDS with Magic, and `design/sg13g2/correlator.lef` is its committed copy, which the sign-off's rebuilt check holds to the built one.
+
+The core is 21.88 um by 106.81 um, 2337 um², against 2500 um². The layout plan predicts the same box from the kit's floorplan (`doc/sizing.md`, Layout plan). In two rows the 67 tail fingers would make the mirror rows 33 um wide, and the reset switch in the intent's first two fingers of 14.62 um took a 15.4 um row. Both together drew 3666 um² in the first layout.
+
+The first layout, with 0.4 um channels and full contact columns, kept 0.78 of the schematic's aligned detection at tt after extraction. `signoff sim signoff/sg13g2.toml detect --corner tt` on its extraction, with some wiring resistances or capacitances taken out of signoff's netlist, put the loss in the capacitance of xp and xn and in the resistance of the outputs, the sources and the tail. The outputs' own capacitance raises the detection, since tau lies under the 10 ns to the sampling instant. The table gives those runs, made while the layout was drawn. No commit holds the intermediate layouts, whose runs are not repeatable from the repository.
+
+| Layout and netlist | Aligned detection at tt (mV) | Of the schematic's 1.697 mV |
+|---|---|---|
+| first layout | 1.315 | 0.78 |
+| the same with every wiring resistance shorted | 1.459 | 0.86 |
+| the same with the wiring capacitance of xp and xn also removed | 1.700 | 1.00 |
+| input drain columns cut back | 1.383 | 0.82 |
+| and 1.2 um output channels, 2 um tail channel | 1.492 | 0.88 |
+| and 2 um output channels, 0.8 um xp and xn channels, as drawn | 1.529 | 0.90 |
+
+The drawn block keeps 0.88 to 0.93 of the schematic's detection at every corner in the sign-off of Results, within the 15% that `tests/test_after_signoff.py` allows. Both kits' antenna checks find no violation (`make antenna`, README, Antenna check).
 
 ## Results
 

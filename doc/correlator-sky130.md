@@ -34,7 +34,7 @@ The design intent is `design/sky130/correlator.toml`, the third of the recorded 
 
 ## Layout
 
-`design/sky130/layout.tcl` draws the layout plan `build/sky130/plan.json` with Magic's device generators at the sizes of `build/sky130/sizes.json`, and writes `build/sky130/wiring.json` beside the GDS. The plan sets the rows, their fingers and their order (`doc/sizing.md`, Layout plan). From the bottom, the rows hold the bias mirror, the input pair, the quad, the reset switch, and the load in one n-well. Each matched pair is interdigitated with dummies at the row ends, and every source column lies between one finger of each device that it feeds, so that the source wiring cannot tilt the split of the current. An earlier placement with two quad fingers on one source column gave 7 to 43 mV of template-alone residue after extraction with no mismatch at all. Matched nets alternate their tracks row by row. Substrate taps to vss and n-well taps to vdd run along every row. Every port is labelled on a metal 3 channel that reaches the edge. The block is 2298 um² (the area row of the sign-off in Results); the design drawn before the recorded attempts, to which the figures of this section refer, was 17.7 um by 125.7 um, 2225 um². `design/lef.tcl` writes the LEF from the GDS.
+`design/sky130/layout.tcl` draws the layout plan `build/sky130/plan.json` with Magic's device generators at the sizes of `build/sky130/sizes.json`, and writes `build/sky130/wiring.json` beside the GDS. The plan sets the rows, their fingers and their order (`doc/sizing.md`, Layout plan). From the bottom, the rows hold the bias mirror, the input pair, the quad, the reset switch, and the load in one n-well. Each matched pair is interdigitated with dummies at the row ends, and every source column lies between one finger of each device that it feeds, so that the source wiring cannot tilt the split of the current. An earlier placement with two quad fingers on one source column gave 7 to 43 mV of template-alone residue after extraction with no mismatch at all. Matched nets alternate their tracks row by row. Substrate taps to vss and n-well taps to vdd run along every row. Every port is labelled on a metal 3 channel that reaches the edge. The rst channel is broken on metal 3 2 um above the reset switch's gate rail and bridged on metal 4, since Magic's antenna check found its 68 um of metal 3 on the switch's 0.29 um² of gate at a sidewall ratio of 404 against 400; the check now finds no violation (`make antenna`, README, Antenna check), and the rst pin is the upper piece. The block is 2298 um² (the area row of the sign-off in Results); the design drawn before the recorded attempts, to which the figures of this section refer, was 17.7 um by 125.7 um, 2225 um². `design/lef.tcl` writes the LEF from the GDS.
 
 The rest of the drawing keeps the extracted block's timing and output node near the schematic's. The detection follows A cos(2π 4 GHz (d − d0)) in the echo's delay d, so a lag of the echo behind the template costs its cosine, and a pole at xp and xn costs it through the phase and the magnitude together.
 
@@ -130,7 +130,7 @@ DRC (KLayout's deck and Magic's full rules), LVS, extraction, the LEF check and 
 
 The chosen intent meets 9 of the 11 binding rows. The four mismatch rows hold at 33.7 mV (tt) and 35.7 mV (ff) against 50 mV, because g_diff of 530 to 620 uS takes the worst offset current to a few tens of millivolts. The detection row misses by a factor of 940 at ss, and the offset row's worst figure is negative, since the layout's own asymmetry, 0.24 to 0.36 mV of template-alone residue without mismatch, is as large as the echo's charge that the load keeps 10 ns after the pulse. Both stand in `signoff/pending`, out of reach by the bound and the three recorded attempts (`doc/load-window.md`, Summary). The best extracted detection of the attempts is 31.4 mV at ss, from attempt 1 with loads of 0.25 um, which misses every mismatch row by a factor of 5.6 to 5.8.
 
-The extracted detection keeps 0.60, 0.28, 0.73, 0.52 and 0.62 of the schematic's at tt, ss, ff, sf and fs (0.85, 0.21, 1.24, 0.61 and 0.93 mV against 1.40, 0.76, 1.70, 1.15 and 1.50 mV from `signoff sim signoff/sky130.toml detect --schematic` at the same commit). The loss is listed as goorc:extraction_loss.
+The extracted detection keeps 0.60, 0.28, 0.73, 0.52 and 0.62 of the schematic's at tt, ss, ff, sf and fs (0.85, 0.21, 1.24, 0.61 and 0.93 mV against 1.40, 0.76, 1.70, 1.15 and 1.50 mV from `signoff sim signoff/sky130.toml detect --schematic` at the same commit). After both sign-offs, `tests/test_after_signoff.py` holds the extracted detection at each corner within 15% of the schematic's, and its five SKY130 cases are listed misses in `signoff/pending`.
 
 ### Planted faults
 

@@ -84,7 +84,7 @@ The window of k follows from tau alone, since G does not depend on k. The highes
 
 ## Prediction against simulation
 
-`tests/test_window.py` holds the study to the schematic. Its tolerances are written in the test. The detection and offset at rest must lie within 20% and the worst residue of 30 within 35%, because the worst of 30 draws has a 10% to 90% spread from 0.79 to 1.28 times its median. With the load that follows the template, the detection and offset must lie within 15%, ln G within 25% and the echo's lag within 12%. The predicted k* must lie within 0.015 of the sweep's. The SKY130 figures come from `signoff sim --schematic`. The SG13G2 sign-off itself runs on the schematic, so `tests/test_after_signoff.py` compares its detect and reject figures from `build/signoff/sg13g2/spec/values.csv` after the sign-off, and nothing is simulated twice.
+`tests/test_window.py` holds the study to the schematic. Its tolerances are written in the test. The detection and offset at rest must lie within 20% and the worst residue of 30 within 35%, because the worst of 30 draws has a 10% to 90% spread from 0.79 to 1.28 times its median. With the load that follows the template, the detection and offset must lie within 15%, ln G within 25% and the echo's lag within 12%. The predicted k* must lie within 0.015 of the sweep's. The figures of both kits come from `signoff sim --schematic`, since both sign-offs run on the extracted layouts. After the sign-offs, `tests/test_after_signoff.py` holds each kit's extracted detection at every corner within 15% of the schematic's, which `make test` recorded at tt and ss and which the test simulates at the other corners.
 
 G is measured on the schematic the way the review's probe did. A 100 ps current pulse between the outputs 2 ns before the pulse places a charge with the echo off, and G is the ratio of its growth to the pulse's end with the template to that without. The echo's lag is measured from the detection at two echo delays, zero and a quarter period, since the detection follows A cos(w (d - d0)) in the delay d. The lower edge of the window is tested at ss with one transient at 0.01 above and one at 0.01 below k* swinging, whose growth over the nanosecond at the top of the envelope must lie on the predicted side of 1. A design with k = 1.130 on SG13G2, in the upper half of the span from the drawn k to the highest, is sized, studied and simulated as well. On SKY130 that span is 0.003 wide, and no such design is built.
 
@@ -122,7 +122,7 @@ The schematic and the equations now carry the source and drain junctions that th
 | upper design, detect at tt and ss (mV) | | 32.1, 30.1 and 14.1, 13.0 |
 | upper design, offset at tt and ss (mV) | | 10.4, 8.7 and 4.2, 3.6 |
 
-The junctions add 32 fF to xp and xn on SKY130, which moves the echo's lag on the schematic from 25.3 to 29.5 ps and the source-node model's from 23.8 to 27.1 ps, 8% short of it against the 12% that the test allows. The schematic's aligned detection at tt falls from 51.0 to 43.1 mV. On SG13G2 the tables held the junctions of single fingers before, more than the drawn ones, so the equations' output capacitance falls and their lag moves from 24.7 to 22.6 ps, now within 1% of the schematic's. The offsets of the SKY130 design at tt, of the SG13G2 upper design at tt and ss and of the SG13G2 design at tt and ss lie 16%, 19%, 16%, 20% and 17% over the simulated ones against 15%, while the aligned detections lie within 10%. Those five cases stay in the tests, the last two in `tests/test_after_signoff.py`, and are listed in `signoff/pending`. The same seed gives other mismatch samples once the SG13G2 models are given the junction geometry, whose capacitance cannot move a residue read 88 ns after the pulse, so the worst of 30 at tt moves from 132.7 mV (sample 2) to 122.7 mV (sample 15). The tables above this one were not run again with the junctions.
+The junctions add 32 fF to xp and xn on SKY130, which moves the echo's lag on the schematic from 25.3 to 29.5 ps and the source-node model's from 23.8 to 27.1 ps, 8% short of it against the 12% that the test allows. The schematic's aligned detection at tt falls from 51.0 to 43.1 mV. On SG13G2 the tables held the junctions of single fingers before, more than the drawn ones, so the equations' output capacitance falls and their lag moves from 24.7 to 22.6 ps, now within 1% of the schematic's. The offsets of the SKY130 design at tt, of the SG13G2 upper design at tt and ss and of the SG13G2 design at tt and ss lie 16%, 19%, 16%, 20% and 17% over the simulated ones against 15%, while the aligned detections lie within 10%. Those five cases stay in the tests and are listed in `signoff/pending`; the SG13G2 design's two were compared with its schematic sign-off after it, and now run in `tests/test_window.py`. The same seed gives other mismatch samples once the SG13G2 models are given the junction geometry, whose capacitance cannot move a residue read 88 ns after the pulse, so the worst of 30 at tt moves from 132.7 mV (sample 2) to 122.7 mV (sample 15). The tables above this one were not run again with the junctions.
 
 The study makes, per kit and corner, one ngspice run of 28 DC sweeps over k, one of 18 DC sweeps over the template levels and one of 18 transients of 3 ns for the averaged load. The tests add, per kit, two transients for G at each of tt and ss, two for the lag, two at the lower edge, one SKY130 detect run at ss, and for the SG13G2 upper design one sizing with its sweeps, one study and two detect runs.
 
