@@ -295,7 +295,7 @@ Each kit has three attempts, design intents of the design's own form in `design/
 | sign-off | `make signoff-attempt KIT=sky130 ATTEMPT=1` | `signoff run signoff/attempts/sky130.toml -D attempt=1` once the prediction has passed, into `build/signoff/sky130-attempt-1/`, with the run's commit, cores, wall time and verdict in `signoff-run.json` beside the build |
 | record | `make record KIT=sky130 ATTEMPT=1` | `doc/attempts/sky130-1.md`, written by `goorc record` from the intent, the study and the sign-off |
 
-The sign-off configuration of the attempts includes the kit's locked limits and names each run KIT-attempt-N. It holds no faults, which follow the chosen intent, and no rebuilt views. SKY130 attempts are signed off after extraction and SG13G2 attempts on the schematic. signoff keys the variants of a configuration by the file's name, so a pending row of the kit covers the attempts too. An attempt whose unmet rows are all listed ends OPEN, and one that meets a row that is listed for the drawn design ends FAIL on that row, which has nothing failing under it.
+The sign-off configuration of the attempts includes the kit's locked limits and names each run KIT-attempt-N. It holds no faults, which follow the chosen intent, and no rebuilt views. The attempts of both kits are signed off after extraction. signoff keys the variants of a configuration by the file's name, so a pending row of the kit covers the attempts too. An attempt whose unmet rows are all listed ends OPEN, and one that meets a row that is listed for the drawn design ends FAIL on that row, which has nothing failing under it.
 
 A record gives the intent and its sizes, the sign-off run, the predictions beside the signed-off figures at every corner, every binding row with its worst value, where it stood and what limits it, and the unmet rows held to the bound. The ceiling there is the leaky integrator's bound times the attempt's weakest G, which the corner spread of k* can only lower. With the residue at its 50 mV limit, no detection row can exceed 50 mV times the ceiling, and with the detection at 200 mV no residue row can fall under 200 mV over it.
 
@@ -307,22 +307,22 @@ Attempt 2 is the leaky integrator at its own optimum. The bound's quad, 0.35 um 
 
 Attempt 2 shows two things. The wide input pair loads xp and xn, whose pole lags the current by 48 degrees at ss and passes 0.66 of it on SKY130, and 54 degrees and 0.59 on SG13G2, so the charge that the bound counts from the input pair's gm/ID does not arrive. The longer quad lowers the offset current by a fifth, sigma 8.2 against 10.1 uA at tt on SKY130 and 8.3 against 10.8 uA on SG13G2, and narrows the SG13G2 spread of k* from 0.111 to 0.067. Attempt 3 therefore keeps that quad, returns to the drawn input pair, and meets the mismatch rows alone with k about 0.18 under k*, where g_diff is 490 to 620 uS at every corner, at the cost of almost all the detection.
 
-The predictions are goorc window's from `make predict` at commit 3c5c915, on the schematic with the drawn junctions. The sign-offs are those of `make signoff-attempt` at the same commit, three SKY130 runs side by side on 2 cores each and the SG13G2 runs one after another on one core.
+The predictions are goorc window's from `make predict` at commit 3c5c915 for SKY130 and b4fa73b for SG13G2, on the schematic with the drawn junctions. The sign-offs are those of `make signoff-attempt` at the same commits, the three runs of a kit side by side on 2 cores each.
 
 | Kit | Attempt | k | Predicted worst detect, worst residue (mV), ratio | Signed-off worst detect, worst residue (mV), ratio | Binding rows met | Verdict | Sign-off time |
 |---|---|---|---|---|---|---|---|
 | SKY130 | 1 | 1.0827 | 50.7, 221.3, 0.229 | 31.4, 287.6, 0.109 | 5 of 11 | OPEN | 8.7 min on 2 cores |
 | SKY130 | 2 | 1.0359 | 12.7, 240.6, 0.053 | 4.4, 294.0, 0.015 | 5 of 11 | OPEN | 11.3 min on 2 cores |
 | SKY130 | 3 | 0.8699 | 0.8, 34.4, 0.024 | 0.2, 35.7, 0.006 | 9 of 11 | FAIL | 9.5 min on 2 cores |
-| SG13G2 | 1 | 1.1318 | 14.5, 170.2, 0.085 | 13.4, 185.1, 0.072 | 4 of 11 | OPEN | 1.2 min on 1 core |
-| SG13G2 | 2 | 1.1002 | 14.5, 165.1, 0.088 | 14.8, 169.4, 0.087 | 4 of 11 | OPEN | 1.1 min on 1 core |
-| SG13G2 | 3 | 0.9200 | 1.2, 33.7, 0.035 | 1.0, 32.6, 0.030 | 8 of 11 | FAIL | 1.0 min on 1 core |
+| SG13G2 | 1 | 1.1318 | 14.5, 170.2, 0.085 | 10.8, 182.5, 0.059 | 5 of 11 | FAIL | 6.1 min on 2 cores |
+| SG13G2 | 2 | 1.1002 | 14.4, 165.1, 0.087 | 9.9, 143.9, 0.069 | 5 of 11 | FAIL | 7.3 min on 2 cores |
+| SG13G2 | 3 | 0.9200 | 1.2, 33.7, 0.035 | 0.9, 41.6, 0.021 | 9 of 11 | FAIL | 6.1 min on 2 cores |
 
-The SKY130 figures are those of the extracted layout, and the SG13G2 figures the schematic's, whose area row has no figure until a layout exists. Every SKY130 attempt passes DRC and LVS. Attempt 1 keeps 0.62 of its predicted schematic detection after extraction at ss, the same extraction loss as the drawn design (`doc/correlator-sky130.md`, Layout). Attempt 3 meets the four mismatch rows on both kits, 33.7 mV at tt and 35.7 mV at ff on SKY130, 31.2 mV at tt and 32.6 mV at ff on SG13G2, and its verdict is FAIL only on the pending rows of those rows, which listed the misses of the design drawn before it.
+The figures are those of the extracted layouts. Every attempt passes DRC and LVS on both kits. SKY130 attempt 1 keeps 0.62 of its predicted schematic detection after extraction at ss, the same extraction loss as the drawn design (`doc/correlator-sky130.md`, Layout). On SG13G2 the schematic sign-offs at commit 3c5c915 gave 13.4, 14.8 and 1.0 mV of worst detection, so the extracted attempts keep 0.81, 0.67 and 0.91 of it, and their worst residues moved from 185.1, 169.4 and 32.6 mV. Attempt 3 meets the four mismatch rows on both kits, 33.7 mV at tt and 35.7 mV at ff on SKY130, 36.9 mV at tt and 41.6 mV at ff on SG13G2. Its verdict is FAIL only on the kit's pending row of the narrow_reset fault, which the attempts' configuration does not plant. The SG13G2 attempts 1 and 2 fail the four mismatch rows as well, which the chosen intent meets and which therefore have no pending row.
 
 ### Chosen intent
 
-The design intent of each kit takes the attempt that meets the most binding rows with margin. Attempt 3 meets 9 of the 11 binding rows on SKY130 and 8 on SG13G2, where the area row waits for the layout, against 5 and 4 for the other attempts, so `design/KIT/correlator.toml` is attempt 3 on both kits. It gives up the detection and offset rows, which no attempt meets, for the four mismatch rows, which only a load well under its switching ratio meets.
+The design intent of each kit takes the attempt that meets the most binding rows with margin. Attempt 3 meets 9 of the 11 binding rows on both kits, against 5 for the other attempts, so `design/KIT/correlator.toml` is attempt 3 on both kits, the SG13G2 one with its reset switch drawn in six fingers for its area (`doc/correlator-sg13g2.md`, Devices). It gives up the detection and offset rows, which no attempt meets, for the four mismatch rows, which only a load well under its switching ratio meets.
 
 ## Summary
 
@@ -330,11 +330,11 @@ The table gives, per kit and binding row, whether the chosen intent meets it, an
 
 | Row | SKY130 | SG13G2 |
 |---|---|---|
-| detect | out of reach; best 31.4 mV at ss (attempt 1), short by 6.4, with a residue of 287.6 mV | out of reach; best 14.8 mV at ss on the schematic (attempt 2), short by 13.5, with a residue of 169.4 mV |
-| offset | out of reach; best 10.7 mV at ss (attempt 1), short by 18.7 | out of reach; best 3.8 mV at ss on the schematic (attempt 2), short by 53 |
-| reject_template, reject_input | met by every attempt | met by every attempt on the schematic |
-| the four mismatch rows | met by attempt 3 at 33.7 mV (tt) and 35.7 mV (ff) | met by attempt 3 on the schematic at 31.2 mV (tt) and 32.6 mV (ff) |
-| reset, current | met by every attempt | met by every attempt on the schematic |
-| area | met by every attempt, 1705 to 2380 um2 against 5000 | no layout yet |
+| detect | out of reach; best 31.4 mV at ss (attempt 1), short by 6.4, with a residue of 287.6 mV | out of reach; best 10.8 mV at ss (attempt 1), short by 18.5, with a residue of 138.5 mV |
+| offset | out of reach; best 10.7 mV at ss (attempt 1), short by 18.7 | out of reach; best 2.8 mV at ss (attempt 1), short by 70 |
+| reject_template, reject_input | met by every attempt | met by every attempt |
+| the four mismatch rows | met by attempt 3 at 33.7 mV (tt) and 35.7 mV (ff) | met by attempt 3 at 36.9 mV (tt) and 41.6 mV (ff) |
+| reset, current | met by every attempt | met by every attempt |
+| area | met by every attempt, 1705 to 2380 um2 against 5000 | met by every attempt, 2396 to 2493 um2 against 2500 |
 
 The detection and offset rows are out of reach on both kits by this bound and the three records of each kit (`doc/attempts/`). No attempt meets them even alone, and the bound shows that none can while the mismatch rows hold. The records hold each unmet row to the ceiling of the leaky bound times the attempt's weakest G, which the corner spread can only lower.

@@ -22,9 +22,9 @@ The tail carries 760 uA from a 25 uA reference, the echo's common mode is 0.75 V
 
 | Command | Commit | Cores | Wall time | Verdict |
 |---|---|---|---|---|
-| `signoff run signoff/attempts/sg13g2.toml -D attempt=1` | b838813+ | 2 | 8.5 min | FAIL |
+| `signoff run signoff/attempts/sg13g2.toml -D attempt=1` | b4fa73b+ | 2 | 6.1 min | FAIL |
 
-The items that failed with no pending row to cover them are `spec:pending/detect/schematic`, `spec:pending/offset/schematic`, `spec:pending/reject_template`, `spec:pending/reject_input`, `spec:pending/reset`, `spec:pending/current`, `spec:pending/area`, `faults:pending/narrow_reset`.
+The items that failed with no pending row to cover them are `spec:reject_template_mc`, `spec:reject_input_mc`, `spec:reject_template_mc_extremes`, `spec:reject_input_mc_extremes`, `faults:pending/narrow_reset`.
 
 ## Predicted and signed-off figures
 
@@ -46,7 +46,7 @@ Predicted: worst detection 14.5 mV, worst residue 170.2 mV, ratio 0.085. The win
 |---|---|---|---|---|---|---|
 | detect | at least 200 mV | 10.81 mV | ss | layout | no | tau 6.3 ns against the 10 ns to the sampling instant; the aligned charge gives 57 mV over 1711 fF, G 1.31 |
 | offset | at least 200 mV | 2.843 mV | ss | layout | no | an echo 2 ns off keeps 31% of the charge; tau 6.3 ns against the 10 ns to the sampling instant; the aligned charge gives 57 mV over 1711 fF, G 1.31 |
-| reject_template | at most 50 mV | 0.3439 mV | ff | layout | yes | no mismatch, so only the balanced circuit's own asymmetry |
+| reject_template | at most 50 mV | 0.344 mV | ff | layout | yes | no mismatch, so only the balanced circuit's own asymmetry |
 | reject_input | at most 50 mV | 0.5835 mV | ff | layout | yes | no mismatch, so only the balanced circuit's own asymmetry |
 | reject_template_mc | at most 50 mV | 138.5 mV | tt sample 11 | layout | no | offset current 24.6 uA, the worst of 30 (99% from the quad), over g_diff 153 uS |
 | reject_input_mc | at most 50 mV | 138.5 mV | tt sample 11 | layout | no | offset current 24.6 uA, the worst of 30 (99% from the quad), over g_diff 153 uS |

@@ -22,9 +22,9 @@ The tail carries 760 uA from a 25 uA reference, the echo's common mode is 0.72 V
 
 | Command | Commit | Cores | Wall time | Verdict |
 |---|---|---|---|---|
-| `signoff run signoff/attempts/sg13g2.toml -D attempt=2` | b838813+ | 2 | 9.4 min | FAIL |
+| `signoff run signoff/attempts/sg13g2.toml -D attempt=2` | b4fa73b+ | 2 | 7.3 min | FAIL |
 
-The items that failed with no pending row to cover them are `spec:pending/detect/schematic`, `spec:pending/offset/schematic`, `spec:pending/reject_template`, `spec:pending/reject_input`, `spec:pending/reset`, `spec:pending/current`, `spec:pending/area`, `faults:pending/narrow_reset`.
+The items that failed with no pending row to cover them are `spec:reject_template_mc`, `spec:reject_input_mc`, `spec:reject_template_mc_extremes`, `spec:reject_input_mc_extremes`, `faults:pending/narrow_reset`.
 
 ## Predicted and signed-off figures
 
@@ -52,7 +52,7 @@ Predicted: worst detection 14.4 mV, worst residue 165.1 mV, ratio 0.087. The win
 | reject_input_mc | at most 50 mV | 111.5 mV | tt sample 17 | layout | no | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 102 uS |
 | reject_template_mc_extremes | at most 50 mV | 143.9 mV | ff sample 17 | layout | no | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
 | reject_input_mc_extremes | at most 50 mV | 143.9 mV | ff sample 17 | layout | no | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 44 uS |
-| reset | at most 20 mV | 2.868 mV | sf | layout | yes | the reset switch of 600 uS on 1773 fF |
+| reset | at most 20 mV | 2.867 mV | sf | layout | yes | the reset switch of 600 uS on 1773 fF |
 | current | at most 900 uA | 807.7 uA | fs | layout | yes | the tail's 760 uA and the 25 uA reference |
 | area | at most 2500 um2 | 2412 um2 | the bounding box of correlator | layout | yes | the drawn block's bounding box |
 

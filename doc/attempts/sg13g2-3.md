@@ -22,9 +22,9 @@ The tail carries 760 uA from a 25 uA reference, the echo's common mode is 0.75 V
 
 | Command | Commit | Cores | Wall time | Verdict |
 |---|---|---|---|---|
-| `signoff run signoff/attempts/sg13g2.toml -D attempt=3` | b838813+ | 2 | 8.2 min | FAIL |
+| `signoff run signoff/attempts/sg13g2.toml -D attempt=3` | b4fa73b+ | 2 | 6.1 min | FAIL |
 
-The items that failed with no pending row to cover them are `spec:pending/detect/schematic`, `spec:pending/offset/schematic`, `spec:pending/reject_template`, `spec:pending/reject_input`, `spec:pending/reject_template_mc`, `spec:pending/reject_input_mc`, `spec:pending/reject_template_mc_extremes`, `spec:pending/reject_input_mc_extremes`, `spec:pending/reset`, `spec:pending/current`, `spec:pending/area`, `faults:pending/narrow_reset`.
+The items that failed with no pending row to cover them are `faults:pending/narrow_reset`.
 
 ## Predicted and signed-off figures
 
@@ -52,7 +52,7 @@ Predicted: worst detection 1.2 mV, worst residue 33.7 mV, ratio 0.035. The windo
 | reject_input_mc | at most 50 mV | 36.85 mV | tt sample 17 | layout | yes | offset current 18.8 uA, the worst of 30 (98% from the quad), over g_diff 587 uS |
 | reject_template_mc_extremes | at most 50 mV | 41.6 mV | ff sample 17 | layout | yes | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 613 uS |
 | reject_input_mc_extremes | at most 50 mV | 41.6 mV | ff sample 17 | layout | yes | offset current 20.5 uA, the worst of 20 (98% from the quad), over g_diff 613 uS |
-| reset | at most 20 mV | 0.02986 mV | sf | layout | yes | the reset switch of 600 uS on 1737 fF |
+| reset | at most 20 mV | 0.02984 mV | sf | layout | yes | the reset switch of 600 uS on 1737 fF |
 | current | at most 900 uA | 806.8 uA | fs | layout | yes | the tail's 760 uA and the 25 uA reference |
 | area | at most 2500 um2 | 2493 um2 | the bounding box of correlator | layout | yes | the drawn block's bounding box |
 
@@ -63,6 +63,6 @@ The bound of the load window (Load window, The bound) allows the leaky integrato
 | Row | Worst | Limit | Short by | Against the bound |
 |---|---|---|---|---|
 | detect | 0.8904 mV at ss | 200 mV | 224.6 | with the residue at 50 mV the ceiling allows at most 29.6 mV, short by 6.8 |
-| offset | 0.1829 mV at ss | 200 mV | 1093.5 | with the residue at 50 mV the ceiling allows at most 29.6 mV, short by 6.8 |
+| offset | 0.1829 mV at ss | 200 mV | 1093.8 | with the residue at 50 mV the ceiling allows at most 29.6 mV, short by 6.8 |
 
 The signed-off ratio of worst detection to worst residue is 0.021, under the closed form of 0.083 and under the ceiling of 0.591.
