@@ -242,10 +242,11 @@ finding's test or run comes with it.
      - The layout fold is held twice, and the predictions use another.
      - high
      - ``goorc size`` makes one layout plan before its predictions, ``build/KIT/plan.json``, which
-       the sizing's junctions, the schematic and ``design/sky130/layout.tcl`` read. The generator
-       has no fold of its own, and ``goorc/diffusion.py`` keeps only the column widths.
-     - ``tests/test_plan.py``, which holds the plan's search to the folds and boxes of the four
-       drawn SKY130 designs and the built layout's rows, spans, heights and box to the plan, and
+       the sizing's junctions, the schematic and both kits' layout generators read. Neither generator
+       has a fold of its own, and ``goorc/diffusion.py`` keeps only the column widths.
+     - ``tests/test_plan.py``, which holds the plan's search to the folds and boxes of the five
+       drawn SKY130 designs and the four SG13G2 ones, and each kit's built layout's rows, spans,
+       heights and box to the plan, and
        ``tests/test_diffusion.py``, which holds the plan's junctions to a flat Magic extraction.
        The layouts drawn from the plan equal those drawn before, shape for shape, and the
        sign-offs of the three attempts gave every row as recorded before (``doc/sizing.md``,
@@ -262,8 +263,8 @@ finding's test or run comes with it.
    * - U4
      - The README's test command fails on a fresh clone.
      - medium
-     - ``make test`` builds the tables, sizes, plans and schematics of both kits and the SKY130
-       layout that its tests read.
+     - ``make test`` builds the tables, sizes, plans, schematics and layouts of both kits that its
+       tests read.
      - ``make test`` alone on a fresh clone with a fresh virtual environment and an empty HOME,
        ``make`` alone on another, and ``.ci/run`` on a third clean clone
        (``doc/correlator-sg13g2.md``, Run times).

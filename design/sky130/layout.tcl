@@ -908,7 +908,7 @@ proc draw_channel {net} {
     paint_box m3 [expr {$x - $half}] $resume [expr {$x + $half}] $y1 $net
     paint_box m4 [expr {$x - $half}] [expr {$break - 0.4}] [expr {$x + $half}] [expr {$resume + 0.4}]
     foreach y [list [expr {$break - 0.2}] [expr {$resume + 0.2}]] {
-        paint_centered via3 $x $y 0.2 0.2
+        paint_centered via3 $x $y 0.32 0.32
     }
 }
 
