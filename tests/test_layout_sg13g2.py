@@ -26,17 +26,22 @@ def draw(folder, sizes, layout):
 
 @pytest.fixture(scope="module")
 def built():
-    sizes = json.loads((ROOT / "build" / "sg13g2" / "sizes.json").read_text())
-    layout = json.loads((ROOT / "build" / "sg13g2" / "plan.json").read_text())
+    return (json.loads((ROOT / "build" / "sg13g2" / "sizes.json").read_text()),
+            json.loads((ROOT / "build" / "sg13g2" / "plan.json").read_text()))
+
+
+def changed(built, group, **values):
+    """Copies of the built sizes and plan, with one group's finger changed."""
+    sizes, layout = json.loads(json.dumps(built))
+    sizes["groups"][group] |= values
     return sizes, layout
 
 
-def test_row_of_two_finger_shapes_is_refused(tmp_path, built):
-    sizes, layout = built
-    sizes = json.loads(json.dumps(sizes))
-    sizes["groups"]["bias_diode"]["w"] = 2.0
-    code, printed = draw(tmp_path, sizes, layout)
-    assert code == 1 and "mixes finger shapes" in printed
+@pytest.mark.parametrize("group, values, words", [("bias_diode", {"w": 2.0}, "mixes finger shapes"),
+                                                   ("quad", {"w": 1.0}, "too narrow for its tracks")])
+def test_unplaceable_row_is_refused(tmp_path, built, group, values, words):
+    code, printed = draw(tmp_path, *changed(built, group, **values))
+    assert code == 1 and words in printed
     assert not (tmp_path / "correlator.gds").exists()
 
 
@@ -46,9 +51,7 @@ def test_missing_plan_is_refused(tmp_path, built):
 
 
 def test_narrow_switch_takes_its_tracks_below(tmp_path, built):
-    sizes, layout = built
-    sizes = json.loads(json.dumps(sizes))
-    sizes["groups"]["reset"] |= {"w": 0.15, "nf": 1}
+    sizes, layout = changed(built, "reset", w=0.15, nf=1)
     for row in layout["rows"]:
         if row["group"] == "reset":
             row["fingers"] = [["MR", "rst", "out_p", "out_n"]]
@@ -60,11 +63,3 @@ def test_narrow_switch_takes_its_tracks_below(tmp_path, built):
 
     # the finger, two tracks 0.96 um apart below it and the gate rail above
     assert reset["height"] == pytest.approx(0.15 + 0.40 + 0.96 + 0.12 + 0.42 + 0.12, abs=0.011)
-
-
-def test_quad_too_narrow_for_its_tracks_is_refused(tmp_path, built):
-    sizes, layout = built
-    sizes = json.loads(json.dumps(sizes))
-    sizes["groups"]["quad"]["w"] = 1.0
-    code, printed = draw(tmp_path, sizes, layout)
-    assert code == 1 and "too narrow for its tracks" in printed
