@@ -150,7 +150,7 @@ signoff: build $(TEST_INPUTS)
 test: $(TEST_INPUTS) | $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q tests --ignore=tests/test_after_signoff.py --junitxml=build/pytest.xml
 
-# compares the sign-offs' own figures with the study that make test wrote, after both sign-offs
+# holds the sign-offs' extracted detection to the schematic's, after both sign-offs
 after-signoff: | $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q -rf tests/test_after_signoff.py
 

@@ -18,7 +18,7 @@ On a fresh machine, from the repository's root, `make test` and `make` each work
 | `make views KIT=...` | copies a rebuilt LEF over the committed one after a layout change | `design/KIT/correlator.lef` |
 | `make benches KIT=...` | renders the bench templates as the decks that signoff runs and the CACE testbenches and datasheet | `benches/`, `cace/KIT/`, `cace/correlator-KIT.yaml` |
 | `make cace KIT=...` | runs CACE on the schematic and, where the kit has a layout, on CACE's own extraction of it (`doc/cace.md`) | `build/cace/KIT/` |
-| `make after-signoff` | compares the figures of both sign-offs with the load-window study that `make test` wrote | nothing |
+| `make after-signoff` | holds each kit's extracted detection at every corner within 15% of its schematic's, from the sign-offs and the figures that `make test` wrote | nothing |
 | `make run-seconds KIT=...` | sums the run-seconds of the kit's last sign-off from its run folders, by bench, by fault and in all | nothing |
 | `make antenna KIT=...` | runs the kit's own antenna check on the drawn layout, which signoff's DRC leaves aside, prints each violation and fails on any (Antenna check) | `build/KIT/antenna/` |
 | `make load-check KIT=...` | holds the drawn load ratio against the predicted switching ratio at every corner | nothing |

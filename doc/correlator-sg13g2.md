@@ -72,13 +72,13 @@ The plan stacks the rows as on SKY130. From the bottom they hold the bias mirror
 
 Metal 1 carries the contact columns and the gate heads. Metal 2 carries the tracks over each diffusion, where each column meets its net's track through one via, and the gate rails beyond it. Metal 3 carries vertical channels through the whole block, from left to right vss, rf_p, lo_p, xp, out_p, tail and vdd, out_n, xn, lo_n, rf_n, and ibias and rst. The outputs' channels are 2 um wide with the 2 um channel of the tail and the supply between them, and those of xp and xn 0.8 um, the others 0.4 um. The input pair's drain columns keep their contacts and metal 1 only from the top of the diffusion down past their track, 1.58 um of the 7.48 um finger, so that xp and xn couple little to the tail's columns beside them. Every port is labelled on its metal 3 channel, which reaches the top or the bottom edge. `design/lef.tcl` writes the LEF from the GDS with Magic, and `design/sg13g2/correlator.lef` is its committed copy, which the sign-off's rebuilt check holds to the built one.
 
-The core is 21.88 um by 106.81 um, 2337 um², against 2500 um². The layout plan predicts the same box from the kit's floorplan (`doc/sizing.md`, Layout plan). In two rows the 67 tail fingers would make the mirror rows 33 um wide, and the reset switch in the intent's first two fingers of 14.62 um took a 15.4 um row. Both together drew 3666 um² in the first layout.
+The core is 21.88 um by 106.81 um, 2337 um², against 2500 um². The layout plan predicts the same box from the kit's floorplan (`doc/sizing.md`, Layout plan). In two rows the 67 tail fingers make the mirror rows 33 um wide, and the third attempt's reset switch of two 14.62 um fingers takes a 15.4 um row. Both together drew 3666 um² in the first layout, before the mirror took four rows and the switch six fingers.
 
-The first layout, with 0.4 um channels and full contact columns, kept 0.78 of the schematic's aligned detection at tt after extraction. `signoff sim signoff/sg13g2.toml detect --corner tt` on its extraction, with some wiring resistances or capacitances taken out of signoff's netlist, put the loss in the capacitance of xp and xn and in the resistance of the outputs, the sources and the tail. The outputs' own capacitance raises the detection, since tau lies under the 10 ns to the sampling instant. The table gives those runs, made while the layout was drawn. No commit holds the intermediate layouts, whose runs are not repeatable from the repository.
+The first layout at the drawn area, with 0.4 um channels and full contact columns, kept 0.78 of the schematic's aligned detection at tt after extraction. `signoff sim signoff/sg13g2.toml detect --corner tt` on its extraction, with some wiring resistances or capacitances taken out of signoff's netlist, put the loss in the capacitance of xp and xn and in the resistance of the outputs, the sources and the tail. The outputs' own capacitance raises the detection, since tau lies under the 10 ns to the sampling instant. The table gives those runs, made while the layout was drawn. No commit holds the intermediate layouts, whose runs are not repeatable from the repository.
 
 | Layout and netlist | Aligned detection at tt (mV) | Of the schematic's 1.697 mV |
 |---|---|---|
-| first layout | 1.315 | 0.78 |
+| first layout at the drawn area | 1.315 | 0.78 |
 | the same with every wiring resistance shorted | 1.459 | 0.86 |
 | the same with the wiring capacitance of xp and xn also removed | 1.700 | 1.00 |
 | input drain columns cut back | 1.383 | 0.82 |
@@ -89,73 +89,69 @@ The drawn block keeps 0.88 to 0.93 of the schematic's detection at every corner 
 
 ## Results
 
-The table is `spec/table.md` of the sign-off in the `.ci/run` of commit 7efd220 named in Run times, simulated on the schematic netlist. DRC, LVS, extraction and the LEF check were not run, as there is no layout. signoff marks them N/A and holds every row to the schematic as the item ROW/schematic.
+The table is `spec/table.md` of the sign-off in the `.ci/run` of commit a4fc05b named in Run times, simulated on the extracted netlist with wiring resistance and capacitance. DRC, LVS, extraction, the LEF check and the rebuilt check of the committed LEF passed in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| aligned 50 mVpp input, differential output at the sampling instant | at least 200 | 0.97652 | mV | ss | 0.97652 | 2.057 | missed on the schematic |
-| 50 mVpp input 2 ns early or late, differential output at the sampling instant | at least 200 | 0.18105 | mV | ss | 0.18105 | 0.77046 | missed on the schematic |
-| template alone, residue 100 ns after reset release | at most 50 | 1.8162e-07 | mV | ss | 1.1682e-09 | 1.8162e-07 | met on the schematic |
-| input alone, residue 100 ns after reset release | at most 50 | 1.8564e-07 | mV | ss | 5.107e-10 | 1.8564e-07 | met on the schematic |
-| template alone under mismatch, residue after 100 ns | at most 50 | 31.178 | mV | tt sample 24 | 2.4562 | 31.178 | met on the schematic |
-| input alone under mismatch, residue after 100 ns | at most 50 | 31.178 | mV | tt sample 24 | 2.4562 | 31.178 | met on the schematic |
-| template alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 32.556 | mV | ff sample 15 | 1.4977 | 32.556 | met on the schematic |
-| input alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 32.556 | mV | ff sample 15 | 1.4977 | 32.556 | met on the schematic |
-| residue 20 ns after the reset edge, from a strong detection | at most 20 | 0.01019 | mV | sf | 9.2549e-08 | 0.01019 | met on the schematic |
-| supply current while on, bias reference included | at most 900 | 818.93 | uA | fs | 757.88 | 818.93 | met on the schematic |
-| core bounding box | at most 2500 |  | um2 |  |  |  | not measured |
-| aligned 20 mVpp input, differential output at the sampling instant | at least 200 | 0.39128 | mV | ss | 0.39128 | 0.82113 | missed on the schematic (stretch) |
-| template alone, residue at the sampling instant | at most 50 | 2.5857e-05 | mV | sf | 1.5255e-06 | 2.5857e-05 | met on the schematic (stretch) |
+| aligned 50 mVpp input, differential output at the sampling instant | at least 200 | 0.9076 | mV | ss | 0.9076 | 1.8615 | missed |
+| 50 mVpp input 2 ns early or late, differential output at the sampling instant | at least 200 | 0.18662 | mV | ss | 0.18662 | 0.68803 | missed |
+| template alone, residue 100 ns after reset release | at most 50 | 0.060114 | mV | ss | 0.026772 | 0.060114 | met |
+| input alone, residue 100 ns after reset release | at most 50 | 0.060118 | mV | ss | 0.026772 | 0.060118 | met |
+| template alone under mismatch, residue after 100 ns | at most 50 | 32.061 | mV | tt sample 10 | 0.45744 | 32.061 | met |
+| input alone under mismatch, residue after 100 ns | at most 50 | 32.061 | mV | tt sample 10 | 0.45743 | 32.061 | met |
+| template alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 36.344 | mV | ff sample 10 | 0.29763 | 36.344 | met |
+| input alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 36.344 | mV | ff sample 10 | 0.29763 | 36.344 | met |
+| residue 20 ns after the reset edge, from a strong detection | at most 20 | 0.038084 | mV | sf | 0.0034195 | 0.038084 | met |
+| supply current while on, bias reference included | at most 900 | 807.57 | uA | fs | 748.13 | 807.57 | met |
+| core bounding box | at most 2500 | 2337 | um2 | the bounding box of correlator | 2337 | 2337 | met |
+| aligned 20 mVpp input, differential output at the sampling instant | at least 200 | 0.37688 | mV | ss | 0.37688 | 0.72758 | missed (stretch) |
+| template alone, residue at the sampling instant | at most 50 | 0.028724 | mV | sf | 0.006626 | 0.028724 | met (stretch) |
 | dynamic latched comparator input offset | at most 30 |  | mV |  |  |  | not measured (stretch) |
 | process sensor corner resolution, NMOS-to-PMOS speed ratio per code step | no limit |  | % |  |  |  | not measured (stretch) |
 
-The chosen intent meets the four mismatch rows on the schematic, at 31.2 mV (tt) and 32.6 mV (ff) against 50 mV. The detection and offset rows miss by factors of 200 and 1100 at ss, out of reach by the bound and the three recorded attempts (`doc/load-window.md`, Summary), and stand in `signoff/pending` as sg13g2:spec:ROW/schematic with their figures, beside the row sg13g2:spec:ROW that waits for the layout. The rows met on the schematic still stand as sg13g2:spec:ROW until the layout exists, and the area row has no figure without a layout.
+The chosen intent meets every binding row but the detection and offset rows after extraction, the four mismatch rows at 32.1 mV (tt) and 36.3 mV (ff) against 50 mV. The extraction raised them from 31.2 and 32.6 mV on the schematic. The detection and offset rows miss by factors of 220 and 1070 at ss, out of reach by the bound and the three recorded attempts (`doc/load-window.md`, Summary), and stand in `signoff/pending` with their figures. The extracted detection keeps 0.90, 0.92, 0.90, 0.88 and 0.93 of the schematic's at tt, ss, ff, sf and fs (1.53, 0.91, 1.86, 1.79 and 1.30 mV against 1.70, 0.99, 2.07, 2.03 and 1.40 mV from `signoff sim signoff/sg13g2.toml detect --schematic`), within the 15% that `tests/test_after_signoff.py` holds it to after the sign-off.
 
 ### Planted faults
 
 | Fault | Patch | Caught by | Figure in the same run |
 |---|---|---|---|
-| wide cross-coupled load drawn with 24 fingers against 18, k about 1.23 | `tests/faults/wide_load.patch` | spec:reject_template on the schematic | 224 mV at ff |
+| wide cross-coupled load drawn with 24 fingers against 18, k about 1.23 | `tests/faults/wide_load.patch` | spec:reject_template after extraction | 220.1 mV at ff |
 | the same wide load | `tests/faults/wide_load.patch` | `goorc load-check sg13g2` | drawn k against k* at every corner |
-| reset switch at 0.15 um with one finger | `tests/faults/narrow_reset.patch` | not caught by spec:reset | the reset row holds at 0.32 mV at sf on the schematic, listed as sg13g2:faults:narrow_reset |
-| the same narrow reset switch, as narrow_reset_drawn | `tests/faults/narrow_reset.patch` | `tests/test_prediction.py`, drawn figures against the intent | 1.23 uS against the intent's 600 uS at tt, in the `.ci/run` of commit ce5b1d3 |
-| reset switch drawn at two thirds of its width, as lost_finger | `tests/faults/lost_finger.patch` | `tests/test_prediction.py`, drawn figures against the intent | 308.1 uS against the intent's 600 uS at tt, in the same run |
-
-The open tail source is a layout fault, and goorc:layout_sg13g2 stands for it.
+| the mirror's source columns left off their vss track, as open_tail_source | `tests/faults/open_tail_source_sg13g2.patch` | lvs | 55 NMOS in the layout against 9 in the schematic, vss short of the tail's sources |
+| reset switch at 0.15 um with one finger | `tests/faults/narrow_reset.patch` | not caught by spec:reset | the reset row holds at 0.39 mV at sf after extraction, listed as sg13g2:faults:narrow_reset |
+| the same narrow reset switch, as narrow_reset_drawn | `tests/faults/narrow_reset.patch` | `tests/test_prediction.py`, drawn figures against the intent | 1.23 uS against the intent's 600 uS at tt |
+| reset switch drawn at six sevenths of its width, as lost_finger | `tests/faults/lost_finger.patch` | `tests/test_prediction.py`, drawn figures against the intent | 460.3 uS against the intent's 600 uS at tt |
 
 ## Run times
 
-The `.ci/run` of both kits on a clean clone of commit ce5b1d3 with an empty HOME, pinned to 2 cores with `taskset -c 6,7`, took 2517 s against the budget of 60 minutes on 2 cores. Three other builds and test runs used four of the machine's other cores meanwhile. The step times are those that `.ci/run` prints. The spec tables above are those of the run of commit 7efd220, which signed off the same design and took 1550 s.
+The `.ci/run` of both kits on a clean clone of commit a4fc05b with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, took 2245 s against the 45 minutes on 2 cores that the extracted SG13G2 sign-off is held to, and within the 60 minutes of the budget. `make test` on another fresh clone ran on cores 4 and 5 during its first 14 minutes. The step times are those that `.ci/run` prints.
 
 | Step | Time |
 |---|---|
-| SKY130 tables, 26 ngspice runs on 2 workers, the ten junction runs among them | 256 s |
-| SG13G2 tables, 26 ngspice runs on 2 workers, the ten junction runs among them | 163 s |
-| SKY130 build, sizes, plan, schematic, the layout, wiring report and LEF | 34 s |
-| SG13G2 build, sizes, plan and schematic | 13 s |
-| `make test`, 470 tests, the load-window study of both kits and the CACE agreement test among them | 792 s |
-| SKY130 sign-off, DRC, LVS, extraction and spec rows 799 s, eight faults 362 s | 1162 s |
-| SG13G2 sign-off, spec rows on the schematic 39 s, five faults 52 s | 92 s |
-| `make after-signoff` | 2 s |
+| SKY130 tables, 26 ngspice runs on 2 workers | 172 s |
+| SG13G2 tables, 26 ngspice runs on 2 workers | 95 s |
+| SKY130 build, sizes, plan, schematic, the layout, wiring report and LEF | 23 s |
+| SG13G2 build, sizes, plan, schematic, the layout, its rows and LEF | 11 s |
+| SKY130 antenna check | 3 s |
+| SG13G2 antenna check | 4 s |
+| `make test`, 522 tests, the load-window study of both kits and both schematics' detect and reject runs among them | 537 s |
+| SKY130 sign-off, DRC, LVS, extraction and spec rows 587 s, eight faults 236 s | 824 s |
+| SG13G2 sign-off, DRC, LVS, extraction and spec rows 478 s, six faults 86 s | 564 s |
+| `make after-signoff`, the extracted detection of both kits against the schematic's at every corner | 10 s |
 
-The Budgets section counts the cost of a sign-off in run-seconds, the time of each simulation summed over the run folders, which `make run-seconds` reads. The table sets the CI of commit 425e9a3, the last before the layout plan, beside this one. Both ran 95 simulations on each kit, the same decks on the same netlists, so the rise of their run-seconds is the load of the machine on the cores beside them, as the mean run shows. The two faults that check the drawn figures against the intent, narrow_reset_drawn and wide_finger on SKY130 and narrow_reset_drawn and lost_finger on SG13G2, run pytest and leave no simulation folder. From the patch to the end of the command they took 40 s and 44 s on SKY130 and 18 s each on SG13G2, two faults side by side, by the times of the files in their fault folders.
+No row, corner or sample was cut for the extracted SG13G2 sign-off. The SG13G2 comparisons of the load-window study, which read the schematic sign-off's figures after it while SG13G2 had no layout, now run the schematic's detect and reject benches in `make test`, at about 1 s a run. The Budgets section counts the cost of a sign-off in run-seconds, the time of each simulation summed over the run folders, which `make run-seconds` reads. The table sets this CI beside that of commit ce5b1d3, whose SG13G2 sign-off ran on the schematic. Both ran 95 simulations on each kit.
 
-| Measure | CI of 425e9a3 | CI of ce5b1d3 |
+| Measure | CI of ce5b1d3 | CI of a4fc05b |
 |---|---|---|
-| wall time, pinned to 2 cores | 1852 s | 2517 s |
-| SKY130 spec rows, 85 runs | 1130.3 run-s | 1580.5 run-s |
-| SKY130 faults, 10 runs | 250.1 run-s | 372.8 run-s |
-| SG13G2 spec rows, 85 runs | 50.7 run-s | 74.1 run-s |
-| SG13G2 faults, 10 runs | 8.2 run-s | 11.6 run-s |
-| both kits, 190 runs | 1439.2 run-s | 2038.9 run-s |
-| mean SKY130 run | 14.5 s | 20.6 s |
+| wall time, pinned to 2 cores | 2517 s | 2245 s |
+| SKY130 spec rows, 85 runs | 1580.5 run-s | 1158.7 run-s |
+| SKY130 faults, 10 runs | 372.8 run-s | 219.9 run-s |
+| SG13G2 spec rows, 85 runs | 74.1 run-s on the schematic | 936.5 run-s after extraction |
+| SG13G2 faults, 10 runs | 11.6 run-s | 146.3 run-s |
+| both kits, 190 runs | 2038.9 run-s | 2461.4 run-s |
+| mean SKY130 run | 20.6 s | 14.5 s |
+| mean SG13G2 run | 0.8 s | 11.4 s |
 
-The clean-clone `.ci/run` of commit 4702353, which changes only `make predict` and the documents, ran the same way pinned to `taskset -c 0,1` with the rest of the machine quieter. It took 2122 s, with 633 s for `make test`, 1012 s for the SKY130 sign-off and 84 s for SG13G2's, and 1782 run-seconds over the same 190 runs, 18.0 s for the mean SKY130 run.
+The extracted SG13G2 block adds 997 run-seconds to its sign-off, which took 564 s against 92 s. Over both kits the 190 runs took 423 run-seconds more than in the CI of commit ce5b1d3, whose SKY130 runs shared a busier machine. An extracted SG13G2 run takes 19.7 s for the detect bench, 10.8 s for the reject bench and 6.2 s for the reset bench, against 1.6, 0.7 and 0.5 s on the schematic. The SG13G2 extraction has 342 fF and about 2250 resistors of wiring.
 
-`make test` alone on another fresh clone of commit ce5b1d3, with a fresh virtual environment named by `PYTHON`, an empty HOME and 2 pinned cores, built the tables and the designs of both kits, installed the packages and passed 465 tests with the 5 listed misses in 1275 s. `make` alone on a third fresh clone of the same commit, with a virtual environment of its own, built both kits and signed off SKY130 in 1585 s, ending with SIGNOFF OPEN on the rows of `signoff/pending` and exit status 0.
-
-The CACE agreement test adds 34 s to `make test` (`doc/cace.md`). The SKY130 spec rows took 799 s here, against 574 s in the CI of commit 425e9a3, 618 s in the pinned run of commit d8053d8 and 490 s in that of commit 7efd220, with the same design and the same simulations. The run-seconds above put the difference of the last two in the time of each run rather than in their number.
-
-The drawn junctions, the wiring report and the recorded attempts added 96 s to `make test` against the run of commit b624da1 (422 s), most of it in the window study, whose load now forgets its charge within 3 ns and is swept and integrated over a wider span, and 16 s in the junction table's own check. The attempts are signed off outside CI, each in its record (`doc/load-window.md`, Recorded attempts), and CI signs off the chosen intent alone. The per-test times are in build/pytest.xml of each run.
-
-On the schematic one SG13G2 run at tt takes 1.6 s for the detect bench, 0.7 s for the reject bench and 0.5 s for the reset bench on one core, with the run folders of a local sign-off of the same design, so no bench comes near 15 s.
+`make test` alone on that fresh clone of commit a4fc05b, with a fresh virtual environment named by `PYTHON` and an empty HOME, pinned to cores 4 and 5, built the tables and the designs of both kits, installed the packages and passed 515 tests with the 7 listed misses in 858 s. The per-test times are in build/pytest.xml of each run. The attempts are signed off outside CI, each in its record (`doc/load-window.md`, Recorded attempts), and CI signs off the chosen intent alone.

@@ -126,7 +126,7 @@ The table is `spec/table.md` of the sign-off in the `.ci/run` of commit 7efd220 
 | dynamic latched comparator input offset | at most 30 |  | mV |  |  |  | not measured (stretch) |
 | process sensor corner resolution, NMOS-to-PMOS speed ratio per code step | no limit |  | % |  |  |  | not measured (stretch) |
 
-DRC (KLayout's deck and Magic's full rules), LVS, extraction, the LEF check and the committed LEF pass in the same run. Antenna rules were not checked. signoff's DRC leaves them aside and says so, and `goorc:antenna` stands in `signoff/pending` until the project runs each kit's own antenna check on its layout.
+DRC (KLayout's deck and Magic's full rules), LVS, extraction, the LEF check and the committed LEF pass in the same run. signoff's DRC leaves the antenna rules aside, and `make antenna KIT=sky130` runs Magic's antenna check in `.ci/run` instead, which finds no violation since the reset line's metal 4 bridge. The sign-off in the `.ci/run` of commit a4fc05b, with that bridge, gave every row of the table within 0.2%, the detection 0.2119 mV at ss and the four mismatch rows to the digit at the same samples.
 
 The chosen intent meets 9 of the 11 binding rows. The four mismatch rows hold at 33.7 mV (tt) and 35.7 mV (ff) against 50 mV, because g_diff of 530 to 620 uS takes the worst offset current to a few tens of millivolts. The detection row misses by a factor of 940 at ss, and the offset row's worst figure is negative, since the layout's own asymmetry, 0.24 to 0.36 mV of template-alone residue without mismatch, is as large as the echo's charge that the load keeps 10 ns after the pulse. Both stand in `signoff/pending`, out of reach by the bound and the three recorded attempts (`doc/load-window.md`, Summary). The best extracted detection of the attempts is 31.4 mV at ss, from attempt 1 with loads of 0.25 um, which misses every mismatch row by a factor of 5.6 to 5.8.
 

@@ -224,6 +224,6 @@ The designs built at commit 425e9a3 come within 1% of their intent at tt.
 | load k | 0.87 | 0.8699 (-0.02%) | 0.92 | 0.9199 (-0.01%) |
 | reset on-conductance (uS) | 700 | 698.9 (-0.16%) | 600 | 599.7 (-0.04%) |
 
-The planted faults `wide_finger` on SKY130 and `lost_finger` on SG13G2 draw the reset switch off its on-conductance, and the prediction test passes both. `wide_finger` reads the conductance per width at a finger of total/(nf + 1) while it draws one of total/nf, which gives 803 uS against 700 uS. `lost_finger` draws the SG13G2 switch at two thirds of its width, 308 uS against 600 uS. The same `wide_finger` on SG13G2 draws a finger outside the tables, and the sizing stops there.
+The planted faults `wide_finger` on SKY130 and `lost_finger` on SG13G2 draw the reset switch off its on-conductance, and the prediction test passes both. `wide_finger` reads the conductance per width at a finger of total/(nf + 1) while it draws one of total/nf, which gives 803 uS against 700 uS. `lost_finger` draws the six fingers of the SG13G2 switch at six sevenths of its width, 460 uS against 600 uS in the `.ci/run` of commit a4fc05b. The same `wide_finger` on SG13G2 draws a finger outside the tables, and the sizing stops there.
 
 The test fails as well under the planted fault `narrow_reset`, whose one-finger switch at the kit's minimum width the reset row cannot catch, since the chosen load forgets the output within 20 ns by itself. The sign-off plants it a second time as `narrow_reset_drawn` with this test as its check. `make predict` runs the test on an attempt before `make signoff-attempt` signs it off, and the three SKY130 attempts pass it.
