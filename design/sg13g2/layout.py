@@ -102,30 +102,22 @@ class Canvas:
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
-        self.wiring = []
 
-    def box(self, layer, x0, y0, x1, y1, net=None):
+    def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((on_grid(x0), on_grid(x1)))
         y0, y1 = sorted((on_grid(y0), on_grid(y1)))
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x0, y0, x1, y1))
-        if net is not None:
-            self.wiring.append((layer, net, x0, y0, x1, y1))
 
-    def centered(self, layer, x, y, width, height, net=None):
-        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2, net)
+    def centered(self, layer, x, y, width, height):
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
-    def via1(self, x, y, net):
+    def via1(self, x, y):
         self.centered("via1", x, y, PLACE["via_size"], PLACE["via_size"])
-        self.centered("metal2", x, y, *PLACE["via_pad"], net)
+        self.centered("metal2", x, y, *PLACE["via_pad"])
 
-    def via2(self, x, y, net):
+    def via2(self, x, y):
         self.centered("via2", x, y, PLACE["via_size"], PLACE["via_size"])
-        self.centered("metal3", x, y, PLACE["via_pad"][1], PLACE["via_pad"][0], net)
-
-    def stack(self, x, y, net):
-        self.centered("metal1", x, y, *PLACE["via_pad"], net)
-        self.via1(x, y, net)
-        self.via2(x, y, net)
+        self.centered("metal3", x, y, PLACE["via_pad"][1], PLACE["via_pad"][0])
 
 
 def channel_width(net):
@@ -314,7 +306,7 @@ class Array:
         depth = max([abs(self.half - abs(self.tracks[net])) for net in short if net in self.tracks] + [0.0])
         for x, net in self.columns:
             y = on_grid(y0 + self.tracks[net])
-            canvas.centered("metal1", x, y, *PLACE["column_pad"], net)
+            canvas.centered("metal1", x, y, *PLACE["column_pad"])
             canvas.centered("via1", x, y, PLACE["via_size"], PLACE["via_size"])
             if net in short:
                 reach = depth + PLACE["short_cover"]
@@ -324,9 +316,9 @@ class Array:
                 else:
                     low, high = y0 - self.half, y0 - self.half + reach
                     trims.append((x, high, y0 + self.half))
-                canvas.box("metal1", x - 0.08, low, x + 0.08, high, net)
+                canvas.box("metal1", x - 0.08, low, x + 0.08, high)
             else:
-                canvas.box("metal1", x - 0.08, min(y, y0 - self.half), x + 0.08, y0 + self.half, net)
+                canvas.box("metal1", x - 0.08, min(y, y0 - self.half), x + 0.08, y0 + self.half)
 
         # tracks
         for net, track in self.tracks.items():
@@ -339,22 +331,22 @@ class Array:
             head = on_grid(y0 + self.heads[side])
             for k, (x, device, net) in enumerate(self.gates):
                 edge = y0 + sign * (self.half + 0.18)
-                canvas.box("gatpoly", x - self.l / 2, edge, x + self.l / 2, head, None)
+                canvas.box("gatpoly", x - self.l / 2, edge, x + self.l / 2, head)
                 size = max(PLACE["head_size"], self.l)
                 canvas.centered("gatpoly", x, head, size, PLACE["head_size"])
                 canvas.centered("cont", x, head, 0.16, 0.16)
-                canvas.centered("metal1", x, head, *PLACE["head_metal"], net)
+                canvas.centered("metal1", x, head, *PLACE["head_metal"])
                 if device == "dummy":
                     outer = max(self.sides[k], key=lambda c: abs(c - middle))
                     width, height = PLACE["head_metal"]
-                    canvas.box("metal1", outer - width / 2, y0 + sign * self.half, outer + width / 2, head, net)
+                    canvas.box("metal1", outer - width / 2, y0 + sign * self.half, outer + width / 2, head)
                     canvas.box("metal1", min(outer, x) - width / 2, head - height / 2, max(outer, x) + width / 2,
-                               head + height / 2, net)
+                               head + height / 2)
                     continue
                 rail = on_grid(y0 + rails[net])
                 if rail != head:
-                    canvas.box("metal1", x - PLACE["head_metal"][0] / 2, head, x + PLACE["head_metal"][0] / 2, rail, net)
-                    canvas.centered("metal1", x, rail, *PLACE["head_metal"], net)
+                    canvas.box("metal1", x - PLACE["head_metal"][0] / 2, head, x + PLACE["head_metal"][0] / 2, rail)
+                    canvas.centered("metal1", x, rail, *PLACE["head_metal"])
                 canvas.centered("via1", x, rail, PLACE["via_size"], PLACE["via_size"])
 
         # gate rails
@@ -367,9 +359,9 @@ class Array:
     def draw_strip(canvas, connections, net, span, y, width):
         """A metal 2 track or rail across its span, with its vias up to the net's channel."""
         low, high = span
-        canvas.box("metal2", low - PLACE["route_margin"], y - width / 2, high + PLACE["route_margin"], y + width / 2, net)
+        canvas.box("metal2", low - PLACE["route_margin"], y - width / 2, high + PLACE["route_margin"], y + width / 2)
         for x in channel_vias(net):
-            canvas.via2(x, y, net)
+            canvas.via2(x, y)
         connections.setdefault(net, []).append(y)
 
 
@@ -463,12 +455,12 @@ class Correlator:
             start = (x0 + x1) / 2 - (count - 1) * PLACE["tap_contact_pitch"] / 2
             for i in range(count):
                 canvas.centered("cont", start + i * PLACE["tap_contact_pitch"], y, 0.16, 0.16)
-            canvas.box("metal1", x0 + 0.02, y - 0.13, x1 - 0.02, y + 0.13, net)
+            canvas.box("metal1", x0 + 0.02, y - 0.13, x1 - 0.02, y + 0.13)
             for x in channel_vias(net):
-                canvas.via1(x, y, net)
-                canvas.via2(x, y, net)
+                canvas.via1(x, y)
+                canvas.via2(x, y)
             width = channel_width(net)
-            canvas.centered("metal2", channel_x(net), y, max(width, PLACE["tap_pad"][0]), PLACE["tap_pad"][1], net)
+            canvas.centered("metal2", channel_x(net), y, max(width, PLACE["tap_pad"][0]), PLACE["tap_pad"][1])
             self.connections.setdefault(net, []).append(y)
 
     def draw_well(self):
@@ -499,7 +491,7 @@ class Correlator:
         for net in nets:
             x, half = channel_x(net), channel_width(net) / 2
             low, high = self.channel_extent(net)
-            self.canvas.box("metal3", x - half, low, x + half, high, net)
+            self.canvas.box("metal3", x - half, low, x + half, high)
             if net in self.sizes["ports"]:
                 self.canvas.box("metal3_pin", x - half, low, x + half, high)
                 text = db.DText(net, db.DTrans(db.DVector(x, (low + high) / 2)))
