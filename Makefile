@@ -97,11 +97,11 @@ build/$(KIT)/attempts/%/correlator.spice build/$(KIT)/attempts/%/correlator.sch 
 DRAW = SIZES_FILE=$< GDS_FILE=$@ $(DRAW_$(word 2,$(subst /, ,$@))) $(word 2,$^) < /dev/null > $(@D)/layout.log 2>&1 \
 	|| (tail -20 $(@D)/layout.log; exit 1)
 
-build/sky130/correlator.gds: build/sky130/sizes.json design/sky130/layout.tcl build/sky130/plan.json
+build/sky130/correlator.gds: build/sky130/sizes.json design/sky130/$(GENERATOR_sky130) build/sky130/plan.json
 	$(DRAW)
 	test -s $@
 
-build/sg13g2/correlator.gds: build/sg13g2/sizes.json design/sg13g2/layout.py build/sg13g2/plan.json
+build/sg13g2/correlator.gds: build/sg13g2/sizes.json design/sg13g2/$(GENERATOR_sg13g2) build/sg13g2/plan.json
 	$(DRAW)
 	test -s $@
 

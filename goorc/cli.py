@@ -194,10 +194,8 @@ def main(argv=None):
             steps.size(setting, args.intent)
         elif args.step == "window":
             steps.load_window(setting, args.extracted)
-        elif args.step == "antenna":
-            return antenna_check(setting)
         elif args.step in BUILT_STEPS:
-            BUILT_STEPS[args.step](setting)
+            return BUILT_STEPS[args.step](setting) or 0
         elif args.step == "signoff-attempt":
             return signoff_attempt(setting, args.attempt)
         elif args.step == "record":

@@ -9,8 +9,8 @@ from conftest import CASES, ROOT
 from goorc import DesignError, kits, plan, sizes, sizing, topology
 
 SKY130 = kits.kit("sky130")
-DRAWN = json.loads((CASES / "drawn_boxes_sky130.json").read_text())["designs"]
 DRAWN_BY_KIT = {kit: json.loads((CASES / f"drawn_boxes_{kit}.json").read_text())["designs"] for kit in ("sky130", "sg13g2")}
+DRAWN = DRAWN_BY_KIT["sky130"]
 
 # the calibrated floorplan reproduces every drawn box to the grid; this bounds its error on a new design
 BOX_TOLERANCE = 0.01
