@@ -282,7 +282,8 @@ class Array:
             add_span(spans, ("track", net), x)
         for side, rails in self.rails.items():
             for x, _, net in self.gates:
-                add_span(spans, (side, net), x)
+                if net in rails:
+                    add_span(spans, (side, net), x)
         for key in list(spans):
             for x in channel_vias(key[1]):
                 add_span(spans, key, x)
