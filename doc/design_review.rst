@@ -230,8 +230,8 @@ finding's test or run comes with it.
        measured CI of at most 45 minutes on 2 pinned cores, and the SG13G2 comparisons that read
        its schematic sign-off now simulate the schematic in ``make test``, at 1 s a run, instead.
        No row, corner or sample was cut.
-     - The clean-clone ``.ci/run`` of commit e5ae115, pinned to 2 cores: 2005 s, with 447 s for
-       the extracted SG13G2 sign-off, and that of commit a4fc05b beside other work: 2245 s. The
+     - The clean-clone ``.ci/run`` of commit 5184a03, pinned to 2 cores: 1941 s, with 449 s for
+       the extracted SG13G2 sign-off, and those of commits e5ae115 and a4fc05b: 2005 s and 2245 s. The
        time of each step and the run-seconds of both sign-offs stand beside the CI before the
        layout (``doc/correlator-sg13g2.md``, Run times).
    * - T11

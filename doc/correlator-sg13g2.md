@@ -89,23 +89,23 @@ The drawn block keeps 0.88 to 0.93 of the schematic's detection at every corner 
 
 ## Results
 
-The table is `spec/table.md` of the sign-off in the `.ci/run` of commit e5ae115 named in Run times, simulated on the extracted netlist with wiring resistance and capacitance. DRC, LVS, extraction, the LEF check and the rebuilt check of the committed LEF passed in the same run. The CI of commit a4fc05b signed off the same layout and gave every row within 0.1%.
+The table is `spec/table.md` of the sign-off in the `.ci/run` of commit 5184a03 named in Run times, simulated on the extracted netlist with wiring resistance and capacitance. DRC, LVS, extraction, the LEF check and the rebuilt check of the committed LEF passed in the same run. The CIs of commits a4fc05b and e5ae115 signed off the same layout and gave every row within 0.1%.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| aligned 50 mVpp input, differential output at the sampling instant | at least 200 | 0.9076 | mV | ss | 0.9076 | 1.8614 | missed |
-| 50 mVpp input 2 ns early or late, differential output at the sampling instant | at least 200 | 0.18664 | mV | ss | 0.18664 | 0.68802 | missed |
+| aligned 50 mVpp input, differential output at the sampling instant | at least 200 | 0.9076 | mV | ss | 0.9076 | 1.8615 | missed |
+| 50 mVpp input 2 ns early or late, differential output at the sampling instant | at least 200 | 0.18662 | mV | ss | 0.18662 | 0.68803 | missed |
 | template alone, residue 100 ns after reset release | at most 50 | 0.060114 | mV | ss | 0.026772 | 0.060114 | met |
-| input alone, residue 100 ns after reset release | at most 50 | 0.060117 | mV | ss | 0.026772 | 0.060117 | met |
+| input alone, residue 100 ns after reset release | at most 50 | 0.060118 | mV | ss | 0.026772 | 0.060118 | met |
 | template alone under mismatch, residue after 100 ns | at most 50 | 32.061 | mV | tt sample 10 | 0.45744 | 32.061 | met |
 | input alone under mismatch, residue after 100 ns | at most 50 | 32.061 | mV | tt sample 10 | 0.45743 | 32.061 | met |
 | template alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 36.344 | mV | ff sample 10 | 0.29763 | 36.344 | met |
 | input alone under mismatch at ss and ff, residue after 100 ns | at most 50 | 36.344 | mV | ff sample 10 | 0.29763 | 36.344 | met |
-| residue 20 ns after the reset edge, from a strong detection | at most 20 | 0.038102 | mV | sf | 0.0034456 | 0.038102 | met |
+| residue 20 ns after the reset edge, from a strong detection | at most 20 | 0.038084 | mV | sf | 0.0034195 | 0.038084 | met |
 | supply current while on, bias reference included | at most 900 | 807.57 | uA | fs | 748.13 | 807.57 | met |
 | core bounding box | at most 2500 | 2337 | um2 | the bounding box of correlator | 2337 | 2337 | met |
-| aligned 20 mVpp input, differential output at the sampling instant | at least 200 | 0.37688 | mV | ss | 0.37688 | 0.72762 | missed (stretch) |
-| template alone, residue at the sampling instant | at most 50 | 0.028725 | mV | sf | 0.0066165 | 0.028725 | met (stretch) |
+| aligned 20 mVpp input, differential output at the sampling instant | at least 200 | 0.37688 | mV | ss | 0.37688 | 0.72758 | missed (stretch) |
+| template alone, residue at the sampling instant | at most 50 | 0.028724 | mV | sf | 0.006626 | 0.028724 | met (stretch) |
 | dynamic latched comparator input offset | at most 30 |  | mV |  |  |  | not measured (stretch) |
 | process sensor corner resolution, NMOS-to-PMOS speed ratio per code step | no limit |  | % |  |  |  | not measured (stretch) |
 
@@ -124,35 +124,35 @@ The chosen intent meets every binding row but the detection and offset rows afte
 
 ## Run times
 
-The `.ci/run` of both kits on a clean clone of commit e5ae115 with an empty HOME, pinned to 2 cores with `taskset -c 0,1` and nothing else running on the machine, took 2005 s against the 45 minutes on 2 cores that the extracted SG13G2 sign-off is held to, and within the 60 minutes of the budget. The CI of commit a4fc05b, the same design with a `make test` of another clone on two other cores during its first 14 minutes, took 2245 s. The step times are those that `.ci/run` prints.
+The `.ci/run` of both kits on a clean clone of commit 5184a03 with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, took 1941 s against the 45 minutes on 2 cores that the extracted SG13G2 sign-off is held to, and within the 60 minutes of the budget. A `make test` of another fresh clone ran on two other cores during its first 14 minutes. The CI of commit a4fc05b, the same design beside the same load, took 2245 s, and that of commit e5ae115 with nothing else running took 2005 s. The step times are those that `.ci/run` prints.
 
-| Step | CI of e5ae115 | CI of a4fc05b |
+| Step | CI of 5184a03 | CI of a4fc05b |
 |---|---|---|
-| SKY130 tables, 26 ngspice runs on 2 workers | 180 s | 172 s |
-| SG13G2 tables, 26 ngspice runs on 2 workers | 101 s | 95 s |
-| SKY130 build, sizes, plan, schematic, the layout, wiring report and LEF | 24 s | 23 s |
-| SG13G2 build, sizes, plan, schematic, the layout, its rows and LEF | 12 s | 11 s |
+| SKY130 tables, 26 ngspice runs on 2 workers | 156 s | 172 s |
+| SG13G2 tables, 26 ngspice runs on 2 workers | 91 s | 95 s |
+| SKY130 build, sizes, plan, schematic, the layout, wiring report and LEF | 21 s | 23 s |
+| SG13G2 build, sizes, plan, schematic, the layout, its rows and LEF | 10 s | 11 s |
 | SKY130 antenna check | 3 s | 3 s |
-| SG13G2 antenna check | 4 s | 4 s |
-| `make test`, 522 tests, the load-window study of both kits and both schematics' detect and reject runs among them | 552 s | 537 s |
-| SKY130 sign-off, DRC, LVS, extraction and spec rows, then eight faults | 671 s (465 s and 206 s) | 824 s (587 s and 236 s) |
-| SG13G2 sign-off, DRC, LVS, extraction and spec rows, then six faults | 447 s (370 s and 77 s) | 564 s (478 s and 86 s) |
-| `make after-signoff`, the extracted detection of both kits against the schematic's at every corner | 9 s | 10 s |
-| in all | 2005 s | 2245 s |
+| SG13G2 antenna check | 3 s | 4 s |
+| `make test`, 522 tests, the load-window study of both kits and both schematics' detect and reject runs among them | 515 s | 537 s |
+| SKY130 sign-off, DRC, LVS, extraction and spec rows, then eight faults | 683 s (475 s and 208 s) | 824 s (587 s and 236 s) |
+| SG13G2 sign-off, DRC, LVS, extraction and spec rows, then six faults | 449 s (375 s and 74 s) | 564 s (478 s and 86 s) |
+| `make after-signoff`, the extracted detection of both kits against the schematic's at every corner | 8 s | 10 s |
+| in all | 1941 s | 2245 s |
 
-No row, corner or sample was cut for the extracted SG13G2 sign-off. The SG13G2 comparisons of the load-window study, which read the schematic sign-off's figures after it while SG13G2 had no layout, now run the schematic's detect and reject benches in `make test`, at about 1 s a run. The Budgets section counts the cost of a sign-off in run-seconds, the time of each simulation summed over the run folders, which `make run-seconds` reads. The table sets the CI of commit e5ae115 beside that of commit ce5b1d3, whose SG13G2 sign-off ran on the schematic. Both ran 95 simulations on each kit.
+No row, corner or sample was cut for the extracted SG13G2 sign-off. The SG13G2 comparisons of the load-window study, which read the schematic sign-off's figures after it while SG13G2 had no layout, now run the schematic's detect and reject benches in `make test`, at about 1 s a run. The Budgets section counts the cost of a sign-off in run-seconds, the time of each simulation summed over the run folders, which `make run-seconds` reads. The table sets the CI of commit 5184a03 beside that of commit ce5b1d3, whose SG13G2 sign-off ran on the schematic. Both ran 95 simulations on each kit.
 
-| Measure | CI of ce5b1d3 | CI of e5ae115 |
+| Measure | CI of ce5b1d3 | CI of 5184a03 |
 |---|---|---|
-| wall time, pinned to 2 cores | 2517 s | 2005 s |
-| SKY130 spec rows, 85 runs | 1580.5 run-s | 912.5 run-s |
-| SKY130 faults, 10 runs | 372.8 run-s | 175.1 run-s |
-| SG13G2 spec rows, 85 runs | 74.1 run-s on the schematic | 725.3 run-s after extraction |
-| SG13G2 faults, 10 runs | 11.6 run-s | 126.0 run-s |
-| both kits, 190 runs | 2038.9 run-s | 1938.8 run-s |
-| mean SKY130 run | 20.6 s | 11.4 s |
-| mean SG13G2 run | 0.8 s | 9.0 s |
+| wall time, pinned to 2 cores | 2517 s | 1941 s |
+| SKY130 spec rows, 85 runs | 1580.5 run-s | 933.7 run-s |
+| SKY130 faults, 10 runs | 372.8 run-s | 179.5 run-s |
+| SG13G2 spec rows, 85 runs | 74.1 run-s on the schematic | 736.2 run-s after extraction |
+| SG13G2 faults, 10 runs | 11.6 run-s | 124.2 run-s |
+| both kits, 190 runs | 2038.9 run-s | 1973.6 run-s |
+| mean SKY130 run | 20.6 s | 11.7 s |
+| mean SG13G2 run | 0.8 s | 9.1 s |
 
-The extracted SG13G2 block adds 766 run-seconds to its sign-off, which took 447 s against 92 s. Over both kits the 190 runs took fewer run-seconds than in the CI of commit ce5b1d3, whose SKY130 runs shared a busier machine. An extracted SG13G2 run takes 16.2 s for the detect bench, 8.3 s for the reject bench and 4.9 s for the reset bench, against 1.6, 0.7 and 0.5 s on the schematic. The SG13G2 extraction has 342 fF and about 2250 resistors of wiring.
+The extracted SG13G2 block adds 775 run-seconds to its sign-off, which took 449 s against 92 s. Over both kits the 190 runs took fewer run-seconds than in the CI of commit ce5b1d3, whose SKY130 runs shared a busier machine. An extracted SG13G2 run takes 16.4 s for the detect bench, 8.4 s for the reject bench and 4.9 s for the reset bench, against 1.6, 0.7 and 0.5 s on the schematic. The SG13G2 extraction has 342 fF and about 2250 resistors of wiring.
 
-`make test` alone on a fresh clone of commit a4fc05b, with a fresh virtual environment named by `PYTHON` and an empty HOME, pinned to cores 4 and 5, built the tables and the designs of both kits, installed the packages and passed 515 tests with the 7 listed misses in 858 s. The per-test times are in build/pytest.xml of each run. The attempts are signed off outside CI, each in its record (`doc/load-window.md`, Recorded attempts), and CI signs off the chosen intent alone.
+`make test` alone on that fresh clone of commit 5184a03, with a fresh virtual environment named by `PYTHON` and an empty HOME, pinned to cores 4 and 5, built the tables and the designs of both kits, installed the packages and passed 515 tests with the 7 listed misses in 810 s, as it had on commit a4fc05b in 858 s. The per-test times are in build/pytest.xml of each run. The attempts are signed off outside CI, each in its record (`doc/load-window.md`, Recorded attempts), and CI signs off the chosen intent alone.

@@ -90,7 +90,7 @@ The intent's own sign-off in the `.ci/run` of commit ce5b1d3 gave every row of t
 
 The figures hold for the generator as it stands, and a change to its tracks, rails or channels changes the floorplan with it.
 
-The SG13G2 floorplan follows `design/sg13g2/layout.py`. A row spans its fingers times the PCell's pitch of the gate length plus 0.38 um, with 0.60 um at each break between diffusions. Every gate is contacted above its diffusion, and the input pair's and the quad's below it as well, so the margins depend on the row group alone. The core is as wide as its widest row with 0.35 um of routing margin at each side, or as the 17.0 um of vertical channels where those are wider, plus 0.31 um of n-well enclosure at each side. It is as high as its rows, each with two gaps of 0.30 um and a tap row of 0.56 um, plus 2.44 um for the first tap row, the n-well's own tap row, its gap and enclosures. The SG13G2 intent gives no folds, and the search takes 4 rows of mirror, 1 of input pair and 2 each of cross and diode pair, as for its three attempts but the second. `tests/test_plan.py` holds each case of `tests/cases/drawn_boxes_sg13g2.json` to its box within 1%.
+The SG13G2 floorplan follows `design/sg13g2/layout.py`. A row spans its fingers times the PCell's pitch of the gate length plus 0.38 um, with 0.60 um at each break between diffusions. Every gate is contacted above its diffusion, and the input pair's and the quad's below it as well, so the margins depend on the row group alone. The core is as wide as its widest row with 0.35 um of routing margin at each side, or as the 17.0 um of vertical channels where those are wider, plus 0.31 um of n-well enclosure at each side. It is as high as its rows, each with two gaps of 0.30 um and a tap row of 0.56 um, plus 2.44 um for the first tap row, the n-well's own tap row, its gap and enclosures. The SG13G2 intent gives no folds, and the search takes 4 rows of mirror, 1 of input pair and 2 each of cross and diode pair, as for its three attempts but the second. The drawn boxes are those of the GDS that the generator drew for each design at commit b4fa73b, read by klayout.db into `tests/cases/drawn_boxes_sg13g2.json`, and `tests/test_plan.py` holds each case to its box within 1%.
 
 | Design | Rows of mirror, input pair, cross pair, diode pair | Drawn box (um) | Predicted box (um) | Error |
 |---|---|---|---|---|
