@@ -34,7 +34,7 @@ The design intent is `design/sky130/correlator.toml`, the third of the recorded 
 
 ## Layout
 
-`design/sky130/layout.tcl` draws the layout plan `build/sky130/plan.json` with Magic's device generators at the sizes of `build/sky130/sizes.json`, and writes `build/sky130/wiring.json` beside the GDS. The plan sets the rows, their fingers and their order (`doc/sizing.md`, Layout plan). From the bottom, the rows hold the bias mirror, the input pair, the quad, the reset switch, and the load in one n-well. Each matched pair is interdigitated with dummies at the row ends, and every source column lies between one finger of each device that it feeds, so that the source wiring cannot tilt the split of the current. An earlier placement with two quad fingers on one source column gave 7 to 43 mV of template-alone residue after extraction with no mismatch at all. Matched nets alternate their tracks row by row. Substrate taps to vss and n-well taps to vdd run along every row. Every port is labelled on a metal 3 channel that reaches the edge. The rst channel is broken on metal 3 2 um above the reset switch's gate rail and bridged on metal 4, since Magic's antenna check found its 68 um of metal 3 on the switch's 0.29 um² of gate at a sidewall ratio of 404 against 400; the check now finds no violation (`make antenna`, README, Antenna check), and the rst pin is the upper piece. The block is 2298 um² (the area row of the sign-off in Results); the design drawn before the recorded attempts, to which the figures of this section refer, was 17.7 um by 125.7 um, 2225 um². `design/lef.tcl` writes the LEF from the GDS.
+`design/sky130/layout.tcl` draws the layout plan `build/sky130/plan.json` with Magic's device generators at the sizes of `build/sky130/sizes.json`, and writes `build/sky130/wiring.json` beside the GDS. The plan sets the rows, their fingers and their order (`doc/sizing.md`, Layout plan). From the bottom, the rows hold the bias mirror, the input pair, the quad, the reset switch, and the load in one n-well. Each matched pair is interdigitated with dummies at the row ends, and every source column lies between one finger of each device that it feeds, so that the source wiring cannot tilt the split of the current. An earlier placement with two quad fingers on one source column gave 7 to 43 mV of template-alone residue after extraction with no mismatch at all. Matched nets alternate their tracks row by row. Substrate taps to vss and n-well taps to vdd run along every row. Every port is labelled on a metal 3 channel. The channels of vdd, lo_p, lo_n, rst, out_p and out_n reach the top edge of the cell, and those of vss, rf_p, rf_n and ibias end 0.13 um inside its bottom edge. The rst channel is broken on metal 3 2 um above the reset switch's gate rail and bridged on metal 4, since Magic's antenna check found its 68 um of metal 3 on the switch's 0.29 um² of gate at a sidewall ratio of 404 against 400; the check now finds no violation (`make antenna`, README, Antenna check), and the rst pin is the upper piece. The block is 2298 um² (the area row of the sign-off in Results); the design drawn before the recorded attempts, to which the figures of this section refer, was 17.7 um by 125.7 um, 2225 um². `design/lef.tcl` writes the LEF from the GDS.
 
 The rest of the drawing keeps the extracted block's timing and output node near the schematic's. The detection follows A cos(2π 4 GHz (d − d0)) in the echo's delay d, so a lag of the echo behind the template costs its cosine, and a pole at xp and xn costs it through the phase and the magnitude together.
 
